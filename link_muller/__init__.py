@@ -1,0 +1,1 @@
+"""link-muller: asynchronous standard cells (Muller C-elements) for IHP SG13G2."""

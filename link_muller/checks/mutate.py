@@ -1,0 +1,82 @@
+"""Damaged copies of a cell's layout, each made to prove that a check fails.
+
+Every damage works on the generated GDS (the thing the checks look at), not on
+the cell's description."""
+import klayout.db as db
+
+from ..pcells import box, layer_index, nm
+from ..technology import tech
+
+
+def _flat_region(cell, layer):
+    return db.Region(cell.begin_shapes_rec(layer)).merged()
+
+
+def _replace(cell, layer, region):
+    cell.shapes(layer).clear()
+    cell.shapes(layer).insert(region)
+
+
+def cut_spacing(layout, cell, layer_name, rule_id, short_by=0.01):
+    """Bring two shapes on layer_name closer than rule rule_id by short_by um,
+    at a pair that sits at (or near) the minimum spacing.  Returns the spot."""
+    rule = tech().r(rule_id)
+    li = layer_index(layout, layer_name)
+    reg = _flat_region(cell, li)
+    target = nm(rule - short_by)
+    for ep in reg.space_check(nm(rule + 0.06), False, db.Metrics.Projection).each():
+        e1, e2 = ep.first, ep.second
+        if e1.dx() == 0 and e2.dx() == 0:             # facing vertical edges
+            y1 = max(min(e1.p1.y, e1.p2.y), min(e2.p1.y, e2.p2.y))
+            y2 = min(max(e1.p1.y, e1.p2.y), max(e2.p1.y, e2.p2.y))
+            xa, xb = sorted((e1.p1.x, e2.p1.x))
+            if y2 - y1 < nm(0.05) or xb - xa <= target:
+                continue
+            grow = db.Box(xa, y1, xb - target, y2)
+        elif e1.dy() == 0 and e2.dy() == 0:
+            x1 = max(min(e1.p1.x, e1.p2.x), min(e2.p1.x, e2.p2.x))
+            x2 = min(max(e1.p1.x, e1.p2.x), max(e2.p1.x, e2.p2.x))
+            ya, yb = sorted((e1.p1.y, e2.p1.y))
+            if x2 - x1 < nm(0.05) or yb - ya <= target:
+                continue
+            grow = db.Box(x1, ya, x2, yb - target)
+        else:
+            continue
+        cell.shapes(li).insert(grow)
+        return grow
+    raise RuntimeError(f"no {layer_name} pair near {rule_id} to damage in {cell.name}")
+
+
+def remove_contact(layout, cell, xy):
+    """Delete the Cont centred at xy (um)."""
+    li = layer_index(layout, "Cont")
+    x, y = nm(xy[0]), nm(xy[1])
+    for s in list(cell.shapes(li).each()):
+        if s.box.contains(db.Point(x, y)):
+            cell.shapes(li).erase(s)
+            return
+    raise RuntimeError(f"no Cont at {xy} in {cell.name}")
+
+
+def cut_metal1(layout, cell, x, y_lo, y_hi):
+    """Cut Metal1 (and its pin shapes) with a vertical slot of width M1_b at x."""
+    gap = tech().r("M1_b")
+    cutter = db.Region(box(x - gap / 2, y_lo, x + gap / 2, y_hi))
+    for name in ("Metal1", "Metal1.pin"):
+        li = layer_index(layout, name)
+        _replace(cell, li, _flat_region(cell, li) - cutter)
+
+
+def widen_activ_to_edge(layout, cell, margin=0.055):
+    """Stretch the rightmost Activ of the n row to `margin` um from the
+    cell's right edge: legal alone, illegal beside a mirrored copy of itself."""
+    t = tech()
+    li = layer_index(layout, "Activ")
+    w = cell.bbox_per_layer(layer_index(layout, "prBoundary.boundary")).right
+    tie = nm(t.r("Cnt_a") / 2 + t.r("Cnt_c"))
+    rows = [s.box for s in cell.shapes(li).each()                 # the n row: outside NWell
+            if s.box.bottom > tie and s.box.top < nm(t.nwell_bottom)]
+    right = max(b.right for b in rows)
+    for b in rows:
+        if b.right == right:
+            cell.shapes(li).insert(db.Box(b.right, b.bottom, w - nm(margin), b.top))

@@ -1,0 +1,316 @@
+"""Draw a cell from its description: transistor rows, gate contacts, Metal1 routes.
+
+Vertical plan of a row (every height follows from the kit's rules):
+  VSS rail/tie | n Activ (bottom fixed) | track T2: n-side straps |
+  T3 T4 T5: gate contacts and input wiring | T6: p-side straps |
+  p Activ (top fixed) | VDD rail/tie.
+Rail-net contacts stop below T2 (n) and above T6 (p) so straps can pass over them.
+"""
+import math
+import re
+
+import klayout.db as db
+
+from . import pcells
+from .errors import LinkMullerError
+from .pcells import rect, wire
+from .technology import snap, snap_up, tech
+
+RAILS = ("VDD", "VSS")
+
+
+class Plan:
+    """Heights of the row, derived from rule values."""
+
+    def __init__(self):
+        t = tech()
+        r = t.r
+        tie_top = r("Cnt_a") / 2 + r("Cnt_c")
+        psd_bot_tie = tie_top + r("pSD_c1")                      # pSD over the VSS tie
+        self.n_bottom = snap_up(psd_bot_tie + r("pSD_j"))        # NFET gate clear of that pSD
+        self.n_cont_lo = self.n_bottom + r("Cnt_c")
+        rail_stub_top = self.n_cont_lo + r("Cnt_a") + r("M1_c1")
+        pitch = r("M1_a") + r("M1_b")
+        t2_lo = rail_stub_top + r("M1_b")
+        # Tracks T2..T6: Metal1 lines of width M1_a on pitch M1_a + M1_b.
+        self.tracks = {f"T{k}": snap(t2_lo + (k - 2) * pitch + r("M1_a") / 2) for k in range(2, 7)}
+        self.track_lo = {k: snap(v - r("M1_a") / 2) for k, v in self.tracks.items()}
+        self.track_hi = {k: snap(v + r("M1_a") / 2) for k, v in self.tracks.items()}
+        self.n_top_max = snap(self.track_lo["T3"] - r("Cnt_e"))   # gate contacts on T3
+        psd_top = t.row_h - tie_top - r("pSD_d1")               # pSD clear of the VDD tie
+        self.p_top = snap(psd_top - r("pSD_i"))                   # PFET gate inside that pSD
+        self.p_bottom_min = snap(self.track_hi["T5"] + r("Cnt_e"))  # gate contacts on T5
+        self.p_rail_cont_lo = self.track_hi["T6"] + r("M1_b") + r("M1_c1")
+        self.n_rail_cont_hi = self.track_lo["T2"] - r("M1_b") - r("M1_c1")  # top of top Cont
+        self.psd_bottom = t.nwell_bottom
+        if self.n_top_max > t.nwell_bottom - r("NW_d") + 1e-9:
+            raise LinkMullerError("row plan: n Activ would reach into NWell spacing")
+        if self.p_bottom_min < t.nwell_bottom + r("NW_c") - 1e-9:
+            raise LinkMullerError("row plan: p Activ outside NWell enclosure")
+
+    def max_w(self, kind):
+        return snap(self.n_top_max - self.n_bottom) if kind == "n" else snap(self.p_top - self.p_bottom_min)
+
+
+def _chain(cell, names, kind):
+    """Orient the row's devices so neighbours share diffusion; return the
+    diffusion nets [n0, n1, ... nk] between and beside the gates."""
+    devs = []
+    for i, n in enumerate(names):
+        if not n:
+            raise LinkMullerError(f"{cell.name}: empty slot in the {kind} row at gate {i}")
+        d = cell.device(n)
+        if d.kind != kind:
+            raise LinkMullerError(f"{cell.name}: {d.name} is {d.kind}-type but placed in the {kind} row")
+        devs.append(d)
+
+    def extend(nets, i):
+        if i == len(devs):
+            return nets
+        d = devs[i]
+        for a, b in ((d.s, d.d), (d.d, d.s)):
+            if a == nets[-1]:
+                done = extend(nets + [b], i + 1)
+                if done:
+                    return done
+        return None
+
+    for a, b in ((devs[0].s, devs[0].d), (devs[0].d, devs[0].s)):
+        nets = extend([a, b], 1)
+        if nets:
+            return nets
+    raise LinkMullerError(f"{cell.name}: the {kind} row {names} cannot share diffusion all along")
+
+
+def _needs_contact(cell, net):
+    if net in cell.pins:
+        return True
+    touching = [d for d in cell.devices if net in (d.s, d.d)]
+    gated = [d for d in cell.devices if d.g == net]
+    return len(touching) != 2 or bool(gated)
+
+
+class Frame:
+    """x positions of diffusion columns c0..ck and gates g0..g(k-1)."""
+
+    def __init__(self, cell, plan):
+        t = tech()
+        r = t.r
+        rec = cell.recipe
+        self.cell = cell
+        self.n_nets = _chain(cell, [c[0] for c in rec.columns], "n")
+        self.p_nets = _chain(cell, [c[1] for c in rec.columns], "p")
+        ng = len(rec.columns)
+        self.lengths = []
+        for i, (n, p) in enumerate(rec.columns):
+            ln, lp = cell.device(n).l, cell.device(p).l
+            if abs(ln - lp) > 1e-9:
+                raise LinkMullerError(f"{cell.name}: gate column {i} mixes L={ln} and L={lp}")
+            self.lengths.append(ln)
+        self.contacted = []
+        for j in range(ng + 1):
+            inner = 0 < j < ng
+            need = _needs_contact(cell, self.n_nets[j]) or _needs_contact(cell, self.p_nets[j])
+            self.contacted.append(need or not inner)
+        a, f, c = r("Cnt_a"), r("Cnt_f"), r("Cnt_c")
+        x = 0.0
+        self.col_x, self.gate_x = [], []
+        for j in range(ng + 1):
+            extra = rec.extra_space.get(j, 0.0)
+            if j == 0:
+                self.activ_left = x
+                x += c + a / 2
+                self.col_x.append(x)
+                x += a / 2 + f
+            elif self.contacted[j]:
+                x += f + extra + a / 2
+                self.col_x.append(x)
+                x += a / 2 + f
+                if j == ng:
+                    x -= f
+                    x += c
+            else:
+                gap = r("Gat_b") + extra
+                self.col_x.append(x + gap / 2)
+                x += gap
+            if j < ng:
+                L = self.lengths[j]
+                self.gate_x.append(x + L / 2)
+                x += L
+        self.activ_right = x
+        row_len = self.activ_right - self.activ_left
+        self.sites = math.ceil((row_len + r("Act_b")) / t.site_w - 1e-9)
+        self.width = snap(self.sites * t.site_w)
+        shift = snap((self.width - row_len) / 2)
+        self.col_x = [snap(v + shift) for v in self.col_x]
+        self.gate_x = [snap(v + shift) for v in self.gate_x]
+        self.activ_left += shift
+        self.activ_right += shift
+
+    def x(self, ref):
+        """'c3' -> column 3, 'g5-0.085' -> gate 5 shifted by -0.085 um."""
+        m = re.fullmatch(r"([cg])(\d+)([+-][\d.]+)?", ref)
+        if not m:
+            raise LinkMullerError(f"bad x reference {ref!r}")
+        idx = int(m.group(2))
+        base = self.col_x if m.group(1) == "c" else self.gate_x
+        if idx >= len(base):
+            raise LinkMullerError(f"x reference {ref!r} beyond the row")
+        return snap(base[idx] + (float(m.group(3)) if m.group(3) else 0.0))
+
+
+def _activ_span(frame, i):
+    """x extent of gate i's Activ: to the middle of each neighbouring column, or
+    to the Activ end at the row's ends."""
+    r = tech().r
+    a, c, ext = r("Cnt_a"), r("Cnt_c"), r("Act_c")
+    ng = len(frame.gate_x)
+    gl = frame.gate_x[i] - frame.lengths[i] / 2
+    gr = frame.gate_x[i] + frame.lengths[i] / 2
+    # A wider device's Activ keeps Act_c of drain/source beyond its gate all along.
+    x1 = min(frame.col_x[i], gl - ext) if i > 0 else frame.col_x[0] - a / 2 - c
+    x2 = max(frame.col_x[i + 1], gr + ext) if i < ng - 1 else frame.col_x[ng] + a / 2 + c
+    return x1, x2
+
+
+def build(cell, layout=None):
+    """Draw `cell` into a new top cell of `layout` (or a new Layout); return (layout, top)."""
+    t = tech()
+    r = t.r
+    cell.validate(t)
+    plan = Plan()
+    frame = Frame(cell, plan)
+    if layout is None:
+        layout = db.Layout()
+        layout.dbu = 0.001
+    top = layout.create_cell(cell.name)
+    devs = cell.recipe.columns
+    ng = len(devs)
+    n_top, p_bot = [], []
+    for i, (nn, pn) in enumerate(devs):
+        dn, dp = cell.device(nn), cell.device(pn)
+        for d, kind in ((dn, "n"), (dp, "p")):
+            if d.w > plan.max_w(kind) + 1e-9:
+                raise LinkMullerError(
+                    f"{cell.name}.{d.name}: W={d.w} um does not fit the row (at most {plan.max_w(kind)} um "
+                    f"per finger); split it into fingers")
+        x1, x2 = _activ_span(frame, i)
+        rect(top, "Activ", x1, plan.n_bottom, x2, plan.n_bottom + dn.w)
+        rect(top, "Activ", x1, plan.p_top - dp.w, x2, plan.p_top)
+        n_top.append(plan.n_bottom + dn.w)
+        p_bot.append(plan.p_top - dp.w)
+        gx, L = frame.gate_x[i], frame.lengths[i]
+        rect(top, "GatPoly", gx - L / 2, plan.n_bottom - r("Gat_c"), gx + L / 2, plan.p_top + r("Gat_c"))
+    # pSD over the p devices, clear of the VDD tie (pSD_d1) and of NFET gates (pSD_j).
+    rect(top, "pSD", 0, plan.psd_bottom, frame.width, t.row_h - r("Cnt_a") / 2 - r("Cnt_c") - r("pSD_d1"))
+
+    # Diffusion contacts and their stripes.
+    a, c, b = r("Cnt_a"), r("Cnt_c"), r("Cnt_b")
+    pitch = a + b
+    frame.n_stripe, frame.p_stripe = {}, {}
+    frame.contacts = {}  # (column, 'n'|'p') -> (net, [contact centres])
+    for j in range(ng + 1):
+        if not frame.contacted[j]:
+            continue
+        x = frame.col_x[j]
+        neigh = [i for i in (j - 1, j) if 0 <= i < ng]
+        for kind, net in (("n", frame.n_nets[j]), ("p", frame.p_nets[j])):
+            if kind == "n":
+                lo = plan.n_cont_lo
+                hi = min(n_top[i] for i in neigh) - c - a
+                if net in RAILS:
+                    hi = min(hi, plan.n_rail_cont_hi - a)
+                k = int((hi - lo) / pitch + 1e-9) + 1 if hi >= lo - 1e-9 else 0
+                ys = [lo + q * pitch for q in range(k)]
+            else:
+                hi = plan.p_top - c - a
+                lo = max(p_bot[i] for i in neigh) + c
+                if net in RAILS:
+                    lo = max(lo, plan.p_rail_cont_lo)
+                k = int((hi - lo) / pitch + 1e-9) + 1 if hi >= lo - 1e-9 else 0
+                ys = [hi - q * pitch for q in range(k)]
+            if not ys:
+                raise LinkMullerError(f"{cell.name}: no room for a contact on {net} at column {j} ({kind})")
+            frame.contacts[(j, kind)] = (net, [(x, y + a / 2) for y in ys])
+            y1, y2 = pcells.diff_contacts(top, x, ys)
+            if net == "VSS":
+                rect(top, "Metal1", x - a / 2, 0, x + a / 2, y2)
+            elif net == "VDD":
+                rect(top, "Metal1", x - a / 2, y1, x + a / 2, t.row_h)
+            (frame.n_stripe if kind == "n" else frame.p_stripe)[j] = (snap((y1 + y2) / 2), net)
+
+    for gc in cell.recipe.gate_contacts:
+        if not 0 <= gc.gate < ng:
+            raise LinkMullerError(f"{cell.name}: gate contact on missing gate {gc.gate}")
+        gx = frame.gate_x[gc.gate]
+        pcells.gate_contact(top, snap(gx + gc.dx), plan.tracks[gc.track], line_x=gx)
+
+    def y_of(xref, yref):
+        if yref in plan.tracks:
+            return plan.tracks[yref]
+        m = re.fullmatch(r"c(\d+)", xref)
+        if yref in ("n", "p") and m:
+            stripes = frame.n_stripe if yref == "n" else frame.p_stripe
+            j = int(m.group(1))
+            if j not in stripes:
+                raise LinkMullerError(f"{cell.name}: no {yref} contacts at column {j}")
+            return stripes[j][0]
+        raise LinkMullerError(f"{cell.name}: bad y reference {yref!r} at {xref!r}")
+
+    for route in cell.recipe.routes:
+        pts = [(frame.x(xr), y_of(xr, yr)) for xr, yr in route.points]
+        wire(top, "Metal1", pts, r("M1_a"))
+
+    pcells.rails_and_ties(top, frame.width)
+    pcells.boundary(top, frame.width)
+    _pins(cell, top, frame, plan)
+    top.frame = frame
+    return layout, top
+
+
+def _pins(cell, top, frame, plan):
+    """Pin shapes: the merged Metal1 that holds each signal net's first route point."""
+    t = tech()
+    ly = top.layout()
+    m1 = db.Region(top.shapes(pcells.layer_index(ly, "Metal1"))).merged()
+    for net in cell.inputs + cell.outputs:
+        routes = [rt for rt in cell.recipe.routes if rt.net == net]
+        if not routes:
+            raise LinkMullerError(f"{cell.name}: pin {net} has no Metal1 route")
+        xr, yr = routes[0].points[0]
+        x = frame.x(xr)
+        y = plan.tracks[yr] if yr in plan.tracks else (frame.n_stripe if yr == "n" else frame.p_stripe)[
+            int(xr[1:])][0]
+        probe = db.Region(db.Box(pcells.nm(x) - 1, pcells.nm(y) - 1, pcells.nm(x) + 1, pcells.nm(y) + 1))
+        polys = m1.interacting(probe)
+        if polys.count() != 1:
+            raise LinkMullerError(f"{cell.name}: pin {net}: no single Metal1 shape at its route")
+        pcells.pin(top, net, [p for p in polys.each()], (x, y))
+    w = frame.width
+    hw = t.rail_hw
+    pcells.pin(top, "VSS", [pcells.box(0, -hw, w, hw)], (w / 2, 0))
+    pcells.pin(top, "VDD", [pcells.box(0, t.row_h - hw, w, t.row_h + hw)], (w / 2, t.row_h))
+
+
+def draw_mos_strip(target, kind, widths):
+    """For the GUI PCell: a strip of gates sharing diffusion, every column contacted."""
+    r = tech().r
+    a, f, c = r("Cnt_a"), r("Cnt_f"), r("Cnt_c")
+    L = r("Gat_a")
+    x = 0.0
+    cols = [c + a / 2]
+    for _ in widths:
+        cols.append(cols[-1] + a / 2 + f + L + f + a / 2)
+    top = max(widths)
+    for i, w in enumerate(widths):
+        x1 = cols[i] - (a / 2 + c if i == 0 else 0)
+        x2 = cols[i + 1] + (a / 2 + c if i == len(widths) - 1 else 0)
+        rect(target, "Activ", x1, 0, x2, w)
+        gx = (cols[i] + cols[i + 1]) / 2
+        rect(target, "GatPoly", gx - L / 2, -r("Gat_c"), gx + L / 2, top + r("Gat_c"))
+    for j, xc in enumerate(cols):
+        w = min(widths[max(0, j - 1)], widths[min(j, len(widths) - 1)])
+        n = max(1, int((w - 2 * c - a) / (a + r("Cnt_b")) + 1e-9) + 1)
+        pcells.diff_contacts(target, xc, [c + q * (a + r("Cnt_b")) for q in range(n)])
+    if kind == "p":
+        rect(target, "pSD", -r("pSD_c"), -r("pSD_i"), cols[-1] + a / 2 + c + r("pSD_c"), top + r("pSD_i"))

@@ -1,0 +1,71 @@
+"""The generator: every cell rebuilds from source, fast, on the kit's rows,
+and bad input gives a clear error with nothing half-written."""
+import os
+import subprocess
+import sys
+import time
+
+import klayout.db as db
+import pytest
+
+from conftest import ROOT, work_dir
+from link_muller import cells, layout, library
+from link_muller.errors import LinkMullerError
+from link_muller.netlist import Mos
+from link_muller.technology import tech
+
+
+def test_whole_library_builds_under_5_seconds():
+    out = work_dir("speed")
+    t0 = time.time()
+    built = library.build(out, log=lambda *_: None)
+    assert time.time() - t0 < 5.0
+    assert {c.name for c in built} == set(cells.names())
+    assert os.path.exists(os.path.join(out, "link_muller.gds"))
+    assert os.path.exists(os.path.join(out, "link_muller.cdl"))
+
+
+@pytest.mark.parametrize("name", cells.names())
+def test_cell_sits_on_the_kit_row(lib, name):
+    t = tech()
+    cell, ly, top = lib[name]
+    bnd = top.bbox_per_layer(ly.layer(*t.layer("prBoundary.boundary")))
+    assert bnd.bottom == 0 and bnd.left == 0
+    assert bnd.height() * ly.dbu == pytest.approx(t.row_h)
+    sites = bnd.width() * ly.dbu / t.site_w
+    assert sites == pytest.approx(round(sites)), "width is a whole number of CoreSites"
+    labels = {s.text.string for s in top.shapes(ly.layer(*t.layer("Metal1.text"))).each() if s.is_text()}
+    assert labels == set(cell.pins)
+    pins = db.Region(top.shapes(ly.layer(*t.layer("Metal1.pin"))))
+    m1 = db.Region(top.shapes(ly.layer(*t.layer("Metal1"))))
+    assert not pins.is_empty() and (pins - m1).is_empty(), "pin shapes lie on drawn Metal1"
+
+
+def test_c2_1_is_no_wider_than_8_sites(lib):
+    _, ly, top = lib["lm_c2_1"]
+    assert top.frame.sites <= 8
+
+
+def test_unknown_cell_is_a_clear_error():
+    with pytest.raises(LinkMullerError, match="unknown cell 'lm_nope'"):
+        cells.get("lm_nope")
+
+
+def test_impossible_size_is_refused_and_writes_nothing(tmp_path):
+    cell = cells.get("lm_c2_1")
+    cell.devices = [Mos(d.name, d.kind, 5.0 if d.name == "MP_INV" else d.w, d.l, d.d, d.g, d.s)
+                    for d in cell.devices]
+    with pytest.raises(LinkMullerError, match="MP_INV: W=5.0 um does not fit"):
+        layout.build(cell)
+    r = subprocess.run([sys.executable, "-m", "link_muller", "build", "--out", str(tmp_path), "lm_c2_1", "lm_bad"],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 2 and "unknown cell 'lm_bad'" in r.stderr
+    assert not any(files for _, _, files in os.walk(tmp_path)), "no view written for a bad request"
+
+
+def test_missing_kit_is_a_one_line_error(tmp_path):
+    env = dict(os.environ, PDK_ROOT=str(tmp_path))
+    r = subprocess.run([sys.executable, "-m", "link_muller", "build", "--out", str(tmp_path / "o")],
+                       cwd=ROOT, capture_output=True, text=True, env=env)
+    assert r.returncode == 2
+    assert r.stderr.strip().count("\n") == 0 and "no ihp-sg13g2 kit" in r.stderr
