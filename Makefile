@@ -7,9 +7,9 @@ SOURCES := $(shell find link_muller -name '*.py')
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test png list clean
+.PHONY: all test png list clean library report vectors
 
-# GDS and CDL of every cell, one file each and the whole library in one.
+# Every cell and every view: GDS, CDL, LEF, Verilog, Liberty (3 corners).
 all: $(LIB)/link_muller.gds
 
 $(VENV)/.installed: requirements.txt
@@ -23,6 +23,19 @@ $(LIB)/link_muller.gds: $(VENV)/.installed $(SOURCES)
 # Every check: rebuild, DRC alone and abutted, LVS, XOR against the kit, damaged copies.
 test: $(VENV)/.installed
 	$(PY) -m pytest -n $(NPROC) -p no:cacheprovider tests
+
+# Copy the built LEF and Liberty (and Verilog) into library/, the committed views.
+library: all
+	mkdir -p library
+	cp $(LIB)/link_muller.lef $(LIB)/link_muller_*.lib $(LIB)/link_muller.v $(LIB)/link_muller_blackbox.v library/
+
+# reports/characterisation.md: our cells beside the kit-only C-element, bench calibration.
+report: $(VENV)/.installed
+	$(PY) -m link_muller report
+
+# tests/cases/<cell>.vec: the input sequences of the extracted-vs-model check.
+vectors: $(VENV)/.installed
+	$(PY) -m link_muller vectors
 
 # A PNG of each cell's layout: build/lib/png/<cell>.png
 png: all

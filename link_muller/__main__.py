@@ -11,15 +11,22 @@ def main(argv=None):
     b = sub.add_parser("build", help="write every cell's GDS and CDL")
     b.add_argument("--out", default="build/lib")
     b.add_argument("cells", nargs="*", help="cell names (default: all)")
+    b.add_argument("--no-liberty", action="store_true", help="skip characterisation")
+    b.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
     p = sub.add_parser("png", help="PNG of each cell's layout from the build")
     p.add_argument("--out", default="build/lib")
     p.add_argument("cells", nargs="*")
     sub.add_parser("list", help="list the library's cells")
+    rp = sub.add_parser("report", help="write reports/characterisation.md")
+    rp.add_argument("--out", default="reports/characterisation.md")
+    rp.add_argument("--work", default="build/report")
+    v = sub.add_parser("vectors", help="write the extracted-vs-model input sequences to tests/cases/")
+    v.add_argument("--out", default="tests/cases")
     args = ap.parse_args(argv)
     try:
         if args.cmd == "build":
             from . import library
-            library.build(args.out, args.cells or None)
+            library.build(args.out, args.cells or None, characterise=not args.no_liberty, jobs=args.jobs)
         elif args.cmd == "png":
             import os
             from . import cells, render
@@ -32,6 +39,19 @@ def main(argv=None):
                 os.makedirs(os.path.dirname(out), exist_ok=True)
                 render.png(gds, n, out)
                 print(f"{n:12s} png    {out}")
+        elif args.cmd == "vectors":
+            import os
+            from . import cells
+            from .checks import sim_model
+            for n in cells.names():
+                c = cells.get(n)
+                path = os.path.join(args.out, f"{n}.vec")
+                seq = sim_model.make_sequence(c)
+                sim_model.write_sequence(c, seq, path)
+                print(f"{n:14s} vectors      {len(seq)} steps -> {path}")
+        elif args.cmd == "report":
+            from . import report
+            report.make(args.out, args.work)
         elif args.cmd == "list":
             from . import cells
             print("\n".join(cells.names()))

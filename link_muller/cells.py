@@ -59,7 +59,20 @@ def _c2(name, wn_maj, wp_maj, wn_inv, wp_inv):
     )
     return Cell(name=name, inputs=["A", "B"], outputs=["Y"], devices=devices,
                 function="Y' = A&B | (A|B)&Y", recipe=recipe,
-                doc="2-input symmetric Muller C-element, static 12T")
+                doc="2-input symmetric Muller C-element, static 12T",
+                next_state=c_element(["A", "B"]))
+
+
+def c_element(symmetric, plus=(), minus=()):
+    """Y rises when every symmetric and plus input is 1, falls when every
+    symmetric and minus input is 0, and holds otherwise."""
+    def next_state(v, y):
+        if all(v[p] for p in list(symmetric) + list(plus)):
+            return 1
+        if not any(v[p] for p in list(symmetric) + list(minus)):
+            return 0
+        return y
+    return next_state
 
 
 CELLS = {

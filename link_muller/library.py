@@ -1,4 +1,10 @@
-"""Build the library: every cell's layout (GDS) and CDL, one line per cell."""
+"""Build the library: every cell and every view, one progress line per step.
+
+  gds/<cell>.gds, cdl/<cell>.cdl, link_muller.{gds,cdl}   layout and schematic
+  link_muller.lef                                          abstract (from the layout)
+  link_muller.v, link_muller_blackbox.v                    simulation / Yosys models
+  link_muller_<corner>.lib                                 ngspice characterisation
+"""
 import os
 import time
 
@@ -6,7 +12,11 @@ import klayout.db as db
 
 from . import cells, layout
 from .atomic import atomic_layout, atomic_write
-from .views import cdl
+from .technology import tech
+from .views import cdl, lef, liberty, verilog
+
+COMMITTED = ("link_muller.lef",) + tuple(liberty.file_name(c) for c in ("typ", "slow", "fast"))
+LIB_CORNERS = ("typ", "slow", "fast")
 
 
 def build_cell(name, out_dir):
@@ -17,7 +27,11 @@ def build_cell(name, out_dir):
     return cell, ly, top
 
 
-def build(out_dir, names=None, log=print):
+def area(top):
+    return round(top.frame.width * tech().row_h, 4)
+
+
+def build(out_dir, names=None, log=print, characterise=True, jobs=None, corners=LIB_CORNERS):
     names = names or cells.names()
     for n in names:
         cells.get(n)  # unknown names fail before anything is written
@@ -28,14 +42,27 @@ def build(out_dir, names=None, log=print):
     for n in names:
         t0 = time.time()
         cell, ly, top = build_cell(n, out_dir)
-        lib_top = lib.create_cell(n)
-        lib_top.copy_tree(top)
+        lib.create_cell(n).copy_tree(top)
         f = top.frame
-        log(f"{n:12s} build  {f.sites} sites {f.width:.2f} x {layout.tech().row_h:.2f} um "
-            f"({f.width * layout.tech().row_h:.2f} um2), {len(cell.devices)} transistors  "
-            f"{time.time() - t0:.2f} s")
-        built.append(cell)
-    atomic_layout(lib, os.path.join(out_dir, "link_muller.gds"))
-    atomic_write(os.path.join(out_dir, "link_muller.cdl"), "\n".join(cdl.subckt(c) for c in built))
-    log(f"library      build  {len(built)} cells  {time.time() - t_all:.2f} s")
-    return built
+        log(f"{n:14s} build        {f.sites} sites {f.width:.2f} x {tech().row_h:.2f} um ({area(top):.2f} um2), "
+            f"{len(cell.devices)} transistors  {time.time() - t0:.2f} s")
+        built.append((cell, ly, top))
+    gds = os.path.join(out_dir, "link_muller.gds")
+    atomic_layout(lib, gds)
+    atomic_write(os.path.join(out_dir, "link_muller.cdl"), "\n".join(cdl.subckt(c) for c, _, _ in built))
+    atomic_write(os.path.join(out_dir, "link_muller.lef"), lef.library([lef.macro(c, ly, t) for c, ly, t in built]))
+    atomic_write(os.path.join(out_dir, "link_muller.v"), verilog.simulation([c for c, _, _ in built]))
+    atomic_write(os.path.join(out_dir, "link_muller_blackbox.v"), verilog.blackbox([c for c, _, _ in built]))
+    log(f"{'library':14s} views        GDS CDL LEF Verilog  {time.time() - t_all:.2f} s")
+    if characterise:
+        from .characterisation import run
+        work = os.path.join(out_dir, "char")
+        subjects = [run.subject_from_gds(c, os.path.join(out_dir, "gds", f"{c.name}.gds"),
+                                         os.path.join(work, "extract")) for c, _, _ in built]
+        results = run.characterise(subjects, corners, work, jobs=jobs, log=log)
+        for corner in corners:
+            text = liberty.library(f"link_muller_{liberty.CORNERS[corner].tag}", corner,
+                                   [(c, area(t), results[(c.name, corner)]) for c, _, t in built])
+            atomic_write(os.path.join(out_dir, liberty.file_name(corner)), text)
+        log(f"{'library':14s} liberty      {', '.join(corners)}  {time.time() - t_all:.1f} s")
+    return [c for c, _, _ in built]

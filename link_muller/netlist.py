@@ -59,6 +59,9 @@ class Cell:
     function: str
     recipe: Recipe
     doc: str = ""
+    # next_state(inputs: {pin: 0|1}, y: 0|1) -> 0|1, the cell's behaviour; the
+    # Verilog UDP, the Liberty statetable and the benches' arcs all come from it.
+    next_state: object = None
 
     @property
     def pins(self):

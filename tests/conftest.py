@@ -11,6 +11,9 @@ sys.path.insert(0, ROOT)
 
 from link_muller import cells, library  # noqa: E402
 
+# Set before xdist starts its workers, so all of them see the same run start.
+os.environ.setdefault("LM_TEST_START", str(time.time()))
+
 
 def work_dir(*parts):
     worker = os.environ.get("PYTEST_XDIST_WORKER", "main")
@@ -49,3 +52,34 @@ def pytest_runtest_logreport(report):
             line += f"  [{val}]"
     sys.stdout.write("\n" + line)
     sys.stdout.flush()
+
+
+def shared(name, make):
+    """Run make(dir) once for all test workers (file lock), return dir."""
+    import fcntl
+    d = os.path.join(ROOT, "build", "test", "shared", name)
+    os.makedirs(d, exist_ok=True)
+    with open(os.path.join(d, ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = os.path.join(d, ".done")
+        if not os.path.exists(done) or os.path.getmtime(done) < _session_start():
+            make(d)
+            with open(done, "w") as f:
+                f.write(str(time.time()))
+    return d
+
+
+def _session_start():
+    """Start of this test run (the controller's), so each run rebuilds once."""
+    return float(os.environ.setdefault("LM_TEST_START", str(time.time())))
+
+
+@pytest.fixture(scope="session")
+def views():
+    """The whole library with every view, rebuilt from source (characterisation included)."""
+    def make(d):
+        t0 = time.time()
+        library.build(d, log=lambda *_: None)
+        with open(os.path.join(d, "build_seconds"), "w") as f:
+            f.write(f"{time.time() - t0:.2f}")
+    return shared("views", make)

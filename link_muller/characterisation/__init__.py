@@ -1,0 +1,1 @@
+"""Characterisation: Magic extraction and our own ngspice benches."""

@@ -1,0 +1,51 @@
+"""Extraction with Magic and the kit's magicrc: devices plus parasitic
+capacitance (ext2spice cthresh 0).  Port order differs between tools, so
+callers connect by name (see ports())."""
+import os
+import re
+import shutil
+import subprocess
+
+from ..errors import LinkMullerError
+from ..technology import kit_file
+
+TCL = """gds read {gds}
+load {cell}
+select top cell
+port makeall
+extract path {out}
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o {spice}
+quit -noprompt
+"""
+
+
+def magic(gds, cell, out_dir):
+    """Extract `cell` from `gds` into out_dir/<cell>.spice; return its path."""
+    if shutil.which("magic") is None:
+        raise LinkMullerError("magic not found on PATH (needed for extraction)")
+    os.makedirs(out_dir, exist_ok=True)
+    spice = os.path.join(out_dir, f"{cell}.spice")
+    tcl = os.path.join(out_dir, f"extract_{cell}.tcl")
+    with open(tcl, "w") as f:
+        f.write(TCL.format(gds=os.path.abspath(gds), cell=cell, out=os.path.abspath(out_dir),
+                           spice=os.path.abspath(spice)))
+    if os.path.exists(spice):
+        os.unlink(spice)
+    rc = kit_file("libs.tech", "magic", "ihp-sg13g2.magicrc")
+    with open(os.path.join(out_dir, f"extract_{cell}.log"), "w") as log:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, os.path.abspath(tcl)], cwd=out_dir,
+                       stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, check=False)
+    if not os.path.exists(spice):
+        raise LinkMullerError(f"Magic wrote no netlist for {cell}; see {out_dir}/extract_{cell}.log")
+    return spice
+
+
+def ports(spice, cell):
+    text = open(spice).read()
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.M | re.I)
+    if not m:
+        raise LinkMullerError(f"no .subckt {cell} in {spice}")
+    return m.group(1).split()

@@ -1,0 +1,60 @@
+"""Just enough of a Liberty reader to compare tables: cells, pins, timing groups."""
+import re
+
+
+def _group_body(text, start):
+    """Text between the '{' at/after start and its matching '}'."""
+    i = text.index("{", start)
+    depth = 0
+    for k in range(i, len(text)):
+        if text[k] == "{":
+            depth += 1
+        elif text[k] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[i + 1:k]
+    raise ValueError("unbalanced Liberty group")
+
+
+def groups(text, kind):
+    """[(name, body)] of the top-level groups `kind (name) { ... }` in text."""
+    out = []
+    pos = 0
+    pat = re.compile(rf"\b{kind}\s*\(\s*\"?([^\")]*)\"?\s*\)\s*\{{")
+    while True:
+        m = pat.search(text, pos)
+        if not m:
+            return out
+        body = _group_body(text, m.start())
+        out.append((m.group(1), body))
+        pos = m.start() + len(body) + 2
+
+
+def cell(text, name):
+    for n, body in groups(text, "cell"):
+        if n == name:
+            return body
+    raise KeyError(name)
+
+
+def table(body, kind):
+    """values of table group `kind` (e.g. cell_rise) as a list of rows."""
+    for _, tb in groups(body, kind):
+        vals = re.search(r"values\s*\((.*?)\)\s*;", tb, re.S).group(1)
+        rows = re.findall(r'"([^"]*)"', vals)
+        return [[float(v) for v in r.split(",")] for r in rows]
+    return None
+
+
+def timing(cell_body, pin, related):
+    """The timing groups of output `pin` related to input `related`."""
+    for pn, pb in groups(cell_body, "pin"):
+        if pn == pin:
+            return [tb for _, tb in groups(pb, "timing")
+                    if re.search(rf'related_pin\s*:\s*"{related}"', tb)]
+    return []
+
+
+def attr(body, name):
+    m = re.search(rf"\b{name}\s*:\s*\"?([^;\"]+)\"?\s*;", body)
+    return m.group(1).strip() if m else None

@@ -1,0 +1,93 @@
+"""Characterise cells (ours, or kit cells for calibration) at the corners,
+arcs and corners in parallel; one progress line per cell and corner."""
+import os
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+
+from . import bench as B
+from . import extract
+
+
+@dataclass
+class Subject:
+    """What a bench needs of a cell: its behaviour and its extracted netlist."""
+    name: str
+    inputs: list
+    outputs: list
+    next_state: object
+    spice: str
+    ports: list = field(default_factory=list)
+
+
+@dataclass
+class Result:
+    subject: str
+    corner: str
+    arcs: dict            # arc key -> (Arc, {(i, j): (delay, tran, energy, qin)})
+    leakage: dict         # ((pin, v)..., y) -> pW
+    slews: list
+    loads: list
+
+    def capacitance(self, pin, edge, point=(1, 0)):
+        """Input capacitance (pF): the pin's charge over the swing, by default at
+        the second slew and the lightest load."""
+        vdd = B.CORNERS[self.corner].vdd
+        vals = [tab[point][3] / vdd for arc, tab in self.arcs.values() if arc.pin == pin and arc.in_edge == edge]
+        return sum(vals) / len(vals) if vals else None
+
+
+def subject_from_gds(cell, gds, work):
+    spice = extract.magic(gds, cell.name, work)
+    return Subject(cell.name, list(cell.inputs), list(cell.outputs), cell.next_state, spice,
+                   extract.ports(spice, cell.name))
+
+
+def _arc_task(args):
+    subj, corner, arc, run_dir, shape, slews, loads = args
+    b = B.Bench(run_dir, corner, subj.spice, subj.name, subj.ports)
+    return ("arc", subj.name, corner, arc, B.characterise_arc(b, subj.inputs, arc, slews, loads, shape))
+
+
+def _leak_task(args):
+    subj, corner, run_dir, states = args
+    b = B.Bench(run_dir, corner, subj.spice, subj.name, subj.ports)
+    return ("leak", subj.name, corner, None, B.leakage(b, subj.inputs, states))
+
+
+def _portable(s):
+    """The subject without its behaviour function (closures do not pickle)."""
+    return Subject(s.name, s.inputs, s.outputs, None, s.spice, s.ports)
+
+
+def characterise(subjects, corners, work, jobs=None, log=print, slews=None, loads=None, shape=None):
+    """Return {(subject, corner): Result}."""
+    jobs = jobs or os.cpu_count() or 1
+    shape = shape or B.driver_shape(os.path.join(work, "shape"))
+    ks, kl = B.kit_indices()
+    slews, loads = slews or ks, loads or kl
+    tasks = []
+    for s in subjects:
+        arcs, states, ps = B.arcs(s), B.stable_states(s), _portable(s)
+        for c in corners:
+            run_dir = os.path.join(work, s.name, c)
+            for arc in arcs:
+                tasks.append((_arc_task, (ps, c, arc, run_dir, shape, slews, loads)))
+            tasks.append((_leak_task, (ps, c, run_dir, states)))
+    results = {(s.name, c): Result(s.name, c, {}, {}, slews, loads) for s in subjects for c in corners}
+    pending = {k: sum(1 for fn, a in tasks if (a[0].name, a[1]) == k) for k in results}
+    t0 = time.time()
+    with ProcessPoolExecutor(max_workers=jobs) as ex:
+        futs = [ex.submit(fn, a) for fn, a in tasks]
+        for f in futs:
+            kind, name, corner, arc, data = f.result()
+            r = results[(name, corner)]
+            if kind == "arc":
+                r.arcs[arc.key] = (arc, data)
+            else:
+                r.leakage = data
+            pending[(name, corner)] -= 1
+            if pending[(name, corner)] == 0:
+                log(f"{name:14s} characterise {corner:5s} {len(r.arcs)} arcs x {len(slews) * len(loads)} points"
+                    f"  {time.time() - t0:.1f} s")
+    return results

@@ -1,0 +1,140 @@
+"""Extracted netlist (ngspice) against the Verilog model (Icarus) on the same
+input sequence: one input changes per step, Y is compared once settled."""
+import os
+import random
+import shutil
+import subprocess
+
+from ..characterisation import bench as B
+from ..errors import LinkMullerError
+
+PERIOD = 2.0      # ns per step: long enough to settle at the slow corner with LOAD
+EDGE = 0.05       # ns input edges
+LOAD = 0.010      # pF on Y
+
+
+def hold_cases(cell):
+    """(vector, y) pairs where the cell holds: the output depends on the state."""
+    out = []
+    for v, y, _ in B.stable_states(cell):
+        flip = cell.next_state(v, 1 - y)
+        if flip != y:          # the other state is stable too: a hold case
+            out.append((tuple(sorted(v.items())), y))
+    return out
+
+
+def coverage(cell, seq):
+    """Set of (vector, y) visited by the model on seq (seq starts on a forcing vector)."""
+    y = None
+    seen = set()
+    for v in seq:
+        n0, n1 = cell.next_state(v, 0), cell.next_state(v, 1)
+        y = n0 if n0 == n1 else (cell.next_state(v, y) if y is not None else None)
+        if y is not None:
+            seen.add((tuple(sorted(v.items())), y))
+    return seen
+
+
+def make_sequence(cell, steps=240, seed=1):
+    """A random walk, one input toggled per step, from all-zero; then patched
+    until every hold case has been visited."""
+    rng = random.Random(seed)
+    v = {p: 0 for p in cell.inputs}
+    seq = [dict(v)]
+    while len(seq) < steps:
+        p = rng.choice(cell.inputs)
+        v[p] ^= 1
+        seq.append(dict(v))
+    missing = set(hold_cases(cell)) - coverage(cell, seq)
+    for vec, y in sorted(missing):
+        path = B._path_to(cell, dict(vec), y)
+        # walk from the current vector to the path's start one input at a time
+        cur = dict(seq[-1])
+        for p in cell.inputs:
+            if cur[p] != path[0][p]:
+                cur[p] = path[0][p]
+                seq.append(dict(cur))
+        seq += [dict(w) for w in path[1:]]
+    return seq
+
+
+def write_sequence(cell, seq, path):
+    with open(path, "w") as f:
+        f.write(f"# {cell.name}: one line per step ({PERIOD} ns), inputs {' '.join(cell.inputs)}\n")
+        for v in seq:
+            f.write(" ".join(str(v[p]) for p in cell.inputs) + "\n")
+
+
+def read_sequence(cell, path):
+    seq = []
+    for ln in open(path):
+        if ln.strip() and not ln.startswith("#"):
+            seq.append(dict(zip(cell.inputs, (int(x) for x in ln.split()))))
+    return seq
+
+
+def spice_run(subject, corner, seq, run_dir):
+    """Y (0/1, or None if not settled) at the end of every step."""
+    b = B.Bench(run_dir, corner, subject.spice, subject.name, subject.ports)
+    vdd = b.corner.vdd
+    body = [ln for ln in b.header(subject.inputs) if not ln.startswith("CL")]
+    for p in subject.inputs:
+        pts = [(0.0, vdd * seq[0][p])]
+        for k in range(1, len(seq)):
+            if seq[k][p] != seq[k - 1][p]:
+                t = k * PERIOD
+                pts += [(t, vdd * seq[k - 1][p]), (t + EDGE, vdd * seq[k][p])]
+        pts.append((len(seq) * PERIOD + 1, vdd * seq[-1][p]))
+        body = [ln for ln in body if not ln.lower().startswith(f"v{p.lower()} ")]
+        body.append(f"V{p.lower()} {p.lower()} 0 PWL(" + " ".join(f"{t:.6g}n {x:.6g}" for t, x in pts) + ")")
+    body.append(f"CL y 0 {LOAD}p")
+    ctl = [".control", "set noaskquit", f"tran 0.01n {len(seq) * PERIOD:.6g}n"]
+    for k in range(len(seq)):
+        ctl += [f"meas tran y{k} find v(y) at={(k + 1) * PERIOD - 0.01:.6g}n", f'echo "RES {k} $&y{k}"']
+    rows = b.run(f"sim_vs_model", body + ctl + [".endc"])
+    ys = [None] * len(seq)
+    for k, val in rows:
+        v = float(val)
+        ys[int(k)] = 1 if v > 0.8 * vdd else (0 if v < 0.2 * vdd else None)
+    return ys
+
+
+def icarus_run(cell, verilog_model, seq, run_dir):
+    """Y at the end of every step from the Verilog model in Icarus."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise LinkMullerError(f"{tool} not found on PATH")
+    os.makedirs(run_dir, exist_ok=True)
+    out = cell.outputs[0]
+    tb = ["`timescale 1ns/10ps", "module tb;", f"\treg {', '.join(cell.inputs)};", f"\twire {out};",
+          f"\t{cell.name} dut (" + ", ".join(f".{p}({p})" for p in [out] + list(cell.inputs)) + ");",
+          "\tinitial begin"]
+    for k, v in enumerate(seq):
+        tb.append("\t\t" + " ".join(f"{p} = 1'b{v[p]};" for p in cell.inputs))
+        tb.append(f"\t\t#{PERIOD - 0.01:.2f} $display(\"RES {k} %b\", {out});")
+        tb.append("\t\t#0.01;")
+    tb += ["\t\t$finish;", "\tend", "endmodule", ""]
+    tbf = os.path.join(run_dir, "tb.v")
+    with open(tbf, "w") as f:
+        f.write("\n".join(tb))
+    exe = os.path.join(run_dir, "tb.vvp")
+    r = subprocess.run(["iverilog", "-o", exe, tbf, verilog_model], capture_output=True, text=True)
+    if r.returncode != 0:
+        raise LinkMullerError(f"iverilog failed: {r.stderr.strip()[:500]}")
+    r = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True)
+    ys = [None] * len(seq)
+    for ln in r.stdout.splitlines():
+        if ln.startswith("RES "):
+            _, k, val = ln.split()
+            ys[int(k)] = int(val) if val in "01" else None
+    return ys
+
+
+def compare(cell, seq, spice_ys, model_ys):
+    """[description] of every step where the two disagree."""
+    bad = []
+    for k, (s, m) in enumerate(zip(spice_ys, model_ys)):
+        if s is None or m is None or s != m:
+            ins = " ".join(f"{p}={seq[k][p]}" for p in cell.inputs)
+            bad.append(f"t={(k + 1) * PERIOD:.1f} ns {ins}: extracted Y={s} model Y={m}")
+    return bad

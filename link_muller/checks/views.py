@@ -1,0 +1,110 @@
+"""Checks on the views: LEF against the layout, OpenSTA/OpenROAD/Yosys reading
+them, one Liberty arc re-simulated from scratch."""
+import os
+import re
+import shutil
+import subprocess
+
+import klayout.db as db
+
+from ..characterisation import bench as B
+from ..characterisation import libread
+from ..errors import LinkMullerError
+from ..technology import kit_file
+from ..views import lef
+
+
+def lef_vs_layout(lef_text, layout, top, cell):
+    """[problem] where a LEF pin's PORT differs from the layout's Metal1 of that net."""
+    ports = lef.read_ports(lef_text).get(cell.name)
+    if ports is None:
+        return [f"{cell.name}: no MACRO in the LEF"]
+    nets, _ = lef.net_metal1(layout, top)
+    dbu = layout.dbu
+    bad = []
+    for pin in cell.pins:
+        rects = ports.get(pin, [])
+        reg = db.Region()
+        for x1, y1, x2, y2 in rects:
+            reg.insert(db.Box(round(x1 / dbu), round(y1 / dbu), round(x2 / dbu), round(y2 / dbu)))
+        diff = reg.merged() ^ nets.get(pin, db.Region())
+        if not rects or not diff.is_empty():
+            bad.append(f"{cell.name}.{pin}: LEF port differs from the layout by {diff.area() * dbu * dbu:.4f} um2")
+    return bad
+
+
+def _run(cmd, script, run_dir, name):
+    if shutil.which(cmd[0]) is None:
+        raise LinkMullerError(f"{cmd[0]} not found on PATH")
+    os.makedirs(run_dir, exist_ok=True)
+    path = os.path.join(run_dir, name)
+    with open(path, "w") as f:
+        f.write(script)
+    r = subprocess.run(cmd + [path], capture_output=True, text=True, cwd=run_dir, timeout=300)
+    return r.returncode, r.stdout + r.stderr
+
+
+def sta_arcs(lib_path, cells, run_dir):
+    """{cell: set of 'A->Y ^->^'} as OpenSTA reads them from the Liberty; raises on errors."""
+    lib = re.search(r"library\s*\(\s*(\S+?)\s*\)", open(lib_path).read()).group(1)
+    script = f"read_liberty {os.path.abspath(lib_path)}\n" + "".join(
+        f"puts \"CELL {c}\"\nreport_lib_cell {lib}/{c}\n" for c in cells) + "exit\n"
+    rc, out = _run(["sta", "-no_init", "-no_splash", "-exit"], script, run_dir, "read_lib.tcl")
+    if rc != 0 or re.search(r"^(Error|Warning)", out, re.M):
+        raise LinkMullerError(f"OpenSTA on {lib_path}: {out.strip()[-600:]}")
+    arcs, cur, pair = {}, None, None
+    for ln in out.splitlines():
+        s = ln.strip()
+        if s.startswith("CELL "):
+            cur = s.split()[1]
+            arcs[cur] = set()
+        elif cur and pair and re.fullmatch(r"[\^v] -> [\^v]", s):
+            arcs[cur].add(f"{pair} {s.replace(' ', '')}")
+        elif re.fullmatch(r"\S+ -> \S+", s):
+            pair = s.replace(" ", "")
+    return arcs
+
+
+def openroad_masters(lef_path, run_dir):
+    """{macro: (width um, height um, terminals)} as OpenROAD reads our LEF beside the kit's."""
+    script = (f"read_lef {kit_file('libs.ref', 'sg13g2_stdcell', 'lef', 'sg13g2_tech.lef')}\n"
+              f"read_lef {kit_file('libs.ref', 'sg13g2_stdcell', 'lef', 'sg13g2_stdcell.lef')}\n"
+              f"read_lef {os.path.abspath(lef_path)}\n"
+              "foreach lib [[ord::get_db] getLibs] { if {[string match *link_muller* [$lib getName]]} {"
+              " foreach m [$lib getMasters] { puts \"MASTER [$m getName] [$m getWidth] [$m getHeight] "
+              "[llength [$m getMTerms]] [[$m getSite] getName]\" } } }\nexit\n")
+    rc, out = _run(["openroad", "-no_init", "-no_splash", "-exit"], script, run_dir, "read_lef.tcl")
+    ours = [ln for ln in out.splitlines()
+            if re.search(r"(ERROR|WARNING)", ln) and re.search(r"link_muller|\blm_\w+", ln)]
+    if rc != 0 or ours:
+        raise LinkMullerError(f"OpenROAD on {lef_path}: {out.strip()[-600:]}")
+    out_d = {}
+    for ln in out.splitlines():
+        if ln.startswith("MASTER "):
+            _, n, w, h, t, site = ln.split()[:6]
+            out_d[n] = (int(w) / 1000, int(h) / 1000, int(t), site)
+    return out_d
+
+
+def yosys_reads(lib_path, blackbox_v):
+    r = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {lib_path}; read_verilog {blackbox_v}; stat"],
+                       capture_output=True, text=True, env=dict(os.environ, TMPDIR="/tmp"))
+    return r.returncode == 0 and "ERROR" not in r.stdout + r.stderr, (r.stdout + r.stderr)[-400:]
+
+
+def liberty_value(lib_text, cell, pin_from, table_name, i, j):
+    body = libread.cell(lib_text, cell)
+    for tg in libread.timing(body, "Y", pin_from):
+        t = libread.table(tg, table_name)
+        if t:
+            return t[i][j]
+    raise KeyError(f"{cell} {pin_from} {table_name}")
+
+
+def resimulate(subject, corner, arc, slew, load, run_dir):
+    """(delay, transition) in ns of one arc at one point, in a fresh bench."""
+    shape = B.driver_shape(os.path.join(run_dir, "shape"))
+    b = B.Bench(run_dir, corner, subject.spice, subject.name, subject.ports)
+    res = B.characterise_arc(b, subject.inputs, arc, [slew], [load], shape)
+    d, t, _, _ = res[(0, 0)]
+    return d, t

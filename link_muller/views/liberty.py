@@ -1,0 +1,170 @@
+"""Liberty, one file per corner, in the kit's units and thresholds, from our
+own ngspice characterisation.  A C-element keeps state, so each cell carries a
+statetable with an internal node (as the kit does for sg13g2_lgcp_1) and Y's
+state_function reads that node."""
+import itertools
+
+from ..characterisation.bench import CORNERS
+
+
+def fmt(v):
+    return f"{v:.5g}"
+
+
+def _row(vals):
+    return '"' + ", ".join(fmt(v) for v in vals) + '"'
+
+
+def _table(kind, template, slews, loads, vals, ind):
+    lines = [f"{ind}{kind} ({template}) {{",
+             f'{ind}  index_1 ("{", ".join(fmt(s) for s in slews)}");',
+             f'{ind}  index_2 ("{", ".join(fmt(c) for c in loads)}");',
+             f"{ind}  values ( \\"]
+    rows = [_row(r) for r in vals]
+    lines += [f"{ind}    {r}, \\" for r in rows[:-1]] + [f"{ind}    {rows[-1]} \\", f"{ind}  );", f"{ind}}}"]
+    return lines
+
+
+def _grid(tab, k, ni, nj):
+    return [[tab[(i, j)][k] for j in range(nj)] for i in range(ni)]
+
+
+def header(lib_name, corner, max_tran, max_cap):
+    c = CORNERS[corner]
+    return f"""library ({lib_name}) {{
+  comment : "link-muller: asynchronous cells for IHP SG13G2, characterised with ngspice on Magic-extracted netlists";
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0.006;
+  default_input_pin_cap : 0.006;
+  default_leakage_power_density : 0;
+  default_max_capacitance : {fmt(max_cap)};
+  default_max_fanout : 8;
+  default_max_transition : {fmt(max_tran)};
+  default_output_pin_cap : 0;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  nom_process : 1;
+  nom_temperature : {fmt(c.temp)};
+  nom_voltage : {fmt(c.vdd)};
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  operating_conditions ({lib_name}) {{
+    process : 1;
+    temperature : {fmt(c.temp)};
+    voltage : {fmt(c.vdd)};
+  }}
+  default_operating_conditions : {lib_name};"""
+
+
+def templates(slews, loads):
+    s = ", ".join(fmt(v) for v in slews)
+    l = ", ".join(fmt(v) for v in loads)
+    return f"""  lu_table_template (TIMING_DELAY_7x7ds1) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{s}");
+    index_2 ("{l}");
+  }}
+  power_lut_template (POWER_7x7ds1) {{
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{s}");
+    index_2 ("{l}");
+  }}"""
+
+
+def statetable(cell):
+    """Rows of the statetable from the cell's next-state function."""
+    rows = []
+    for vals in itertools.product((0, 1), repeat=len(cell.inputs)):
+        v = dict(zip(cell.inputs, vals))
+        n0, n1 = cell.next_state(v, 0), cell.next_state(v, 1)
+        ins = " ".join("H" if x else "L" for x in vals)
+        if n0 == n1:
+            rows.append(f"{ins} : - : {'H' if n0 else 'L'}")
+        elif (n0, n1) == (0, 1):
+            rows.append(f"{ins} : - : N")
+        else:
+            rows.append(f"{ins} : L : H")
+            rows.append(f"{ins} : H : L")
+    return rows
+
+
+def _when(vec, y, out):
+    terms = [k if v else f"!{k}" for k, v in vec] + [out if y else f"!{out}"]
+    return "&".join(terms)
+
+
+def cell_group(cell, area, result):
+    out = cell.outputs[0]
+    ni, nj = len(result.slews), len(result.loads)
+    leak = result.leakage
+    L = [f"  cell ({cell.name}) {{",
+         f"    area : {fmt(area)};",
+         f'    cell_footprint : "{cell.name.rsplit("_", 1)[0]}";',
+         f"    cell_leakage_power : {fmt(sum(leak.values()) / len(leak))};"]
+    for (vec, y), pw in sorted(leak.items()):
+        L += ["    leakage_power () {", f"      value : {fmt(pw)};", f'      when : "{_when(vec, y, out)}";', "    }"]
+    rows = statetable(cell)
+    L.append(f'    statetable ("{" ".join(cell.inputs)}", "IQ") {{')
+    L.append('      table : "' + ",\\\n               ".join(rows) + '";')
+    L += ["    }", "    pin (IQ) {", '      direction : "internal";', '      internal_node : "IQ";', "    }"]
+    L += [f"    pin ({out}) {{", '      direction : "output";', f"      min_capacitance : {fmt(result.loads[0])};",
+          f"      max_capacitance : {fmt(result.loads[-1])};", '      state_function : "IQ";']
+    for pin in cell.inputs:
+        arcs = [(a, t) for a, t in result.arcs.values() if a.pin == pin]
+        if not arcs:
+            continue
+        same = {a.in_edge == a.out_edge for a, _ in arcs}
+        sense = "non_unate" if len(same) == 2 else ("positive_unate" if same == {True} else "negative_unate")
+        L += ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {sense};",
+              "        timing_type : combinational;"]
+        for a, t in sorted(arcs, key=lambda x: x[0].out_edge, reverse=True):
+            e = a.out_edge
+            L += _table(f"cell_{e}", "TIMING_DELAY_7x7ds1", result.slews, result.loads, _grid(t, 0, ni, nj), "        ")
+            L += _table(f"{e}_transition", "TIMING_DELAY_7x7ds1", result.slews, result.loads,
+                        _grid(t, 1, ni, nj), "        ")
+        L.append("      }")
+        L += ["      internal_power () {", f'        related_pin : "{pin}";']
+        for a, t in sorted(arcs, key=lambda x: x[0].out_edge, reverse=True):
+            L += _table(f"{a.out_edge}_power", "POWER_7x7ds1", result.slews, result.loads, _grid(t, 2, ni, nj),
+                        "        ")
+        L.append("      }")
+    L.append("    }")
+    for pin in cell.inputs:
+        cr, cf = result.capacitance(pin, "rise"), result.capacitance(pin, "fall")
+        vals = [v for v in (cr, cf) if v is not None]
+        L += [f"    pin ({pin}) {{", '      direction : "input";', f"      max_transition : {fmt(result.slews[-1])};",
+              f"      capacitance : {fmt(sum(vals) / len(vals))};"]
+        if cr is not None:
+            L.append(f"      rise_capacitance : {fmt(cr)};")
+        if cf is not None:
+            L.append(f"      fall_capacitance : {fmt(cf)};")
+        L.append("    }")
+    L.append("  }")
+    return "\n".join(L)
+
+
+def library(lib_name, corner, cells_areas_results):
+    """cells_areas_results: [(cell, area_um2, Result)] all at `corner`."""
+    first = cells_areas_results[0][2]
+    parts = [header(lib_name, corner, first.slews[-1], first.loads[-1]), templates(first.slews, first.loads)]
+    parts += [cell_group(c, a, r) for c, a, r in cells_areas_results]
+    return "\n".join(parts) + "\n}\n"
+
+
+def file_name(corner):
+    return f"link_muller_{CORNERS[corner].tag}.lib"

@@ -19,19 +19,34 @@ creates a virtual environment in `build/venv` from `requirements.txt`
 
 | target | makes | time (8 cores / 2 cores) |
 |---|---|---|
-| `make` | `build/lib/gds/<cell>.gds`, `build/lib/cdl/<cell>.cdl`, `build/lib/link_muller.{gds,cdl}` | 10 s the first time (venv), then 0.1 s |
-| `make test` | checks, one line per cell and check with result and time; run folders in `build/test/` | 40 s / 75 s |
+| `make` | every cell and view in `build/lib/`: `gds/<cell>.gds`, `cdl/<cell>.cdl`, `link_muller.{gds,cdl,lef,v}`, `link_muller_blackbox.v`, `link_muller_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` | 20 s / 40 s the first time (venv), then 9 s / 28 s |
+| `make test` | every check, one line per cell and check with result and time; run folders in `build/test/` | 30 s / 75 s |
+| `make library` | copies the built LEF, Liberty and Verilog into `library/` (committed; `make test` fails if they are stale) | as `make` |
+| `make report` | `reports/characterisation.md`: our cells beside the kit-only C-element, and the bench's calibration | 7 s |
+| `make vectors` | `tests/cases/<cell>.vec`, the input sequences of the extracted-vs-model check | 1 s |
 | `make png` | `build/lib/png/<cell>.png`, a picture of each cell's layout | 2 s |
 | `make list` | the cell names | |
 | `make clean` | removes `build/` | |
 
-`make test` runs on `nproc` workers.
+`make` and `make test` run on `nproc` parallel jobs. Tools used where the
+machine has them: KLayout (DRC, LVS, layout), Magic (extraction), ngspice 45,
+Icarus Verilog, Yosys, OpenSTA, OpenROAD.
+
+## Using the library
+
+The committed views in `library/` are what a design needs:
+`link_muller.lef` (read after the kit's `sg13g2_tech.lef` and
+`sg13g2_stdcell.lef`), `link_muller_<corner>.lib` (OpenSTA, OpenROAD, Yosys
+`read_liberty -lib`), `link_muller.v` (simulation models: UDPs with a hold
+state and `specify` paths, for Icarus) and `link_muller_blackbox.v` (for
+Yosys, which reads no UDPs: instantiate the cells by name). The GDS comes from
+`make` (`build/lib/link_muller.gds`).
 
 ## Cells
 
 | cell | function | size | transistors |
 |---|---|---|---|
-| `lm_c2_1` | 2-input C-element: Y rises when A=B=1, falls when A=B=0, holds otherwise | 8 sites, 3.84 x 3.78 um = 14.52 um2 | 12 |
+| `lm_c2_1` | 2-input C-element: Y rises when A=B=1, falls when A=B=0, holds otherwise | 8 sites, 3.84 x 3.78 um = 14.52 um2 (0.62 of the kit-only loop) | 12 |
 
 `lm_c2_1` is the static 12-transistor form: an inverting majority gate
 `X = !(A·B + (A+B)·Y)` (5 nmos + 5 pmos) and an output inverter `Y = !X` that
@@ -86,6 +101,42 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    strap of the feedback stack's inner node cut (LVS); Activ stretched to the
    cell edge, clean alone but caught in the abutment array; a kit cell renamed
    (and mirrored) caught by the XOR.
+6. Views: the committed LEF and Liberty equal the regenerated ones; every LEF
+   pin port is exactly the layout's Metal1 of its net (a pin moved in the LEF is
+   caught); OpenROAD reads the LEF beside the kit's (a wrong SITE is caught);
+   OpenSTA reads each corner's Liberty and reports exactly the arcs the cell's
+   behaviour allows (a missing arc is caught); Yosys reads each Liberty.
+7. Silicon against model: the extracted netlist (Magic, with parasitic
+   capacitance) simulated in ngspice at typical and slow on the sequence in
+   `tests/cases/<cell>.vec` (at least 200 single-input changes, every hold case)
+   gives the same settled Y as the Verilog model in Icarus; the model with its
+   hold state removed is caught.
+8. One arc per cell, picked by a seeded draw, re-simulated from scratch at a
+   table point off the first index, lands within 10% of the committed Liberty;
+   the same with the Liberty delay halved is caught.
+9. The bench itself: the kit's `sg13g2_inv_1`, extracted and characterised the
+   same way, lands within 10% of the kit's Liberty on every point compared (7
+   slews x the 6 loads from 23.4 fF up, at typical and slow); a bench with plain
+   linear ramps misses by up to 17% and is caught.
+
+## Characterisation
+
+Our own ngspice harness (`link_muller/characterisation/`), because no packaged
+characteriser handles a C-element: for each arc it walks the cell into the
+state the arc needs (from a vector that forces the output, one input at a
+time), then moves the related input and measures delay (50%), output slew
+(20-80%), internal energy and input charge on the Magic-extracted netlist, on
+the kit's 7x7 slew/load axes, at typical (1.20 V, 25 C), slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) with `cornerMOSlv.lib`. Input edges have the shape of
+a kit inverter's output (measured at run time), scaled to each slew; linear
+ramps missed the kit by up to 19%. All points of an arc run in one ngspice
+process; arcs and corners run in parallel. The Liberty models the C-element
+with a `statetable` and an internal node `IQ`, `Y` carrying
+`state_function : "IQ"`, as the kit does for `sg13g2_lgcp_1`.
+
+`reports/characterisation.md` compares `lm_c2_1` with the gate loop that Yosys
+builds from the kit (nand2 + o21ai + nand2, 23.6 um2), simulated by the same
+bench.
 
 ## Pictures
 
