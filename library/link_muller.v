@@ -27,7 +27,7 @@ endprimitive
 //*****************************************************************
 //   library          : link_muller (IHP SG13G2)
 //   module name      : lm_c2_1
-//   cell_description : 2-input symmetric Muller C-element, static 12T
+//   cell_description : 2-input symmetric Muller C-element, static, drive 1
 //*****************************************************************
 
 module lm_c2_1 (Y, A, B);
@@ -42,6 +42,226 @@ module lm_c2_1 (Y, A, B);
 	specify
 		(A => Y) = (0.0, 0.0);
 		(B => Y) = (0.0, 0.0);
+	endspecify
+
+endmodule
+`endcelldefine
+
+
+primitive lm_c2_2_udp (Y, A, B);
+	output Y;
+	reg Y;
+	input A, B;
+
+	table
+	//	A B : Y : Y+
+		0 0 : 0 : -;
+		0 0 : 1 : 0;
+		0 0 : x : 0;
+		0 1 : 0 : -;
+		0 1 : 1 : -;
+		0 x : 0 : -;
+		1 0 : 0 : -;
+		1 0 : 1 : -;
+		1 1 : 0 : 1;
+		1 1 : 1 : -;
+		1 1 : x : 1;
+		1 x : 1 : -;
+		x 0 : 0 : -;
+		x 1 : 1 : -;
+	endtable
+endprimitive
+
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   library          : link_muller (IHP SG13G2)
+//   module name      : lm_c2_2
+//   cell_description : 2-input symmetric Muller C-element, static, drive 2
+//*****************************************************************
+
+module lm_c2_2 (Y, A, B);
+
+	output Y;
+	input A, B;
+
+	// Function: holds its state while the inputs disagree
+	lm_c2_2_udp u0 (Y, A, B);
+
+	// Timing
+	specify
+		(A => Y) = (0.0, 0.0);
+		(B => Y) = (0.0, 0.0);
+	endspecify
+
+endmodule
+`endcelldefine
+
+
+primitive lm_c2r_1_udp (Y, A, B, RESET_B);
+	output Y;
+	reg Y;
+	input A, B, RESET_B;
+
+	table
+	//	A B RESET_B : Y : Y+
+		0 0 0 : 0 : -;
+		0 0 0 : 1 : 0;
+		0 0 0 : x : 0;
+		0 0 1 : 0 : -;
+		0 0 1 : 1 : 0;
+		0 0 1 : x : 0;
+		0 0 x : 0 : -;
+		0 0 x : 1 : 0;
+		0 0 x : x : 0;
+		0 1 0 : 0 : -;
+		0 1 0 : 1 : 0;
+		0 1 0 : x : 0;
+		0 1 1 : 0 : -;
+		0 1 1 : 1 : -;
+		0 1 x : 0 : -;
+		0 x 0 : 0 : -;
+		0 x 0 : 1 : 0;
+		0 x 0 : x : 0;
+		0 x 1 : 0 : -;
+		0 x x : 0 : -;
+		1 0 0 : 0 : -;
+		1 0 0 : 1 : 0;
+		1 0 0 : x : 0;
+		1 0 1 : 0 : -;
+		1 0 1 : 1 : -;
+		1 0 x : 0 : -;
+		1 1 0 : 0 : -;
+		1 1 0 : 1 : 0;
+		1 1 0 : x : 0;
+		1 1 1 : 0 : 1;
+		1 1 1 : 1 : -;
+		1 1 1 : x : 1;
+		1 x 0 : 0 : -;
+		1 x 0 : 1 : 0;
+		1 x 0 : x : 0;
+		1 x 1 : 1 : -;
+		x 0 0 : 0 : -;
+		x 0 0 : 1 : 0;
+		x 0 0 : x : 0;
+		x 0 1 : 0 : -;
+		x 0 x : 0 : -;
+		x 1 0 : 0 : -;
+		x 1 0 : 1 : 0;
+		x 1 0 : x : 0;
+		x 1 1 : 1 : -;
+		x x 0 : 0 : -;
+		x x 0 : 1 : 0;
+		x x 0 : x : 0;
+	endtable
+endprimitive
+
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   library          : link_muller (IHP SG13G2)
+//   module name      : lm_c2r_1
+//   cell_description : 2-input C-element with active-low reset (forces Y=0), static
+//*****************************************************************
+
+module lm_c2r_1 (Y, A, B, RESET_B);
+
+	output Y;
+	input A, B, RESET_B;
+
+	// Function: holds its state while the inputs disagree
+	lm_c2r_1_udp u0 (Y, A, B, RESET_B);
+
+	// Timing
+	specify
+		(A => Y) = (0.0, 0.0);
+		(B => Y) = (0.0, 0.0);
+		(RESET_B => Y) = (0.0, 0.0);
+	endspecify
+
+endmodule
+`endcelldefine
+
+
+primitive lm_c2s_1_udp (Y, A, B, SET_B);
+	output Y;
+	reg Y;
+	input A, B, SET_B;
+
+	table
+	//	A B SET_B : Y : Y+
+		0 0 0 : 0 : 1;
+		0 0 0 : 1 : -;
+		0 0 0 : x : 1;
+		0 0 1 : 0 : -;
+		0 0 1 : 1 : 0;
+		0 0 1 : x : 0;
+		0 1 0 : 0 : 1;
+		0 1 0 : 1 : -;
+		0 1 0 : x : 1;
+		0 1 1 : 0 : -;
+		0 1 1 : 1 : -;
+		0 1 x : 1 : -;
+		0 x 0 : 0 : 1;
+		0 x 0 : 1 : -;
+		0 x 0 : x : 1;
+		0 x 1 : 0 : -;
+		1 0 0 : 0 : 1;
+		1 0 0 : 1 : -;
+		1 0 0 : x : 1;
+		1 0 1 : 0 : -;
+		1 0 1 : 1 : -;
+		1 0 x : 1 : -;
+		1 1 0 : 0 : 1;
+		1 1 0 : 1 : -;
+		1 1 0 : x : 1;
+		1 1 1 : 0 : 1;
+		1 1 1 : 1 : -;
+		1 1 1 : x : 1;
+		1 1 x : 0 : 1;
+		1 1 x : 1 : -;
+		1 1 x : x : 1;
+		1 x 0 : 0 : 1;
+		1 x 0 : 1 : -;
+		1 x 0 : x : 1;
+		1 x 1 : 1 : -;
+		1 x x : 1 : -;
+		x 0 0 : 0 : 1;
+		x 0 0 : 1 : -;
+		x 0 0 : x : 1;
+		x 0 1 : 0 : -;
+		x 1 0 : 0 : 1;
+		x 1 0 : 1 : -;
+		x 1 0 : x : 1;
+		x 1 1 : 1 : -;
+		x 1 x : 1 : -;
+		x x 0 : 0 : 1;
+		x x 0 : 1 : -;
+		x x 0 : x : 1;
+	endtable
+endprimitive
+
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   library          : link_muller (IHP SG13G2)
+//   module name      : lm_c2s_1
+//   cell_description : 2-input C-element with active-low set (forces Y=1), static
+//*****************************************************************
+
+module lm_c2s_1 (Y, A, B, SET_B);
+
+	output Y;
+	input A, B, SET_B;
+
+	// Function: holds its state while the inputs disagree
+	lm_c2s_1_udp u0 (Y, A, B, SET_B);
+
+	// Timing
+	specify
+		(A => Y) = (0.0, 0.0);
+		(B => Y) = (0.0, 0.0);
+		(SET_B => Y) = (0.0, 0.0);
 	endspecify
 
 endmodule

@@ -5,3 +5,21 @@ module lm_c2_1 (Y, A, B);
 	output Y;
 	input A, B;
 endmodule
+
+(* blackbox *)
+module lm_c2_2 (Y, A, B);
+	output Y;
+	input A, B;
+endmodule
+
+(* blackbox *)
+module lm_c2r_1 (Y, A, B, RESET_B);
+	output Y;
+	input A, B, RESET_B;
+endmodule
+
+(* blackbox *)
+module lm_c2s_1 (Y, A, B, SET_B);
+	output Y;
+	input A, B, SET_B;
+endmodule

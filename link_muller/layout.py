@@ -13,6 +13,7 @@ import klayout.db as db
 
 from . import pcells
 from .errors import LinkMullerError
+from .netlist import BREAK
 from .pcells import rect, wire
 from .technology import snap, snap_up, tech
 
@@ -91,52 +92,79 @@ def _needs_contact(cell, net):
 
 
 class Frame:
-    """x positions of diffusion columns c0..ck and gates g0..g(k-1)."""
+    """x positions of diffusion columns c0..ck and gates g0..g(m); a BREAK in the
+    recipe ends one diffusion strip (its last column) and starts the next."""
 
     def __init__(self, cell, plan):
         t = tech()
         r = t.r
         rec = cell.recipe
         self.cell = cell
-        self.n_nets = _chain(cell, [c[0] for c in rec.columns], "n")
-        self.p_nets = _chain(cell, [c[1] for c in rec.columns], "p")
-        ng = len(rec.columns)
+        strips, cur = [], []
+        for col in rec.columns:
+            if col == BREAK:
+                if not cur:
+                    raise LinkMullerError(f"{cell.name}: empty diffusion strip in the recipe")
+                strips.append(cur)
+                cur = []
+            else:
+                cur.append(col)
+        if not cur:
+            raise LinkMullerError(f"{cell.name}: the recipe ends with a break")
+        strips.append(cur)
+        self.gates = [col for st in strips for col in st]
+        self.n_nets, self.p_nets, self.ends = [], [], set()
+        for st in strips:
+            self.ends.add(len(self.n_nets))
+            self.n_nets += _chain(cell, [c[0] for c in st], "n")
+            self.p_nets += _chain(cell, [c[1] for c in st], "p")
+            self.ends.add(len(self.n_nets) - 1)
+        # gate i sits between columns left[i] and left[i] + 1
+        self.left, k = [], 0
+        for st in strips:
+            for i in range(len(st)):
+                self.left.append(k + i)
+            k += len(st) + 1
         self.lengths = []
-        for i, (n, p) in enumerate(rec.columns):
+        for i, (n, p) in enumerate(self.gates):
             ln, lp = cell.device(n).l, cell.device(p).l
             if abs(ln - lp) > 1e-9:
                 raise LinkMullerError(f"{cell.name}: gate column {i} mixes L={ln} and L={lp}")
             self.lengths.append(ln)
+        ncol = len(self.n_nets)
         self.contacted = []
-        for j in range(ng + 1):
-            inner = 0 < j < ng
+        for j in range(ncol):
             need = _needs_contact(cell, self.n_nets[j]) or _needs_contact(cell, self.p_nets[j])
-            self.contacted.append(need or not inner)
+            self.contacted.append(need or j in self.ends)
         a, f, c = r("Cnt_a"), r("Cnt_f"), r("Cnt_c")
         x = 0.0
         self.col_x, self.gate_x = [], []
-        for j in range(ng + 1):
+        gi = 0
+        for j in range(ncol):
             extra = rec.extra_space.get(j, 0.0)
-            if j == 0:
-                self.activ_left = x
+            first, last = j in self.ends and (j == 0 or j - 1 in self.ends), j in self.ends and not (
+                j == 0 or j - 1 in self.ends)
+            if first:
+                if j > 0:
+                    x += r("Act_b") + extra
+                else:
+                    self.activ_left = x
                 x += c + a / 2
                 self.col_x.append(x)
                 x += a / 2 + f
             elif self.contacted[j]:
                 x += f + extra + a / 2
                 self.col_x.append(x)
-                x += a / 2 + f
-                if j == ng:
-                    x -= f
-                    x += c
+                x += a / 2 + (c if last else f)
             else:
                 gap = r("Gat_b") + extra
                 self.col_x.append(x + gap / 2)
                 x += gap
-            if j < ng:
-                L = self.lengths[j]
+            if not last:
+                L = self.lengths[gi]
                 self.gate_x.append(x + L / 2)
                 x += L
+                gi += 1
         self.activ_right = x
         row_len = self.activ_right - self.activ_left
         self.sites = math.ceil((row_len + r("Act_b")) / t.site_w - 1e-9)
@@ -161,15 +189,15 @@ class Frame:
 
 def _activ_span(frame, i):
     """x extent of gate i's Activ: to the middle of each neighbouring column, or
-    to the Activ end at the row's ends."""
+    to the Activ end at a strip's ends."""
     r = tech().r
     a, c, ext = r("Cnt_a"), r("Cnt_c"), r("Act_c")
-    ng = len(frame.gate_x)
+    jl, jr = frame.left[i], frame.left[i] + 1
     gl = frame.gate_x[i] - frame.lengths[i] / 2
     gr = frame.gate_x[i] + frame.lengths[i] / 2
     # A wider device's Activ keeps Act_c of drain/source beyond its gate all along.
-    x1 = min(frame.col_x[i], gl - ext) if i > 0 else frame.col_x[0] - a / 2 - c
-    x2 = max(frame.col_x[i + 1], gr + ext) if i < ng - 1 else frame.col_x[ng] + a / 2 + c
+    x1 = frame.col_x[jl] - a / 2 - c if jl in frame.ends else min(frame.col_x[jl], gl - ext)
+    x2 = frame.col_x[jr] + a / 2 + c if jr in frame.ends else max(frame.col_x[jr], gr + ext)
     return x1, x2
 
 
@@ -184,7 +212,7 @@ def build(cell, layout=None):
         layout = db.Layout()
         layout.dbu = 0.001
     top = layout.create_cell(cell.name)
-    devs = cell.recipe.columns
+    devs = frame.gates
     ng = len(devs)
     n_top, p_bot = [], []
     for i, (nn, pn) in enumerate(devs):
@@ -209,12 +237,14 @@ def build(cell, layout=None):
     pitch = a + b
     frame.n_stripe, frame.p_stripe = {}, {}
     frame.contacts = {}  # (column, 'n'|'p') -> (net, [contact centres])
-    for j in range(ng + 1):
+    for j in range(len(frame.col_x)):
         if not frame.contacted[j]:
             continue
         x = frame.col_x[j]
-        neigh = [i for i in (j - 1, j) if 0 <= i < ng]
+        neigh = [i for i in range(ng) if frame.left[i] in (j - 1, j)]
         for kind, net in (("n", frame.n_nets[j]), ("p", frame.p_nets[j])):
+            if j not in frame.ends and not _needs_contact(cell, net):
+                continue  # a series node: the column is spaced for its twin's contact only
             if kind == "n":
                 lo = plan.n_cont_lo
                 hi = min(n_top[i] for i in neigh) - c - a
@@ -239,6 +269,18 @@ def build(cell, layout=None):
                 rect(top, "Metal1", x - a / 2, y1, x + a / 2, t.row_h)
             (frame.n_stripe if kind == "n" else frame.p_stripe)[j] = (snap((y1 + y2) / 2), net)
 
+    for i, j, lo, hi in cell.recipe.poly_straps:
+        half = a / 2 + r("Cnt_d")
+        rect(top, "GatPoly", frame.gate_x[i] - frame.lengths[i] / 2, plan.tracks[lo] - half,
+             frame.gate_x[j] + frame.lengths[j] / 2, plan.tracks[hi] + half)
+    for net, cols, kind in cell.recipe.low_straps:
+        stripes = frame.n_stripe if kind == "n" else frame.p_stripe
+        ys = [frame.contacts[(k, kind)][1] for k in cols]
+        y = (ys[0][0][1] if kind == "n" else ys[0][-1][1])
+        for k in cols:
+            if stripes.get(k, (None, None))[1] != net:
+                raise LinkMullerError(f"{cell.name}: low strap {net} at column {k} finds {stripes.get(k)}")
+        rect(top, "Metal1", frame.col_x[cols[0]] - a / 2, y - a / 2, frame.col_x[cols[-1]] + a / 2, y + a / 2)
     for gc in cell.recipe.gate_contacts:
         if not 0 <= gc.gate < ng:
             raise LinkMullerError(f"{cell.name}: gate contact on missing gate {gc.gate}")

@@ -3,6 +3,8 @@ from dataclasses import dataclass, field
 
 from .errors import LinkMullerError
 
+BREAK = "|"   # in Recipe.columns: end one diffusion strip, start another
+
 
 @dataclass(frozen=True)
 class Mos:
@@ -42,12 +44,17 @@ class GateContact:
 @dataclass
 class Recipe:
     """Placement: gate columns left to right, each an (nmos, pmos) pair of device
-    names sharing one GatPoly line; extra spacing (um) before a diffusion column;
-    gate contacts; Metal1 routes."""
+    names sharing one GatPoly line, or BREAK between diffusion strips; extra
+    spacing (um) before a diffusion column; gate contacts; Metal1 routes."""
     columns: list
     gate_contacts: list
     routes: list
     extra_space: dict = field(default_factory=dict)
+    # GatPoly joining gate lines i..j across the band between two tracks, so one
+    # gate net reaches several columns without Metal1: (i, j, track_lo, track_hi)
+    poly_straps: list = field(default_factory=list)
+    # Metal1 at the diffusion-contact level (below the T2 straps): (net, [columns], 'n'|'p')
+    low_straps: list = field(default_factory=list)
 
 
 @dataclass
@@ -83,7 +90,7 @@ class Cell:
                 raise LinkMullerError(f"{self.name}.{d.name}: L={d.l} um below the kit's minimum {lmin} um")
             if d.w < wmin - 1e-9:
                 raise LinkMullerError(f"{self.name}.{d.name}: W={d.w} um below the kit's minimum Activ width {wmin} um")
-        placed = [n for col in self.recipe.columns for n in col if n]
+        placed = [n for col in self.recipe.columns if col != BREAK for n in col if n]
         missing = {d.name for d in self.devices} - set(placed)
         if missing:
             raise LinkMullerError(f"{self.name}: devices not placed by the recipe: {sorted(missing)}")

@@ -6,7 +6,8 @@ import time
 
 from . import cells, library
 from .characterisation import bench as B
-from .characterisation import calibrate, kitloop, run
+from .characterisation import calibrate, kitloop, libread, run
+from .views.liberty import CONTROL_ARCS, file_name
 
 REF_SLEW, REF_LOAD = 0.0966, 0.010   # ns, pF: the kit's second slew index, 10 fF
 
@@ -17,11 +18,13 @@ def _figures(r):
     tr = {"rise": [], "fall": []}
     e = []
     for arc, tab in r.arcs.values():
+        if arc.pin in CONTROL_ARCS:
+            continue  # data arcs only; set/reset arcs are in the Liberty
         delay, tran, energy, _ = tab[(0, 0)]
         d[arc.out_edge].append(delay)
         tr[arc.out_edge].append(tran)
         e.append(energy + (REF_LOAD * vdd * vdd if arc.out_edge == "rise" else 0.0))
-    caps = [c for p in r.arcs and {a.pin for a, _ in r.arcs.values()} for edge in ("rise", "fall")
+    caps = [c for p in {a.pin for a, _ in r.arcs.values()} - set(CONTROL_ARCS) for edge in ("rise", "fall")
             for c in [r.capacitance(p, edge, (0, 0))] if c is not None]
     avg = lambda xs: sum(xs) / len(xs)
     return {"d_rise": avg(d["rise"]) * 1e3, "d_fall": avg(d["fall"]) * 1e3,
@@ -72,6 +75,27 @@ def make(path, work, jobs=None, log=print):
         L.append(f"| {s.name} | {areas[s.name] / kit_area:.2f} | {f['cap'] / kf['cap']:.2f} | "
                  f"{f['d_rise'] / kf['d_rise']:.2f} | {f['d_fall'] / kf['d_fall']:.2f} | "
                  f"{f['energy'] / kf['energy']:.2f} | {f['leak'] / kf['leak']:.2f} |")
+    L += ["", "## Drive", "",
+          "Output resistance from the committed typical Liberty: the slope of delay against load "
+          "between the two largest loads of the table at 96.6 ps input slew, per output edge (data arcs), "
+          "with the kit's inverters from the kit's own Liberty beside them.", "",
+          "| cell | rise kOhm | fall kOhm |", "|---|---|---|"]
+    ours = open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "library", file_name("typ"))).read()
+    kit_text = open(B.kit_liberty("typ")).read()
+    for name, text in [(n, ours) for n in names] + [(k, kit_text) for k in ("sg13g2_inv_1", "sg13g2_inv_2")]:
+        body = libread.cell(text, name)
+        slopes = {}
+        for pin_name, pb in libread.groups(body, "pin"):
+            for _, tb in libread.groups(pb, "timing"):
+                if libread.attr(tb, "related_pin") in CONTROL_ARCS:
+                    continue
+                for edge in ("rise", "fall"):
+                    t = libread.table(tb, f"cell_{edge}")
+                    if t:
+                        ld = libread.index(tb, f"cell_{edge}")
+                        slopes.setdefault(edge, []).append((t[1][6] - t[1][4]) / (ld[6] - ld[4]))
+        L.append(f"| {name} | " + " | ".join(f"{sum(slopes[e]) / len(slopes[e]):.2f}" for e in ("rise", "fall"))
+                 + " |")
     L += ["", "## Bench calibration on the kit's sg13g2_inv_1", "",
           "The kit's inverter, extracted and characterised by the same bench, against the kit's Liberty: "
           "worst error over 7 slews x 6 loads (0.0234-0.3 pF; the 1 fF column is left out, see "

@@ -53,9 +53,9 @@ def test_unknown_cell_is_a_clear_error():
 
 def test_impossible_size_is_refused_and_writes_nothing(tmp_path):
     cell = cells.get("lm_c2_1")
-    cell.devices = [Mos(d.name, d.kind, 5.0 if d.name == "MP_INV" else d.w, d.l, d.d, d.g, d.s)
+    cell.devices = [Mos(d.name, d.kind, 5.0 if d.name == "MP_INV0" else d.w, d.l, d.d, d.g, d.s)
                     for d in cell.devices]
-    with pytest.raises(LinkMullerError, match="MP_INV: W=5.0 um does not fit"):
+    with pytest.raises(LinkMullerError, match="MP_INV0: W=5.0 um does not fit"):
         layout.build(cell)
     r = subprocess.run([sys.executable, "-m", "link_muller", "build", "--out", str(tmp_path), "lm_c2_1", "lm_bad"],
                        cwd=ROOT, capture_output=True, text=True)

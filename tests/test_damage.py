@@ -2,20 +2,22 @@
 import os
 
 import klayout.db as db
+import pytest
 
 from conftest import cdl_of, gds_of, work_dir
+from link_muller import cells
 from link_muller.checks import abut, drc, lvs, mutate
 from link_muller.layout import Plan
 
 CELL = "lm_c2_1"
 
 
-def damaged(lib, tag, damage):
-    """Apply damage(layout, top) to a fresh copy of CELL's GDS; return its path."""
+def damaged(lib, tag, damage, name=CELL):
+    """Apply damage(layout, top) to a fresh copy of a cell's GDS; return its path."""
     ly = db.Layout()
-    ly.read(gds_of(lib, CELL))
-    damage(ly, ly.cell(CELL))
-    out = os.path.join(work_dir("damage", tag), f"{CELL}.gds")
+    ly.read(gds_of(lib, name))
+    damage(ly, ly.cell(name))
+    out = os.path.join(work_dir("damage", tag, name), f"{name}.gds")
     ly.write(out)
     return out
 
@@ -50,16 +52,32 @@ def test_only_contact_of_a_node_removed_fails_lvs(lib, record_property):
     assert not ok and problems
 
 
-def test_keeper_node_cut_fails_lvs(lib, record_property):
+@pytest.mark.parametrize("name", cells.names())
+def test_keeper_node_cut_fails_lvs(lib, name, record_property):
     """Cut the strap joining the two halves of m, the feedback (keeper) stack's
-    inner node, between its contacts."""
-    _, _, top = lib[CELL]
+    inner node, over the VSS column between its contacts (every cell's core)."""
+    _, _, top = lib[name]
     f = top.frame
     plan = Plan()
-    x = f.col_x[1]                                 # over the VSS column between c0 and c2
+    x = f.col_x[1]
     y_lo, y_hi = plan.track_lo["T2"] - 0.05, plan.track_hi["T2"] + 0.05
-    gds = damaged(lib, "keeper", lambda ly, c: mutate.cut_metal1(ly, c, x, y_lo, y_hi))
-    ok, problems = lvs.run(gds, cdl_of(lib, CELL), CELL, work_dir("damage", "keeper", "lvs"))
+    gds = damaged(lib, "keeper", lambda ly, c: mutate.cut_metal1(ly, c, x, y_lo, y_hi), name)
+    ok, problems = lvs.run(gds, cdl_of(lib, name), name, work_dir("damage", "keeper", name, "lvs"))
+    record_property("detail", "; ".join(problems[:4]))
+    assert not ok and problems
+
+
+@pytest.mark.parametrize("name, device", [("lm_c2r_1", "MN_R"), ("lm_c2s_1", "MN_OS")])
+def test_set_or_reset_transistor_removed_fails_lvs(lib, name, device, record_property):
+    cell, _, top = lib[name]
+    f = top.frame
+    plan = Plan()
+    i = next(k for k, (n, p) in enumerate(f.gates) if n == device)
+    w = cell.device(device).w
+    cut = lambda ly, c: mutate.remove_transistor(ly, c, f.gate_x[i], f.lengths[i], plan.n_bottom - 0.2,
+                                                 plan.n_bottom + w + 0.02)
+    gds = damaged(lib, f"no_{device}", cut, name)
+    ok, problems = lvs.run(gds, cdl_of(lib, name), name, work_dir("damage", f"no_{device}", "lvs"))
     record_property("detail", "; ".join(problems[:4]))
     assert not ok and problems
 

@@ -78,12 +78,16 @@ def test_yosys_reads_liberty(views, corner):
 
 
 @pytest.mark.parametrize("name", cells.names())
-def test_sequence_has_200_changes_and_every_hold_case(name):
+def test_sequence_has_200_changes_and_every_row_of_the_truth_table(name):
+    """Every (inputs, Y before) reachable one input change at a time: every hold
+    case and every forced case (RESET_B/SET_B low from either state)."""
     cell = cells.get(name)
     seq = sim_model.read_sequence(cell, os.path.join(ROOT, "tests", "cases", f"{name}.vec"))
     assert len(seq) - 1 >= 200
     assert all(sum(a[p] != b[p] for p in cell.inputs) == 1 for a, b in zip(seq, seq[1:]))
-    assert set(sim_model.hold_cases(cell)) <= sim_model.coverage(cell, seq)
+    covered = sim_model.coverage(cell, seq)
+    assert sim_model.truth_table(cell) <= covered
+    assert set(sim_model.hold_cases(cell)) <= covered
 
 
 @pytest.fixture(scope="session")

@@ -58,3 +58,11 @@ def timing(cell_body, pin, related):
 def attr(body, name):
     m = re.search(rf"\b{name}\s*:\s*\"?([^;\"]+)\"?\s*;", body)
     return m.group(1).strip() if m else None
+
+
+def index(body, kind, n=2):
+    """index_n of table group `kind` as floats."""
+    for _, tb in groups(body, kind):
+        m = re.search(rf'index_{n}\s*\(\s*"([^"]+)"', tb)
+        return [float(v) for v in m.group(1).split(",")]
+    return None

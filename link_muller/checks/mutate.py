@@ -80,3 +80,10 @@ def widen_activ_to_edge(layout, cell, margin=0.055):
     for b in rows:
         if b.right == right:
             cell.shapes(li).insert(db.Box(b.right, b.bottom, w - nm(margin), b.top))
+
+
+def remove_transistor(layout, cell, gate_x, length, y_lo, y_hi):
+    """Take away a transistor: cut its GatPoly between y_lo and y_hi (its
+    channel and end cap), so the diffusion under it runs through."""
+    li = layer_index(layout, "GatPoly")
+    _replace(cell, li, _flat_region(cell, li) - db.Region(box(gate_x - length, y_lo, gate_x + length, y_hi)))

@@ -23,21 +23,36 @@ def hold_cases(cell):
     return out
 
 
+def _key(v):
+    return tuple(sorted(v.items()))
+
+
 def coverage(cell, seq):
-    """Set of (vector, y) visited by the model on seq (seq starts on a forcing vector)."""
-    y = None
+    """Set of (vector, Y before it) that the sequence applies (seq starts on a
+    vector that forces Y): each is one row of the cell's truth table."""
     seen = set()
+    y = None
     for v in seq:
+        if y is not None:
+            seen.add((_key(v), y))
         n0, n1 = cell.next_state(v, 0), cell.next_state(v, 1)
         y = n0 if n0 == n1 else (cell.next_state(v, y) if y is not None else None)
-        if y is not None:
-            seen.add((tuple(sorted(v.items())), y))
     return seen
 
 
+def truth_table(cell):
+    """Every (vector, Y before) reachable by single-input changes: the rows that
+    must be exercised, hold cases and forced cases alike."""
+    rows = set()
+    for w, y, _ in B.stable_states(cell):
+        for p in cell.inputs:
+            rows.add((_key(dict(w, **{p: 1 - w[p]})), y))
+    return rows
+
+
 def make_sequence(cell, steps=240, seed=1):
-    """A random walk, one input toggled per step, from all-zero; then patched
-    until every hold case has been visited."""
+    """A random walk, one input toggled per step, from all-zero; then extended
+    until every row of the truth table has been applied."""
     rng = random.Random(seed)
     v = {p: 0 for p in cell.inputs}
     seq = [dict(v)]
@@ -45,16 +60,19 @@ def make_sequence(cell, steps=240, seed=1):
         p = rng.choice(cell.inputs)
         v[p] ^= 1
         seq.append(dict(v))
-    missing = set(hold_cases(cell)) - coverage(cell, seq)
-    for vec, y in sorted(missing):
-        path = B._path_to(cell, dict(vec), y)
-        # walk from the current vector to the path's start one input at a time
+    for vec, y in sorted(truth_table(cell) - coverage(cell, seq)):
+        target = dict(vec)
+        for p in cell.inputs:      # a stable neighbour state (w, y) one flip away
+            w = dict(target, **{p: 1 - target[p]})
+            if cell.next_state(w, y) == y and B._path_to(cell, w, y):
+                break
+        path = B._path_to(cell, w, y)
         cur = dict(seq[-1])
-        for p in cell.inputs:
-            if cur[p] != path[0][p]:
-                cur[p] = path[0][p]
+        for q in cell.inputs:      # walk to the path's forcing start
+            if cur[q] != path[0][q]:
+                cur[q] = path[0][q]
                 seq.append(dict(cur))
-        seq += [dict(w) for w in path[1:]]
+        seq += [dict(x) for x in path[1:]] + [target]
     return seq
 
 

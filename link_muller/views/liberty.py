@@ -7,6 +7,10 @@ import itertools
 from ..characterisation.bench import CORNERS
 
 
+# Active-low controls that force Y, as the kit's flops model them.
+CONTROL_ARCS = {"RESET_B": "clear", "SET_B": "preset"}
+
+
 def fmt(v):
     return f"{v:.5g}"
 
@@ -128,16 +132,26 @@ def cell_group(cell, area, result):
         arcs = [(a, t) for a, t in result.arcs.values() if a.pin == pin]
         if not arcs:
             continue
-        same = {a.in_edge == a.out_edge for a, _ in arcs}
-        sense = "non_unate" if len(same) == 2 else ("positive_unate" if same == {True} else "negative_unate")
-        L += ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {sense};",
-              "        timing_type : combinational;"]
-        for a, t in sorted(arcs, key=lambda x: x[0].out_edge, reverse=True):
-            e = a.out_edge
-            L += _table(f"cell_{e}", "TIMING_DELAY_7x7ds1", result.slews, result.loads, _grid(t, 0, ni, nj), "        ")
-            L += _table(f"{e}_transition", "TIMING_DELAY_7x7ds1", result.slews, result.loads,
-                        _grid(t, 1, ni, nj), "        ")
-        L.append("      }")
+        # A control pin's forcing edge is a clear/preset arc; its release edge,
+        # which moves Y only when the data inputs agree, stays combinational.
+        groups = {}
+        for a, t in arcs:
+            forced = pin in CONTROL_ARCS and a.in_edge == "fall"
+            groups.setdefault(CONTROL_ARCS[pin] if forced else "combinational", []).append((a, t))
+        for ttype, garcs in sorted(groups.items()):
+            same = {a.in_edge == a.out_edge for a, _ in garcs}
+            sense = "non_unate" if len(same) == 2 else ("positive_unate" if same == {True} else "negative_unate")
+            L += ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {sense};",
+                  f"        timing_type : {ttype};"]
+            if pin in CONTROL_ARCS and ttype == "combinational":
+                L.append(f'        when : "{garcs[0][0].when}";')
+            for a, t in sorted(garcs, key=lambda x: x[0].out_edge, reverse=True):
+                e = a.out_edge
+                L += _table(f"cell_{e}", "TIMING_DELAY_7x7ds1", result.slews, result.loads, _grid(t, 0, ni, nj),
+                            "        ")
+                L += _table(f"{e}_transition", "TIMING_DELAY_7x7ds1", result.slews, result.loads,
+                            _grid(t, 1, ni, nj), "        ")
+            L.append("      }")
         L += ["      internal_power () {", f'        related_pin : "{pin}";']
         for a, t in sorted(arcs, key=lambda x: x[0].out_edge, reverse=True):
             L += _table(f"{a.out_edge}_power", "POWER_7x7ds1", result.slews, result.loads, _grid(t, 2, ni, nj),

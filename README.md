@@ -44,15 +44,25 @@ Yosys, which reads no UDPs: instantiate the cells by name). The GDS comes from
 
 ## Cells
 
-| cell | function | size | transistors |
-|---|---|---|---|
-| `lm_c2_1` | 2-input C-element: Y rises when A=B=1, falls when A=B=0, holds otherwise | 8 sites, 3.84 x 3.78 um = 14.52 um2 (0.62 of the kit-only loop) | 12 |
+| cell | pins | Y rises when | Y falls when | otherwise | size | transistors |
+|---|---|---|---|---|---|---|
+| `lm_c2_1` | A B -> Y | A=B=1 | A=B=0 | holds | 8 sites, 14.52 um2 | 12 |
+| `lm_c2_2` | A B -> Y | A=B=1 | A=B=0 | holds | 9 sites, 16.33 um2 | 14 |
+| `lm_c2r_1` | A B RESET_B -> Y | A=B=1 while RESET_B=1 | A=B=0, or at once while RESET_B=0 | holds | 10 sites, 18.14 um2 | 14 |
+| `lm_c2s_1` | A B SET_B -> Y | A=B=1, or at once while SET_B=0 | A=B=0 while SET_B=1 | holds | 9 sites, 16.33 um2 | 14 |
 
-`lm_c2_1` is the static 12-transistor form: an inverting majority gate
-`X = !(A·B + (A+B)·Y)` (5 nmos + 5 pmos) and an output inverter `Y = !X` that
-also gates the feedback pair. Widths: majority nmos 0.50 um, pmos 0.84 um;
-inverter nmos 0.66 um, pmos 1.04 um; L = 0.13 um. For comparison, the gate loop
-that Yosys builds from the kit (nand2 + o21ai + nand2) is 23.6 um2.
+All are static: the core `X = !(A·B + (A+B)·Y)` (an inverting majority gate, 5
+nmos + 5 pmos) has a full pull-up and pull-down in the hold state, and the
+output stage `Y = !X` feeds Y back; no keeper fights. `_1` uses majority
+devices of 0.50/0.84 um (n/p) and an inverter of 0.66/1.04 um; `_2` uses
+0.66/1.04 um majority devices and a two-finger inverter, which halves the
+output resistance (see `reports/characterisation.md`, section Drive).
+RESET_B low pulls X up and cuts the A-B pull-down stack (the feedback branch is
+off once Y=0); SET_B low acts on the output stage, a NAND2(X, SET_B). Both
+dominate the data inputs, and when released with A and B disagreeing Y keeps
+the forced value (the extracted-vs-model check walks through these cases). For
+comparison, the gate loop that Yosys builds from the kit (nand2 + o21ai +
+nand2) is 23.6 um2.
 
 ## How a cell is made
 

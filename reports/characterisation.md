@@ -12,10 +12,19 @@ Energy: supply energy per output transition including the load's C*V^2 on a rise
 | cell | corner | area um2 | input cap fF | delay rise/fall ps | slew rise/fall ps | energy fJ | leakage pW |
 |---|---|---|---|---|---|---|---|
 | lm_c2_1 | typ | 14.52 | 5.79 | 201.7 / 205.8 | 76.0 / 71.0 | 19.98 | 457 |
+| lm_c2_2 | typ | 16.33 | 6.96 | 182.3 / 202.1 | 53.6 / 56.6 | 24.89 | 624 |
+| lm_c2r_1 | typ | 18.14 | 5.73 | 266.1 / 223.6 | 88.6 / 74.9 | 21.14 | 347 |
+| lm_c2s_1 | typ | 16.33 | 5.81 | 208.8 / 244.5 | 81.6 / 104.5 | 21.34 | 713 |
 | kit_c2 | typ | 23.59 | 6.30 | 177.8 / 178.8 | 94.0 / 114.7 | 26.15 | 1579 |
 | lm_c2_1 | slow | 14.52 | 5.53 | 305.7 / 309.1 | 117.5 / 113.3 | 16.14 | 1003 |
+| lm_c2_2 | slow | 16.33 | 6.63 | 273.0 / 300.4 | 82.0 / 88.6 | 19.98 | 1479 |
+| lm_c2r_1 | slow | 18.14 | 5.47 | 414.6 / 338.2 | 138.4 / 119.5 | 17.08 | 929 |
+| lm_c2s_1 | slow | 16.33 | 5.55 | 316.3 / 374.3 | 125.4 / 170.2 | 17.21 | 1349 |
 | kit_c2 | slow | 23.59 | 6.00 | 265.9 / 268.1 | 140.8 / 184.2 | 20.90 | 2714 |
 | lm_c2_1 | fast | 14.52 | 6.09 | 142.9 / 140.0 | 51.7 / 48.4 | 24.45 | 569 |
+| lm_c2_2 | fast | 16.33 | 7.34 | 131.4 / 137.7 | 37.9 / 38.3 | 30.71 | 807 |
+| lm_c2r_1 | fast | 18.14 | 6.04 | 186.9 / 151.0 | 60.7 / 51.2 | 25.85 | 485 |
+| lm_c2s_1 | fast | 16.33 | 6.11 | 147.7 / 166.5 | 55.4 / 73.4 | 26.17 | 821 |
 | kit_c2 | fast | 23.59 | 6.63 | 125.5 / 126.8 | 64.0 / 82.3 | 32.35 | 1799 |
 
 Ratio ours / kit-only at typical:
@@ -23,6 +32,22 @@ Ratio ours / kit-only at typical:
 | cell | area | input cap | delay rise | delay fall | energy | leakage |
 |---|---|---|---|---|---|---|
 | lm_c2_1 | 0.62 | 0.92 | 1.13 | 1.15 | 0.76 | 0.29 |
+| lm_c2_2 | 0.69 | 1.10 | 1.03 | 1.13 | 0.95 | 0.40 |
+| lm_c2r_1 | 0.77 | 0.91 | 1.50 | 1.25 | 0.81 | 0.22 |
+| lm_c2s_1 | 0.69 | 0.92 | 1.17 | 1.37 | 0.82 | 0.45 |
+
+## Drive
+
+Output resistance from the committed typical Liberty: the slope of delay against load between the two largest loads of the table at 96.6 ps input slew, per output edge (data arcs), with the kit's inverters from the kit's own Liberty beside them.
+
+| cell | rise kOhm | fall kOhm |
+|---|---|---|
+| lm_c2_1 | 2.96 | 2.48 |
+| lm_c2_2 | 1.49 | 1.25 |
+| lm_c2r_1 | 2.97 | 2.48 |
+| lm_c2s_1 | 2.96 | 4.62 |
+| sg13g2_inv_1 | 2.76 | 2.21 |
+| sg13g2_inv_2 | 1.38 | 1.10 |
 
 ## Bench calibration on the kit's sg13g2_inv_1
 
