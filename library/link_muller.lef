@@ -158,6 +158,156 @@ MACRO lm_c2_2
   END
 END lm_c2_2
 
+MACRO lm_c2m_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN lm_c2m_1 0 0 ;
+  SIZE 3.36 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.015 1.62 2.9 1.78 ;
+        RECT 2.9 0.5 3.06 3.28 ;
+    END
+  END Y
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1742 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.81 1.28 1.785 1.44 ;
+    END
+  END A
+  PIN M
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1742 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.505 1.96 1.48 2.12 ;
+    END
+  END M
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 3.36 4 ;
+        RECT 0.81 2.68 0.97 3.56 ;
+        RECT 2.34 2.68 2.5 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 3.36 0.22 ;
+        RECT 1.32 0.22 1.48 0.76 ;
+        RECT 2.34 0.22 2.5 0.76 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.3 0.5 0.46 0.94 ;
+      RECT 0.3 0.94 2.51 1.1 ;
+      RECT 0.3 2.3 1.32 2.46 ;
+      RECT 0.3 2.46 0.46 3.28 ;
+      RECT 1.32 2.3 1.48 3.28 ;
+      RECT 1.83 0.5 1.99 0.94 ;
+      RECT 1.83 2.3 1.99 3.28 ;
+      RECT 1.99 2.3 2.51 2.46 ;
+      RECT 2.46 1.28 2.72 1.44 ;
+      RECT 2.46 1.96 2.72 2.12 ;
+      RECT 2.51 0.94 2.67 1.28 ;
+      RECT 2.51 2.12 2.67 2.46 ;
+  END
+END lm_c2m_1
+
+MACRO lm_c2p_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN lm_c2p_1 0 0 ;
+  SIZE 3.36 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.015 1.62 2.9 1.78 ;
+        RECT 2.9 0.5 3.06 3.28 ;
+    END
+  END Y
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1742 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.81 1.28 1.785 1.44 ;
+    END
+  END A
+  PIN P
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1742 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.505 1.96 1.48 2.12 ;
+    END
+  END P
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 3.36 4 ;
+        RECT 1.32 2.68 1.48 3.56 ;
+        RECT 2.34 2.68 2.5 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 3.36 0.22 ;
+        RECT 0.81 0.22 0.97 0.76 ;
+        RECT 2.34 0.22 2.5 0.76 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.3 0.5 0.46 0.94 ;
+      RECT 0.3 0.94 1.32 1.1 ;
+      RECT 0.3 2.3 2.51 2.46 ;
+      RECT 0.3 2.46 0.46 3.28 ;
+      RECT 1.32 0.5 1.48 1.1 ;
+      RECT 1.83 0.5 1.99 1.1 ;
+      RECT 1.83 2.46 1.99 3.28 ;
+      RECT 1.99 0.94 2.51 1.1 ;
+      RECT 2.46 1.28 2.72 1.44 ;
+      RECT 2.46 1.96 2.72 2.12 ;
+      RECT 2.51 0.94 2.67 1.28 ;
+      RECT 2.51 2.12 2.67 2.46 ;
+  END
+END lm_c2p_1
+
 MACRO lm_c2r_1
   CLASS CORE ;
   ORIGIN 0 0 ;

@@ -98,6 +98,110 @@ endmodule
 `endcelldefine
 
 
+primitive lm_c2m_1_udp (Y, A, M);
+	output Y;
+	reg Y;
+	input A, M;
+
+	table
+	//	A M : Y : Y+
+		0 0 : 0 : -;
+		0 0 : 1 : 0;
+		0 0 : x : 0;
+		0 1 : 0 : -;
+		0 1 : 1 : -;
+		0 x : 0 : -;
+		1 0 : 0 : 1;
+		1 0 : 1 : -;
+		1 0 : x : 1;
+		1 1 : 0 : 1;
+		1 1 : 1 : -;
+		1 1 : x : 1;
+		1 x : 0 : 1;
+		1 x : 1 : -;
+		1 x : x : 1;
+		x 1 : 1 : -;
+	endtable
+endprimitive
+
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   library          : link_muller (IHP SG13G2)
+//   module name      : lm_c2m_1
+//   cell_description : asymmetric C-element, minus input M: Y rises when A=1, falls only when A=M=0, static
+//*****************************************************************
+
+module lm_c2m_1 (Y, A, M);
+
+	output Y;
+	input A, M;
+
+	// Function: holds its state while the inputs disagree
+	lm_c2m_1_udp u0 (Y, A, M);
+
+	// Timing
+	specify
+		(A => Y) = (0.0, 0.0);
+		(M => Y) = (0.0, 0.0);
+	endspecify
+
+endmodule
+`endcelldefine
+
+
+primitive lm_c2p_1_udp (Y, A, P);
+	output Y;
+	reg Y;
+	input A, P;
+
+	table
+	//	A P : Y : Y+
+		0 0 : 0 : -;
+		0 0 : 1 : 0;
+		0 0 : x : 0;
+		0 1 : 0 : -;
+		0 1 : 1 : 0;
+		0 1 : x : 0;
+		0 x : 0 : -;
+		0 x : 1 : 0;
+		0 x : x : 0;
+		1 0 : 0 : -;
+		1 0 : 1 : -;
+		1 1 : 0 : 1;
+		1 1 : 1 : -;
+		1 1 : x : 1;
+		1 x : 1 : -;
+		x 0 : 0 : -;
+	endtable
+endprimitive
+
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   library          : link_muller (IHP SG13G2)
+//   module name      : lm_c2p_1
+//   cell_description : asymmetric C-element, plus input P: Y rises only when A=P=1, falls when A=0, static
+//*****************************************************************
+
+module lm_c2p_1 (Y, A, P);
+
+	output Y;
+	input A, P;
+
+	// Function: holds its state while the inputs disagree
+	lm_c2p_1_udp u0 (Y, A, P);
+
+	// Timing
+	specify
+		(A => Y) = (0.0, 0.0);
+		(P => Y) = (0.0, 0.0);
+	endspecify
+
+endmodule
+`endcelldefine
+
+
 primitive lm_c2r_1_udp (Y, A, B, RESET_B);
 	output Y;
 	reg Y;

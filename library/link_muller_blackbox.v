@@ -13,6 +13,18 @@ module lm_c2_2 (Y, A, B);
 endmodule
 
 (* blackbox *)
+module lm_c2m_1 (Y, A, M);
+	output Y;
+	input A, M;
+endmodule
+
+(* blackbox *)
+module lm_c2p_1 (Y, A, P);
+	output Y;
+	input A, P;
+endmodule
+
+(* blackbox *)
 module lm_c2r_1 (Y, A, B, RESET_B);
 	output Y;
 	input A, B, RESET_B;

@@ -157,11 +157,54 @@ def _c2r(name, wn_maj, wp_maj, wn_inv, wp_inv):
                 next_state=_reset(c_element(["A", "B"])))
 
 
+def _c2_asym(name, kind, wn, wp, wn_inv, wp_inv):
+    """Asymmetric 2-input C-element: A symmetric, plus input P (Y' = A.(P + Y))
+    or minus input M (Y' = A + M.Y).  Plus: X pulls down through A in series
+    with (P || Y), up through pA || (pP - pY); minus is its n/p dual.
+    Row: s/X |P| VSS/t |Y| s/VDD |A| X/X || VSS/VDD |X| Y  (plus; the minus
+    row is the same with n and p exchanged).  X runs along T2 and T6 to the
+    inverter, whose GatPoly carries it across the band."""
+    q = "P" if kind == "plus" else "M"
+    if kind == "plus":
+        devices = [Mos("MN_A", "n", wn, L, "X", "A", "s"), Mos("MN_P", "n", wn, L, "s", q, "VSS"),
+                   Mos("MN_Y", "n", wn, L, "s", "Y", "VSS"),
+                   Mos("MP_A", "p", wp, L, "X", "A", "VDD"), Mos("MP_P", "p", wp, L, "X", q, "t"),
+                   Mos("MP_Y", "p", wp, L, "t", "Y", "VDD")]
+        strap = [Route("s", [("c0", "n"), ("c0", "T2"), ("c2", "T2"), ("c2", "n")]),
+                 Route("X", [("c0", "p"), ("c0", "T6"), ("c3", "T6")])]
+    else:
+        devices = [Mos("MN_A", "n", wn, L, "X", "A", "VSS"), Mos("MN_M", "n", wn, L, "X", q, "t"),
+                   Mos("MN_Y", "n", wn, L, "t", "Y", "VSS"),
+                   Mos("MP_A", "p", wp, L, "X", "A", "s"), Mos("MP_M", "p", wp, L, "s", q, "VDD"),
+                   Mos("MP_Y", "p", wp, L, "s", "Y", "VDD")]
+        strap = [Route("s", [("c0", "p"), ("c0", "T6"), ("c2", "T6"), ("c2", "p")]),
+                 Route("X", [("c0", "n"), ("c0", "T2"), ("c3", "T2")])]
+    devices += [Mos("MN_INV", "n", wn_inv, L, "Y", "X", "VSS"), Mos("MP_INV", "p", wp_inv, L, "Y", "X", "VDD")]
+    columns = [(f"MN_{q}", f"MP_{q}"), ("MN_Y", "MP_Y"), ("MN_A", "MP_A"), BREAK, ("MN_INV", "MP_INV")]
+    x_tap = "g3-0.085"
+    contacts = [GateContact(0, "T5"), GateContact(1, "T4"), GateContact(2, "T3"),
+                GateContact(3, "T3", -0.085), GateContact(3, "T5", -0.085)]
+    routes = [Route("Y", [("c5", "n"), ("c5", "p")]),
+              Route("Y", [("c5", "T4"), ("g1", "T4")]),
+              Route("A", [("g2", "T3"), ("c1", "T3")]),
+              Route(q, [("g0", "T5"), ("c2", "T5")]),
+              Route("X", [("c3", "n"), ("c3", "T2"), (x_tap, "T2"), (x_tap, "T3")]),
+              Route("X", [("c3", "p"), ("c3", "T6"), (x_tap, "T6"), (x_tap, "T5")])] + strap
+    recipe = Recipe(columns=columns, gate_contacts=contacts, routes=routes, extra_space={5: 0.05})
+    nxt = c_element(["A"], plus=[q]) if kind == "plus" else c_element(["A"], minus=[q])
+    rule = "Y' = A&(P | Y)" if kind == "plus" else "Y' = A | M&Y"
+    what = "rises only when A=P=1, falls when A=0" if kind == "plus" else "rises when A=1, falls only when A=M=0"
+    return Cell(name=name, inputs=["A", q], outputs=["Y"], devices=devices, function=rule, recipe=recipe,
+                doc=f"asymmetric C-element, {kind} input {q}: Y {what}, static", next_state=nxt)
+
+
 CELLS = {
     "lm_c2_1": lambda: _c2("lm_c2_1", 0.50, 0.84, 0.66, 1.04),
     "lm_c2_2": lambda: _c2("lm_c2_2", 0.66, 1.04, 0.66, 1.04, fingers=2),
     "lm_c2r_1": lambda: _c2r("lm_c2r_1", 0.50, 0.84, 0.66, 1.04),
     "lm_c2s_1": lambda: _c2s("lm_c2s_1", 0.50, 0.84, 0.66, 1.04),
+    "lm_c2p_1": lambda: _c2_asym("lm_c2p_1", "plus", 0.50, 0.84, 0.66, 1.04),
+    "lm_c2m_1": lambda: _c2_asym("lm_c2m_1", "minus", 0.50, 0.84, 0.66, 1.04),
 }
 
 

@@ -113,12 +113,13 @@ class Frame:
             raise LinkMullerError(f"{cell.name}: the recipe ends with a break")
         strips.append(cur)
         self.gates = [col for st in strips for col in st]
-        self.n_nets, self.p_nets, self.ends = [], [], set()
+        self.n_nets, self.p_nets, firsts, lasts = [], [], set(), set()
         for st in strips:
-            self.ends.add(len(self.n_nets))
+            firsts.add(len(self.n_nets))
             self.n_nets += _chain(cell, [c[0] for c in st], "n")
             self.p_nets += _chain(cell, [c[1] for c in st], "p")
-            self.ends.add(len(self.n_nets) - 1)
+            lasts.add(len(self.n_nets) - 1)
+        self.ends = firsts | lasts
         # gate i sits between columns left[i] and left[i] + 1
         self.left, k = [], 0
         for st in strips:
@@ -142,8 +143,7 @@ class Frame:
         gi = 0
         for j in range(ncol):
             extra = rec.extra_space.get(j, 0.0)
-            first, last = j in self.ends and (j == 0 or j - 1 in self.ends), j in self.ends and not (
-                j == 0 or j - 1 in self.ends)
+            first, last = j in firsts, j in lasts
             if first:
                 if j > 0:
                     x += r("Act_b") + extra

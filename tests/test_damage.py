@@ -90,3 +90,11 @@ def test_activ_too_close_to_edge_fails_only_in_the_array(lib, record_property):
     arr = drc.run(os.path.join(d, "abut.gds"), top, os.path.join(d, "array"))
     record_property("detail", f"alone {drc.describe(alone)}; array {drc.describe(arr)}")
     assert alone == {} and "Act.b" in arr
+
+
+@pytest.mark.parametrize("name, a, b", [("lm_c2p_1", "A", "P"), ("lm_c2m_1", "A", "M")])
+def test_asymmetric_inputs_swapped_fail_lvs(lib, name, a, b, record_property):
+    gds = damaged(lib, f"swap_{a}{b}", lambda ly, c: mutate.swap_labels(ly, c, a, b), name)
+    ok, problems = lvs.run(gds, cdl_of(lib, name), name, work_dir("damage", f"swap_{a}{b}", "lvs"))
+    record_property("detail", "; ".join(problems[:4]))
+    assert not ok and problems

@@ -42,6 +42,16 @@ def read(lvsdb):
         status = cp.status()
         if status in (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning,
                       db.NetlistCrossReference.Skipped):
+            # The comparer matches by topology; a pin whose label sits on the
+            # wrong net still "matches".  Pins must also carry the same names.
+            if cp.first() and cp.second():
+                pins = {p.name().upper() for p in cp.second().each_pin()}
+                for np_ in xref.each_net_pair(cp):
+                    a, b = np_.first(), np_.second()
+                    if a and b and b.name.upper() in pins and a.name.upper() != b.name.upper():
+                        ok = False
+                        problems.append(f"{cp.second().name}: pin {b.name} of the schematic is net "
+                                        f"{a.name or a.expanded_name()} in the layout")
             continue
         ok = False
         name = (cp.first() or cp.second()).name

@@ -87,3 +87,18 @@ def remove_transistor(layout, cell, gate_x, length, y_lo, y_hi):
     channel and end cap), so the diffusion under it runs through."""
     li = layer_index(layout, "GatPoly")
     _replace(cell, li, _flat_region(cell, li) - db.Region(box(gate_x - length, y_lo, gate_x + length, y_hi)))
+
+
+def swap_labels(layout, cell, a, b):
+    """Exchange the pin labels of nets a and b (as if two inputs were wired the
+    other way round)."""
+    li = layer_index(layout, "Metal1.text")
+    found = 0
+    for s in cell.shapes(li).each():
+        if s.is_text() and s.text.string in (a, b):
+            t = s.text
+            t.string = b if t.string == a else a
+            s.text = t
+            found += 1
+    if found != 2:
+        raise RuntimeError(f"labels {a}, {b} not both in {cell.name}")

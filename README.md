@@ -50,6 +50,8 @@ Yosys, which reads no UDPs: instantiate the cells by name). The GDS comes from
 | `lm_c2_2` | A B -> Y | A=B=1 | A=B=0 | holds | 9 sites, 16.33 um2 | 14 |
 | `lm_c2r_1` | A B RESET_B -> Y | A=B=1 while RESET_B=1 | A=B=0, or at once while RESET_B=0 | holds | 10 sites, 18.14 um2 | 14 |
 | `lm_c2s_1` | A B SET_B -> Y | A=B=1, or at once while SET_B=0 | A=B=0 while SET_B=1 | holds | 9 sites, 16.33 um2 | 14 |
+| `lm_c2p_1` | A (symmetric) P (plus) -> Y | A=P=1 | A=0 | holds | 7 sites, 12.70 um2 | 8 |
+| `lm_c2m_1` | A (symmetric) M (minus) -> Y | A=1 | A=M=0 | holds | 7 sites, 12.70 um2 | 8 |
 
 All are static: the core `X = !(A·B + (A+B)·Y)` (an inverting majority gate, 5
 nmos + 5 pmos) has a full pull-up and pull-down in the hold state, and the
@@ -103,12 +105,16 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    and on an abutment array: each cell beside `sg13g2_inv_1`, itself, its
    left-right mirror and `sg13g2_nand2_1`, in two rows, the second mirrored in Y
    sharing the VSS rail.
-3. The kit's LVS matches each cell against its CDL.
+3. The kit's LVS matches each cell against its CDL, and every schematic pin
+   lands on the layout net of the same name (KLayout's comparer matches by
+   topology, so a label on the wrong net would otherwise pass).
 4. XOR of Activ, GatPoly and Metal1 against every cell of `sg13g2_stdcell.gds`,
    as drawn and mirrored, finds no cell equal to a kit cell.
 5. Damaged copies, each caught: a Metal1 spacing cut below M1.b and a GatPoly
    spacing cut below Gat.b (DRC); the only contact of node X removed and the
-   strap of the feedback stack's inner node cut (LVS); Activ stretched to the
+   strap of the feedback stack's inner node cut, in every cell; the reset and
+   set transistors removed; the inputs A and P (M) of the asymmetric cells
+   swapped (LVS); Activ stretched to the
    cell edge, clean alone but caught in the abutment array; a kit cell renamed
    (and mirrored) caught by the XOR.
 6. Views: the committed LEF and Liberty equal the regenerated ones; every LEF
