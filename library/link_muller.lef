@@ -401,6 +401,101 @@ MACRO lm_c2r_1
   END
 END lm_c2r_1
 
+MACRO lm_c2r_2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN lm_c2r_2 0 0 ;
+  SIZE 5.28 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.49 1.62 4.34 1.78 ;
+        RECT 4.34 0.5 4.5 3.28 ;
+    END
+  END Y
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.98 1.28 2.26 1.44 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.47 1.96 2.675 2.12 ;
+    END
+  END B
+  PIN RESET_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2210 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.72 1.28 3.675 1.44 ;
+    END
+  END RESET_B
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 5.28 4 ;
+        RECT 0.775 2.68 0.935 3.56 ;
+        RECT 2.72 2.68 2.88 3.56 ;
+        RECT 3.78 2.68 3.94 3.56 ;
+        RECT 4.85 2.68 5.01 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 5.28 0.22 ;
+        RECT 0.775 0.22 0.935 0.76 ;
+        RECT 3.78 0.22 3.94 0.76 ;
+        RECT 4.85 0.22 5.01 0.76 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.265 0.5 0.425 0.94 ;
+      RECT 0.265 0.94 1.285 1.1 ;
+      RECT 0.265 2.3 1.285 2.46 ;
+      RECT 0.265 2.46 0.425 3.28 ;
+      RECT 1.285 0.5 1.445 1.1 ;
+      RECT 1.285 2.3 1.445 3.28 ;
+      RECT 1.795 0.5 1.955 1.1 ;
+      RECT 1.795 2.3 3.95 2.46 ;
+      RECT 1.795 2.46 1.955 3.28 ;
+      RECT 1.955 0.94 3.95 1.1 ;
+      RECT 2.72 0.5 2.88 0.55 ;
+      RECT 2.72 0.55 3.23 0.71 ;
+      RECT 2.72 0.71 2.88 0.76 ;
+      RECT 3.23 0.5 3.39 0.76 ;
+      RECT 3.23 2.46 3.39 3.28 ;
+      RECT 3.9 1.28 4.16 1.44 ;
+      RECT 3.9 1.96 4.16 2.12 ;
+      RECT 3.95 0.94 4.11 1.28 ;
+      RECT 3.95 2.12 4.11 2.46 ;
+  END
+END lm_c2r_2
+
 MACRO lm_c2s_1
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -492,5 +587,191 @@ MACRO lm_c2s_1
       RECT 2.965 2.12 3.125 2.46 ;
   END
 END lm_c2s_1
+
+MACRO lm_c3_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN lm_c3_1 0 0 ;
+  SIZE 5.28 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.015 1.62 4.33 1.78 ;
+        RECT 4.33 0.5 4.49 3.28 ;
+    END
+  END Y
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3536 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.485 1.28 2.785 1.44 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3536 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.995 1.96 3.18 2.12 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3536 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.505 2.3 3.66 2.46 ;
+    END
+  END C
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 5.28 4 ;
+        RECT 0.28 3.02 0.44 3.56 ;
+        RECT 1.3 3.02 1.46 3.56 ;
+        RECT 3.77 3.02 3.93 3.56 ;
+        RECT 4.84 3.02 5 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 5.28 0.22 ;
+        RECT 0.28 0.22 0.44 0.76 ;
+        RECT 1.3 0.22 1.46 0.76 ;
+        RECT 3.77 0.22 3.93 0.76 ;
+        RECT 4.84 0.22 5 0.76 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.79 0.5 0.95 0.94 ;
+      RECT 0.79 0.94 1.81 1.1 ;
+      RECT 0.79 2.64 1.81 2.8 ;
+      RECT 0.79 2.8 0.95 3.28 ;
+      RECT 1.81 0.5 1.97 1.1 ;
+      RECT 1.81 2.64 1.97 3.28 ;
+      RECT 2.32 0.5 2.48 1.1 ;
+      RECT 2.32 2.64 2.48 3.28 ;
+      RECT 2.48 0.94 3.94 1.1 ;
+      RECT 2.48 2.64 3.94 2.8 ;
+      RECT 3.89 1.28 4.15 1.44 ;
+      RECT 3.89 2.3 4.15 2.46 ;
+      RECT 3.94 0.94 4.1 1.28 ;
+      RECT 3.94 2.46 4.1 2.8 ;
+  END
+END lm_c3_1
+
+MACRO lm_c3_2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN lm_c3_2 0 0 ;
+  SIZE 6.24 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.985 1.62 5.32 1.78 ;
+        RECT 4.3 0.5 4.46 1.62 ;
+        RECT 4.3 1.78 4.46 3.28 ;
+        RECT 5.32 0.5 5.48 3.28 ;
+    END
+  END Y
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3536 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.455 1.28 2.755 1.44 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3536 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.965 1.96 3.15 2.12 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3536 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.475 2.3 3.63 2.46 ;
+    END
+  END C
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 6.24 4 ;
+        RECT 0.25 3.02 0.41 3.56 ;
+        RECT 1.27 3.02 1.43 3.56 ;
+        RECT 3.74 3.02 3.9 3.56 ;
+        RECT 4.81 3.02 4.97 3.56 ;
+        RECT 5.83 3.02 5.99 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 6.24 0.22 ;
+        RECT 0.25 0.22 0.41 0.76 ;
+        RECT 1.27 0.22 1.43 0.76 ;
+        RECT 3.74 0.22 3.9 0.76 ;
+        RECT 4.81 0.22 4.97 0.76 ;
+        RECT 5.83 0.22 5.99 0.76 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.76 0.5 0.92 0.94 ;
+      RECT 0.76 0.94 1.78 1.1 ;
+      RECT 0.76 2.64 1.78 2.8 ;
+      RECT 0.76 2.8 0.92 3.28 ;
+      RECT 1.78 0.5 1.94 1.1 ;
+      RECT 1.78 2.64 1.94 3.28 ;
+      RECT 2.29 0.5 2.45 1.1 ;
+      RECT 2.29 2.64 2.45 3.28 ;
+      RECT 2.45 0.94 3.91 1.1 ;
+      RECT 2.45 2.64 3.91 2.8 ;
+      RECT 3.86 1.28 4.12 1.44 ;
+      RECT 3.86 2.3 4.12 2.46 ;
+      RECT 3.91 0.94 4.07 1.28 ;
+      RECT 3.91 2.46 4.07 2.8 ;
+  END
+END lm_c3_2
 
 END LIBRARY

@@ -265,7 +265,7 @@ endprimitive
 //*****************************************************************
 //   library          : link_muller (IHP SG13G2)
 //   module name      : lm_c2r_1
-//   cell_description : 2-input C-element with active-low reset (forces Y=0), static
+//   cell_description : 2-input C-element with active-low reset (forces Y=0), static, drive 1
 //*****************************************************************
 
 module lm_c2r_1 (Y, A, B, RESET_B);
@@ -275,6 +275,91 @@ module lm_c2r_1 (Y, A, B, RESET_B);
 
 	// Function: holds its state while the inputs disagree
 	lm_c2r_1_udp u0 (Y, A, B, RESET_B);
+
+	// Timing
+	specify
+		(A => Y) = (0.0, 0.0);
+		(B => Y) = (0.0, 0.0);
+		(RESET_B => Y) = (0.0, 0.0);
+	endspecify
+
+endmodule
+`endcelldefine
+
+
+primitive lm_c2r_2_udp (Y, A, B, RESET_B);
+	output Y;
+	reg Y;
+	input A, B, RESET_B;
+
+	table
+	//	A B RESET_B : Y : Y+
+		0 0 0 : 0 : -;
+		0 0 0 : 1 : 0;
+		0 0 0 : x : 0;
+		0 0 1 : 0 : -;
+		0 0 1 : 1 : 0;
+		0 0 1 : x : 0;
+		0 0 x : 0 : -;
+		0 0 x : 1 : 0;
+		0 0 x : x : 0;
+		0 1 0 : 0 : -;
+		0 1 0 : 1 : 0;
+		0 1 0 : x : 0;
+		0 1 1 : 0 : -;
+		0 1 1 : 1 : -;
+		0 1 x : 0 : -;
+		0 x 0 : 0 : -;
+		0 x 0 : 1 : 0;
+		0 x 0 : x : 0;
+		0 x 1 : 0 : -;
+		0 x x : 0 : -;
+		1 0 0 : 0 : -;
+		1 0 0 : 1 : 0;
+		1 0 0 : x : 0;
+		1 0 1 : 0 : -;
+		1 0 1 : 1 : -;
+		1 0 x : 0 : -;
+		1 1 0 : 0 : -;
+		1 1 0 : 1 : 0;
+		1 1 0 : x : 0;
+		1 1 1 : 0 : 1;
+		1 1 1 : 1 : -;
+		1 1 1 : x : 1;
+		1 x 0 : 0 : -;
+		1 x 0 : 1 : 0;
+		1 x 0 : x : 0;
+		1 x 1 : 1 : -;
+		x 0 0 : 0 : -;
+		x 0 0 : 1 : 0;
+		x 0 0 : x : 0;
+		x 0 1 : 0 : -;
+		x 0 x : 0 : -;
+		x 1 0 : 0 : -;
+		x 1 0 : 1 : 0;
+		x 1 0 : x : 0;
+		x 1 1 : 1 : -;
+		x x 0 : 0 : -;
+		x x 0 : 1 : 0;
+		x x 0 : x : 0;
+	endtable
+endprimitive
+
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   library          : link_muller (IHP SG13G2)
+//   module name      : lm_c2r_2
+//   cell_description : 2-input C-element with active-low reset (forces Y=0), static, drive 2
+//*****************************************************************
+
+module lm_c2r_2 (Y, A, B, RESET_B);
+
+	output Y;
+	input A, B, RESET_B;
+
+	// Function: holds its state while the inputs disagree
+	lm_c2r_2_udp u0 (Y, A, B, RESET_B);
 
 	// Timing
 	specify
@@ -350,7 +435,7 @@ endprimitive
 //*****************************************************************
 //   library          : link_muller (IHP SG13G2)
 //   module name      : lm_c2s_1
-//   cell_description : 2-input C-element with active-low set (forces Y=1), static
+//   cell_description : 2-input C-element with active-low set (forces Y=1), static, drive 1
 //*****************************************************************
 
 module lm_c2s_1 (Y, A, B, SET_B);
@@ -366,6 +451,164 @@ module lm_c2s_1 (Y, A, B, SET_B);
 		(A => Y) = (0.0, 0.0);
 		(B => Y) = (0.0, 0.0);
 		(SET_B => Y) = (0.0, 0.0);
+	endspecify
+
+endmodule
+`endcelldefine
+
+
+primitive lm_c3_1_udp (Y, A, B, C);
+	output Y;
+	reg Y;
+	input A, B, C;
+
+	table
+	//	A B C : Y : Y+
+		0 0 0 : 0 : -;
+		0 0 0 : 1 : 0;
+		0 0 0 : x : 0;
+		0 0 1 : 0 : -;
+		0 0 1 : 1 : -;
+		0 0 x : 0 : -;
+		0 1 0 : 0 : -;
+		0 1 0 : 1 : -;
+		0 1 1 : 0 : -;
+		0 1 1 : 1 : -;
+		0 1 x : 0 : -;
+		0 1 x : 1 : -;
+		0 x 0 : 0 : -;
+		0 x 1 : 0 : -;
+		0 x 1 : 1 : -;
+		0 x x : 0 : -;
+		1 0 0 : 0 : -;
+		1 0 0 : 1 : -;
+		1 0 1 : 0 : -;
+		1 0 1 : 1 : -;
+		1 0 x : 0 : -;
+		1 0 x : 1 : -;
+		1 1 0 : 0 : -;
+		1 1 0 : 1 : -;
+		1 1 1 : 0 : 1;
+		1 1 1 : 1 : -;
+		1 1 1 : x : 1;
+		1 1 x : 1 : -;
+		1 x 0 : 0 : -;
+		1 x 0 : 1 : -;
+		1 x 1 : 1 : -;
+		1 x x : 1 : -;
+		x 0 0 : 0 : -;
+		x 0 1 : 0 : -;
+		x 0 1 : 1 : -;
+		x 0 x : 0 : -;
+		x 1 0 : 0 : -;
+		x 1 0 : 1 : -;
+		x 1 1 : 1 : -;
+		x 1 x : 1 : -;
+		x x 0 : 0 : -;
+		x x 1 : 1 : -;
+	endtable
+endprimitive
+
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   library          : link_muller (IHP SG13G2)
+//   module name      : lm_c3_1
+//   cell_description : 3-input symmetric Muller C-element, static, output of 2 fingers
+//*****************************************************************
+
+module lm_c3_1 (Y, A, B, C);
+
+	output Y;
+	input A, B, C;
+
+	// Function: holds its state while the inputs disagree
+	lm_c3_1_udp u0 (Y, A, B, C);
+
+	// Timing
+	specify
+		(A => Y) = (0.0, 0.0);
+		(B => Y) = (0.0, 0.0);
+		(C => Y) = (0.0, 0.0);
+	endspecify
+
+endmodule
+`endcelldefine
+
+
+primitive lm_c3_2_udp (Y, A, B, C);
+	output Y;
+	reg Y;
+	input A, B, C;
+
+	table
+	//	A B C : Y : Y+
+		0 0 0 : 0 : -;
+		0 0 0 : 1 : 0;
+		0 0 0 : x : 0;
+		0 0 1 : 0 : -;
+		0 0 1 : 1 : -;
+		0 0 x : 0 : -;
+		0 1 0 : 0 : -;
+		0 1 0 : 1 : -;
+		0 1 1 : 0 : -;
+		0 1 1 : 1 : -;
+		0 1 x : 0 : -;
+		0 1 x : 1 : -;
+		0 x 0 : 0 : -;
+		0 x 1 : 0 : -;
+		0 x 1 : 1 : -;
+		0 x x : 0 : -;
+		1 0 0 : 0 : -;
+		1 0 0 : 1 : -;
+		1 0 1 : 0 : -;
+		1 0 1 : 1 : -;
+		1 0 x : 0 : -;
+		1 0 x : 1 : -;
+		1 1 0 : 0 : -;
+		1 1 0 : 1 : -;
+		1 1 1 : 0 : 1;
+		1 1 1 : 1 : -;
+		1 1 1 : x : 1;
+		1 1 x : 1 : -;
+		1 x 0 : 0 : -;
+		1 x 0 : 1 : -;
+		1 x 1 : 1 : -;
+		1 x x : 1 : -;
+		x 0 0 : 0 : -;
+		x 0 1 : 0 : -;
+		x 0 1 : 1 : -;
+		x 0 x : 0 : -;
+		x 1 0 : 0 : -;
+		x 1 0 : 1 : -;
+		x 1 1 : 1 : -;
+		x 1 x : 1 : -;
+		x x 0 : 0 : -;
+		x x 1 : 1 : -;
+	endtable
+endprimitive
+
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   library          : link_muller (IHP SG13G2)
+//   module name      : lm_c3_2
+//   cell_description : 3-input symmetric Muller C-element, static, output of 4 fingers
+//*****************************************************************
+
+module lm_c3_2 (Y, A, B, C);
+
+	output Y;
+	input A, B, C;
+
+	// Function: holds its state while the inputs disagree
+	lm_c3_2_udp u0 (Y, A, B, C);
+
+	// Timing
+	specify
+		(A => Y) = (0.0, 0.0);
+		(B => Y) = (0.0, 0.0);
+		(C => Y) = (0.0, 0.0);
 	endspecify
 
 endmodule

@@ -31,7 +31,25 @@ module lm_c2r_1 (Y, A, B, RESET_B);
 endmodule
 
 (* blackbox *)
+module lm_c2r_2 (Y, A, B, RESET_B);
+	output Y;
+	input A, B, RESET_B;
+endmodule
+
+(* blackbox *)
 module lm_c2s_1 (Y, A, B, SET_B);
 	output Y;
 	input A, B, SET_B;
+endmodule
+
+(* blackbox *)
+module lm_c3_1 (Y, A, B, C);
+	output Y;
+	input A, B, C;
+endmodule
+
+(* blackbox *)
+module lm_c3_2 (Y, A, B, C);
+	output Y;
+	input A, B, C;
 endmodule

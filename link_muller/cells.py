@@ -125,11 +125,11 @@ def _c2s(name, wn_maj, wp_maj, wn_out, wp_out):
                     extra_space={4: 0.105, 5: 0.04, 6: 0.05})
     return Cell(name=name, inputs=["A", "B", "SET_B"], outputs=["Y"], devices=devices,
                 function="Y' = !SET_B | A&B | (A|B)&Y", recipe=recipe,
-                doc="2-input C-element with active-low set (forces Y=1), static",
+                doc="2-input C-element with active-low set (forces Y=1), static, drive 1",
                 next_state=_set(c_element(["A", "B"])))
 
 
-def _c2r(name, wn_maj, wp_maj, wn_inv, wp_inv):
+def _c2r(name, wn_maj, wp_maj, wn_inv, wp_inv, fingers=1):
     """Core whose A-B stack ends in a series RESET_B nmos, plus a RESET_B pmos
     that pulls X up: RESET_B low forces X=1, Y=0; the feedback branch is then
     off (Y=0) and the A-B branch cut, so nothing fights.  Row:
@@ -137,10 +137,12 @@ def _c2r(name, wn_maj, wp_maj, wn_inv, wp_inv):
     break at the contact level, under the X strap on T2."""
     devices, columns = _core(wn_maj, wp_maj, b_last="t")
     devices += [Mos("MN_R", "n", wn_maj, L, "t", "RESET_B", "VSS"),
-                Mos("MP_R", "p", wp_maj, L, "X", "RESET_B", "VDD"),
-                Mos("MN_INV", "n", wn_inv, L, "Y", "X", "VSS"),
-                Mos("MP_INV", "p", wp_inv, L, "Y", "X", "VDD")]
-    columns += [BREAK, ("MN_R", "MP_R"), ("MN_INV", "MP_INV")]
+                Mos("MP_R", "p", wp_maj, L, "X", "RESET_B", "VDD")]
+    columns += [BREAK, ("MN_R", "MP_R")]
+    for f in range(fingers):
+        devices += [Mos(f"MN_INV{f}", "n", wn_inv, L, "Y", "X", "VSS"),
+                    Mos(f"MP_INV{f}", "p", wp_inv, L, "Y", "X", "VDD")]
+        columns.append((f"MN_INV{f}", f"MP_INV{f}"))
     x_tap = "g6-0.085"
     contacts, routes = _core_wiring(x_tap, b_dx=0)
     contacts += [GateContact(6, "T3", -0.085), GateContact(6, "T5", -0.085), GateContact(5, "T3", -0.02)]
@@ -150,10 +152,11 @@ def _c2r(name, wn_maj, wp_maj, wn_inv, wp_inv):
               Route("X", [("c6", "T6"), (x_tap, "T6"), (x_tap, "T5")]),
               Route("RESET_B", [("g5-0.02", "T3"), ("c5", "T3")])] + routes
     recipe = Recipe(columns=columns, gate_contacts=contacts, routes=routes,
-                    extra_space={4: 0.105, 7: 0.04, 8: 0.05}, low_straps=[("t", [5, 6], "n")])
+                    extra_space={4: 0.105, 7: 0.04, 8: 0.05}, low_straps=[("t", [5, 6], "n")],
+                    poly_straps=[(6, 7, "T3", "T5")] if fingers == 2 else [])
     return Cell(name=name, inputs=["A", "B", "RESET_B"], outputs=["Y"], devices=devices,
                 function="Y' = RESET_B & (A&B | (A|B)&Y)", recipe=recipe,
-                doc="2-input C-element with active-low reset (forces Y=0), static",
+                doc=f"2-input C-element with active-low reset (forces Y=0), static, drive {fingers}",
                 next_state=_reset(c_element(["A", "B"])))
 
 
@@ -198,11 +201,61 @@ def _c2_asym(name, kind, wn, wp, wn_inv, wp_inv):
                 doc=f"asymmetric C-element, {kind} input {q}: Y {what}, static", next_state=nxt)
 
 
+def _c3(name, wn, wp, wn_inv, wp_inv, fingers):
+    """3-input symmetric C-element: X = !(A.B.C + (A+B+C).Y).  Pull-down A-B-C in
+    series, or Y in series with (A || B || C); pull-up the same in pmos.
+    Row (an Euler circuit of the graph, n and p alike):
+      VSS |A| m |B| VSS |C| m |Y| X |A| s1 |B| s2 |C| VSS |X| Y (|X| VSS ...)
+    Three input wires and the Y feedback cross between the two halves, so the
+    band holds four tracks (T3-T6) and the pmos row is shorter."""
+    devices = [
+        Mos("MN_A1", "n", wn, L, "X", "A", "s1"), Mos("MN_B1", "n", wn, L, "s1", "B", "s2"),
+        Mos("MN_C1", "n", wn, L, "s2", "C", "VSS"), Mos("MN_Y", "n", wn, L, "X", "Y", "m"),
+        Mos("MN_A2", "n", wn, L, "m", "A", "VSS"), Mos("MN_B2", "n", wn, L, "m", "B", "VSS"),
+        Mos("MN_C2", "n", wn, L, "m", "C", "VSS"),
+        Mos("MP_A1", "p", wp, L, "X", "A", "sp1"), Mos("MP_B1", "p", wp, L, "sp1", "B", "sp2"),
+        Mos("MP_C1", "p", wp, L, "sp2", "C", "VDD"), Mos("MP_Y", "p", wp, L, "X", "Y", "mp"),
+        Mos("MP_A2", "p", wp, L, "mp", "A", "VDD"), Mos("MP_B2", "p", wp, L, "mp", "B", "VDD"),
+        Mos("MP_C2", "p", wp, L, "mp", "C", "VDD"),
+    ]
+    columns = [("MN_A2", "MP_A2"), ("MN_B2", "MP_B2"), ("MN_C2", "MP_C2"), ("MN_Y", "MP_Y"),
+               ("MN_A1", "MP_A1"), ("MN_B1", "MP_B1"), ("MN_C1", "MP_C1")]
+    for f in range(fingers):
+        devices += [Mos(f"MN_INV{f}", "n", wn_inv, L, "Y", "X", "VSS"),
+                    Mos(f"MP_INV{f}", "p", wp_inv, L, "Y", "X", "VDD")]
+        columns.append((f"MN_INV{f}", f"MP_INV{f}"))
+    x_tap = "g7-0.085"
+    ys = [8 + 2 * k for k in range((fingers + 1) // 2)]       # Y drain columns of the output stage
+    contacts = [GateContact(0, "T3"), GateContact(4, "T3"), GateContact(1, "T5"), GateContact(5, "T5", -0.085),
+                GateContact(2, "T6"), GateContact(6, "T6", 0.085), GateContact(3, "T4"),
+                GateContact(7, "T3", -0.085), GateContact(7, "T6", -0.085)]
+    routes = [Route("Y", [(f"c{ys[0]}", "n"), (f"c{ys[0]}", "p")]),
+              Route("Y", [(f"c{ys[-1]}", "T4"), ("g3", "T4")]),
+              Route("A", [("g0", "T3"), ("g4", "T3")]),
+              Route("B", [("g1", "T5"), ("g5-0.085", "T5")]),
+              Route("C", [("g2", "T6"), ("g6+0.085", "T6")]),
+              Route("X", [("c4", "n"), ("c4", "T2"), (x_tap, "T2"), (x_tap, "T3")]),
+              Route("X", [("c4", "p"), ("c4", "T7"), (x_tap, "T7"), (x_tap, "T6")]),
+              Route("m", [("c1", "n"), ("c1", "T2"), ("c3", "T2"), ("c3", "n")]),
+              Route("mp", [("c1", "p"), ("c1", "T7"), ("c3", "T7"), ("c3", "p")])]
+    routes += [Route("Y", [(f"c{j}", "n"), (f"c{j}", "p")]) for j in ys[1:]]
+    recipe = Recipe(columns=columns, gate_contacts=contacts, routes=routes, band=4,
+                    extra_space={5: 0.17, 7: 0.15, 8: 0.05},
+                    poly_straps=[(7, 7 + fingers - 1, "T3", "T6")] if fingers > 1 else [])
+    return Cell(name=name, inputs=["A", "B", "C"], outputs=["Y"], devices=devices,
+                function="Y' = A&B&C | (A|B|C)&Y", recipe=recipe,
+                doc=f"3-input symmetric Muller C-element, static, output of {fingers} fingers",
+                next_state=c_element(["A", "B", "C"]))
+
+
 CELLS = {
     "lm_c2_1": lambda: _c2("lm_c2_1", 0.50, 0.84, 0.66, 1.04),
     "lm_c2_2": lambda: _c2("lm_c2_2", 0.66, 1.04, 0.66, 1.04, fingers=2),
     "lm_c2r_1": lambda: _c2r("lm_c2r_1", 0.50, 0.84, 0.66, 1.04),
+    "lm_c2r_2": lambda: _c2r("lm_c2r_2", 0.66, 1.04, 0.66, 1.04, fingers=2),
     "lm_c2s_1": lambda: _c2s("lm_c2s_1", 0.50, 0.84, 0.66, 1.04),
+    "lm_c3_1": lambda: _c3("lm_c3_1", 0.66, 0.70, 0.66, 0.70, fingers=2),
+    "lm_c3_2": lambda: _c3("lm_c3_2", 0.66, 0.70, 0.66, 0.70, fingers=4),
     "lm_c2p_1": lambda: _c2_asym("lm_c2p_1", "plus", 0.50, 0.84, 0.66, 1.04),
     "lm_c2m_1": lambda: _c2_asym("lm_c2m_1", "minus", 0.50, 0.84, 0.66, 1.04),
 }

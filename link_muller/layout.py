@@ -21,9 +21,11 @@ RAILS = ("VDD", "VSS")
 
 
 class Plan:
-    """Heights of the row, derived from rule values."""
+    """Heights of the row, derived from rule values.  `band` gate-contact tracks
+    (3: T3-T5, or 4: T3-T6) lie between the n straps (T2) and the p straps
+    (the next track up); a wider band leaves less height to the pmos."""
 
-    def __init__(self):
+    def __init__(self, band=3):
         t = tech()
         r = t.r
         tie_top = r("Cnt_a") / 2 + r("Cnt_c")
@@ -34,14 +36,17 @@ class Plan:
         pitch = r("M1_a") + r("M1_b")
         t2_lo = rail_stub_top + r("M1_b")
         # Tracks T2..T6: Metal1 lines of width M1_a on pitch M1_a + M1_b.
-        self.tracks = {f"T{k}": snap(t2_lo + (k - 2) * pitch + r("M1_a") / 2) for k in range(2, 7)}
+        self.band = band
+        self.p_arc = f"T{3 + band}"
+        top_band = f"T{2 + band}"
+        self.tracks = {f"T{k}": snap(t2_lo + (k - 2) * pitch + r("M1_a") / 2) for k in range(2, 4 + band)}
         self.track_lo = {k: snap(v - r("M1_a") / 2) for k, v in self.tracks.items()}
         self.track_hi = {k: snap(v + r("M1_a") / 2) for k, v in self.tracks.items()}
         self.n_top_max = snap(self.track_lo["T3"] - r("Cnt_e"))   # gate contacts on T3
         psd_top = t.row_h - tie_top - r("pSD_d1")               # pSD clear of the VDD tie
         self.p_top = snap(psd_top - r("pSD_i"))                   # PFET gate inside that pSD
-        self.p_bottom_min = snap(self.track_hi["T5"] + r("Cnt_e"))  # gate contacts on T5
-        self.p_rail_cont_lo = self.track_hi["T6"] + r("M1_b") + r("M1_c1")
+        self.p_bottom_min = snap(self.track_hi[top_band] + r("Cnt_e"))  # gate contacts up to top_band
+        self.p_rail_cont_lo = self.track_hi[self.p_arc] + r("M1_b") + r("M1_c1")
         self.n_rail_cont_hi = self.track_lo["T2"] - r("M1_b") - r("M1_c1")  # top of top Cont
         self.psd_bottom = t.nwell_bottom
         if self.n_top_max > t.nwell_bottom - r("NW_d") + 1e-9:
@@ -206,7 +211,7 @@ def build(cell, layout=None):
     t = tech()
     r = t.r
     cell.validate(t)
-    plan = Plan()
+    plan = Plan(cell.recipe.band)
     frame = Frame(cell, plan)
     if layout is None:
         layout = db.Layout()
@@ -235,6 +240,14 @@ def build(cell, layout=None):
     # Diffusion contacts and their stripes.
     a, c, b = r("Cnt_a"), r("Cnt_c"), r("Cnt_b")
     pitch = a + b
+    # Straps along T2 (n) and T6 (p): a column they pass over keeps its
+    # contacts clear of them, as the rail columns always do.
+    over = {"n": [], "p": []}
+    for route in cell.recipe.routes:
+        for (xa, ya), (xb, yb) in zip(route.points, route.points[1:]):
+            if ya == yb and ya in ("T2", plan.p_arc):
+                x1, x2 = sorted((frame.x(xa), frame.x(xb)))
+                over["n" if ya == "T2" else "p"].append((x1, x2, route.net))
     frame.n_stripe, frame.p_stripe = {}, {}
     frame.contacts = {}  # (column, 'n'|'p') -> (net, [contact centres])
     for j in range(len(frame.col_x)):
@@ -245,17 +258,18 @@ def build(cell, layout=None):
         for kind, net in (("n", frame.n_nets[j]), ("p", frame.p_nets[j])):
             if j not in frame.ends and not _needs_contact(cell, net):
                 continue  # a series node: the column is spaced for its twin's contact only
+            covered = any(x1 - 1e-6 <= x <= x2 + 1e-6 and n2 != net for x1, x2, n2 in over[kind])
             if kind == "n":
                 lo = plan.n_cont_lo
                 hi = min(n_top[i] for i in neigh) - c - a
-                if net in RAILS:
+                if net in RAILS or covered:
                     hi = min(hi, plan.n_rail_cont_hi - a)
                 k = int((hi - lo) / pitch + 1e-9) + 1 if hi >= lo - 1e-9 else 0
                 ys = [lo + q * pitch for q in range(k)]
             else:
                 hi = plan.p_top - c - a
                 lo = max(p_bot[i] for i in neigh) + c
-                if net in RAILS:
+                if net in RAILS or covered:
                     lo = max(lo, plan.p_rail_cont_lo)
                 k = int((hi - lo) / pitch + 1e-9) + 1 if hi >= lo - 1e-9 else 0
                 ys = [hi - q * pitch for q in range(k)]

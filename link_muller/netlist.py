@@ -55,6 +55,7 @@ class Recipe:
     poly_straps: list = field(default_factory=list)
     # Metal1 at the diffusion-contact level (below the T2 straps): (net, [columns], 'n'|'p')
     low_straps: list = field(default_factory=list)
+    band: int = 3   # gate-contact tracks between the straps (see layout.Plan)
 
 
 @dataclass

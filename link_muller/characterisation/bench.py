@@ -25,6 +25,11 @@ from ..technology import kit_file
 SLEW_LO, SLEW_HI = 0.2, 0.8      # kit: slew_lower/upper_threshold_pct 20/80
 DELAY_TH = 0.5                   # kit: input/output_threshold_pct 50
 TSTEP_PER_SLEW = 0.1             # tran print step (and so the largest step) per slew
+# The largest step never below 10 ps: at the fastest slews a step of a tenth of
+# the slew held ngspice to thousands of steps over the settled tail; the error
+# introduced (<2.2% on a few light-load transitions) is below the 3.5% between
+# that setting and half of it, and the bench still meets the kit (calibrate.py).
+TMAX_FLOOR = 0.01
 STEP = 0.2                       # ns between preconditioning steps
 EDGE = 0.02                      # ns, preconditioning edges
 
@@ -296,7 +301,7 @@ def characterise_arc(bench, inputs, arc, slews, loads, shape):
                 pts[q].append((tstop + 1.0, pts[q][-1][1]))
                 lines.append(f"alter @v{q.lower()}[pwl] = {pwl(pts[q])}")
             lines += [f"alter CL {c}p",
-                      f"tran {TSTEP_PER_SLEW * s:.6g}n {tstop:.6g}n",
+                      f"tran {TSTEP_PER_SLEW * s:.6g}n {tstop:.6g}n 0 {max(TSTEP_PER_SLEW * s, TMAX_FLOOR):.6g}n",
                       f"meas tran d trig v({p}) val={mid} {arc.in_edge}=1 td={t0 - 0.001}n "
                       f"targ v(y) val={mid} {arc.out_edge}=1 td={t0 - 0.001}n",
                       (f"meas tran tr trig v(y) val={lo} rise=1 td={t0 - 0.001}n targ v(y) val={hi} rise=1 "
@@ -343,7 +348,7 @@ def leakage(bench, inputs, states):
             lines.append(f"alter @v{q.lower()}[pwl] = {pwl(pts[q])}")
         lines += [f"tran 0.01n {t0 + 20}n",
                   f"meas tran i avg i(vvdd) from={t0 + 15}n to={t0 + 20}n",
-                  f"meas tran vy find v(y) at={t0 + 20}n",
+                  f"meas tran vy find v(y) at={t0 + 19.5}n",
                   f"echo \"RES {k} $&i $&vy\""]
     lines.append(".endc")
     out = {}

@@ -40,7 +40,32 @@ def magic(gds, cell, out_dir):
                        stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, check=False)
     if not os.path.exists(spice):
         raise LinkMullerError(f"Magic wrote no netlist for {cell}; see {out_dir}/extract_{cell}.log")
+    canonical(spice)
     return spice
+
+
+def canonical(spice):
+    """Magic lists devices and capacitors in an order (and capacitor terminals
+    in a direction) that varies from run to run; the matrix order then moves
+    the last digit of a delay.  Sort them so the same layout always gives the
+    same deck, and the Liberty regenerates byte for byte."""
+    out, body = [], []
+    for ln in open(spice).read().splitlines():
+        if re.match(r"^[XC]\S*\s", ln):
+            body.append(ln)
+            continue
+        if ln.lower().startswith(".ends"):
+            devs = sorted(ln2.split(None, 1)[1] for ln2 in body if ln2.startswith("X"))
+            caps = []
+            for ln2 in body:
+                if ln2.startswith("C"):
+                    _, a, b, v = ln2.split()
+                    caps.append(" ".join(sorted((a, b)) + [v]))
+            out += [f"X{k} {d}" for k, d in enumerate(devs)] + [f"C{k} {c}" for k, c in enumerate(sorted(caps))]
+            body = []
+        out.append(ln)
+    with open(spice, "w") as f:
+        f.write("\n".join(out) + "\n")
 
 
 def ports(spice, cell):

@@ -50,15 +50,21 @@ Yosys, which reads no UDPs: instantiate the cells by name). The GDS comes from
 | `lm_c2_2` | A B -> Y | A=B=1 | A=B=0 | holds | 9 sites, 16.33 um2 | 14 |
 | `lm_c2r_1` | A B RESET_B -> Y | A=B=1 while RESET_B=1 | A=B=0, or at once while RESET_B=0 | holds | 10 sites, 18.14 um2 | 14 |
 | `lm_c2s_1` | A B SET_B -> Y | A=B=1, or at once while SET_B=0 | A=B=0 while SET_B=1 | holds | 9 sites, 16.33 um2 | 14 |
+| `lm_c2r_2` | A B RESET_B -> Y | as `lm_c2r_1` | | | 11 sites, 19.96 um2 | 16 |
+| `lm_c3_1` | A B C -> Y | A=B=C=1 | A=B=C=0 | holds | 11 sites, 19.96 um2 | 18 |
+| `lm_c3_2` | A B C -> Y | A=B=C=1 | A=B=C=0 | holds | 13 sites, 23.59 um2 | 22 |
 | `lm_c2p_1` | A (symmetric) P (plus) -> Y | A=P=1 | A=0 | holds | 7 sites, 12.70 um2 | 8 |
 | `lm_c2m_1` | A (symmetric) M (minus) -> Y | A=1 | A=M=0 | holds | 7 sites, 12.70 um2 | 8 |
 
 All are static: the core `X = !(A·B + (A+B)·Y)` (an inverting majority gate, 5
 nmos + 5 pmos) has a full pull-up and pull-down in the hold state, and the
-output stage `Y = !X` feeds Y back; no keeper fights. `_1` uses majority
+output stage `Y = !X` feeds Y back; no keeper fights. `lm_c2*_1` use majority
 devices of 0.50/0.84 um (n/p) and an inverter of 0.66/1.04 um; `_2` uses
 0.66/1.04 um majority devices and a two-finger inverter, which halves the
-output resistance (see `reports/characterisation.md`, section Drive).
+output resistance (see `reports/characterisation.md`, section Drive). The
+3-input cells need four gate-contact tracks in the band (three input wires and
+the Y feedback cross between the two halves of the row), which leaves 0.70 um
+to the pmos: `lm_c3_1` has a two-finger output stage, `lm_c3_2` four.
 RESET_B low pulls X up and cuts the A-B pull-down stack (the feedback branch is
 off once Y=0); SET_B low acts on the output stage, a NAND2(X, SET_B). Both
 dominate the data inputs, and when released with A and B disagreeing Y keeps
