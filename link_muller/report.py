@@ -42,9 +42,16 @@ def make(path, work, jobs=None, log=print):
         subjects.append(run.subject_from_gds(cell, os.path.join(work, "lib", "gds", f"{n}.gds"),
                                              os.path.join(work, "extract")))
         areas[n] = library.area(top)
-    kit, insts, kit_area = kitloop.subject(os.path.join(work, "kitloop"))
-    subjects.append(kit)
-    areas[kit.name] = kit_area
+    twins, twin_of = {}, {}
+    for n in names:
+        cell = cells.get(n)
+        tw, insts, ta = kitloop.subject(os.path.join(work, "kitloop"), cell)
+        twin_of[n] = tw.name
+        if tw.name not in twins:
+            twins[tw.name] = (tw, insts, ta)
+            areas[tw.name] = ta
+    subjects_ours = list(subjects)
+    subjects += [tw for tw, _, _ in twins.values()]
     corners = ("typ", "slow", "fast")
     res = run.characterise(subjects, corners, os.path.join(work, "ref"), jobs=jobs, log=log,
                            slews=[REF_SLEW], loads=[REF_LOAD])
@@ -57,9 +64,14 @@ def make(path, work, jobs=None, log=print):
          "Delay 50%-50%, slew 20%-80%, averaged over the arcs (inputs) that cause each output edge.",
          "Energy: supply energy per output transition including the load's C*V^2 on a rise, "
          "averaged over rise and fall. Leakage: mean over the stable states.", "",
-         f"`kit_c2` is what Yosys builds from the kit for `assign y = a&b | y&(a|b)`: "
-         f"{' + '.join(i[0].replace('sg13g2_', '') for i in insts)} in a loop, each cell extracted from the kit's GDS.",
-         "",
+         "`kit_*` is what a kit-only user gets: Yosys maps the cell's behaviour written as Y assigned "
+         "from itself (e.g. `assign Y = A&B | (A|B)&Y`) onto kit gates, a combinational loop; "
+         "each kit cell is extracted from the kit's GDS and the loop goes through the same bench.", "",
+         "| kit-only twin | behaviour | kit cells |", "|---|---|---|"]
+    for tn, (tw, insts, ta) in sorted(twins.items()):
+        L.append(f"| {tn} | `{kitloop.rtl(tn, tw.inputs, next(cells.get(n).function for n in names if twin_of[n] == tn)).splitlines()[1].strip()}` | "
+                 f"{' + '.join(i[0].replace('sg13g2_', '') for i in insts)} ({ta:.2f} um2) |")
+    L += ["",
          "| cell | corner | area um2 | input cap fF | delay rise/fall ps | slew rise/fall ps | energy fJ | leakage pW |",
          "|---|---|---|---|---|---|---|---|"]
     for c in corners:
@@ -67,12 +79,14 @@ def make(path, work, jobs=None, log=print):
             f = _figures(res[(s.name, c)])
             L.append(f"| {s.name} | {c} | {areas[s.name]:.2f} | {f['cap']:.2f} | {f['d_rise']:.1f} / {f['d_fall']:.1f}"
                      f" | {f['t_rise']:.1f} / {f['t_fall']:.1f} | {f['energy']:.2f} | {f['leak']:.0f} |")
-    L += ["", "Ratio ours / kit-only at typical:", "",
-          "| cell | area | input cap | delay rise | delay fall | energy | leakage |", "|---|---|---|---|---|---|---|"]
-    kf = _figures(res[("kit_c2", "typ")])
-    for s in subjects[:-1]:
+    L += ["", "Ratio ours / its kit-only twin at typical:", "",
+          "| cell | twin | area | input cap | delay rise | delay fall | energy | leakage |",
+          "|---|---|---|---|---|---|---|---|"]
+    for s in subjects_ours:
+        kf = _figures(res[(twin_of[s.name], "typ")])
+        kit_area = areas[twin_of[s.name]]
         f = _figures(res[(s.name, "typ")])
-        L.append(f"| {s.name} | {areas[s.name] / kit_area:.2f} | {f['cap'] / kf['cap']:.2f} | "
+        L.append(f"| {s.name} | {twin_of[s.name]} | {areas[s.name] / kit_area:.2f} | {f['cap'] / kf['cap']:.2f} | "
                  f"{f['d_rise'] / kf['d_rise']:.2f} | {f['d_fall'] / kf['d_fall']:.2f} | "
                  f"{f['energy'] / kf['energy']:.2f} | {f['leak'] / kf['leak']:.2f} |")
     L += ["", "## Drive", "",

@@ -69,3 +69,16 @@ def test_missing_kit_is_a_one_line_error(tmp_path):
                        cwd=ROOT, capture_output=True, text=True, env=env)
     assert r.returncode == 2
     assert r.stderr.strip().count("\n") == 0 and "no ihp-sg13g2 kit" in r.stderr
+
+
+def test_pcells_place_from_the_klayout_library():
+    from link_muller import pcells
+    pcells.register_library()
+    ly = db.Layout()
+    ly.dbu = 0.001
+    for name, params in (("lm_row", {"sites": 4}), ("lm_mos", {"kind": "p", "w": 0.8, "gates": 3}),
+                         ("lm_gate_contact", {}), ("lm_diff_contacts", {"n": 2})):
+        c = ly.create_cell(name, "link_muller", params)
+        assert c is not None and not c.bbox().empty(), name
+    row = ly.create_cell("lm_row", "link_muller", {"sites": 4})
+    assert row.bbox_per_layer(ly.layer(*tech().layer("prBoundary.boundary"))).width() == 4 * 480
