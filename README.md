@@ -19,12 +19,12 @@ creates a virtual environment in `build/venv` from `requirements.txt`
 
 | target | makes | time (8 cores / 2 cores) |
 |---|---|---|
-| `make` | every cell and view in `build/lib/`: `gds/<cell>.gds`, `cdl/<cell>.cdl`, `link_muller.{gds,cdl,lef,v}`, `link_muller_blackbox.v`, `link_muller_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` | 1.5 min / 5 min (layout and CDL of all cells: 0.05 s; the rest is characterisation) |
-| `make test` | every check, one line per cell and check with result and time; run folders in `build/test/` | 2.7 min / see below |
+| `make` | every cell and view in `build/lib/`: `gds/<cell>.gds`, `cdl/<cell>.cdl`, `link_muller.{gds,cdl,lef,v}`, `link_muller_blackbox.v`, `link_muller_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` | 1.5 min / 5.4 min (layout and CDL of all cells: 0.05 s; the rest is characterisation, 5.3 min of it on 2 cores) |
+| `make test` | every check (127), one line per cell and check with result and time; run folders in `build/test/` | 2.7 min / 8.8 min (measured from a clean clone under `taskset -c 0,1`) |
 | `make library` | copies the built LEF, Liberty and Verilog into `library/` (committed; `make test` fails if they are stale) | as `make` |
-| `make report` | `reports/characterisation.md`: our cells beside the kit-only C-element, and the bench's calibration | 7 s |
+| `make report` | `reports/characterisation.md`: every cell beside its kit-only twin, drive, and the bench's calibration | 1 min |
 | `make vectors` | `tests/cases/<cell>.vec`, the input sequences of the extracted-vs-model check | 1 s |
-| `make png` | `build/lib/png/<cell>.png`, a picture of each cell's layout | 2 s |
+| `make png` | `build/lib/png/<cell>.png`, a picture of each cell's layout (KLayout `LayoutView`, the kit's colours) | 2 s after `make` |
 | `make list` | the cell names | |
 | `make clean` | removes `build/` | |
 
@@ -175,3 +175,12 @@ netlist is sorted before use so the Liberty regenerates byte for byte.
 
 `make png` writes `build/lib/png/<cell>.png` from the built GDS, drawn by
 KLayout's `LayoutView` with the kit's layer colours (`link_muller/render.py`).
+
+## Not yet in the library
+
+`lm_c3p_1`, `lm_c3m_1` and `lm_c2s_2` (issue 4). The asymmetric 3-input cells
+have different n and p graphs (three in series on one side, two on the other)
+and no shared gate order found so far routes in Metal1 alone within one row;
+the two-finger NAND output of `lm_c2s_2` needs X, SET_B and Y all to cross the
+output stage. Recovery/removal checks for RESET_B and SET_B are not
+characterised yet.
