@@ -353,7 +353,6 @@ def draw_mos_strip(target, kind, widths):
     r = tech().r
     a, f, c = r("Cnt_a"), r("Cnt_f"), r("Cnt_c")
     L = r("Gat_a")
-    x = 0.0
     cols = [c + a / 2]
     for _ in widths:
         cols.append(cols[-1] + a / 2 + f + L + f + a / 2)

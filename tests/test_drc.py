@@ -17,7 +17,6 @@ def test_drc_clean_alone(lib, name, record_property):
 def test_drc_clean_in_abutment_array(lib, record_property):
     out = work_dir("abut")
     gds = f"{out}/lm_abut.gds"
-    from link_muller.atomic import atomic_layout  # noqa: F401  (library GDS is built below)
     import klayout.db as db
     ly = db.Layout()
     for n in cells.names():

@@ -16,7 +16,7 @@ import re
 import shutil
 import subprocess
 from collections import deque
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from functools import lru_cache
 
 from ..errors import LinkMullerError

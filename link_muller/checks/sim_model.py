@@ -109,7 +109,7 @@ def spice_run(subject, corner, seq, run_dir):
     ctl = [".control", "set noaskquit", f"tran 0.01n {len(seq) * PERIOD:.6g}n"]
     for k in range(len(seq)):
         ctl += [f"meas tran y{k} find v(y) at={(k + 1) * PERIOD - 0.01:.6g}n", f'echo "RES {k} $&y{k}"']
-    rows = b.run(f"sim_vs_model", body + ctl + [".endc"])
+    rows = b.run("sim_vs_model", body + ctl + [".endc"])
     ys = [None] * len(seq)
     for k, val in rows:
         v = float(val)

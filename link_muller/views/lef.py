@@ -4,7 +4,6 @@ Read together with the kit's sg13g2_tech.lef (same layer names, CoreSite)."""
 import klayout.db as db
 
 from ..pcells import layer_index
-from ..technology import tech
 
 
 def _rects(region):
@@ -31,7 +30,6 @@ def net_metal1(layout, top):
 
 
 def macro(cell, layout, top):
-    t = tech()
     dbu = layout.dbu
     bnd = top.bbox_per_layer(layer_index(layout, "prBoundary.boundary"))
     nets, obs = net_metal1(layout, top)
