@@ -323,6 +323,12 @@ def characterise_arc(bench, inputs, arc, slews, loads, shape):
     return out
 
 
+# Held states settle through leakage: series-stack nodes took far longer than
+# 20 ns (currents of the wrong sign, up to 1.8 nA, were read there).  Hold 2 us
+# with steps up to 10 ns and average over the last 100 ns.
+LEAK_HOLD = 2000.0
+
+
 def stable_states(cell):
     """[(vector, y, path)] for every stable state the inputs can reach."""
     states = []
@@ -346,9 +352,9 @@ def leakage(bench, inputs, states):
         for q in inputs:
             pts[q].append((t0 + 50, pts[q][-1][1]))
             lines.append(f"alter @v{q.lower()}[pwl] = {pwl(pts[q])}")
-        lines += [f"tran 0.01n {t0 + 20}n",
-                  f"meas tran i avg i(vvdd) from={t0 + 15}n to={t0 + 20}n",
-                  f"meas tran vy find v(y) at={t0 + 19.5}n",
+        lines += [f"tran 0.01n {t0 + LEAK_HOLD}n 0 10n",
+                  f"meas tran i avg i(vvdd) from={t0 + LEAK_HOLD - 100}n to={t0 + LEAK_HOLD}n",
+                  f"meas tran vy find v(y) at={t0 + LEAK_HOLD - 1}n",
                   f"echo \"RES {k} $&i $&vy\""]
     lines.append(".endc")
     out = {}

@@ -2,7 +2,7 @@
 arcs and corners in parallel; one progress line per cell and corner."""
 import os
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 
 from . import bench as B
@@ -74,12 +74,14 @@ def characterise(subjects, corners, work, jobs=None, log=print, slews=None, load
             for arc in arcs:
                 tasks.append((_arc_task, (ps, c, arc, run_dir, shape, slews, loads)))
             tasks.append((_leak_task, (ps, c, run_dir, states)))
+    # Longest first (more inputs, more arcs; the slow corner), so no core idles at the end.
+    tasks.sort(key=lambda t: (-len(t[1][0].inputs), t[1][1] != "slow"))
     results = {(s.name, c): Result(s.name, c, {}, {}, slews, loads) for s in subjects for c in corners}
     pending = {k: sum(1 for fn, a in tasks if (a[0].name, a[1]) == k) for k in results}
     t0 = time.time()
     with ProcessPoolExecutor(max_workers=jobs) as ex:
         futs = [ex.submit(fn, a) for fn, a in tasks]
-        for f in futs:
+        for f in as_completed(futs):
             kind, name, corner, arc, data = f.result()
             r = results[(name, corner)]
             if kind == "arc":

@@ -19,7 +19,7 @@ creates a virtual environment in `build/venv` from `requirements.txt`
 
 | target | makes | time (8 cores / 2 cores) |
 |---|---|---|
-| `make` | every cell and view in `build/lib/`: `gds/<cell>.gds`, `cdl/<cell>.cdl`, `link_muller.{gds,cdl,lef,v}`, `link_muller_blackbox.v`, `link_muller_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` | 1.5 min / 5.4 min (layout and CDL of all cells: 0.05 s; the rest is characterisation, 5.3 min of it on 2 cores) |
+| `make` | every cell and view in `build/lib/`: `gds/<cell>.gds`, `cdl/<cell>.cdl`, `link_muller.{gds,cdl,lef,v}`, `link_muller_blackbox.v`, `link_muller_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` | 1.2 min / 4.6 min (layout and CDL of all cells: 0.05 s; the rest is characterisation, 4.6 min of it on 2 cores) |
 | `make test` | every check (127), one line per cell and check with result and time; run folders in `build/test/` | 2.7 min / 8.8 min (measured from a clean clone under `taskset -c 0,1`) |
 | `make library` | copies the built LEF, Liberty and Verilog into `library/` (committed; `make test` fails if they are stale) | as `make` |
 | `make report` | `reports/characterisation.md`: every cell beside its kit-only twin, drive, and the bench's calibration | 1 min |
@@ -161,10 +161,12 @@ beside its kit-only twin: the same behaviour written as `assign Y = ...` with Y
 on both sides, mapped by Yosys onto kit gates (a combinational loop, e.g.
 nand2 + o21ai + nand2 for the 2-input C-element, 23.6 um2), each kit cell
 extracted from the kit's GDS and the loop simulated by the same bench. At
-typical, our cells take 0.61-1.00 of the twin's area, 0.72-1.15 of its energy
-per transition and 0.3-1.0 of its leakage, and are 0.8-1.4x its delay (2.2x on
-the falling edge of `lm_c3_2`, whose pmos row is short): the figures are as
-measured.
+typical, our cells take 0.61-1.00 of the twin's area, 0.72-1.00 of its energy
+per transition and 0.51-0.96 of its leakage, and are 0.8-1.4x its delay (1.7x
+on the falling edge of `lm_c3_2`, whose pmos row is short): the figures are as
+measured. Leakage is read after holding each stable state for 2 us: series-stack
+nodes settle through leakage, and 20 ns (the first setting) read currents of
+the wrong sign.
 
 Extraction is Magic's (`ext2spice cthresh 0`: devices and parasitic
 capacitance, no resistance). Magic lists devices and capacitors in an order
