@@ -39,7 +39,10 @@ vectors: $(VENV)/.installed
 
 # A PNG of each cell's layout: build/lib/png/<cell>.png
 png: all
-	$(PY) -m link_muller png --out $(LIB)
+	mkdir -p $(LIB)/png
+	for c in $$($(PY) -m link_muller list); do \
+	  klayout -zz -rd gds=$(LIB)/gds/$$c.gds -rd cell=$$c -rd out=$(LIB)/png/$$c.png -r link_muller/render.py \
+	  && echo "$$c png $(LIB)/png/$$c.png"; done
 
 list: $(VENV)/.installed
 	@$(PY) -m link_muller list

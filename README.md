@@ -175,8 +175,9 @@ netlist is sorted before use so the Liberty regenerates byte for byte.
 
 ## Pictures
 
-`make png` writes `build/lib/png/<cell>.png` from the built GDS, drawn by
-KLayout's `LayoutView` with the kit's layer colours (`link_muller/render.py`).
+`make png` draws every cell from the build with `klayout -zz` (KLayout's
+`LayoutView`, the kit's `sg13g2.lyp` colours) into `build/lib/png/<cell>.png`,
+e.g. `build/lib/png/lm_c2_1.png`. They are generated, not committed.
 
 ## Not yet in the library
 
