@@ -22,6 +22,6 @@ def png(gds, cell, out, width=900, height=1000):
 
 
 if "gds" in globals() and "cell" in globals() and "out" in globals():   # inside klayout -zz -rd ...
-    png(gds, cell, out)  # noqa: F821
+    png(globals()["gds"], globals()["cell"], globals()["out"])
 elif __name__ == "__main__":
     png(*sys.argv[1:4])
