@@ -15,8 +15,8 @@ from .atomic import atomic_layout, atomic_write
 from .technology import tech
 from .views import cdl, lef, liberty, verilog
 
-COMMITTED = ("link_muller.lef",) + tuple(liberty.file_name(c) for c in ("typ", "slow", "fast"))
 LIB_CORNERS = ("typ", "slow", "fast")
+COMMITTED = ("link_muller.lef",) + tuple(liberty.file_name(c) for c in LIB_CORNERS)
 
 
 def build_cell(name, out_dir):

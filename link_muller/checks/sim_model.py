@@ -19,12 +19,8 @@ def hold_cases(cell):
     for v, y, _ in B.stable_states(cell):
         flip = cell.next_state(v, 1 - y)
         if flip != y:          # the other state is stable too: a hold case
-            out.append((tuple(sorted(v.items())), y))
+            out.append((B._vec_key(v), y))
     return out
-
-
-def _key(v):
-    return tuple(sorted(v.items()))
 
 
 def coverage(cell, seq):
@@ -34,7 +30,7 @@ def coverage(cell, seq):
     y = None
     for v in seq:
         if y is not None:
-            seen.add((_key(v), y))
+            seen.add((B._vec_key(v), y))
         n0, n1 = cell.next_state(v, 0), cell.next_state(v, 1)
         y = n0 if n0 == n1 else (cell.next_state(v, y) if y is not None else None)
     return seen
@@ -46,7 +42,7 @@ def truth_table(cell):
     rows = set()
     for w, y, _ in B.stable_states(cell):
         for p in cell.inputs:
-            rows.add((_key(dict(w, **{p: 1 - w[p]})), y))
+            rows.add((B._vec_key(dict(w, **{p: 1 - w[p]})), y))
     return rows
 
 
