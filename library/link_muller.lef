@@ -588,6 +588,101 @@ MACRO lm_c2s_1
   END
 END lm_c2s_1
 
+MACRO lm_c2s_2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN lm_c2s_2 0 0 ;
+  SIZE 5.76 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.705 1.62 5.115 1.78 ;
+        RECT 3.535 2.3 5.115 2.46 ;
+        RECT 3.535 2.46 3.695 3.28 ;
+        RECT 4.045 0.5 4.205 1.1 ;
+        RECT 4.205 0.94 5.275 1.1 ;
+        RECT 4.555 2.46 4.715 3.28 ;
+        RECT 5.115 1.1 5.275 2.46 ;
+    END
+  END Y
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.195 1.28 2.475 1.44 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.685 1.96 2.87 2.12 ;
+    END
+  END B
+  PIN SET_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.535 1.96 4.715 2.12 ;
+    END
+  END SET_B
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 5.76 4 ;
+        RECT 0.99 2.68 1.15 3.56 ;
+        RECT 2.975 2.68 3.135 3.56 ;
+        RECT 4.045 2.68 4.205 3.56 ;
+        RECT 5.115 2.68 5.275 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 5.76 0.22 ;
+        RECT 0.99 0.22 1.15 0.76 ;
+        RECT 2.975 0.22 3.135 0.76 ;
+        RECT 5.115 0.22 5.275 0.76 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.48 0.5 0.64 0.94 ;
+      RECT 0.48 0.94 1.5 1.1 ;
+      RECT 0.48 2.3 1.5 2.46 ;
+      RECT 0.48 2.46 0.64 3.28 ;
+      RECT 1.5 0.5 1.66 1.1 ;
+      RECT 1.5 2.3 1.66 3.28 ;
+      RECT 2.01 0.5 2.17 1.1 ;
+      RECT 2.01 2.3 2.17 3.28 ;
+      RECT 2.17 0.94 3.305 1.1 ;
+      RECT 2.17 2.3 3.145 2.46 ;
+      RECT 3.095 1.28 4.935 1.44 ;
+      RECT 3.095 1.96 3.355 2.12 ;
+      RECT 3.145 1.1 3.305 1.28 ;
+      RECT 3.145 2.12 3.305 2.46 ;
+  END
+END lm_c2s_2
+
 MACRO lm_c3_1
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -773,5 +868,181 @@ MACRO lm_c3_2
       RECT 3.91 2.46 4.07 2.8 ;
   END
 END lm_c3_2
+
+MACRO lm_c3m_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN lm_c3m_1 0 0 ;
+  SIZE 4.8 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.475 1.96 3.88 2.12 ;
+        RECT 3.88 0.5 4.04 3.28 ;
+    END
+  END Y
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3536 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.965 1.62 2.245 1.78 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3536 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.455 2.3 2.755 2.46 ;
+    END
+  END B
+  PIN M
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1768 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.8 1.62 3.53 1.78 ;
+    END
+  END M
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 4.8 4 ;
+        RECT 0.76 3.02 0.92 3.56 ;
+        RECT 3.37 3.02 3.53 3.56 ;
+        RECT 4.39 3.02 4.55 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 4.8 0.22 ;
+        RECT 0.25 0.22 0.41 0.76 ;
+        RECT 2.29 0.22 2.45 0.76 ;
+        RECT 3.37 0.22 3.53 0.76 ;
+        RECT 4.39 0.22 4.55 0.76 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.25 2.64 1.27 2.8 ;
+      RECT 0.25 2.8 0.41 3.28 ;
+      RECT 1.27 0.5 1.43 1.44 ;
+      RECT 1.27 2.64 1.43 3.28 ;
+      RECT 1.43 1.28 3.7 1.44 ;
+      RECT 1.78 0.5 1.94 0.94 ;
+      RECT 1.78 0.94 2.8 1.1 ;
+      RECT 1.78 2.64 1.94 3.28 ;
+      RECT 1.94 2.64 3.49 2.8 ;
+      RECT 2.8 0.5 2.96 1.1 ;
+      RECT 3.44 2.3 3.7 2.46 ;
+      RECT 3.49 2.46 3.65 2.8 ;
+  END
+END lm_c3m_1
+
+MACRO lm_c3p_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN lm_c3p_1 0 0 ;
+  SIZE 4.8 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.475 1.62 3.88 1.78 ;
+        RECT 3.88 0.5 4.04 3.28 ;
+    END
+  END Y
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3536 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.965 1.96 2.245 2.12 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3536 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.455 1.28 2.755 1.44 ;
+    END
+  END B
+  PIN P
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1768 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.8 1.96 3.53 2.12 ;
+    END
+  END P
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 4.8 4 ;
+        RECT 0.25 3.02 0.41 3.56 ;
+        RECT 2.29 3.02 2.45 3.56 ;
+        RECT 3.37 3.02 3.53 3.56 ;
+        RECT 4.39 3.02 4.55 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 4.8 0.22 ;
+        RECT 0.76 0.22 0.92 0.76 ;
+        RECT 3.37 0.22 3.53 0.76 ;
+        RECT 4.39 0.22 4.55 0.76 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.25 0.5 0.41 0.94 ;
+      RECT 0.25 0.94 1.27 1.1 ;
+      RECT 1.27 0.5 1.43 1.1 ;
+      RECT 1.27 2.3 1.43 3.28 ;
+      RECT 1.43 2.3 3.7 2.46 ;
+      RECT 1.78 0.5 1.94 1.1 ;
+      RECT 1.78 2.64 2.8 2.8 ;
+      RECT 1.78 2.8 1.94 3.28 ;
+      RECT 1.94 0.94 3.49 1.1 ;
+      RECT 2.8 2.64 2.96 3.28 ;
+      RECT 3.44 1.28 3.7 1.44 ;
+      RECT 3.49 0.94 3.65 1.28 ;
+  END
+END lm_c3p_1
 
 END LIBRARY

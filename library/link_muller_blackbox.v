@@ -43,6 +43,12 @@ module lm_c2s_1 (Y, A, B, SET_B);
 endmodule
 
 (* blackbox *)
+module lm_c2s_2 (Y, A, B, SET_B);
+	output Y;
+	input A, B, SET_B;
+endmodule
+
+(* blackbox *)
 module lm_c3_1 (Y, A, B, C);
 	output Y;
 	input A, B, C;
@@ -52,4 +58,16 @@ endmodule
 module lm_c3_2 (Y, A, B, C);
 	output Y;
 	input A, B, C;
+endmodule
+
+(* blackbox *)
+module lm_c3m_1 (Y, A, B, M);
+	output Y;
+	input A, B, M;
+endmodule
+
+(* blackbox *)
+module lm_c3p_1 (Y, A, B, P);
+	output Y;
+	input A, B, P;
 endmodule

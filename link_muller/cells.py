@@ -103,29 +103,52 @@ def _c2(name, wn_maj, wp_maj, wn_inv, wp_inv, fingers=1):
                 next_state=c_element(["A", "B"]))
 
 
-def _c2s(name, wn_maj, wp_maj, wn_out, wp_out):
+def _c2s(name, wn_maj, wp_maj, wn_out, wp_out, fingers=1):
     """Core + output NAND2(X, SET_B): SET_B low pulls Y up at once and cuts the
-    output's pull-down; the core then follows Y and nothing fights.  Row:
-    core .. VSS |X| t/Y |SET_B| Y/VDD; Y joins its p drain (c6) to its n drain
-    (c7) along T2, under SET_B's contact."""
+    output's pull-down; the core then follows Y and nothing fights.
+    One finger:  core .. VSS |X| t/Y |SET_B| Y/VDD; Y joins its p drain (c6)
+    to its n drain (c7) along T2, under SET_B's contact.
+    Two fingers: core .. VSS |X| t0/Y |SET_B| Y/VDD |SET_B| t1/Y |X| VSS/VDD:
+    the SET_B gates sit side by side and share a GatPoly strap; X reaches its
+    outer gate along T3; Y leaves the n row along T2 and the p row along T6,
+    and the two meet in a stripe over the last (rail) column."""
     devices, columns = _core(wn_maj, wp_maj)
-    devices += [Mos("MN_OX", "n", wn_out, L, "t", "X", "VSS"),
-                Mos("MN_OS", "n", wn_out, L, "Y", "SET_B", "t"),
-                Mos("MP_OX", "p", wp_out, L, "Y", "X", "VDD"),
-                Mos("MP_OS", "p", wp_out, L, "Y", "SET_B", "VDD")]
-    columns += [("MN_OX", "MP_OX"), ("MN_OS", "MP_OS")]
     x_tap = "g5-0.085"
     contacts, routes = _core_wiring(x_tap)
-    contacts += [GateContact(5, "T3", -0.085), GateContact(5, "T5", -0.085), GateContact(6, "T4", 0.14)]
-    routes = [Route("Y", [("c6", "p"), ("c6", "T2"), ("c7", "T2"), ("c7", "n")]),
-              Route("Y", [("c6", "T4"), ("g2", "T4")]),
-              Route("X", [("c3", "p"), ("c3", "T6"), (x_tap, "T6"), (x_tap, "T5")]),
-              Route("SET_B", [("g6+0.14", "T4"), ("g6+0.14", "T3"), ("g6+0.14", "T5")])] + routes
-    recipe = Recipe(columns=columns, gate_contacts=contacts, routes=routes,
-                    extra_space={4: 0.105, 5: 0.04, 6: 0.05})
+    contacts += [GateContact(5, "T3", -0.085), GateContact(5, "T5", -0.085)]
+    routes = [Route("X", [("c3", "p"), ("c3", "T6"), (x_tap, "T6"), (x_tap, "T5")])] + routes
+    if fingers == 1:
+        devices += [Mos("MN_OX", "n", wn_out, L, "t", "X", "VSS"),
+                    Mos("MN_OS", "n", wn_out, L, "Y", "SET_B", "t"),
+                    Mos("MP_OX", "p", wp_out, L, "Y", "X", "VDD"),
+                    Mos("MP_OS", "p", wp_out, L, "Y", "SET_B", "VDD")]
+        columns += [("MN_OX", "MP_OX"), ("MN_OS", "MP_OS")]
+        contacts += [GateContact(6, "T4", 0.14)]
+        routes = [Route("Y", [("c6", "p"), ("c6", "T2"), ("c7", "T2"), ("c7", "n")]),
+                  Route("Y", [("c6", "T4"), ("g2", "T4")]),
+                  Route("SET_B", [("g6+0.14", "T4"), ("g6+0.14", "T3"), ("g6+0.14", "T5")])] + routes
+        extra, straps = {4: 0.105, 5: 0.04, 6: 0.05}, []
+    else:
+        devices += [Mos("MN_OX0", "n", wn_out, L, "t0", "X", "VSS"),
+                    Mos("MN_OS0", "n", wn_out, L, "Y", "SET_B", "t0"),
+                    Mos("MN_OS1", "n", wn_out, L, "Y", "SET_B", "t1"),
+                    Mos("MN_OX1", "n", wn_out, L, "t1", "X", "VSS"),
+                    Mos("MP_OX0", "p", wp_out, L, "Y", "X", "VDD"),
+                    Mos("MP_OS0", "p", wp_out, L, "Y", "SET_B", "VDD"),
+                    Mos("MP_OS1", "p", wp_out, L, "VDD", "SET_B", "Y"),
+                    Mos("MP_OX1", "p", wp_out, L, "Y", "X", "VDD")]
+        columns += [("MN_OX0", "MP_OX0"), ("MN_OS0", "MP_OS0"), ("MN_OS1", "MP_OS1"), ("MN_OX1", "MP_OX1")]
+        contacts += [GateContact(8, "T3", -0.085), GateContact(6, "T5", 0.0)]
+        routes = [Route("Y", [("c7", "n"), ("c7", "T2"), ("c9", "T2"), ("c9", "T6"), ("c6", "T6"), ("c6", "p")]),
+                  Route("Y", [("c8", "p"), ("c8", "T6")]),
+                  Route("Y", [("c9", "T4"), ("g2", "T4")]),
+                  Route("X", [(x_tap, "T3"), ("g8-0.085", "T3")]),
+                  Route("SET_B", [("c6", "T5"), ("c8", "T5")])] + routes
+        extra, straps = {4: 0.105, 5: 0.04, 6: 0.05, 9: 0.05}, [(6, 7, "T5", "T5")]
+    recipe = Recipe(columns=columns, gate_contacts=contacts, routes=routes, extra_space=extra, poly_straps=straps)
     return Cell(name=name, inputs=["A", "B", "SET_B"], outputs=["Y"], devices=devices,
                 function="Y' = !SET_B | A&B | (A|B)&Y", recipe=recipe,
-                doc="2-input C-element with active-low set (forces Y=1), static, drive 1",
+                doc=f"2-input C-element with active-low set (forces Y=1), static, drive {fingers}",
                 next_state=_set(c_element(["A", "B"])))
 
 
@@ -248,16 +271,94 @@ def _c3(name, wn, wp, wn_inv, wp_inv, fingers):
                 next_state=c_element(["A", "B", "C"]))
 
 
+def _c3_asym(name, kind, wn, wp, wn_inv, wp_inv, fingers=2):
+    """Asymmetric 3-input C-element: A, B symmetric, plus input P
+    (X = !(A.B.P + (A+B).Y)) or minus input M (X = !(A.B + (A+B+M).Y)).
+    The n and p graphs differ, so neither is the other's mirror image: plus
+    pulls down through A-B-P in series or Y in series with (A || B), and up
+    through pA-pB in series or pY in series with (pA || pB || pP).  Written this
+    way (two branches from X on both sides) one gate order serves both rows:
+      n  k |B| VSS |A| k |Y| X |A| s1 |B| s2 |P| VSS |X| Y ...
+      p  VDD |B| sp1 |A| X |Y| kp |A| VDD |B| kp |P| VDD |X| Y ...
+    X leaves the n row at c3 (T2 to the inverter) and the p row at c2 (T6),
+    and the inverter's GatPoly joins them.  Minus is the n/p dual: the same
+    order with the rows exchanged, every track mirrored about the band."""
+    q = "P" if kind == "plus" else "M"
+
+    def branches(t, w, series, par, rail):
+        """X to rail through `series` gates (devices ..1), and X-Y-k then k to rail
+        through each of `par` (devices ..2)."""
+        k = t.upper()
+        s = "s" if t == "n" else "sp"
+        m = "k" if t == "n" else "kp"   # not "m": SPICE would fold it into the pin M
+        nodes = ["X"] + [f"{s}{i + 1}" for i in range(len(series) - 1)] + [rail]
+        devs = [Mos(f"M{k}_{g}1", t, w, L, nodes[i], g, nodes[i + 1]) for i, g in enumerate(series)]
+        devs.append(Mos(f"M{k}_Y", t, w, L, "X", "Y", m))
+        return devs + [Mos(f"M{k}_{g}2", t, w, L, m, g, rail) for g in par]
+
+    if kind == "plus":
+        devices = branches("n", wn, ["A", "B", q], ["A", "B"], "VSS") + \
+            branches("p", wp, ["A", "B"], ["A", "B", q], "VDD")
+        columns = [("MN_B2", "MP_B1"), ("MN_A2", "MP_A1"), ("MN_Y", "MP_Y"), ("MN_A1", "MP_A2"),
+                   ("MN_B1", "MP_B2"), (f"MN_{q}1", f"MP_{q}2")]
+        lo, hi, mid_y, t_a, t_b = "T2", "T7", "T4", "T5", "T3"   # strap tracks, Y, A, B
+        near_lo, near_hi = "T3", "T6"
+    else:
+        devices = branches("n", wn, ["A", "B"], ["A", "B", q], "VSS") + \
+            branches("p", wp, ["A", "B", q], ["A", "B"], "VDD")
+        columns = [("MN_B1", "MP_B2"), ("MN_A1", "MP_A2"), ("MN_Y", "MP_Y"), ("MN_A2", "MP_A1"),
+                   ("MN_B2", "MP_B1"), (f"MN_{q}2", f"MP_{q}1")]
+        lo, hi, mid_y, t_a, t_b = "T7", "T2", "T5", "T4", "T6"
+        near_lo, near_hi = "T6", "T3"
+    x_lo, x_hi = "c3", "c2"
+    # below: 'lo' is the row whose X leaves at c3 and whose keeper node is strapped
+    # over c0..c2; 'hi' the row whose keeper node is strapped over c3..c5
+    row_lo, row_hi = ("n", "p") if kind == "plus" else ("p", "n")
+    m_lo, m_hi = ("k", "kp") if kind == "plus" else ("kp", "k")
+    for f in range(fingers):
+        devices += [Mos(f"MN_INV{f}", "n", wn_inv, L, "Y", "X", "VSS"),
+                    Mos(f"MP_INV{f}", "p", wp_inv, L, "Y", "X", "VDD")]
+        columns.append((f"MN_INV{f}", f"MP_INV{f}"))
+    ys = [7 + 2 * k for k in range((fingers + 1) // 2)]
+    x_tap = "g6-0.135"   # X's pads clear the Y stripe
+    contacts = [GateContact(0, t_b), GateContact(4, t_b), GateContact(1, t_a), GateContact(3, t_a),
+                GateContact(2, mid_y), GateContact(5, t_a, -0.05), GateContact(6, near_lo, -0.135),
+                GateContact(6, near_hi, -0.135)]
+    routes = [Route("Y", [(f"c{ys[0]}", "n"), (f"c{ys[0]}", "p")]),
+              Route("Y", [(f"c{ys[-1]}", mid_y), ("g2", mid_y)]),
+              Route("A", [("g1", t_a), ("g3", t_a)]),
+              Route("B", [("g0", t_b), ("g4", t_b)]),
+              Route(q, [("c5", t_a), ("c6", t_a)]),   # across its gate g5: long enough for M1.d
+              Route("X", [(x_lo, row_lo), (x_lo, lo), (x_tap, lo), (x_tap, near_lo)]),
+              Route("X", [(x_hi, row_hi), (x_hi, near_hi), (x_tap, near_hi)]),
+              Route(m_lo, [("c0", row_lo), ("c0", lo), ("c2", lo), ("c2", row_lo)]),
+              Route(m_hi, [("c3", row_hi), ("c3", hi), ("c5", hi), ("c5", row_hi)])]
+    routes += [Route("Y", [(f"c{j}", "n"), (f"c{j}", "p")]) for j in ys[1:]]
+    recipe = Recipe(columns=columns, gate_contacts=contacts, routes=routes, band=4,
+                    extra_space={6: 0.06},
+                    poly_straps=[(6, 6 + fingers - 1, "T3", "T6")] if fingers > 1 else [])
+    nxt = c_element(["A", "B"], plus=[q]) if kind == "plus" else c_element(["A", "B"], minus=[q])
+    rule = "Y' = A&B&P | (A|B)&Y" if kind == "plus" else "Y' = A&B | (A|B|M)&Y"
+    what = "rises only when A=B=P=1, falls when A=B=0" if kind == "plus" else \
+        "rises when A=B=1, falls only when A=B=M=0"
+    return Cell(name=name, inputs=["A", "B", q], outputs=["Y"], devices=devices, function=rule, recipe=recipe,
+                doc=f"asymmetric 3-input C-element, {kind} input {q}: Y {what}, static, output of {fingers} fingers",
+                next_state=nxt)
+
+
 CELLS = {
     "lm_c2_1": lambda: _c2("lm_c2_1", 0.50, 0.84, 0.66, 1.04),
     "lm_c2_2": lambda: _c2("lm_c2_2", 0.66, 1.04, 0.66, 1.04, fingers=2),
     "lm_c2r_1": lambda: _c2r("lm_c2r_1", 0.50, 0.84, 0.66, 1.04),
     "lm_c2r_2": lambda: _c2r("lm_c2r_2", 0.66, 1.04, 0.66, 1.04, fingers=2),
     "lm_c2s_1": lambda: _c2s("lm_c2s_1", 0.50, 0.84, 0.66, 1.04),
+    "lm_c2s_2": lambda: _c2s("lm_c2s_2", 0.66, 1.04, 0.66, 1.04, fingers=2),
     "lm_c3_1": lambda: _c3("lm_c3_1", 0.66, 0.70, 0.66, 0.70, fingers=2),
     "lm_c3_2": lambda: _c3("lm_c3_2", 0.66, 0.70, 0.66, 0.70, fingers=4),
     "lm_c2p_1": lambda: _c2_asym("lm_c2p_1", "plus", 0.50, 0.84, 0.66, 1.04),
     "lm_c2m_1": lambda: _c2_asym("lm_c2m_1", "minus", 0.50, 0.84, 0.66, 1.04),
+    "lm_c3p_1": lambda: _c3_asym("lm_c3p_1", "plus", 0.66, 0.70, 0.66, 0.70),
+    "lm_c3m_1": lambda: _c3_asym("lm_c3m_1", "minus", 0.66, 0.70, 0.66, 0.70),
 }
 
 

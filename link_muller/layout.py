@@ -172,7 +172,10 @@ class Frame:
                 gi += 1
         self.activ_right = x
         row_len = self.activ_right - self.activ_left
-        self.sites = math.ceil((row_len + r("Act_b")) / t.site_w - 1e-9)
+        # Each end keeps half of Act_b to the boundary (abutment) and pSD_c of
+        # the cell's pSD (which stops at the boundary) round the p Activ.
+        margin = max(r("Act_b") / 2, r("pSD_c"))
+        self.sites = math.ceil((row_len + 2 * margin) / t.site_w - 1e-9)
         self.width = snap(self.sites * t.site_w)
         shift = snap((self.width - row_len) / 2)
         self.col_x = [snap(v + shift) for v in self.col_x]

@@ -59,7 +59,8 @@ def build(out_dir, names=None, log=print, characterise=True, jobs=None, corners=
         work = os.path.join(out_dir, "char")
         subjects = [run.subject_from_gds(c, os.path.join(out_dir, "gds", f"{c.name}.gds"),
                                          os.path.join(work, "extract")) for c, _, _ in built]
-        results = run.characterise(subjects, corners, work, jobs=jobs, log=log)
+        results = run.characterise(subjects, corners, work, jobs=jobs, log=log,
+                                     controls=tuple(liberty.CONTROL_ARCS))
         for corner in corners:
             text = liberty.library(f"link_muller_{liberty.CORNERS[corner].tag}", corner,
                                    [(c, area(t), results[(c.name, corner)]) for c, _, t in built])

@@ -91,6 +91,13 @@ class Cell:
                 raise LinkMullerError(f"{self.name}.{d.name}: L={d.l} um below the kit's minimum {lmin} um")
             if d.w < wmin - 1e-9:
                 raise LinkMullerError(f"{self.name}.{d.name}: W={d.w} um below the kit's minimum Activ width {wmin} um")
+        nets = {n for d in self.devices for n in (d.d, d.g, d.s)} | set(self.pins)
+        folded = {}
+        for n in sorted(nets):
+            if n.lower() in folded:
+                raise LinkMullerError(f"{self.name}: nets {folded[n.lower()]} and {n} differ only in case; "
+                                      f"SPICE and LVS read them as one")
+            folded[n.lower()] = n
         placed = [n for col in self.recipe.columns if col != BREAK for n in col if n]
         missing = {d.name for d in self.devices} - set(placed)
         if missing:

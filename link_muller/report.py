@@ -36,9 +36,10 @@ def _figures(r):
 def make(path, work, jobs=None, log=print):
     t0 = time.time()
     names = cells.names()
-    subjects, areas = [], {}
+    subjects, areas, sites = [], {}, {}
     for n in names:
         cell, ly, top = library.build_cell(n, os.path.join(work, "lib"))
+        sites[n] = top.frame.sites
         subjects.append(run.subject_from_gds(cell, os.path.join(work, "lib", "gds", f"{n}.gds"),
                                              os.path.join(work, "extract")))
         areas[n] = library.area(top)
@@ -71,7 +72,30 @@ def make(path, work, jobs=None, log=print):
     for tn, (tw, insts, ta) in sorted(twins.items()):
         L.append(f"| {tn} | `{kitloop.rtl(tn, tw.inputs, next(cells.get(n).function for n in names if twin_of[n] == tn)).splitlines()[1].strip()}` | "
                  f"{' + '.join(i[0].replace('sg13g2_', '') for i in insts)} ({ta:.2f} um2) |")
-    L += ["",
+    L += ["", "## Library table", "",
+          "Typical corner, reference point above. Delay: mean of the rise and fall delays; "
+          "input capacitance per pin: mean of its rise and fall charge over the swing. "
+          "Each cell beside its kit-only twin, and the ratio ours / twin.", "",
+          "| cell | sites | area um2 | transistors | input cap fF | delay ps | energy fJ | leakage pW "
+          "| kit-only twin: area um2, delay ps, energy fJ, leakage pW | ratio area, delay, energy, leakage |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
+    for s in subjects_ours:
+        cell = cells.get(s.name)
+        r = res[(s.name, "typ")]
+        f = _figures(r)
+        kf = _figures(res[(twin_of[s.name], "typ")])
+        ka = areas[twin_of[s.name]]
+        caps = []
+        for pin in cell.inputs:
+            cs = [c for c in (r.capacitance(pin, e, (0, 0)) for e in ("rise", "fall")) if c is not None]
+            caps.append(f"{pin} {sum(cs) / len(cs) * 1e3:.2f}")
+        d, kd = (f["d_rise"] + f["d_fall"]) / 2, (kf["d_rise"] + kf["d_fall"]) / 2
+        L.append(f"| {s.name} | {sites[s.name]} | {areas[s.name]:.2f} | {len(cell.devices)} | {', '.join(caps)} "
+                 f"| {d:.1f} | {f['energy']:.2f} | {f['leak']:.0f} "
+                 f"| {twin_of[s.name]}: {ka:.2f}, {kd:.1f}, {kf['energy']:.2f}, {kf['leak']:.0f} "
+                 f"| {areas[s.name] / ka:.2f}, {d / kd:.2f}, {f['energy'] / kf['energy']:.2f}, "
+                 f"{f['leak'] / kf['leak']:.2f} |")
+    L += ["", "## Every corner", "",
          "| cell | corner | area um2 | input cap fF | delay rise/fall ps | slew rise/fall ps | energy fJ | leakage pW |",
          "|---|---|---|---|---|---|---|---|"]
     for c in corners:

@@ -52,22 +52,38 @@ def test_only_contact_of_a_node_removed_fails_lvs(lib, record_property):
     assert not ok and problems
 
 
+def _keeper_strap(cell, top):
+    """(net, x) of the n row's feedback node strap on T2: the node between the
+    Y-gated nmos and the rest of the keeper path (X where that node is a
+    plain series node), and the middle of its T2 run."""
+    fb = cell.device("MN_Y")
+    inner = [n for n in (fb.d, fb.s) if n not in ("X", "VSS")]
+    for net in inner + ["X"]:
+        for route in cell.recipe.routes:
+            if route.net != net:
+                continue
+            for (xa, ya), (xb, yb) in zip(route.points, route.points[1:]):
+                if ya == yb == "T2":
+                    return net, (top.frame.x(xa) + top.frame.x(xb)) / 2
+    raise AssertionError(f"{cell.name}: no feedback strap on T2")
+
+
 @pytest.mark.parametrize("name", cells.names())
 def test_keeper_node_cut_fails_lvs(lib, name, record_property):
-    """Cut the strap joining the two halves of m, the feedback (keeper) stack's
-    inner node, over the VSS column between its contacts (every cell's core)."""
-    _, _, top = lib[name]
-    f = top.frame
-    plan = Plan()
-    x = f.col_x[1]
+    """Cut the strap of the feedback (keeper) path's inner node in the middle
+    of its T2 run, between its contacts (every cell)."""
+    cell, _, top = lib[name]
+    net, x = _keeper_strap(cell, top)
+    plan = Plan(cell.recipe.band)
     y_lo, y_hi = plan.track_lo["T2"] - 0.05, plan.track_hi["T2"] + 0.05
     gds = damaged(lib, "keeper", lambda ly, c: mutate.cut_metal1(ly, c, x, y_lo, y_hi), name)
     ok, problems = lvs.run(gds, cdl_of(lib, name), name, work_dir("damage", "keeper", name, "lvs"))
-    record_property("detail", "; ".join(problems[:4]))
+    record_property("detail", f"{net} cut at x={x:.3f}; " + "; ".join(problems[:4]))
     assert not ok and problems
 
 
-@pytest.mark.parametrize("name, device", [("lm_c2r_1", "MN_R"), ("lm_c2s_1", "MN_OS")])
+@pytest.mark.parametrize("name, device", [("lm_c2r_1", "MN_R"), ("lm_c2r_2", "MN_R"), ("lm_c2s_1", "MN_OS"),
+                                          ("lm_c2s_2", "MN_OS0")])
 def test_set_or_reset_transistor_removed_fails_lvs(lib, name, device, record_property):
     cell, _, top = lib[name]
     f = top.frame
@@ -92,7 +108,8 @@ def test_activ_too_close_to_edge_fails_only_in_the_array(lib, record_property):
     assert alone == {} and "Act.b" in arr
 
 
-@pytest.mark.parametrize("name, a, b", [("lm_c2p_1", "A", "P"), ("lm_c2m_1", "A", "M")])
+@pytest.mark.parametrize("name, a, b", [("lm_c2p_1", "A", "P"), ("lm_c2m_1", "A", "M"),
+                                        ("lm_c3p_1", "B", "P"), ("lm_c3m_1", "A", "M")])
 def test_asymmetric_inputs_swapped_fail_lvs(lib, name, a, b, record_property):
     gds = damaged(lib, f"swap_{a}{b}", lambda ly, c: mutate.swap_labels(ly, c, a, b), name)
     ok, problems = lvs.run(gds, cdl_of(lib, name), name, work_dir("damage", f"swap_{a}{b}", "lvs"))

@@ -10,6 +10,7 @@ from conftest import ROOT, gds_of, work_dir
 from link_muller import cells, library
 from link_muller.characterisation import bench as B
 from link_muller.characterisation import calibrate, run
+from link_muller.characterisation import race as R
 from link_muller.checks import sim_model, views as V
 from link_muller.errors import LinkMullerError
 from link_muller.views import liberty
@@ -58,8 +59,11 @@ def test_openroad_reads_the_lef(views):
 
 
 def expected_arcs(cell):
+    """Delay arcs the behaviour allows, and the recovery/removal checks of each
+    control release against the data edges it races."""
     sym = {"rise": "^", "fall": "v"}
-    return {f"{a.pin}->{cell.outputs[0]} {sym[a.in_edge]}->{sym[a.out_edge]}" for a in B.arcs(cell)}
+    arcs = {f"{a.pin}->{cell.outputs[0]} {sym[a.in_edge]}->{sym[a.out_edge]}" for a in B.arcs(cell)}
+    return arcs | {f"{r.data}->{r.control} {sym[r.data_edge]}->^" for r in R.races(cell, liberty.CONTROL_ARCS)}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -156,6 +160,63 @@ def test_halved_liberty_delay_is_caught(subjects):
     assert damaged != text
     err, _ = _resim_error(subjects, damaged, name, "halved")
     assert abs(err) > 10
+
+
+RACING = [n for n in cells.names() if R.races(cells.get(n), liberty.CONTROL_ARCS)]
+
+
+def _race_check(subjects, lib_text, name, tag):
+    """Re-simulate one race (seeded pick) at every point of its table, on both
+    sides of its Liberty recovery and removal values; per point, True where
+    each side behaves as the table says."""
+    race = random.Random(name).choice(R.races(cells.get(name), liberty.CONTROL_ARCS))
+    edge = liberty.EDGE_ING[race.data_edge]
+    slews = B.kit_constraint_indices()
+    sides, seen = [], []
+    for i, sc in enumerate(slews):
+        for j, sd in enumerate(slews):
+            rec = V.liberty_constraint(lib_text, name, race.control, race.data, f"recovery_{edge}", i, j)
+            rem = V.liberty_constraint(lib_text, name, race.control, race.data, f"removal_{edge}", i, j)
+            m = 0.005 + 0.01 * (sc + sd)     # above the bisection's resolution at every table point
+            out = V.race_outcomes(subjects[name], "typ", race, i, j, [rec + m, rec - m, -rem - m, -rem + m],
+                                  work_dir("race", name, tag, f"{i}{j}"))
+            sides.append(out[0][0] and not out[1][0] and out[2][1] and not out[3][1])
+            seen.append(f"({sc}, {sd}) ns: recovery {rec:.4f} removal {rem:.4f}")
+    return sides, f"{race.key}: " + "; ".join(seen)
+
+
+@pytest.mark.parametrize("name", RACING)
+def test_recovery_and_removal_resimulated_from_scratch(subjects, name, record_property):
+    """Just past the recovery value Y completes its move (within 10% push-out);
+    just short of it, it does not; the same on either side of removal (Y moves
+    less than 10% of VDD)."""
+    text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
+    sides, seen = _race_check(subjects, text, name, "committed")
+    record_property("detail", f"{seen}; sides {sides}")
+    assert all(sides)
+
+
+def _shorten_recovery(text, name, by):
+    """Every recovery table of one cell, `by` ns shorter."""
+    start = text.index(f"cell ({name})")
+    end = text.find("\n  cell (", start + 1)
+    end = len(text) if end < 0 else end
+
+    def shorter(m):
+        rows = re.sub(r"-?\d[\d.]*(?:e-?\d+)?", lambda v: liberty.fmt(float(v.group(0)) - by), m.group(2))
+        return m.group(1) + rows + m.group(3)
+    body = re.sub(r"(timing_type : recovery_\w+;\s*rise_constraint \(\w+\) \{[^}]*?values \( \\)"
+                  r"([^)]*)(\);)", shorter, text[start:end])
+    return text[:start] + body + text[end:]
+
+
+def test_recovery_too_short_in_the_liberty_is_caught(subjects):
+    name = RACING[0]
+    text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
+    damaged = _shorten_recovery(text, name, 0.1)
+    assert damaged != text
+    sides, _ = _race_check(subjects, damaged, name, "damaged")
+    assert not all(sides)
 
 
 def test_bench_lands_within_10_percent_of_the_kit_on_sg13g2_inv_1(record_property):

@@ -67,6 +67,19 @@ def kit_indices():
     return slews, loads
 
 
+@lru_cache(maxsize=1)
+def kit_constraint_indices():
+    """Transition axis of the kit's constraint template; we characterise its two
+    ends (recovery/removal cost a bisection per point, and the kit's own tables
+    are close to linear between them)."""
+    text = open(kit_liberty("typ")).read()
+    m = re.search(r"lu_table_template\s*\(\s*CONSTRAINT_4x4\s*\)\s*\{(.*?)\}", text, re.S)
+    if not m:
+        raise LinkMullerError("the kit's Liberty has no CONSTRAINT_4x4 template")
+    idx = [float(v) for v in re.findall(r'index_1\s*\(\s*"([^"]+)"', m.group(1))[0].split(",")]
+    return [idx[0], idx[-1]]
+
+
 @dataclass
 class Arc:
     pin: str

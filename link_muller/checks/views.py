@@ -101,6 +101,27 @@ def liberty_value(lib_text, cell, pin_from, table_name, i, j):
     raise KeyError(f"{cell} {pin_from} {table_name}")
 
 
+def liberty_constraint(lib_text, cell, pin, related, timing_type, i, j):
+    """rise_constraint[i][j] of pin's `timing_type` check related to `related`."""
+    body = libread.cell(lib_text, cell)
+    for tg in libread.timing(body, pin, related):
+        if libread.attr(tg, "timing_type") == timing_type:
+            return libread.table(tg, "rise_constraint")[i][j]
+    raise KeyError(f"{cell} {pin} {related} {timing_type}")
+
+
+def race_outcomes(subject, corner, race, i, j, deltas, run_dir):
+    """[(recovery met, removal met)] for the data edge at each delta (ns) after
+    the release, at constraint table point (i, j), in a fresh bench."""
+    from ..characterisation import race as R
+    from ..characterisation.run import RACE_LOAD_INDEX
+    shape = B.driver_shape(os.path.join(run_dir, "shape"))
+    b = B.Bench(run_dir, corner, subject.spice, subject.name, subject.ports)
+    slews = B.kit_constraint_indices()
+    load = B.kit_indices()[1][RACE_LOAD_INDEX]
+    return R.outcomes(b, subject.inputs, race, slews[i], slews[j], load, shape, deltas)
+
+
 def resimulate(subject, corner, arc, slew, load, run_dir):
     """(delay, transition) in ns of one arc at one point, in a fresh bench."""
     shape = B.driver_shape(os.path.join(run_dir, "shape"))

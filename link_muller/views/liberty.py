@@ -73,10 +73,18 @@ def header(lib_name, corner, max_tran, max_cap):
   default_operating_conditions : {lib_name};"""
 
 
-def templates(slews, loads):
+def templates(slews, loads, race_slews):
     s = ", ".join(fmt(v) for v in slews)
     l = ", ".join(fmt(v) for v in loads)
-    return f"""  lu_table_template (TIMING_DELAY_7x7ds1) {{
+    r = ", ".join(fmt(v) for v in race_slews)
+    n = len(race_slews)
+    return f"""  lu_table_template (CONSTRAINT_{n}x{n}) {{
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("{r}");
+    index_2 ("{r}");
+  }}
+  lu_table_template (TIMING_DELAY_7x7ds1) {{
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("{s}");
@@ -110,6 +118,27 @@ def statetable(cell):
 def _when(vec, y, out):
     terms = [k if v else f"!{k}" for k, v in vec] + [out if y else f"!{out}"]
     return "&".join(terms)
+
+
+EDGE_ING = {"rise": "rising", "fall": "falling"}
+
+
+def _race_groups(pin, result):
+    """Recovery and removal of an active-low control against each data edge it
+    races (see characterisation/race.py): checked on the control's release
+    (rise_constraint), related to the data edge."""
+    L = []
+    n = len(result.race_slews)
+    for key, (race, tab) in sorted(result.races.items()):
+        if race.control != pin:
+            continue
+        for k, check in ((0, "recovery"), (1, "removal")):
+            L += ["      timing () {", f'        related_pin : "{race.data}";',
+                  f"        timing_type : {check}_{EDGE_ING[race.data_edge]};"]
+            L += _table("rise_constraint", f"CONSTRAINT_{n}x{n}", result.race_slews, result.race_slews,
+                        _grid(tab, k, n, n), "        ")
+            L.append("      }")
+    return L
 
 
 def cell_group(cell, area, result):
@@ -167,6 +196,7 @@ def cell_group(cell, area, result):
             L.append(f"      rise_capacitance : {fmt(cr)};")
         if cf is not None:
             L.append(f"      fall_capacitance : {fmt(cf)};")
+        L += _race_groups(pin, result)
         L.append("    }")
     L.append("  }")
     return "\n".join(L)
@@ -175,7 +205,8 @@ def cell_group(cell, area, result):
 def library(lib_name, corner, cells_areas_results):
     """cells_areas_results: [(cell, area_um2, Result)] all at `corner`."""
     first = cells_areas_results[0][2]
-    parts = [header(lib_name, corner, first.slews[-1], first.loads[-1]), templates(first.slews, first.loads)]
+    parts = [header(lib_name, corner, first.slews[-1], first.loads[-1]),
+             templates(first.slews, first.loads, first.race_slews)]
     parts += [cell_group(c, a, r) for c, a, r in cells_areas_results]
     return "\n".join(parts) + "\n}\n"
 
