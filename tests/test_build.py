@@ -82,3 +82,12 @@ def test_pcells_place_from_the_klayout_library():
         assert c is not None and not c.bbox().empty(), name
     row = ly.create_cell("lm_row", "link_muller", {"sites": 4})
     assert row.bbox_per_layer(ly.layer(*tech().layer("prBoundary.boundary"))).width() == 4 * 480
+
+
+def test_nets_that_differ_only_in_case_are_refused():
+    """SPICE and LVS fold case: an inner node m beside a pin M would be one net."""
+    cell = cells.get("lm_c3m_1")
+    cell.devices = [Mos(d.name, d.kind, d.w, d.l, "m" if d.d == "k" else d.d, d.g, "m" if d.s == "k" else d.s)
+                    for d in cell.devices]
+    with pytest.raises(LinkMullerError, match="differ only in case"):
+        layout.build(cell)

@@ -174,6 +174,13 @@ def ngspice_env():
                 OMP_WAIT_POLICY="passive", GOMP_SPINCOUNT="0")
 
 
+# Every deck opens its control block so.  num_threads=1: ngspice otherwise
+# evaluates the OSDI devices on several OpenMP threads even with
+# OMP_NUM_THREADS=1, and with passive waiting (needed when benches run side by
+# side) the threads' wake-ups doubled the wall time of a single-core run.
+CONTROL = [".control", "set noaskquit", "set num_threads=1"]
+
+
 SHAPE_LEVELS = (0.001, 0.01, 0.03, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.97, 0.99, 0.999)
 
 
@@ -188,7 +195,7 @@ def driver_shape(run_dir):
     lines = ["* driver shape", ".lib cornerMOSlv.lib mos_tt", f".include {spice}", ".temp 25",
              "VVDD vdd 0 1.2", "VVSS vss 0 0", "Va a 0 PWL(0 0 1n 0 1.5n 1.2 4n 1.2 4.5n 0)",
              "X1 y a vdd vss sg13g2_inv_1", "X2 z y vdd vss sg13g2_inv_1", "CY y 0 40f", "CZ z 0 40f",
-             ".control", "set noaskquit", "tran 1p 7n"]
+             *CONTROL, "tran 1p 7n"]
     for edge, td in (("fall", 0.9), ("rise", 3.9)):
         for k, q in enumerate(SHAPE_LEVELS):
             lev = q if edge == "rise" else 1 - q
@@ -302,7 +309,7 @@ def characterise_arc(bench, inputs, arc, slews, loads, shape):
     """Return {(i, j): (delay, transition, energy, input_charge)} in ns, ns, pJ, pC."""
     vdd = bench.corner.vdd
     t0 = STEP * len(arc.steps) + 0.3
-    lines = bench.header(inputs) + [".control", "set noaskquit"]
+    lines = bench.header(inputs) + CONTROL
     p = arc.pin.lower()
     final = dict(arc.others, **{arc.pin: 1 if arc.in_edge == "rise" else 0})
     lo, mid, hi = SLEW_LO * vdd, DELAY_TH * vdd, SLEW_HI * vdd
@@ -358,7 +365,7 @@ def stable_states(cell):
 def leakage(bench, inputs, states):
     """Leakage power (pW) in each stable state: {(vector, y): pW}."""
     vdd = bench.corner.vdd
-    lines = bench.header(inputs) + [".control", "set noaskquit", "alter CL 1f"]
+    lines = bench.header(inputs) + CONTROL + ["alter CL 1f"]
     for k, (v, y, path) in enumerate(states):
         t0 = STEP * len(path) + 0.5
         pts, _, _ = stimulus(inputs, path, path[-1], t0, EDGE, vdd, None)

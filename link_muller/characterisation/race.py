@@ -156,7 +156,7 @@ def _run(bench, name, lines):
 
 def characterise_race(bench, inputs, race, c_slews, d_slews, load, shape):
     """{(i, j): (recovery_ns, removal_ns)} for control slew i, data slew j."""
-    lines = bench.header(inputs) + [".control", "set noaskquit", f"alter CL {load}p"]
+    lines = bench.header(inputs) + B.CONTROL + [f"alter CL {load}p"]
     for i, sc in enumerate(c_slews):
         for j, sd in enumerate(d_slews):
             setup, test, rec_ok, rem_ok = _point(bench, inputs, race, sc, sd, shape)
@@ -176,7 +176,7 @@ def characterise_race(bench, inputs, race, c_slews, d_slews, load, shape):
 def outcomes(bench, inputs, race, sc, sd, load, shape, deltas):
     """[(recovery criterion met, removal criterion met)] with the data edge at
     each offset delta (ns) from the release: the check of a table value."""
-    lines = bench.header(inputs) + [".control", "set noaskquit", f"alter CL {load}p"]
+    lines = bench.header(inputs) + B.CONTROL + [f"alter CL {load}p"]
     setup, test, rec_ok, rem_ok = _point(bench, inputs, race, sc, sd, shape)
     lines += setup
     for k, delta in enumerate(deltas):

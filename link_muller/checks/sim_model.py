@@ -102,7 +102,7 @@ def spice_run(subject, corner, seq, run_dir):
         body = [ln for ln in body if not ln.lower().startswith(f"v{p.lower()} ")]
         body.append(f"V{p.lower()} {p.lower()} 0 PWL(" + " ".join(f"{t:.6g}n {x:.6g}" for t, x in pts) + ")")
     body.append(f"CL y 0 {LOAD}p")
-    ctl = [".control", "set noaskquit", f"tran 0.01n {len(seq) * PERIOD:.6g}n"]
+    ctl = B.CONTROL + [f"tran 0.01n {len(seq) * PERIOD:.6g}n"]
     for k in range(len(seq)):
         ctl += [f"meas tran y{k} find v(y) at={(k + 1) * PERIOD - 0.01:.6g}n", f'echo "RES {k} $&y{k}"']
     rows = b.run("sim_vs_model", body + ctl + [".endc"])

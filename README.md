@@ -116,7 +116,8 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
 ## What `make test` checks
 
 1. Every cell rebuilds from source; the whole library in under 5 s; bad input
-   (unknown cell, impossible transistor size, missing kit) is a one-line error
+   (unknown cell, impossible transistor size, missing kit, net names that
+   differ only in case) is a one-line error
    and leaves no view behind.
 2. The kit's DRC (full rules, `--no_density`) reports 0 errors on each cell alone
    and on an abutment array: each cell beside `sg13g2_inv_1`, itself, its
@@ -130,8 +131,8 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
 5. Damaged copies, each caught: a Metal1 spacing cut below M1.b and a GatPoly
    spacing cut below Gat.b (DRC); the only contact of node X removed and the
    strap of the feedback stack's inner node cut, in every cell; the reset and
-   set transistors removed; the inputs A and P (M) of the asymmetric cells
-   swapped (LVS); Activ stretched to the
+   set transistors removed (both drives); two inputs of each asymmetric cell
+   swapped (A and P or M; B and P in `lm_c3p_1`) (LVS); Activ stretched to the
    cell edge, clean alone but caught in the abutment array; a kit cell renamed
    (and mirrored) caught by the XOR.
 6. Views: the committed LEF and Liberty equal the regenerated ones; every LEF
@@ -146,7 +147,12 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    hold state removed is caught.
 8. One arc per cell, picked by a seeded draw, re-simulated from scratch at a
    table point off the first index, lands within 10% of the committed Liberty;
-   the same with the Liberty delay halved is caught.
+   the same with the Liberty delay halved is caught. For each cell with
+   RESET_B or SET_B, one race (seeded pick) is re-simulated at every point of
+   its recovery/removal table, just past and just short of each value: past
+   recovery Y completes its move, short of it it does not; past removal Y stays
+   put, short of it it moves. The same check with every recovery value 0.1 ns
+   shorter is caught.
 9. The bench itself: the kit's `sg13g2_inv_1`, extracted and characterised the
    same way, lands within 10% of the kit's Liberty on every point compared (7
    slews x the 6 loads from 23.4 fF up, at typical and slow); a bench with plain
