@@ -7,7 +7,7 @@ SOURCES := $(shell find link_muller -name '*.py')
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test png list clean library report vectors
+.PHONY: all test png list clean library report vectors block
 
 # Every cell and every view: GDS, CDL, LEF, Verilog, Liberty (3 corners).
 all: $(LIB)/link_muller.gds
@@ -32,6 +32,10 @@ library: all
 # reports/characterisation.md: our cells beside the kit-only C-element, bench calibration.
 report: $(VENV)/.installed
 	$(PY) -m link_muller report
+
+# reports/block.md: lm_block (flows/block) through ORFS in build/block, DRC, LVS, STA, gate-level test bench.
+block: all
+	$(PY) -m link_muller block
 
 # tests/cases/<cell>.vec: the input sequences of the extracted-vs-model check.
 vectors: $(VENV)/.installed

@@ -26,6 +26,7 @@ MACRO lm_c2_1
     PORT
       LAYER Metal1 ;
         RECT 1.025 1.28 2.305 1.44 ;
+        RECT 1.145 1.44 1.355 1.78 ;
     END
   END A
   PIN B
@@ -36,6 +37,7 @@ MACRO lm_c2_1
     PORT
       LAYER Metal1 ;
         RECT 0.515 1.96 2.7 2.12 ;
+        RECT 0.755 1.62 0.965 1.96 ;
     END
   END B
   PIN VDD
@@ -103,6 +105,7 @@ MACRO lm_c2_2
     PORT
       LAYER Metal1 ;
         RECT 1.015 1.28 2.295 1.44 ;
+        RECT 1.135 1.44 1.345 1.78 ;
     END
   END A
   PIN B
@@ -113,6 +116,7 @@ MACRO lm_c2_2
     PORT
       LAYER Metal1 ;
         RECT 0.505 1.96 2.69 2.12 ;
+        RECT 0.745 1.62 0.955 1.96 ;
     END
   END B
   PIN VDD
@@ -181,7 +185,8 @@ MACRO lm_c2m_1
       ANTENNAGATEAREA 0.1742 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.81 1.28 1.785 1.44 ;
+        RECT 0.625 1.28 0.835 1.78 ;
+        RECT 0.835 1.28 1.785 1.44 ;
     END
   END A
   PIN M
@@ -191,7 +196,8 @@ MACRO lm_c2m_1
       ANTENNAGATEAREA 0.1742 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.505 1.96 1.48 2.12 ;
+        RECT 0.235 1.62 0.445 2.12 ;
+        RECT 0.445 1.96 1.48 2.12 ;
     END
   END M
   PIN VDD
@@ -256,7 +262,8 @@ MACRO lm_c2p_1
       ANTENNAGATEAREA 0.1742 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.81 1.28 1.785 1.44 ;
+        RECT 0.625 1.28 0.835 1.78 ;
+        RECT 0.835 1.28 1.785 1.44 ;
     END
   END A
   PIN P
@@ -266,7 +273,8 @@ MACRO lm_c2p_1
       ANTENNAGATEAREA 0.1742 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.505 1.96 1.48 2.12 ;
+        RECT 0.235 1.62 0.445 2.12 ;
+        RECT 0.445 1.96 1.48 2.12 ;
     END
   END P
   PIN VDD
@@ -320,7 +328,11 @@ MACRO lm_c2r_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.505 1.62 4.355 1.78 ;
+        RECT 1.505 1.62 2.62 1.78 ;
+        RECT 2.62 1.28 3.42 1.44 ;
+        RECT 2.62 1.44 2.78 1.78 ;
+        RECT 3.42 1.28 3.58 1.62 ;
+        RECT 3.42 1.62 4.355 1.78 ;
         RECT 4.355 0.5 4.515 3.28 ;
     END
   END Y
@@ -332,6 +344,7 @@ MACRO lm_c2r_1
     PORT
       LAYER Metal1 ;
         RECT 0.995 1.28 2.275 1.44 ;
+        RECT 1.115 1.44 1.325 1.78 ;
     END
   END A
   PIN B
@@ -342,6 +355,7 @@ MACRO lm_c2r_1
     PORT
       LAYER Metal1 ;
         RECT 0.485 1.96 2.69 2.12 ;
+        RECT 0.725 1.62 0.935 1.96 ;
     END
   END B
   PIN RESET_B
@@ -351,7 +365,8 @@ MACRO lm_c2r_1
       ANTENNAGATEAREA 0.1742 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.735 1.28 3.69 1.44 ;
+        RECT 3.02 1.96 3.69 2.12 ;
+        RECT 3.03 1.62 3.24 1.96 ;
     END
   END RESET_B
   PIN VDD
@@ -413,7 +428,11 @@ MACRO lm_c2r_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.49 1.62 4.34 1.78 ;
+        RECT 1.49 1.62 2.605 1.78 ;
+        RECT 2.605 1.28 3.405 1.44 ;
+        RECT 2.605 1.44 2.765 1.78 ;
+        RECT 3.405 1.28 3.565 1.62 ;
+        RECT 3.405 1.62 4.34 1.78 ;
         RECT 4.34 0.5 4.5 3.28 ;
     END
   END Y
@@ -425,6 +444,7 @@ MACRO lm_c2r_2
     PORT
       LAYER Metal1 ;
         RECT 0.98 1.28 2.26 1.44 ;
+        RECT 1.1 1.44 1.31 1.78 ;
     END
   END A
   PIN B
@@ -435,16 +455,18 @@ MACRO lm_c2r_2
     PORT
       LAYER Metal1 ;
         RECT 0.47 1.96 2.675 2.12 ;
+        RECT 0.71 1.62 0.92 1.96 ;
     END
   END B
   PIN RESET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2210 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1950 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.72 1.28 3.675 1.44 ;
+        RECT 3.005 1.96 3.675 2.12 ;
+        RECT 3.015 1.62 3.225 1.96 ;
     END
   END RESET_B
   PIN VDD
@@ -522,6 +544,7 @@ MACRO lm_c2s_1
     PORT
       LAYER Metal1 ;
         RECT 1.015 1.28 2.295 1.44 ;
+        RECT 1.135 1.44 1.345 1.78 ;
     END
   END A
   PIN B
@@ -532,6 +555,7 @@ MACRO lm_c2s_1
     PORT
       LAYER Metal1 ;
         RECT 0.505 1.96 2.69 2.12 ;
+        RECT 0.745 1.62 0.955 1.96 ;
     END
   END B
   PIN SET_B
@@ -542,7 +566,7 @@ MACRO lm_c2s_1
     PORT
       LAYER Metal1 ;
         RECT 3.7 1.62 3.96 1.78 ;
-        RECT 3.75 1.28 3.91 1.62 ;
+        RECT 3.725 1.28 3.935 1.62 ;
         RECT 3.75 1.78 3.91 2.12 ;
     END
   END SET_B
@@ -600,7 +624,8 @@ MACRO lm_c2s_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.705 1.62 5.115 1.78 ;
+        RECT 1.705 1.62 3.535 1.78 ;
+        RECT 3.535 1.62 3.695 2.3 ;
         RECT 3.535 2.3 5.115 2.46 ;
         RECT 3.535 2.46 3.695 3.28 ;
         RECT 4.045 0.5 4.205 1.1 ;
@@ -617,6 +642,7 @@ MACRO lm_c2s_2
     PORT
       LAYER Metal1 ;
         RECT 1.195 1.28 2.475 1.44 ;
+        RECT 1.315 1.44 1.525 1.78 ;
     END
   END A
   PIN B
@@ -627,6 +653,7 @@ MACRO lm_c2s_2
     PORT
       LAYER Metal1 ;
         RECT 0.685 1.96 2.87 2.12 ;
+        RECT 0.925 1.62 1.135 1.96 ;
     END
   END B
   PIN SET_B
@@ -636,7 +663,8 @@ MACRO lm_c2s_2
       ANTENNAGATEAREA 0.4420 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.535 1.96 4.715 2.12 ;
+        RECT 3.995 1.96 4.255 2.12 ;
+        RECT 4.02 1.62 4.23 1.96 ;
     END
   END SET_B
   PIN VDD
@@ -707,6 +735,7 @@ MACRO lm_c3_1
     PORT
       LAYER Metal1 ;
         RECT 0.485 1.28 2.785 1.44 ;
+        RECT 1.53 1.44 1.74 1.78 ;
     END
   END A
   PIN B
@@ -717,6 +746,7 @@ MACRO lm_c3_1
     PORT
       LAYER Metal1 ;
         RECT 0.995 1.96 3.18 2.12 ;
+        RECT 1.14 1.62 1.35 1.96 ;
     END
   END B
   PIN C
@@ -727,6 +757,7 @@ MACRO lm_c3_1
     PORT
       LAYER Metal1 ;
         RECT 1.505 2.3 3.66 2.46 ;
+        RECT 3.36 1.96 3.57 2.3 ;
     END
   END C
   PIN VDD
@@ -800,6 +831,7 @@ MACRO lm_c3_2
     PORT
       LAYER Metal1 ;
         RECT 0.455 1.28 2.755 1.44 ;
+        RECT 1.5 1.44 1.71 1.78 ;
     END
   END A
   PIN B
@@ -810,6 +842,7 @@ MACRO lm_c3_2
     PORT
       LAYER Metal1 ;
         RECT 0.965 1.96 3.15 2.12 ;
+        RECT 1.11 1.62 1.32 1.96 ;
     END
   END B
   PIN C
@@ -820,6 +853,7 @@ MACRO lm_c3_2
     PORT
       LAYER Metal1 ;
         RECT 1.475 2.3 3.63 2.46 ;
+        RECT 3.33 1.96 3.54 2.3 ;
     END
   END C
   PIN VDD
@@ -881,7 +915,11 @@ MACRO lm_c3m_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.475 1.96 3.88 2.12 ;
+        RECT 1.475 1.96 2.52 2.12 ;
+        RECT 2.52 1.62 3.42 1.78 ;
+        RECT 2.52 1.78 2.68 2.12 ;
+        RECT 3.42 1.62 3.58 1.96 ;
+        RECT 3.42 1.96 3.88 2.12 ;
         RECT 3.88 0.5 4.04 3.28 ;
     END
   END Y
@@ -892,7 +930,8 @@ MACRO lm_c3m_1
       ANTENNAGATEAREA 0.3536 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.965 1.62 2.245 1.78 ;
+        RECT 0.88 1.28 1.09 1.78 ;
+        RECT 1.09 1.62 2.245 1.78 ;
     END
   END A
   PIN B
@@ -902,7 +941,8 @@ MACRO lm_c3m_1
       ANTENNAGATEAREA 0.3536 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.455 2.3 2.755 2.46 ;
+        RECT 0.455 2.3 2.735 2.46 ;
+        RECT 1.085 1.96 1.295 2.3 ;
     END
   END B
   PIN M
@@ -912,7 +952,8 @@ MACRO lm_c3m_1
       ANTENNAGATEAREA 0.1768 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.8 1.62 3.53 1.78 ;
+        RECT 2.96 2.3 3.22 2.46 ;
+        RECT 2.985 1.96 3.195 2.3 ;
     END
   END M
   PIN VDD
@@ -969,7 +1010,11 @@ MACRO lm_c3p_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.475 1.62 3.88 1.78 ;
+        RECT 1.475 1.62 2.52 1.78 ;
+        RECT 2.52 1.62 2.68 1.96 ;
+        RECT 2.52 1.96 3.42 2.12 ;
+        RECT 3.42 1.62 3.88 1.78 ;
+        RECT 3.42 1.78 3.58 2.12 ;
         RECT 3.88 0.5 4.04 3.28 ;
     END
   END Y
@@ -980,7 +1025,8 @@ MACRO lm_c3p_1
       ANTENNAGATEAREA 0.3536 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.965 1.96 2.245 2.12 ;
+        RECT 0.88 1.96 1.09 2.46 ;
+        RECT 1.09 1.96 2.245 2.12 ;
     END
   END A
   PIN B
@@ -990,7 +1036,8 @@ MACRO lm_c3p_1
       ANTENNAGATEAREA 0.3536 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.455 1.28 2.755 1.44 ;
+        RECT 0.455 1.28 2.735 1.44 ;
+        RECT 1.085 1.44 1.295 1.78 ;
     END
   END B
   PIN P
@@ -1000,7 +1047,8 @@ MACRO lm_c3p_1
       ANTENNAGATEAREA 0.1768 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.8 1.96 3.53 2.12 ;
+        RECT 2.96 1.28 3.22 1.44 ;
+        RECT 2.985 1.44 3.195 1.78 ;
     END
   END P
   PIN VDD

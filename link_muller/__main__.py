@@ -17,6 +17,10 @@ def main(argv=None):
     p.add_argument("--out", default="build/lib")
     p.add_argument("cells", nargs="*")
     sub.add_parser("list", help="list the library's cells")
+    bk = sub.add_parser("block", help="lm_block through ORFS and every check; writes reports/block.md")
+    bk.add_argument("--lib", default="build/lib")
+    bk.add_argument("--work", default="build/block")
+    bk.add_argument("--out", default="reports/block.md")
     rp = sub.add_parser("report", help="write reports/characterisation.md")
     rp.add_argument("--out", default="reports/characterisation.md")
     rp.add_argument("--work", default="build/report")
@@ -52,6 +56,17 @@ def main(argv=None):
         elif args.cmd == "report":
             from . import report
             report.make(args.out, args.work)
+        elif args.cmd == "block":
+            import shutil
+            from .flows import block
+            shutil.rmtree(args.work, ignore_errors=True)     # ORFS resumes stale runs: start clean
+            out = block.run(args.work, args.lib)
+            block.report(out, args.out)
+            print(f"{'report':14s} {args.out}")
+            bad = out["route_violations"] or out["drc"] or not out["lvs"][0] or not out["gls"][0]
+            if bad:
+                print("link_muller: error: the block has failing checks; see the report", file=sys.stderr)
+                return 1
         elif args.cmd == "list":
             from . import cells
             print("\n".join(cells.names()))

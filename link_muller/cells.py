@@ -138,12 +138,14 @@ def _c2s(name, wn_maj, wp_maj, wn_out, wp_out, fingers=1):
                     Mos("MP_OS1", "p", wp_out, L, "VDD", "SET_B", "Y"),
                     Mos("MP_OX1", "p", wp_out, L, "Y", "X", "VDD")]
         columns += [("MN_OX0", "MP_OX0"), ("MN_OS0", "MP_OS0"), ("MN_OS1", "MP_OS1"), ("MN_OX1", "MP_OX1")]
-        contacts += [GateContact(8, "T3", -0.085), GateContact(6, "T5", 0.0)]
+        # SET_B is contacted on the strap over c7; Y feeds back from c6 (not
+        # c9) so that T4 above SET_B stays free for its via pad
+        contacts += [GateContact(8, "T3", -0.085), GateContact(6, "T5", 0.255)]
         routes = [Route("Y", [("c7", "n"), ("c7", "T2"), ("c9", "T2"), ("c9", "T6"), ("c6", "T6"), ("c6", "p")]),
                   Route("Y", [("c8", "p"), ("c8", "T6")]),
-                  Route("Y", [("c9", "T4"), ("g2", "T4")]),
+                  Route("Y", [("c6", "T6"), ("c6", "T4"), ("g2", "T4")]),
                   Route("X", [(x_tap, "T3"), ("g8-0.085", "T3")]),
-                  Route("SET_B", [("c6", "T5"), ("c8", "T5")])] + routes
+                  Route("SET_B", [("c7", "T5"), ("c7", "T5")])] + routes
         extra, straps = {4: 0.105, 5: 0.04, 6: 0.05, 9: 0.05}, [(6, 7, "T5", "T5")]
     recipe = Recipe(columns=columns, gate_contacts=contacts, routes=routes, extra_space=extra, poly_straps=straps)
     return Cell(name=name, inputs=["A", "B", "SET_B"], outputs=["Y"], devices=devices,
@@ -159,8 +161,9 @@ def _c2r(name, wn_maj, wp_maj, wn_inv, wp_inv, fingers=1):
     core (.. s |B| t) || t/X |RESET_B| VSS/VDD |X| Y; t is joined across the
     break at the contact level, under the X strap on T2."""
     devices, columns = _core(wn_maj, wp_maj, b_last="t")
+    # MP_R no wider than drive 1's: its X drain (c6) then stays clear of RESET_B on T5
     devices += [Mos("MN_R", "n", wn_maj, L, "t", "RESET_B", "VSS"),
-                Mos("MP_R", "p", wp_maj, L, "X", "RESET_B", "VDD")]
+                Mos("MP_R", "p", min(wp_maj, 0.84), L, "X", "RESET_B", "VDD")]
     columns += [BREAK, ("MN_R", "MP_R")]
     for f in range(fingers):
         devices += [Mos(f"MN_INV{f}", "n", wn_inv, L, "Y", "X", "VSS"),
@@ -168,12 +171,15 @@ def _c2r(name, wn_maj, wp_maj, wn_inv, wp_inv, fingers=1):
         columns.append((f"MN_INV{f}", f"MP_INV{f}"))
     x_tap = "g6-0.085"
     contacts, routes = _core_wiring(x_tap, b_dx=0)
-    contacts += [GateContact(6, "T3", -0.085), GateContact(6, "T5", -0.085), GateContact(5, "T3", -0.02)]
+    contacts += [GateContact(6, "T3", -0.085), GateContact(6, "T5", -0.085), GateContact(5, "T5", -0.02)]
+    # RESET_B runs on T5 back over the break, where Y steps down to T3 so that
+    # T4 above the break stays free for RESET_B's via pad
     routes = [Route("Y", [("c8", "n"), ("c8", "p")]),
-              Route("Y", [("c8", "T4"), ("g2", "T4")]),
+              Route("Y", [("c8", "T4"), ("c6+0.175", "T4"), ("c6+0.175", "T3"), ("c5-0.115", "T3"),
+                          ("c5-0.115", "T4"), ("g2", "T4")]),
               Route("X", [("c3", "p"), ("c3", "T6"), ("c6", "T6"), ("c6", "p")]),
               Route("X", [("c6", "T6"), (x_tap, "T6"), (x_tap, "T5")]),
-              Route("RESET_B", [("g5-0.02", "T3"), ("c5", "T3")])] + routes
+              Route("RESET_B", [("g5-0.02", "T5"), ("c5+0.285", "T5")])] + routes
     recipe = Recipe(columns=columns, gate_contacts=contacts, routes=routes,
                     extra_space={4: 0.105, 7: 0.04, 8: 0.05}, low_straps=[("t", [5, 6], "n")],
                     poly_straps=[(6, 7, "T3", "T5")] if fingers == 2 else [])
@@ -321,14 +327,16 @@ def _c3_asym(name, kind, wn, wp, wn_inv, wp_inv, fingers=2):
         columns.append((f"MN_INV{f}", f"MP_INV{f}"))
     ys = [7 + 2 * k for k in range((fingers + 1) // 2)]
     x_tap = "g6-0.135"   # X's pads clear the Y stripe
-    contacts = [GateContact(0, t_b), GateContact(4, t_b), GateContact(1, t_a), GateContact(3, t_a),
-                GateContact(2, mid_y), GateContact(5, t_a, -0.05), GateContact(6, near_lo, -0.135),
+    contacts = [GateContact(0, t_b), GateContact(4, t_b, -0.02), GateContact(1, t_a), GateContact(3, t_a),
+                GateContact(2, mid_y), GateContact(5, t_b, -0.045), GateContact(6, near_lo, -0.135),
                 GateContact(6, near_hi, -0.135)]
     routes = [Route("Y", [(f"c{ys[0]}", "n"), (f"c{ys[0]}", "p")]),
-              Route("Y", [(f"c{ys[-1]}", mid_y), ("g2", mid_y)]),
+              # Y steps onto A's track over the plus/minus gate, leaving room for its via pad
+              Route("Y", [(f"c{ys[-1]}", mid_y), ("c6+0.05", mid_y), ("c6+0.05", t_a), ("g4-0.025", t_a),
+                          ("g4-0.025", mid_y), ("g2", mid_y)]),
               Route("A", [("g1", t_a), ("g3", t_a)]),
-              Route("B", [("g0", t_b), ("g4", t_b)]),
-              Route(q, [("c5", t_a), ("c6", t_a)]),   # across its gate g5: long enough for M1.d
+              Route("B", [("g0", t_b), ("g4-0.02", t_b)]),
+              Route(q, [("g5-0.045", t_b), ("g5-0.045", t_b)]),   # B's track, past B's last gate
               Route("X", [(x_lo, row_lo), (x_lo, lo), (x_tap, lo), (x_tap, near_lo)]),
               Route("X", [(x_hi, row_hi), (x_hi, near_hi), (x_tap, near_hi)]),
               Route(m_lo, [("c0", row_lo), ("c0", lo), ("c2", lo), ("c2", row_lo)]),

@@ -322,9 +322,129 @@ def build(cell, layout=None):
 
     pcells.rails_and_ties(top, frame.width)
     pcells.boundary(top, frame.width)
+    _pin_pads(cell, top, frame, plan)
     _pins(cell, top, frame, plan)
     top.frame = frame
     return layout, top
+
+
+def _net_polygons(cell, top, frame, plan, net):
+    """(merged Metal1, the part of it that holds `net`'s first route point)."""
+    ly = top.layout()
+    m1 = db.Region(top.shapes(pcells.layer_index(ly, "Metal1"))).merged()
+    routes = [rt for rt in cell.recipe.routes if rt.net == net]
+    if not routes:
+        raise LinkMullerError(f"{cell.name}: pin {net} has no Metal1 route")
+    xr, yr = routes[0].points[0]
+    x = frame.x(xr)
+    y = plan.tracks[yr] if yr in plan.tracks else (frame.n_stripe if yr == "n" else frame.p_stripe)[
+        int(xr[1:])][0]
+    probe = db.Region(db.Box(pcells.nm(x) - 1, pcells.nm(y) - 1, pcells.nm(x) + 1, pcells.nm(y) + 1))
+    return m1, m1.interacting(probe), (x, y)
+
+
+def _blocked(others, x_lo, x_hi, y1, y2, grow):
+    """x intervals (um) where Metal1 spanning y1..y2 would come within `grow`
+    of `others`: each polygon of `others` near that band, widened by grow."""
+    band = db.Region(pcells.box(x_lo - 1, y1 - grow, x_hi + 1, y2 + grow))
+    return [(p.bbox().left * 0.001 - grow, p.bbox().right * 0.001 + grow) for p in (others & band).each()]
+
+
+def _free(x1, x2, blocked):
+    return all(x2 <= b1 + 1e-9 or x1 >= b2 - 1e-9 for b1, b2 in blocked)
+
+
+def _pad_candidates(cell, top, frame, plan, net):
+    """[(cost, pad and extension boxes)] where a via pad fits on input `net`."""
+    r = tech().r
+    # the Via1 cut upright in its Metal1 enclosure: V1_c at the sides, V1_c1
+    # above and below (the pad's two tracks give that and more)
+    half = (r("V1_a") + 2 * r("V1_c")) / 2
+    if plan.track_hi["T3"] - plan.track_lo["T2"] < r("V1_a") + 2 * r("V1_c1"):
+        raise LinkMullerError("row plan: two tracks cannot hold a Via1 enclosure")
+    gap = r("M1_b") - 0.001
+    edge = r("M1_b") / 2
+    names = sorted(plan.tracks, key=lambda k: plan.tracks[k])
+    m1, own, _ = _net_polygons(cell, top, frame, plan, net)
+    others = m1 - own
+    runs = []                     # (track, x1, x2) of the net's horizontal wiring
+    for rt in cell.recipe.routes:
+        if rt.net == net:
+            for (xa, ya), (xb, yb) in zip(rt.points, rt.points[1:]):
+                if ya == yb and ya in plan.tracks:
+                    runs.append((ya, *sorted((frame.x(xa), frame.x(xb)))))
+    for gc in cell.recipe.gate_contacts:
+        if cell.device(frame.gates[gc.gate][0]).g == net:
+            gx = snap(frame.gate_x[gc.gate] + gc.dx)
+            runs.append((gc.track, gx, gx))
+    if not runs:
+        raise LinkMullerError(f"{cell.name}: input {net} has no horizontal Metal1 to land a via on")
+    mid = (min(x1 for _, x1, _ in runs) + max(x2 for _, _, x2 in runs)) / 2
+    found = []
+    for track, x1, x2 in runs:
+        own_blocked = _blocked(others, 0, frame.width, plan.track_lo[track], plan.track_hi[track], gap)
+        k = names.index(track)
+        for nb in names[max(k - 1, 0):k] + names[k + 1:k + 2]:
+            lo, hi = sorted((track, nb), key=lambda t: plan.tracks[t])
+            y1, y2 = plan.track_lo[lo], plan.track_hi[hi]
+            pad_blocked = _blocked(others, 0, frame.width, y1, y2, gap)
+            n = int(round((frame.width - 2 * (edge + half)) / GRID_STEP)) + 1
+            for q in range(n):
+                x = snap(edge + half + q * GRID_STEP)
+                if not _free(x - half, x + half, pad_blocked):
+                    continue
+                ext = max(x1 - x, x - x2, 0.0)
+                if ext and not _free(min(x, x1), max(x, x2), own_blocked):
+                    continue
+                boxes = [(x - half, y1, x + half, y2)]
+                if ext:
+                    boxes.append((min(x, x1), plan.track_lo[track], max(x, x2), plan.track_hi[track]))
+                found.append(((round(ext, 4), round(abs(x - mid), 4), plan.tracks[lo], x), boxes))
+    return sorted(found)
+
+
+def _apart(boxes_a, boxes_b, gap):
+    """True where no box of one list comes within gap of a box of the other."""
+    for ax1, ay1, ax2, ay2 in boxes_a:
+        for bx1, by1, bx2, by2 in boxes_b:
+            if ax1 < bx2 + gap and bx1 < ax2 + gap and ay1 < by2 + gap and by1 < ay2 + gap:
+                return False
+    return True
+
+
+def _pin_pads(cell, top, frame, plan):
+    """A landing pad for a Via1 on every input pin.  A 0.16 um wire between
+    two busy tracks takes no via (its enclosure would come within M1_b of the
+    neighbours), so each input gets a pad V1_a + 2 V1_c wide spanning its own
+    track and a free neighbour, clear of all other Metal1 by M1_b, joined to
+    the pin's wiring along its own track where it lies beyond it.  Each pin
+    prefers the shortest extension, then the place nearest its middle; the
+    pins are placed together (a search over their choices) so that no pad
+    takes the only room of another."""
+    gap = tech().r("M1_b") - 0.001
+    options = {net: _pad_candidates(cell, top, frame, plan, net) for net in cell.inputs}
+    # An input with no such room keeps its bare wire: the router may still
+    # reach it (checks/access.py runs OpenROAD's pin access on every cell).
+    order = sorted((n for n in cell.inputs if options[n]), key=lambda n: len(options[n]))
+
+    def place(k, chosen):
+        if k == len(order):
+            return chosen
+        for _, boxes in options[order[k]]:
+            if all(_apart(boxes, other, gap) for other in chosen):
+                done = place(k + 1, chosen + [boxes])
+                if done:
+                    return done
+        return None
+    chosen = place(0, [])
+    if chosen is None:
+        raise LinkMullerError(f"{cell.name}: the inputs' via pads do not fit together")
+    for boxes in chosen:
+        for x1, y1, x2, y2 in boxes:
+            rect(top, "Metal1", x1, y1, x2, y2)
+
+
+GRID_STEP = 0.005   # the manufacturing grid; pads are searched on it
 
 
 def _pins(cell, top, frame, plan):

@@ -1,0 +1,308 @@
+"""lm_block (flows/block/) through OpenROAD-flow-scripts, out of tree, and
+every check of what comes out: the router's own DRC count, the kit's DRC and
+LVS on the merged GDS, OpenSTA at the three corners, and the block's test
+bench on the routed netlist with SDF.  One progress line per step."""
+import os
+import re
+import shutil
+import subprocess
+import time
+
+from ..checks import drc, lvs
+from ..errors import LinkMullerError
+from ..technology import kit_file
+from ..views import liberty
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+CONFIG = os.path.join(ROOT, "flows", "block", "config.mk")
+SDC = os.path.join(ROOT, "flows", "block", "constraint.sdc")
+RTL = os.path.join(ROOT, "flows", "block", "lm_block.v")
+TB = os.path.join(ROOT, "tests", "cases", "lm_block_tb.v")
+TOP = "lm_block"
+CORNERS = ("typ", "slow", "fast")
+
+
+def flow_home():
+    home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    if not os.path.exists(os.path.join(home, "Makefile")):
+        raise LinkMullerError(f"no OpenROAD-flow-scripts at FLOW_HOME={home}")
+    return home
+
+
+def jobs():
+    return len(os.sched_getaffinity(0))
+
+
+def results(work):
+    return os.path.join(work, "results", "ihp-sg13g2", TOP, "base")
+
+
+def logs(work):
+    return os.path.join(work, "logs", "ihp-sg13g2", TOP, "base")
+
+
+def _run(cmd, cwd, log, env=None, timeout=3600):
+    with open(log, "w") as f:
+        p = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, env=env, timeout=timeout)
+    return p.returncode
+
+
+def orfs(work, lib_dir, log=print):
+    """Verilog to 6_final.gds.  lib_dir holds the built link_muller.gds."""
+    t0 = time.time()
+    os.makedirs(work, exist_ok=True)
+    if not os.path.exists(os.path.join(lib_dir, "link_muller.gds")):
+        raise LinkMullerError(f"{lib_dir}/link_muller.gds missing: run `make` first")
+    env = dict(os.environ, TMPDIR="/tmp")
+    cmd = ["make", "-f", os.path.join(flow_home(), "Makefile"), f"DESIGN_CONFIG={CONFIG}",
+           f"WORK_HOME={os.path.abspath(work)}", f"LM_ROOT={ROOT}", f"LM_LIB={os.path.abspath(lib_dir)}",
+           f"NUM_CORES={jobs()}"]
+    rc = _run(cmd, work, os.path.join(work, "orfs.log"), env)
+    gds = os.path.join(results(work), "6_final.gds")
+    if rc != 0 or not os.path.exists(gds):
+        raise LinkMullerError(f"ORFS failed (exit {rc}); see {work}/orfs.log")
+    log(f"{TOP:14s} orfs         6_final.gds  {time.time() - t0:.1f} s")
+    return gds
+
+
+def route_violations(work):
+    """The detailed router's violation count at the end of routing."""
+    text = open(os.path.join(logs(work), "5_2_route.log")).read()
+    counts = re.findall(r"Number of violations\s*=\s*(\d+)", text)
+    if not counts:
+        raise LinkMullerError("the detailed router's log holds no violation count")
+    return int(counts[-1])
+
+
+def cells_used(work):
+    """{master: count} of the routed netlist."""
+    text = open(os.path.join(results(work), "6_final.v")).read()
+    used = {}
+    for m in re.finditer(r"^\s*(sg13g2_\w+|lm_\w+)\s+\S+\s*\(", text, re.M):
+        used[m.group(1)] = used.get(m.group(1), 0) + 1
+    return used
+
+
+def _openroad(script, run_dir, name):
+    os.makedirs(run_dir, exist_ok=True)
+    path = os.path.join(run_dir, name + ".tcl")
+    with open(path, "w") as f:
+        f.write(script)
+    log = os.path.join(run_dir, name + ".log")
+    rc = _run(["openroad", "-no_init", "-no_splash", "-exit", path], run_dir, log)
+    if rc != 0:
+        raise LinkMullerError(f"openroad {name} failed; see {log}")
+    return open(log).read()
+
+
+def lib_files(corner):
+    ours = os.path.join(ROOT, "library", liberty.file_name(corner))
+    kit = kit_file("libs.ref", "sg13g2_stdcell", "lib", f"sg13g2_stdcell_{liberty.CORNERS[corner].tag}.lib")
+    return [kit, ours]
+
+
+def block_cdl(work, lib_dir, run_dir):
+    """The routed block's netlist as CDL (OpenROAD's write_cdl, fillers
+    included), after the kit's cell CDL and ours: what LVS compares with."""
+    kit = kit_file("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")
+    ours = os.path.join(lib_dir, "link_muller.cdl")
+    out = os.path.join(run_dir, "lm_block_top.cdl")
+    _openroad(f"read_db {results(work)}/6_final.odb\n"
+              f"write_cdl -include_fillers -masters {{{kit} {ours}}} {out}\n", run_dir, "write_cdl")
+    full = os.path.join(run_dir, "lm_block.cdl")
+    with open(full, "w") as f:
+        for p in (kit, ours, out):
+            f.write(open(p).read() + "\n")
+    return full
+
+
+def check_drc(gds, run_dir):
+    return drc.run(gds, TOP, run_dir, mp=jobs())
+
+
+def check_lvs(gds, cdl, run_dir):
+    return lvs.run(gds, cdl, TOP, run_dir, deep=True)
+
+
+def sdf(work, run_dir, corner="typ"):
+    """SDF of the routed block from its extracted parasitics."""
+    out = os.path.join(run_dir, f"lm_block_{corner}.sdf")
+    reads = "".join(f"read_liberty {p}\n" for p in lib_files(corner))
+    _openroad(f"{reads}read_db {results(work)}/6_final.odb\n"
+              f"read_spef {results(work)}/6_final.spef\nread_sdc {SDC}\n"
+              f"write_sdf -divider . -include_typ {out}\n", run_dir, f"sdf_{corner}")
+    # -include_typ leaves the header's VOLTAGE/PROCESS/TEMPERATURE as min::max,
+    # which Icarus refuses ("Chosen value not defined"): one value for all three.
+    text = open(out).read()
+    text = re.sub(r"\((VOLTAGE|PROCESS|TEMPERATURE) (\"?)([-\d.]+)::([-\d.]+)(\"?)\)",
+                  lambda m: f"({m.group(1)} {m.group(2)}{m.group(3)}:{m.group(3)}:{m.group(4)}{m.group(5)})", text)
+    with open(out, "w") as f:
+        f.write(text)
+    return out
+
+
+def sta(work, run_dir, corner):
+    """OpenSTA on the routed netlist with its parasitics at one corner.
+    Returns {'loops': [[pin, ...] per loop OpenSTA's levelizer found],
+    'through': {instance: (cell, arrival ns or None, endpoint)}, 'worst': text}.
+    OpenSTA levelizes before it looks at set_disable_timing, so it still lists
+    the handshake rings that the SDC cuts; dynamic loop breaking keeps its own
+    cuts from hiding paths, and the SDC's cuts are what the search obeys."""
+    reads = "".join(f"read_liberty {p}\n" for p in lib_files(corner))
+    script = (f"set sta_dynamic_loop_breaking 1\n{reads}read_verilog {results(work)}/6_final.v\n"
+              f"link_design {TOP}\nread_spef {results(work)}/6_final.spef\nread_sdc {SDC}\n"
+              "check_setup -verbose -loops\n"
+              "puts WORST\n"
+              "report_checks -path_delay max -format full -digits 4\n"
+              "puts END_WORST\n"
+              "foreach c [get_cells -filter \"ref_name =~ lm_*\"] {\n"
+              "  set pin [get_pins -of_objects $c -filter \"direction == output\"]\n"
+              "  puts \"THROUGH [get_full_name $c] [get_property $c ref_name]\"\n"
+              "  report_checks -path_delay max -through $pin -format end -digits 4 -unconstrained\n"
+              "}\nexit\n")
+    os.makedirs(run_dir, exist_ok=True)
+    path = os.path.join(run_dir, f"sta_{corner}.tcl")
+    with open(path, "w") as f:
+        f.write(script)
+    log = os.path.join(run_dir, f"sta_{corner}.log")
+    _run(["sta", "-no_init", "-no_splash", "-exit", path], run_dir, log)
+    text = open(log).read()
+    if re.search(r"^Error", text, re.M) or "THROUGH" not in text:
+        raise LinkMullerError(f"OpenSTA failed at {corner}; see {log}")
+    loops = []
+    m = re.search(r"There are (\d+) combinational loops in the design\.\n(.*?)\nWORST", text, re.S)
+    if m:
+        for block in re.split(r"\n\s*-{5,}\s*\n", m.group(2)):
+            pins = [ln.strip() for ln in block.splitlines() if ln.strip() and "|" not in ln]
+            if pins:
+                loops.append(pins)
+        if len(loops) != int(m.group(1)):
+            raise LinkMullerError(f"OpenSTA at {corner}: read {len(loops)} loops of {m.group(1)}; see {log}")
+    through = {}
+    for blk in text.split("THROUGH ")[1:]:
+        inst, cell = blk.split()[:2]
+        row = re.search(r"^(\S+) \((?:output|\w+)\)\s+(\S+)\s+([\d.]+)\s", blk, re.M)
+        through[inst] = (cell, float(row.group(3)) if row else None, row.group(1) if row else None)
+    worst = text[text.index("WORST") + 6:text.index("END_WORST")]
+    return {"loops": loops, "through": through, "worst": worst}
+
+
+def _kit_models(run_dir):
+    """A scratch copy of the kit's Verilog models that Icarus accepts: it
+    rejects their `ifnone` edge-sensitive specify paths, which are dropped
+    (the kit's file itself is not touched)."""
+    src = kit_file("libs.ref", "sg13g2_stdcell", "verilog", "sg13g2_stdcell.v")
+    out = os.path.join(run_dir, "sg13g2_stdcell_icarus.v")
+    text = open(src).read()
+    text, n = re.subn(r"^\s*ifnone\s*\n?\s*\(.*?\)\s*=\s*\(.*?\);\s*$", "", text, flags=re.M)
+    if not n:
+        raise LinkMullerError(f"no ifnone path found in {src}: has the kit's model changed?")
+    with open(out, "w") as f:
+        f.write(text)
+    return out
+
+
+def simulate(netlist, run_dir, sdf_file=None, models=None, tag="gls", ntok=200):
+    """Run the block's test bench; return (passed, last lines)."""
+    if shutil.which("iverilog") is None:
+        raise LinkMullerError("iverilog not found on PATH")
+    os.makedirs(run_dir, exist_ok=True)
+    ours = models or os.path.join(ROOT, "library", "link_muller.v")
+    srcs = [TB, netlist, ours]
+    args = ["iverilog", "-g2005", "-o", os.path.join(run_dir, f"{tag}.vvp"), f"-Plm_block_tb.NTOK={ntok}"]
+    if netlist != RTL:
+        srcs += [_kit_models(run_dir), kit_file("libs.ref", "sg13g2_stdcell", "verilog", "sg13g2_udp.v")]
+    if sdf_file:
+        args += ["-gspecify", "-ginterconnect", f"-DSDF=\"{sdf_file}\""]
+    log = os.path.join(run_dir, f"{tag}.log")
+    rc = _run(args + srcs, run_dir, log)
+    if rc != 0:
+        raise LinkMullerError(f"iverilog failed on the {tag} test bench; see {log}")
+    _run(["vvp", "-n", os.path.join(run_dir, f"{tag}.vvp")], run_dir, log)
+    text = open(log).read()
+    # an SDF that Icarus could not apply fails the run as surely as a wrong token
+    ok = bool(re.search(r"^PASS", text, re.M)) and "FAIL" not in text and "SDF ERROR" not in text
+    return ok, [ln for ln in text.strip().splitlines() if not ln.startswith(("VCD", "SDF WARNING"))][-3:]
+
+
+def design_area(work):
+    """(um2, % of the core) as ORFS's final report step states it."""
+    path = os.path.join(logs(work), "6_report.log")
+    m = re.search(r"Design area ([\d.]+) um\^2 ([\d.]+)% utilization", open(path).read())
+    if not m:
+        raise LinkMullerError(f"no design area in {path}")
+    return float(m.group(1)), float(m.group(2))
+
+
+def run(work, lib_dir, log=print):
+    """Every step; returns the figures the report and the tests read."""
+    t_all = time.time()
+    work, lib_dir = os.path.abspath(work), os.path.abspath(lib_dir)
+    out = {}
+    gds = orfs(work, lib_dir, log)
+    out["route_violations"] = route_violations(work)
+    out["cells"] = cells_used(work)
+    out["area"] = design_area(work)
+    log(f"{TOP:14s} route        {out['route_violations']} violations, {sum(out['cells'].values())} cells")
+    t0 = time.time()
+    out["drc"] = check_drc(gds, os.path.join(work, "drc"))
+    log(f"{TOP:14s} drc          {drc.describe(out['drc'])}  {time.time() - t0:.1f} s")
+    t0 = time.time()
+    cdl = block_cdl(work, lib_dir, os.path.join(work, "lvs"))
+    out["lvs"] = check_lvs(gds, cdl, os.path.join(work, "lvs"))
+    out["cdl"] = cdl
+    log(f"{TOP:14s} lvs          {'match' if out['lvs'][0] else 'MISMATCH'}  {time.time() - t0:.1f} s")
+    out["sta"] = {}
+    for c in CORNERS:
+        t0 = time.time()
+        out["sta"][c] = sta(work, os.path.join(work, "sta"), c)
+        log(f"{TOP:14s} sta {c:5s}    {len(out['sta'][c]['loops'])} handshake loops listed  "
+            f"{time.time() - t0:.1f} s")
+    t0 = time.time()
+    sdf_file = sdf(work, os.path.join(work, "gls"))
+    out["gls"] = simulate(os.path.join(results(work), "6_final.v"), os.path.join(work, "gls"), sdf_file)
+    log(f"{TOP:14s} gls          {'PASS' if out['gls'][0] else 'FAIL'} (routed netlist, typical SDF)"
+        f"  {time.time() - t0:.1f} s")
+    out["seconds"] = time.time() - t_all
+    return out
+
+
+def report(out, path):
+    """reports/block.md from run()'s figures."""
+    ours = {k: v for k, v in sorted(out["cells"].items()) if k.startswith("lm_")}
+    kit = {k: v for k, v in sorted(out["cells"].items()) if not k.startswith("lm_")}
+    L = ["# lm_block: every cell in a routed block", "",
+         f"Regenerated by `make block` ({time.strftime('%Y-%m-%d')}): `flows/block/lm_block.v` through "
+         "OpenROAD-flow-scripts (platform ihp-sg13g2, `flows/block/config.mk`), then the checks below. "
+         f"Whole run {out['seconds'] / 60:.1f} min on {jobs()} cores.", "",
+         "| figure | value |", "|---|---|",
+         f"| cells (netlist) | {sum(out['cells'].values())}: {sum(ours.values())} of ours, "
+         f"{sum(kit.values())} of the kit |",
+         f"| design area | {out['area'][0]:.0f} um2 ({out['area'][1]:.0f}% of the core) |",
+         f"| detailed-route violations | {out['route_violations']} |",
+         f"| kit DRC on 6_final.gds (full, --no_density) | {drc.describe(out['drc'])} |",
+         f"| kit LVS (deep) on 6_final.gds vs write_cdl | {'match' if out['lvs'][0] else 'mismatch'} |",
+         f"| gate-level test bench, routed netlist + SDF (typ) | {'pass' if out['gls'][0] else 'FAIL'}: "
+         f"{out['gls'][1][0] if out['gls'][1] else ''} |", "",
+         "Our cells: " + ", ".join(f"{k} x{v}" for k, v in ours.items()) + ".",
+         "Kit cells: " + ", ".join(f"{k} x{v}" for k, v in kit.items()) + " (fill cells not counted).", "",
+         "## Timing (OpenSTA, routed netlist with SPEF)", "",
+         "The SDC cuts each handshake ring at the enable input (B -> Y) of the pipeline latches. "
+         "OpenSTA's levelizer does not read set_disable_timing, so `check_setup -loops` still lists "
+         "the rings (all of them through a latch enable, none inside a C-element); with dynamic loop "
+         "breaking its own cuts hide no path. Worst path through each C-element (ns):", "",
+         "| instance | cell | " + " | ".join(CORNERS) + " | endpoint |",
+         "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for inst in sorted(out["sta"]["typ"]["through"]):
+        cell, _, end = out["sta"]["typ"]["through"][inst]
+        vals = [out["sta"][c]["through"][inst][1] for c in CORNERS]
+        L.append(f"| {inst} | {cell} | " + " | ".join(f"{v:.3f}" if v is not None else "none" for v in vals)
+                 + f" | {end} |")
+    L += ["", "| corner | loops listed | worst C-element path ns |", "|---|---|---|"]
+    for c in CORNERS:
+        worst = max(v[1] for v in out["sta"][c]["through"].values())
+        L.append(f"| {c} | {len(out['sta'][c]['loops'])} | {worst:.3f} |")
+    L.append("")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as f:
+        f.write("\n".join(L))

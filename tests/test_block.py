@@ -1,0 +1,159 @@
+"""Every cell in a routed block: lm_block through ORFS, clean in the kit's DRC
+and LVS, timed by OpenSTA at three corners, and passing its own test bench
+after routing.  The router can reach every pin of every cell."""
+import json
+import os
+import re
+import shutil
+
+import klayout.db as db
+import pytest
+
+from conftest import shared, work_dir
+from link_muller import cells, layout
+from link_muller.checks import access
+from link_muller.flows import block as B
+from link_muller.pcells import layer_index
+from link_muller.views import lef
+from link_muller.technology import tech
+
+LATCHES = ("lm_c2r_", "lm_c2s_")
+
+
+@pytest.fixture(scope="session")
+def blk(views):
+    """The block run once for all workers; its figures as JSON."""
+    def make(d):
+        shutil.rmtree(os.path.join(d, "work"), ignore_errors=True)
+        out = B.run(os.path.join(d, "work"), views, log=lambda *_: None)
+        with open(os.path.join(d, "out.json"), "w") as f:
+            json.dump(out, f)
+    d = shared("block", make)
+    with open(os.path.join(d, "out.json")) as f:
+        out = json.load(f)
+    out["work"] = os.path.join(d, "work")
+    out["views"] = views
+    return out
+
+
+def test_block_reaches_6_final_with_no_routing_violation(blk, record_property):
+    record_property("detail", f"{blk['route_violations']} violations, area {blk['area'][0]:.0f} um2")
+    assert os.path.exists(os.path.join(B.results(blk["work"]), "6_final.gds"))
+    assert blk["route_violations"] == 0
+
+
+def test_block_holds_every_cell_of_the_library(blk, record_property):
+    ours = {k: v for k, v in blk["cells"].items() if k.startswith("lm_")}
+    record_property("detail", ", ".join(f"{k} x{v}" for k, v in sorted(ours.items())))
+    assert set(ours) == set(cells.names())
+    assert any(k.startswith("sg13g2_") for k in blk["cells"])
+
+
+def test_merged_gds_is_clean_in_the_kit_drc(blk, record_property):
+    record_property("detail", f"{sum(blk['drc'].values())} errors")
+    assert blk["drc"] == {}
+
+
+def test_merged_gds_matches_its_netlist_in_the_kit_lvs(blk, record_property):
+    ok, problems = blk["lvs"]
+    record_property("detail", "match" if ok else "; ".join(problems[:4]))
+    assert ok
+
+
+def test_a_pin_label_moved_in_one_cell_fails_the_block_lvs(blk, record_property):
+    """lm_c2r_1's A label put on its B pin, inside the merged GDS."""
+    gds = os.path.join(B.results(blk["work"]), "6_final.gds")
+    ly = db.Layout()
+    ly.read(gds)
+    cell = ly.cell("lm_c2r_1")
+    text_layer = layer_index(ly, "Metal1.text")
+    texts = {s.text.string: s for s in cell.shapes(text_layer).each() if s.is_text()}
+    b_at = texts["B"].text.trans
+    texts["A"].text = db.Text("A", b_at)
+    d = work_dir("block", "label_moved")
+    bad = os.path.join(d, "lm_block.gds")
+    ly.write(bad)
+    ok, problems = B.check_lvs(bad, blk["cdl"], d)
+    record_property("detail", "; ".join(problems[:3]))
+    assert not ok
+
+
+@pytest.mark.parametrize("corner", B.CORNERS)
+def test_opensta_times_a_path_through_every_c_element(blk, corner, record_property):
+    through = blk["sta"][corner]["through"]
+    worst = max(v[1] for v in through.values())
+    record_property("detail", f"{len(through)} C-elements, worst path through one {worst:.3f} ns")
+    assert set(v[0] for v in through.values()) == set(cells.names())
+    assert all(v[1] is not None for v in through.values())
+
+
+@pytest.mark.parametrize("corner", B.CORNERS)
+def test_every_loop_opensta_lists_is_a_handshake_ring_the_sdc_cuts(blk, corner, record_property):
+    """No loop inside a C-element: each one OpenSTA's levelizer lists passes
+    the enable input B of a pipeline latch, where the SDC disables B -> Y."""
+    loops = blk["sta"][corner]["loops"]
+    latches = {inst for inst, (cell, _, _) in blk["sta"][corner]["through"].items() if cell.startswith(LATCHES)}
+    record_property("detail", f"{len(loops)} loops")
+    for loop in loops:
+        assert any(p.endswith("/B") and p[:-2] in latches for p in loop), loop
+
+
+def test_routed_netlist_passes_the_block_test_bench_with_sdf(blk, record_property):
+    ok, lines = blk["gls"]
+    record_property("detail", " / ".join(lines))
+    assert ok
+
+
+def test_the_test_bench_fails_on_a_routed_netlist_with_swapped_asymmetric_inputs(blk):
+    """fp2 (lm_c2p_1) with its A and P nets exchanged in the routed netlist."""
+    net = open(os.path.join(B.results(blk["work"]), "6_final.v")).read()
+    m = re.search(r"lm_c2p_1 fp2 \((.*?)\);", net, re.S)
+    a = re.search(r"\.A\(([^)]*)\)", m.group(1)).group(1)
+    p = re.search(r"\.P\(([^)]*)\)", m.group(1)).group(1)
+    swapped = m.group(1).replace(f".A({a})", ".A(@@)").replace(f".P({p})", f".P({a})").replace(".A(@@)", f".A({p})")
+    d = work_dir("block", "swapped")
+    bad = os.path.join(d, "6_final_swapped.v")
+    with open(bad, "w") as f:
+        f.write(net.replace(m.group(1), swapped))
+    ok, _ = B.simulate(bad, d, os.path.join(blk["work"], "gls", "lm_block_typ.sdf"), tag="swapped")
+    assert not ok
+
+
+def test_block_rtl_passes_its_test_bench_on_our_models():
+    ok, lines = B.simulate(B.RTL, work_dir("block", "rtl"), tag="rtl")
+    assert ok, lines
+
+
+def _pins_and_sites(lef_text):
+    pins, sites = {}, []
+    for n in cells.names():
+        c = cells.get(n)
+        pins[n] = (c.inputs, c.outputs)
+        w = float(re.search(rf"MACRO {n}\b.*?SIZE ([\d.]+) BY", lef_text, re.S).group(1))
+        sites.append((n, round(w / tech().site_w)))
+    return pins, sites
+
+
+def test_the_router_reaches_every_pin_of_every_cell(views, record_property):
+    """OpenROAD's pin access on every cell in both row orientations at every
+    offset against the Metal2 tracks."""
+    lef = os.path.join(views, "link_muller.lef")
+    pins, sites = _pins_and_sites(open(lef).read())
+    missing = access.run(lef, pins, sites, work_dir("access", "ours"))
+    record_property("detail", f"{len(sites)} cells x {len(access.placements(sites[:1]))} placements; "
+                              f"unreachable: {sorted(missing)}")
+    assert missing == set()
+
+
+def test_a_cell_drawn_without_via_pads_is_caught(monkeypatch):
+    """lm_c2_1 as the generator drew it before input pins got via pads: its
+    pin A, a bare wire between busy tracks, has no access point."""
+    monkeypatch.setattr(layout, "_pin_pads", lambda *args: None)
+    cell = cells.get("lm_c2_1")
+    ly, top = layout.build(cell)
+    d = work_dir("access", "no_pads")
+    path = os.path.join(d, "link_muller.lef")
+    with open(path, "w") as f:
+        f.write(lef.library([lef.macro(cell, ly, top)]))
+    missing = access.run(path, {"lm_c2_1": (cell.inputs, cell.outputs)}, [("lm_c2_1", top.frame.sites)], d)
+    assert ("lm_c2_1", "A") in missing

@@ -24,6 +24,7 @@ creates a virtual environment in `build/venv` from `requirements.txt`
 | `make library` | copies the built LEF, Liberty and Verilog into `library/` (committed; `make test` fails if they are stale) | as `make` |
 | `make report` | `reports/characterisation.md`: every cell beside its kit-only twin, drive, and the bench's calibration | 1 min |
 | `make vectors` | `tests/cases/<cell>.vec`, the input sequences of the extracted-vs-model check | 1 s |
+| `make block` | `reports/block.md`: `lm_block` (every cell, `flows/block/`) through ORFS in `build/block/`, then the kit's DRC and LVS on the merged GDS, OpenSTA at three corners, the block's test bench on the routed netlist with SDF | 3.2 min after `make` / see below |
 | `make png` | `build/lib/png/<cell>.png`, a picture of each cell's layout (KLayout `LayoutView`, the kit's colours) | 2 s after `make` |
 | `make list` | the cell names | |
 | `make clean` | removes `build/` | |
@@ -41,6 +42,27 @@ The committed views in `library/` are what a design needs:
 state and `specify` paths, for Icarus) and `link_muller_blackbox.v` (for
 Yosys, which reads no UDPs: instantiate the cells by name). The GDS comes from
 `make` (`build/lib/link_muller.gds`).
+
+In OpenROAD-flow-scripts (platform ihp-sg13g2), add the library to your
+design's `config.mk` without copying the platform, as `flows/block/config.mk`
+does:
+
+```make
+export ADDITIONAL_LEFS      = $(LM_ROOT)/library/link_muller.lef
+export ADDITIONAL_GDS       = $(LM_ROOT)/build/lib/link_muller.gds
+export ADDITIONAL_TYP_LIBS  = $(LM_ROOT)/library/link_muller_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(LM_ROOT)/library/link_muller_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS = $(LM_ROOT)/library/link_muller_fast_1p32V_m40C.lib
+export FILL_CELLS           = sg13g2_fill_1 sg13g2_fill_2
+```
+
+(on ihp-sg13g2 plain `ADDITIONAL_LIBS` is not read; fill cells only, since
+`sg13g2_decap_*` beside some kit cells break M1.b). Instantiate the cells by
+name in the RTL: synthesis never infers a C-element. A handshake ring is a
+loop for STA: cut it where you mean to, as `flows/block/constraint.sdc` does
+at the latches' enable inputs, and run OpenSTA with
+`set sta_dynamic_loop_breaking 1` (its levelizer lists the rings whatever the
+SDC says; dynamic loop breaking keeps its own cuts from hiding paths).
 
 ## Cells
 
@@ -108,6 +130,17 @@ where each gate is contacted, the Metal1 routes on named tracks).
   (verdict read from the `.lvsdb`, since the script exits 0 on a mismatch), the
   XOR against every kit cell, the abutment array and the damage functions.
 
+Every input pin gets a Via1 landing pad: a 0.16 um wire between two busy
+tracks takes no via (its enclosure would come within M1_b of the neighbours),
+so the generator searches, for each input, the places where a pad V1_a +
+2 V1_c wide spanning the pin's track and a free neighbour clears all other
+Metal1 by M1_b, and places the pads of all inputs together (`layout._pin_pads`).
+Where an input had no such place (RESET_B, SET_B of `lm_c2s_2`, P and M of the
+3-input asymmetric cells) the recipe moves a wire aside: Y steps onto another
+track over that gate. OpenROAD's own pin access (the step ORFS runs before
+global routing) is the judge, in the test suite: before the pads, 12 pins
+(A of every 2-input core among them) had no access point and ORFS stopped.
+
 The row follows the kit's architecture: boundary on prBoundary 189/4 at
 (0,0)-(W,3.78), VSS and VDD Metal1 rails centred on y=0 and y=3.78, full-width
 substrate tie (Activ + pSD) and NWell tie (Activ in NWell), NWell from 1.75 um
@@ -153,7 +186,21 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    recovery Y completes its move, short of it it does not; past removal Y stays
    put, short of it it moves. The same check with every recovery value 0.1 ns
    shorter is caught.
-9. The bench itself: the kit's `sg13g2_inv_1`, extracted and characterised the
+9. The router reaches every pin: OpenROAD's pin access on every cell in both
+   row orientations at each of the 7 offsets of its origin against the Metal2
+   tracks finds an access point for every pin; a Metal1 obstruction laid over
+   pin A of `lm_c2_1` is caught.
+10. The block (`make block` in the test command): `lm_block` reaches
+   `6_final` with 0 detailed-routing violations and holds every cell; the
+   kit's DRC (full, `--no_density`) on the merged GDS reports 0 errors and its
+   LVS (`--run_mode=deep`, against OpenROAD's `write_cdl` with the kit's and
+   our CDL) matches; OpenSTA times a path through every C-element at all
+   three corners, and every loop its levelizer lists passes a latch enable
+   that the SDC cuts; the routed netlist with typical SDF passes the block's
+   test bench (Icarus, our models and the kit's). Damaged copies caught: a
+   pin label moved inside `lm_c2r_1` in the merged GDS (LVS), the A and P nets
+   of the routed `lm_c2p_1` exchanged (test bench).
+11. The bench itself: the kit's `sg13g2_inv_1`, extracted and characterised the
    same way, lands within 10% of the kit's Liberty on every point compared (7
    slews x the 6 loads from 23.4 fF up, at typical and slow); a bench with plain
    linear ramps misses by up to 17% and is caught.
@@ -185,8 +232,8 @@ Liberty's removal counts from the data edge to the release). They are written
 as `recovery_falling`/`removal_falling` (RESET_B against A and B falling) and
 `*_rising` (SET_B against A and B rising) on the control pin, on the two ends
 of the kit's constraint axis (18.6 ps and 2.51 ns), at a 23.4 fF load. For
-`lm_c2r_1` at typical (18.6 ps edges) the data must fall at least 209 ps after
-RESET_B's release for Y to rise, and at most 158 ps after it for Y to stay low:
+`lm_c2r_1` at typical (18.6 ps edges) the data must fall at least 212 ps after
+RESET_B's release for Y to rise, and at most 159 ps after it for Y to stay low:
 the C-element takes time to turn round, and a data edge inside that window
 leaves Y late or half way.
 
@@ -195,10 +242,11 @@ beside its kit-only twin: the same behaviour written as `assign Y = ...` with Y
 on both sides, mapped by Yosys onto kit gates (a combinational loop, e.g.
 nand2 + o21ai + nand2 for the 2-input C-element, 23.6 um2), each kit cell
 extracted from the kit's GDS and the loop simulated by the same bench. At
-typical, our cells take 0.61-1.00 of the twin's area, 0.72-1.00 of its energy
-per transition and 0.51-0.96 of its leakage, and are 0.8-1.4x its delay (1.7x
-on the falling edge of `lm_c3_2`, whose pmos row is short): the figures are as
-measured. Leakage is read after holding each stable state for 2 us: series-stack
+typical (96.6 ps, 10 fF), our cells take 0.61-1.00 of the twin's area,
+0.72-1.06 of its energy per transition and 0.51-0.95 of its leakage, and are
+1.04-1.26x its delay (mean of rise and fall; the falling edge of `lm_c3_2`,
+whose pmos row is short, is slower still): the figures are as measured, in the
+report's library table. Leakage is read after holding each stable state for 2 us: series-stack
 nodes settle through leakage, and 20 ns (the first setting) read currents of
 the wrong sign.
 
@@ -212,6 +260,19 @@ netlist is sorted before use so the Liberty regenerates byte for byte.
 `make png` draws every cell from the build with `klayout -zz` (KLayout's
 `LayoutView`, the kit's `sg13g2.lyp` colours) into `build/lib/png/<cell>.png`,
 e.g. `build/lib/png/lm_c2_1.png`. They are generated, not committed.
+
+## The block
+
+`flows/block/lm_block.v` is a 3-bit dual-rail, 4-phase Muller pipeline of four
+half-buffer stages (latches `lm_c2r_1`, the output stage `lm_c2r_2`, stage 2
+starting full with a token made of `lm_c2s_1`/`lm_c2s_2`), completion by
+`lm_c3_1`, `lm_c3_2` and a 2-input decomposition (`lm_c2_1`, `lm_c2_2`), and
+four flags on the output's completion through the asymmetric cells, with kit
+ORs, inverters and buffers around them. Its test bench
+(`tests/cases/lm_block_tb.v`) sends 200 random tokens with random skew and
+order, checks them in order after the initial token, dual-rail exclusion and
+every flag rule. `make block` writes `reports/block.md` (cell counts, area,
+DRC, LVS, the worst path through each C-element at each corner).
 
 ## Not in the library yet
 
