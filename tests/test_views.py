@@ -30,7 +30,7 @@ def test_committed_view_equals_regenerated(views, name):
 
 def test_one_cell_characterises_in_under_60_s_on_8_cores(views):
     elapsed = float(open(os.path.join(views, "build_seconds")).read())
-    per_cell_8_cores = elapsed / len(cells.names()) * (os.cpu_count() or 1) / 8
+    per_cell_8_cores = elapsed / len(cells.names()) * len(os.sched_getaffinity(0)) / 8
     assert per_cell_8_cores < 60
 
 

@@ -77,7 +77,7 @@ def characterise(subjects, corners, work, jobs=None, log=print, slews=None, load
                  controls=()):
     """Return {(subject, corner): Result}; recovery/removal of the `controls`
     (active-low pins such as RESET_B) against the data inputs where they race."""
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0))
     shape = shape or B.driver_shape(os.path.join(work, "shape"))
     ks, kl = B.kit_indices()
     slews, loads = slews or ks, loads or kl

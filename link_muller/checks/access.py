@@ -78,7 +78,7 @@ def run(lef, cells_pins, cells_sites, run_dir):
              f"initialize_floorplan -die_area {{0 0 {die_w} {die_h}}} "
              f"-core_area {{{margin} {margin} {die_w - margin} {die_h - margin}}} -site CoreSite",
              f"source {platform_file('make_tracks.tcl')}",
-             f"set_thread_count {os.cpu_count() or 1}",
+             f"set_thread_count {len(os.sched_getaffinity(0))}",
              "set block [ord::get_db_block]",
              "set rows [$block getRows]"]
     for inst, name, row, x in places:
