@@ -19,12 +19,12 @@ creates a virtual environment in `build/venv` from `requirements.txt`
 
 | target | makes | time (8 cores / 2 cores) |
 |---|---|---|
-| `make` | every cell and view in `build/lib/`: `gds/<cell>.gds`, `cdl/<cell>.cdl`, `link_muller.{gds,cdl,lef,v}`, `link_muller_blackbox.v`, `link_muller_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` | 1.2 min / 4.6 min (layout and CDL of all cells: 0.05 s; the rest is characterisation, 4.6 min of it on 2 cores) |
-| `make test` | every check (127), one line per cell and check with result and time; run folders in `build/test/` | 2.7 min / 8.8 min (measured from a clean clone under `taskset -c 0,1`) |
+| `make` | every cell and view in `build/lib/`: `gds/<cell>.gds`, `cdl/<cell>.cdl`, `link_muller.{gds,cdl,lef,v}`, `link_muller_blackbox.v`, `link_muller_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` | 4.1 min / 17.3 min (layout and CDL of all cells: under 1 s; the rest is characterisation: 12 cells x 3 corners, and recovery/removal races) |
+| `make test` | every check (183), one line per cell and check with result and time; run folders in `build/test/` | 11.1 min / 37.7 min (2 cores: a clean clone under `taskset -c 0,1`) |
 | `make library` | copies the built LEF, Liberty and Verilog into `library/` (committed; `make test` fails if they are stale) | as `make` |
 | `make report` | `reports/characterisation.md`: every cell beside its kit-only twin, drive, and the bench's calibration | 1 min |
 | `make vectors` | `tests/cases/<cell>.vec`, the input sequences of the extracted-vs-model check | 1 s |
-| `make block` | `reports/block.md`: `lm_block` (every cell, `flows/block/`) through ORFS in `build/block/`, then the kit's DRC and LVS on the merged GDS, OpenSTA at three corners, the block's test bench on the routed netlist with SDF | 3.2 min after `make` / see below |
+| `make block` | `reports/block.md`: `lm_block` (every cell, `flows/block/`) through ORFS in `build/block/`, then the kit's DRC and LVS on the merged GDS, OpenSTA at three corners, the block's test bench on the routed netlist with SDF | 3.2 min / 5.5 min after `make` |
 | `make png` | `build/lib/png/<cell>.png`, a picture of each cell's layout (KLayout `LayoutView`, the kit's colours) | 2 s after `make` |
 | `make list` | the cell names | |
 | `make clean` | removes `build/` | |
