@@ -450,18 +450,8 @@ GRID_STEP = 0.005   # the manufacturing grid; pads are searched on it
 def _pins(cell, top, frame, plan):
     """Pin shapes: the merged Metal1 that holds each signal net's first route point."""
     t = tech()
-    ly = top.layout()
-    m1 = db.Region(top.shapes(pcells.layer_index(ly, "Metal1"))).merged()
     for net in cell.inputs + cell.outputs:
-        routes = [rt for rt in cell.recipe.routes if rt.net == net]
-        if not routes:
-            raise LinkMullerError(f"{cell.name}: pin {net} has no Metal1 route")
-        xr, yr = routes[0].points[0]
-        x = frame.x(xr)
-        y = plan.tracks[yr] if yr in plan.tracks else (frame.n_stripe if yr == "n" else frame.p_stripe)[
-            int(xr[1:])][0]
-        probe = db.Region(db.Box(pcells.nm(x) - 1, pcells.nm(y) - 1, pcells.nm(x) + 1, pcells.nm(y) + 1))
-        polys = m1.interacting(probe)
+        _, polys, (x, y) = _net_polygons(cell, top, frame, plan, net)
         if polys.count() != 1:
             raise LinkMullerError(f"{cell.name}: pin {net}: no single Metal1 shape at its route")
         pcells.pin(top, net, [p for p in polys.each()], (x, y))

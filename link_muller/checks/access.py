@@ -13,10 +13,10 @@ from ..technology import tech
 
 def platform_file(*parts):
     """A file of ORFS's ihp-sg13g2 platform: the router reads its tech LEF."""
-    flow = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
-    path = os.path.join(flow, "platforms", "ihp-sg13g2", *parts)
+    from ..flows.block import flow_home
+    path = os.path.join(flow_home(), "platforms", "ihp-sg13g2", *parts)
     if not os.path.exists(path):
-        raise LinkMullerError(f"ORFS platform file missing: {path} (is FLOW_HOME set?)")
+        raise LinkMullerError(f"ORFS platform file missing: {path}")
     return path
 
 

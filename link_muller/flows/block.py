@@ -8,6 +8,7 @@ import shutil
 import subprocess
 import time
 
+from ..characterisation.bench import kit_liberty
 from ..checks import drc, lvs
 from ..errors import LinkMullerError
 from ..technology import kit_file
@@ -96,9 +97,7 @@ def _openroad(script, run_dir, name):
 
 
 def lib_files(corner):
-    ours = os.path.join(ROOT, "library", liberty.file_name(corner))
-    kit = kit_file("libs.ref", "sg13g2_stdcell", "lib", f"sg13g2_stdcell_{liberty.CORNERS[corner].tag}.lib")
-    return [kit, ours]
+    return [kit_liberty(corner), os.path.join(ROOT, "library", liberty.file_name(corner))]
 
 
 def block_cdl(work, lib_dir, run_dir):
