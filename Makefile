@@ -7,7 +7,7 @@ SOURCES := $(shell find link_muller -name '*.py')
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test png list clean library report vectors block
+.PHONY: all test png list clean library report vectors block adder adder32
 
 # Every cell and every view: GDS, CDL, LEF, Verilog, Liberty (3 corners).
 all: $(LIB)/link_muller.gds
@@ -36,6 +36,14 @@ report: $(VENV)/.installed
 # reports/block.md: lm_block (flows/block) through ORFS in build/block, DRC, LVS, STA, gate-level test bench.
 block: all
 	$(PY) -m link_muller block
+
+# reports/adder.md: the dual-rail adder proof; lm_adder8 through ORFS in build/adder8/{ours,kit}.
+adder: all
+	$(PY) -m link_muller adder --bits 8
+
+# reports/adder32.md: the same for the 32-bit adder (the paper's Adder15), not run by `make test`.
+adder32: all
+	$(PY) -m link_muller adder --bits 32
 
 # tests/cases/<cell>.vec: the input sequences of the extracted-vs-model check.
 vectors: $(VENV)/.installed

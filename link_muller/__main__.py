@@ -21,6 +21,11 @@ def main(argv=None):
     bk.add_argument("--lib", default="build/lib")
     bk.add_argument("--work", default="build/block")
     bk.add_argument("--out", default="reports/block.md")
+    ad = sub.add_parser("adder", help="the dual-rail adder proof, ours vs kit only; writes reports/adder.md")
+    ad.add_argument("--bits", type=int, default=8, help="8 (lm_adder8) or 32 (lm_adder32)")
+    ad.add_argument("--lib", default="build/lib")
+    ad.add_argument("--work", default=None, help="default build/adder<bits>")
+    ad.add_argument("--out", default=None, help="default reports/adder.md (8 bits), reports/adder32.md")
     rp = sub.add_parser("report", help="write reports/characterisation.md")
     rp.add_argument("--out", default="reports/characterisation.md")
     rp.add_argument("--work", default="build/report")
@@ -66,6 +71,22 @@ def main(argv=None):
             bad = out["route_violations"] or out["drc"] or not out["lvs"][0] or not out["gls"][0]
             if bad:
                 print("link_muller: error: the block has failing checks; see the report", file=sys.stderr)
+                return 1
+        elif args.cmd == "adder":
+            import shutil
+            from .flows import adder
+            adder.top(args.bits)
+            work = args.work or f"build/adder{args.bits}"
+            path = args.out or ("reports/adder.md" if args.bits == 8 else f"reports/adder{args.bits}.md")
+            shutil.rmtree(work, ignore_errors=True)          # ORFS resumes stale runs: start clean
+            out = adder.run(work, args.lib, args.bits)
+            adder.report(out, path)
+            print(f"{'report':18s} {path}")
+            bad = [f"{v} {what}" for v in adder.VARIANTS for what, ok in
+                   (("RTL test bench", out["rtl"][v]["passed"]), ("gate-level test bench", out[v]["gls"]["passed"]),
+                    ("routing", out[v]["route_violations"] == 0)) if not ok]
+            if bad:
+                print("link_muller: error: failing: " + ", ".join(bad) + "; see the report", file=sys.stderr)
                 return 1
         elif args.cmd == "list":
             from . import cells

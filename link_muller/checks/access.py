@@ -13,7 +13,7 @@ from ..technology import tech
 
 def platform_file(*parts):
     """A file of ORFS's ihp-sg13g2 platform: the router reads its tech LEF."""
-    from ..flows.block import flow_home
+    from ..flows.orfs import flow_home
     path = os.path.join(flow_home(), "platforms", "ihp-sg13g2", *parts)
     if not os.path.exists(path):
         raise LinkMullerError(f"ORFS platform file missing: {path}")

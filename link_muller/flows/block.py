@@ -5,16 +5,14 @@ bench on the routed netlist with SDF.  One progress line per step."""
 import os
 import re
 import shutil
-import subprocess
 import time
 
-from ..characterisation.bench import kit_liberty
+from . import orfs as O
+from .orfs import ROOT, jobs, lib_files
 from ..checks import drc, lvs
 from ..errors import LinkMullerError
 from ..technology import kit_file
-from ..views import liberty
 
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 CONFIG = os.path.join(ROOT, "flows", "block", "config.mk")
 SDC = os.path.join(ROOT, "flows", "block", "constraint.sdc")
 RTL = os.path.join(ROOT, "flows", "block", "lm_block.v")
@@ -23,81 +21,29 @@ TOP = "lm_block"
 CORNERS = ("typ", "slow", "fast")
 
 
-def flow_home():
-    home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
-    if not os.path.exists(os.path.join(home, "Makefile")):
-        raise LinkMullerError(f"no OpenROAD-flow-scripts at FLOW_HOME={home}")
-    return home
-
-
-def jobs():
-    return len(os.sched_getaffinity(0))
-
-
 def results(work):
-    return os.path.join(work, "results", "ihp-sg13g2", TOP, "base")
+    return O.results(work, TOP)
 
 
 def logs(work):
-    return os.path.join(work, "logs", "ihp-sg13g2", TOP, "base")
-
-
-def _run(cmd, cwd, log, env=None, timeout=3600):
-    with open(log, "w") as f:
-        p = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, env=env, timeout=timeout)
-    return p.returncode
+    return O.logs(work, TOP)
 
 
 def orfs(work, lib_dir, log=print):
     """Verilog to 6_final.gds.  lib_dir holds the built link_muller.gds."""
-    t0 = time.time()
-    os.makedirs(work, exist_ok=True)
-    if not os.path.exists(os.path.join(lib_dir, "link_muller.gds")):
-        raise LinkMullerError(f"{lib_dir}/link_muller.gds missing: run `make` first")
-    env = dict(os.environ, TMPDIR="/tmp")
-    cmd = ["make", "-f", os.path.join(flow_home(), "Makefile"), f"DESIGN_CONFIG={CONFIG}",
-           f"WORK_HOME={os.path.abspath(work)}", f"LM_ROOT={ROOT}", f"LM_LIB={os.path.abspath(lib_dir)}",
-           f"NUM_CORES={jobs()}"]
-    rc = _run(cmd, work, os.path.join(work, "orfs.log"), env)
-    gds = os.path.join(results(work), "6_final.gds")
-    if rc != 0 or not os.path.exists(gds):
-        raise LinkMullerError(f"ORFS failed (exit {rc}); see {work}/orfs.log")
-    log(f"{TOP:14s} orfs         6_final.gds  {time.time() - t0:.1f} s")
-    return gds
+    return O.flow(CONFIG, TOP, work, lib_dir, log=log)
 
 
 def route_violations(work):
-    """The detailed router's violation count at the end of routing."""
-    text = open(os.path.join(logs(work), "5_2_route.log")).read()
-    counts = re.findall(r"Number of violations\s*=\s*(\d+)", text)
-    if not counts:
-        raise LinkMullerError("the detailed router's log holds no violation count")
-    return int(counts[-1])
+    return O.route_violations(work, TOP)
 
 
 def cells_used(work):
-    """{master: count} of the routed netlist."""
-    text = open(os.path.join(results(work), "6_final.v")).read()
-    used = {}
-    for m in re.finditer(r"^\s*(sg13g2_\w+|lm_\w+)\s+\S+\s*\(", text, re.M):
-        used[m.group(1)] = used.get(m.group(1), 0) + 1
-    return used
+    return O.cells_used(work, TOP)
 
 
-def _openroad(script, run_dir, name):
-    os.makedirs(run_dir, exist_ok=True)
-    path = os.path.join(run_dir, name + ".tcl")
-    with open(path, "w") as f:
-        f.write(script)
-    log = os.path.join(run_dir, name + ".log")
-    rc = _run(["openroad", "-no_init", "-no_splash", "-exit", path], run_dir, log)
-    if rc != 0:
-        raise LinkMullerError(f"openroad {name} failed; see {log}")
-    return open(log).read()
-
-
-def lib_files(corner):
-    return [kit_liberty(corner), os.path.join(ROOT, "library", liberty.file_name(corner))]
+def design_area(work):
+    return O.design_area(work, TOP)
 
 
 def block_cdl(work, lib_dir, run_dir):
@@ -106,7 +52,7 @@ def block_cdl(work, lib_dir, run_dir):
     kit = kit_file("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")
     ours = os.path.join(lib_dir, "link_muller.cdl")
     out = os.path.join(run_dir, "lm_block_top.cdl")
-    _openroad(f"read_db {results(work)}/6_final.odb\n"
+    O.openroad(f"read_db {results(work)}/6_final.odb\n"
               f"write_cdl -include_fillers -masters {{{kit} {ours}}} {out}\n", run_dir, "write_cdl")
     full = os.path.join(run_dir, "lm_block.cdl")
     with open(full, "w") as f:
@@ -125,19 +71,7 @@ def check_lvs(gds, cdl, run_dir):
 
 def sdf(work, run_dir, corner="typ"):
     """SDF of the routed block from its extracted parasitics."""
-    out = os.path.join(run_dir, f"lm_block_{corner}.sdf")
-    reads = "".join(f"read_liberty {p}\n" for p in lib_files(corner))
-    _openroad(f"{reads}read_db {results(work)}/6_final.odb\n"
-              f"read_spef {results(work)}/6_final.spef\nread_sdc {SDC}\n"
-              f"write_sdf -divider . -include_typ {out}\n", run_dir, f"sdf_{corner}")
-    # -include_typ leaves the header's VOLTAGE/PROCESS/TEMPERATURE as min::max,
-    # which Icarus refuses ("Chosen value not defined"): one value for all three.
-    text = open(out).read()
-    text = re.sub(r"\((VOLTAGE|PROCESS|TEMPERATURE) (\"?)([-\d.]+)::([-\d.]+)(\"?)\)",
-                  lambda m: f"({m.group(1)} {m.group(2)}{m.group(3)}:{m.group(3)}:{m.group(4)}{m.group(5)})", text)
-    with open(out, "w") as f:
-        f.write(text)
-    return out
+    return O.sdf(work, TOP, SDC, run_dir, corner)[0]
 
 
 def sta(work, run_dir, corner):
@@ -159,14 +93,9 @@ def sta(work, run_dir, corner):
               "  puts \"THROUGH [get_full_name $c] [get_property $c ref_name]\"\n"
               "  report_checks -path_delay max -through $pin -format end -digits 4 -unconstrained\n"
               "}\nexit\n")
-    os.makedirs(run_dir, exist_ok=True)
-    path = os.path.join(run_dir, f"sta_{corner}.tcl")
-    with open(path, "w") as f:
-        f.write(script)
+    text = O.sta(script, run_dir, f"sta_{corner}")
     log = os.path.join(run_dir, f"sta_{corner}.log")
-    _run(["sta", "-no_init", "-no_splash", "-exit", path], run_dir, log)
-    text = open(log).read()
-    if re.search(r"^Error", text, re.M) or "THROUGH" not in text:
+    if "THROUGH" not in text:
         raise LinkMullerError(f"OpenSTA failed at {corner}; see {log}")
     loops = []
     m = re.search(r"There are (\d+) combinational loops in the design\.\n(.*?)\nWORST", text, re.S)
@@ -186,21 +115,6 @@ def sta(work, run_dir, corner):
     return {"loops": loops, "through": through, "worst": worst}
 
 
-def _kit_models(run_dir):
-    """A scratch copy of the kit's Verilog models that Icarus accepts: it
-    rejects their `ifnone` edge-sensitive specify paths, which are dropped
-    (the kit's file itself is not touched)."""
-    src = kit_file("libs.ref", "sg13g2_stdcell", "verilog", "sg13g2_stdcell.v")
-    out = os.path.join(run_dir, "sg13g2_stdcell_icarus.v")
-    text = open(src).read()
-    text, n = re.subn(r"^\s*ifnone\s*\n?\s*\(.*?\)\s*=\s*\(.*?\);\s*$", "", text, flags=re.M)
-    if not n:
-        raise LinkMullerError(f"no ifnone path found in {src}: has the kit's model changed?")
-    with open(out, "w") as f:
-        f.write(text)
-    return out
-
-
 def simulate(netlist, run_dir, sdf_file=None, models=None, tag="gls", ntok=200):
     """Run the block's test bench; return (passed, last lines)."""
     if shutil.which("iverilog") is None:
@@ -210,27 +124,18 @@ def simulate(netlist, run_dir, sdf_file=None, models=None, tag="gls", ntok=200):
     srcs = [TB, netlist, ours]
     args = ["iverilog", "-g2005", "-o", os.path.join(run_dir, f"{tag}.vvp"), f"-Plm_block_tb.NTOK={ntok}"]
     if netlist != RTL:
-        srcs += [_kit_models(run_dir), kit_file("libs.ref", "sg13g2_stdcell", "verilog", "sg13g2_udp.v")]
+        srcs += O.kit_models(run_dir)
     if sdf_file:
         args += ["-gspecify", "-ginterconnect", f"-DSDF=\"{sdf_file}\""]
     log = os.path.join(run_dir, f"{tag}.log")
-    rc = _run(args + srcs, run_dir, log)
+    rc = O.run_cmd(args + srcs, run_dir, log)
     if rc != 0:
         raise LinkMullerError(f"iverilog failed on the {tag} test bench; see {log}")
-    _run(["vvp", "-n", os.path.join(run_dir, f"{tag}.vvp")], run_dir, log)
+    O.run_cmd(["vvp", "-n", os.path.join(run_dir, f"{tag}.vvp")], run_dir, log)
     text = open(log).read()
     # an SDF that Icarus could not apply fails the run as surely as a wrong token
     ok = bool(re.search(r"^PASS", text, re.M)) and "FAIL" not in text and "SDF ERROR" not in text
     return ok, [ln for ln in text.strip().splitlines() if not ln.startswith(("VCD", "SDF WARNING"))][-3:]
-
-
-def design_area(work):
-    """(um2, % of the core) as ORFS's final report step states it."""
-    path = os.path.join(logs(work), "6_report.log")
-    m = re.search(r"Design area ([\d.]+) um\^2 ([\d.]+)% utilization", open(path).read())
-    if not m:
-        raise LinkMullerError(f"no design area in {path}")
-    return float(m.group(1)), float(m.group(2))
 
 
 def run(work, lib_dir, log=print):

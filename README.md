@@ -25,6 +25,8 @@ creates a virtual environment in `build/venv` from `requirements.txt`
 | `make report` | `reports/characterisation.md`: every cell beside its kit-only twin, drive, and the bench's calibration | 1 min |
 | `make vectors` | `tests/cases/<cell>.vec`, the input sequences of the extracted-vs-model check | 1 s |
 | `make block` | `reports/block.md`: `lm_block` (every cell, `flows/block/`) through ORFS in `build/block/`, then the kit's DRC and LVS on the merged GDS, OpenSTA at three corners, the block's test bench on the routed netlist with SDF | 3.2 min / 5.5 min after `make` |
+| `make adder` | `reports/adder.md`: the dual-rail adder proof (`flows/adder/`): the SBFA and DBFA against the paper's equations and `lm_adder8` on 1000 words in Icarus, then `lm_adder8` through ORFS twice (ours, kit only) in `build/adder8/`, each routed netlist on the same test bench with SDF, OpenSTA, power from the simulation's activity | 2.4 min / - after `make` |
+| `make adder32` | `reports/adder32.md`: the same for `lm_adder32` (2 SBFAs + 15 DBFAs, the paper's Adder15); not part of `make test` (two 32-bit flows would take CI's 2-core budget) | 4.5 min / - after `make` |
 | `make png` | `build/lib/png/<cell>.png`, a picture of each cell's layout (KLayout `LayoutView`, the kit's colours) | 2 s after `make` |
 | `make list` | the cell names | |
 | `make clean` | removes `build/` | |
@@ -200,7 +202,17 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    test bench (Icarus, our models and the kit's). Damaged copies caught: a
    pin label moved inside `lm_c2r_1` in the merged GDS (LVS), the A and P nets
    of the routed `lm_c2p_1` exchanged (test bench).
-11. The bench itself: the kit's `sg13g2_inv_1`, extracted and characterised the
+11. The adders (issue 6, `tests/test_adder.py`): `lm_sbfa` and `lm_dbfa`
+   match the paper's equations (1)-(10) on every valid input and keep their
+   sums until the carry-in returns to the spacer; `lm_adder8` passes the
+   1000-word test bench on our models and with the kit-only loop, and
+   `lm_adder32` on 200 words; each of the 12 C-elements of the RTL replaced by
+   an AND or an OR (24 mutants) fails the whole bench and also its 1000-word
+   part alone; `lm_adder8` routes with 0 violations both ways, both routed
+   netlists pass the bench with SDF, a routed C-element made an AND fails it;
+   OpenSTA finds no loop in ours and a path through `lm_c2_1`, and reports
+   the loops it broke in the kit-only one; the report is regenerated.
+12. The bench itself: the kit's `sg13g2_inv_1`, extracted and characterised the
    same way, lands within 10% of the kit's Liberty on every point compared (7
    slews x the 6 loads from 23.4 fF up, at typical and slow); a bench with plain
    linear ramps misses by up to 17% and is caught.
@@ -273,6 +285,38 @@ ORs, inverters and buffers around them. Its test bench
 order, checks them in order after the initial token, dual-rail exclusion and
 every flag rule. `make block` writes `reports/block.md` (cell counts, area,
 DRC, LVS, the worst path through each C-element at each corner).
+
+## The adders
+
+`flows/adder/lm_adder.v` holds the dual-rail early-output full adders of the
+reference paper (section 3): `lm_sbfa` from equations (1)-(4) (four AO22,
+four `lm_c2_1`, two ORs: CG1/CG2 tell equal from different operands, the carry
+is early when they agree, each sum product waits for the carry-in in a
+C-element), `lm_dbfa` from (5)-(10) (bit 0 as an SBFA; bit 1's sum on the
+internal carry; the carry-out flattened to `(A11B11 + D1.A01B01) + (D1.D0).CIN`
+so that the carry-in passes one AO21, the paper's critical gate), and ripple
+adders of 2 SBFAs and 3 (`lm_adder8`) or 15 (`lm_adder32`) DBFAs. The paper's
+figures 4 and 7 are not in the text we have; the gates are derived from the
+equations and checked against them exhaustively. Gates other than the
+C-elements are kit cells instantiated by name, so that synthesis keeps each
+product in one positive gate. The kit-only build reads `flows/adder/lm_c2_kit.v`,
+which defines `lm_c2_1` as `assign Y = A & B | Y & (A | B)`: same RTL, same
+`config.mk` (`LM_VARIANT=ours|kit`), same die and SDC.
+
+The test bench (`tests/cases/lm_adder_tb.v`) drives random words with a spacer
+between every two, input rails in a random order with random gaps (one word in
+four with the carry-in first; one spacer in three from the top bit down with
+the carry-in last), and checks sum and carry against integer addition, rail
+exclusion, monotonic outputs (one rise per word, one fall per spacer, each in
+its own phase), the return to the spacer, and that no sum returns to the spacer
+while every input below it is still valid (its carry is then still valid, and
+its C-elements wait for it). It prints the forward and spacer latencies.
+
+For gate-level simulation the routed design's flattened instance names
+(`rca.d[0].fa.sum0.c_d0`) are renamed to plain identifiers in OpenROAD and its
+parasitics extracted again with the platform's rules, in `build/` only:
+Icarus's `$sdf_annotate` cannot find escaped names, and OpenSTA's `read_vcd`
+must find the simulation's instances in the netlist it times.
 
 ## Not in the library yet
 
