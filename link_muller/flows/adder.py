@@ -128,6 +128,9 @@ def sta(netlist, spef, bits, run_dir, variant):
     if not (arr and start and end):
         raise LinkMullerError(f"OpenSTA reported no input-to-output path; see {run_dir}/sta_{variant}.log")
     cells = re.findall(r"^\s+[\d.]+\s+[\d.]+ [v^] \S+/\w+ \((\w+)\)", worst, re.M)
+    master = dict((m.group(2), m.group(1)) for m in
+                  re.finditer(r"^\s*(sg13g2_\w+|lm_\w+)\s+(\S+)\s*\(", open(netlist).read(), re.M))
+    disabled = [[d[0], master.get(d[0], "?"), d[1], d[2]] for d in disabled]
     return {"loops": loops, "disabled": disabled, "worst_ns": float(arr.group(1)),
             "start": start.group(1), "end": end.group(1), "path_cells": cells, "path": worst}
 
@@ -244,7 +247,7 @@ def report(out, path):
          "| figure | ours | kit only | ours / kit |", "|---|---|---|---|"]
     for label, key, fmt in rows:
         a, b = f["ours"][key], f["kit"][key]
-        ratio = f"{a / b:.2f}" if b else "-"
+        ratio = f"{a / b:.2f}" if a > 0 and b > 0 else "-"     # no ratio of signed (early) figures
         L.append(f"| {label} | {fmt.format(a)} | {fmt.format(b)} | {ratio} |")
     L += ["", "How each figure is measured:", "",
           f"- Test bench `tests/cases/lm_adder_tb.v`, {WORDS} random words with a spacer between every two, "
@@ -268,10 +271,13 @@ def report(out, path):
               f"Worst path {s['start']} -> {s['end']}, {s['worst_ns']:.3f} ns, through "
               + ", ".join(dict.fromkeys(s["path_cells"])) + "."]
         if s["loops"]:
+            kinds = {}
+            for inst, cell, a, y in s["disabled"]:
+                kinds.setdefault(f"{cell} {a}->{y}", []).append(inst)
             L.append(f"OpenSTA found {s['loops']} combinational loops (two in each gate-built C-element) "
                      f"and broke them itself, disabling {len(s['disabled'])} arcs: "
-                     + ", ".join(f"{d[0]} {d[1]}->{d[2]}" for d in s["disabled"][:12])
-                     + (" ..." if len(s["disabled"]) > 12 else "")
+                     + "; ".join(f"{k} x{len(v)} ({', '.join(v[:3])}{', ...' if len(v) > 3 else ''})"
+                                 for k, v in sorted(kinds.items()))
                      + ". A path through a cut arc is not timed at all.")
         else:
             L.append("No combinational loop and no disabled arc: the state is inside `lm_c2_1`, "

@@ -20,13 +20,13 @@ creates a virtual environment in `build/venv` from `requirements.txt`
 | target | makes | time (8 cores / 2 cores) |
 |---|---|---|
 | `make` | every cell and view in `build/lib/`: `gds/<cell>.gds`, `cdl/<cell>.cdl`, `link_muller.{gds,cdl,lef,v}`, `link_muller_blackbox.v`, `link_muller_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` | 4.1 min / 17.3 min (layout and CDL of all cells: under 1 s; the rest is characterisation: 12 cells x 3 corners, and recovery/removal races) |
-| `make test` | every check (183), one line per cell and check with result and time; run folders in `build/test/` | 11.1 min / 37.7 min (2 cores: a clean clone under `taskset -c 0,1`) |
+| `make test` | every check (219), one line per cell and check with result and time; run folders in `build/test/` | 11.9 min / 34.5 min (2 cores: a clean clone under `taskset -c 0,1`) |
 | `make library` | copies the built LEF, Liberty and Verilog into `library/` (committed; `make test` fails if they are stale) | as `make` |
 | `make report` | `reports/characterisation.md`: every cell beside its kit-only twin, drive, and the bench's calibration | 1 min |
 | `make vectors` | `tests/cases/<cell>.vec`, the input sequences of the extracted-vs-model check | 1 s |
 | `make block` | `reports/block.md`: `lm_block` (every cell, `flows/block/`) through ORFS in `build/block/`, then the kit's DRC and LVS on the merged GDS, OpenSTA at three corners, the block's test bench on the routed netlist with SDF | 3.2 min / 5.5 min after `make` |
-| `make adder` | `reports/adder.md`: the dual-rail adder proof (`flows/adder/`): the SBFA and DBFA against the paper's equations and `lm_adder8` on 1000 words in Icarus, then `lm_adder8` through ORFS twice (ours, kit only) in `build/adder8/`, each routed netlist on the same test bench with SDF, OpenSTA, power from the simulation's activity | 2.4 min / - after `make` |
-| `make adder32` | `reports/adder32.md`: the same for `lm_adder32` (2 SBFAs + 15 DBFAs, the paper's Adder15); not part of `make test` (two 32-bit flows would take CI's 2-core budget) | 4.5 min / - after `make` |
+| `make adder` | `reports/adder.md`: the dual-rail adder proof (`flows/adder/`): the SBFA and DBFA against the paper's equations and `lm_adder8` on 1000 words in Icarus, then `lm_adder8` through ORFS twice (ours, kit only) in `build/adder8/`, each routed netlist on the same test bench with SDF, OpenSTA, power from the simulation's activity | 2.4 min / 4.5 min after `make` |
+| `make adder32` | `reports/adder32.md`: the same for `lm_adder32` (2 SBFAs + 15 DBFAs, the paper's Adder15); not part of `make test` (two 32-bit flows would take CI's 2-core budget) | 4.5 min on 8 cores after `make` |
 | `make png` | `build/lib/png/<cell>.png`, a picture of each cell's layout (KLayout `LayoutView`, the kit's colours) | 2 s after `make` |
 | `make list` | the cell names | |
 | `make clean` | removes `build/` | |
