@@ -87,27 +87,27 @@ def design_area(work, top):
     return float(m.group(1)), float(m.group(2))
 
 
-def openroad(script, run_dir, name):
+def _tcl(tool, script, run_dir, name):
+    """Run a Tcl script in openroad or sta; (exit code, log text, log path)."""
     os.makedirs(run_dir, exist_ok=True)
     path = os.path.join(run_dir, name + ".tcl")
     with open(path, "w") as f:
         f.write(script)
     log = os.path.join(run_dir, name + ".log")
-    rc = run_cmd(["openroad", "-no_init", "-no_splash", "-exit", path], run_dir, log)
+    rc = run_cmd([tool, "-no_init", "-no_splash", "-exit", path], run_dir, log)
+    return rc, open(log).read(), log
+
+
+def openroad(script, run_dir, name):
+    rc, text, log = _tcl("openroad", script, run_dir, name)
     if rc != 0:
         raise LinkMullerError(f"openroad {name} failed; see {log}")
-    return open(log).read()
+    return text
 
 
 def sta(script, run_dir, name):
     """OpenSTA on a script; its log, or an error if it reported one."""
-    os.makedirs(run_dir, exist_ok=True)
-    path = os.path.join(run_dir, name + ".tcl")
-    with open(path, "w") as f:
-        f.write(script)
-    log = os.path.join(run_dir, name + ".log")
-    run_cmd(["sta", "-no_init", "-no_splash", "-exit", path], run_dir, log)
-    text = open(log).read()
+    _, text, log = _tcl("sta", script, run_dir, name)
     if re.search(r"^Error", text, re.M):
         raise LinkMullerError(f"OpenSTA {name} failed; see {log}")
     return text
