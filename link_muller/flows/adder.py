@@ -107,13 +107,18 @@ def flow(work, lib_dir, variant, bits=8, log=print, cores=None):
                   make_vars=[f"LM_VARIANT={variant}", f"LM_ADDER={top(bits)}"], log=log, cores=cores)
 
 
+def _load(netlist, spef, bits, variant):
+    """OpenSTA commands that load a routed adder at the typical corner."""
+    reads = "".join(f"read_liberty {p}\n" for p in O.lib_files("typ", variant == "ours"))
+    return f"{reads}read_verilog {netlist}\nlink_design {top(bits)}\nread_spef {spef}\nread_sdc {SDC}\n"
+
+
 def sta(netlist, spef, bits, run_dir, variant):
     """OpenSTA at the typical corner on the routed netlist with its
     parasitics: the worst input-to-output path, the loops its levelizer
     found, and the arcs it disabled to break them (default loop breaking:
     OpenSTA cuts where it likes)."""
-    reads = "".join(f"read_liberty {p}\n" for p in O.lib_files("typ", variant == "ours"))
-    script = (f"{reads}read_verilog {netlist}\nlink_design {top(bits)}\nread_spef {spef}\nread_sdc {SDC}\n"
+    script = (_load(netlist, spef, bits, variant) +
               "check_setup -verbose -loops\nputs DISABLED\nreport_disabled_edges\nputs WORST\n"
               "report_checks -path_delay max -format full -digits 4\nputs END\n")
     text = O.sta(script, run_dir, f"sta_{variant}")
@@ -128,8 +133,7 @@ def sta(netlist, spef, bits, run_dir, variant):
     if not (arr and start and end):
         raise LinkMullerError(f"OpenSTA reported no input-to-output path; see {run_dir}/sta_{variant}.log")
     cells = re.findall(r"^\s+[\d.]+\s+[\d.]+ [v^] \S+/\w+ \((\w+)\)", worst, re.M)
-    master = dict((m.group(2), m.group(1)) for m in
-                  re.finditer(r"^\s*(sg13g2_\w+|lm_\w+)\s+(\S+)\s*\(", open(netlist).read(), re.M))
+    master = O.instances(netlist)
     disabled = [[d[0], master.get(d[0], "?"), d[1], d[2]] for d in disabled]
     return {"loops": loops, "disabled": disabled, "worst_ns": float(arr.group(1)),
             "start": start.group(1), "end": end.group(1), "path_cells": cells, "path": worst}
@@ -138,8 +142,7 @@ def sta(netlist, spef, bits, run_dir, variant):
 def power(netlist, spef, bits, vcd, run_dir, variant):
     """Total power (W) at the typical corner from the gate-level
     simulation's activity (OpenSTA read_vcd, every pin annotated)."""
-    reads = "".join(f"read_liberty {p}\n" for p in O.lib_files("typ", variant == "ours"))
-    script = (f"{reads}read_verilog {netlist}\nlink_design {top(bits)}\nread_spef {spef}\nread_sdc {SDC}\n"
+    script = (_load(netlist, spef, bits, variant) +
               f"read_vcd -scope lm_adder_tb/dut {vcd}\nreport_activity_annotation\nreport_power -digits 6\n")
     text = O.sta(script, run_dir, f"power_{variant}")
     m = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", text, re.M)

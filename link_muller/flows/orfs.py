@@ -69,12 +69,17 @@ def route_violations(work, top):
     return int(counts[-1])
 
 
+def instances(netlist):
+    """{instance: master} of the kit's cells and ours in a Verilog netlist."""
+    return {m.group(2): m.group(1) for m in
+            re.finditer(r"^\s*(sg13g2_\w+|lm_\w+)\s+(\S+)\s*\(", open(netlist).read(), re.M)}
+
+
 def cells_used(work, top):
     """{master: count} of the routed netlist (fill cells are not in it)."""
-    text = open(os.path.join(results(work, top), "6_final.v")).read()
     used = {}
-    for m in re.finditer(r"^\s*(sg13g2_\w+|lm_\w+)\s+\S+\s*\(", text, re.M):
-        used[m.group(1)] = used.get(m.group(1), 0) + 1
+    for master in instances(os.path.join(results(work, top), "6_final.v")).values():
+        used[master] = used.get(master, 0) + 1
     return used
 
 
