@@ -7,7 +7,7 @@ SOURCES := $(shell find link_muller -name '*.py')
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test png list clean library report vectors block adder adder32
+.PHONY: all test png list clean library report vectors block adder adder32 bench times unmet release
 
 # Every cell and every view: GDS, CDL, LEF, Verilog, Liberty (3 corners).
 all: $(LIB)/link_muller.gds
@@ -27,6 +27,7 @@ test: $(VENV)/.installed
 # Copy the built LEF and Liberty (and Verilog) into library/, the committed views.
 library: all
 	mkdir -p library
+	rm -f library/link_muller_*.lib
 	cp $(LIB)/link_muller.lef $(LIB)/link_muller_*.lib $(LIB)/link_muller.v $(LIB)/link_muller_blackbox.v library/
 
 # reports/characterisation.md: our cells beside the kit-only C-element, bench calibration.
@@ -44,6 +45,24 @@ adder: all
 # reports/adder32.md: the same for the 32-bit adder (the paper's Adder15), not run by `make test`.
 adder32: all
 	$(PY) -m link_muller adder --bits 32
+
+# reports/bench.md: characterisation cost, core-seconds per table point (lm_c2_1 and lm_c2r_1 at typ).
+bench: $(VENV)/.installed
+	$(PY) -m link_muller bench
+
+# reports/times.md: wall time of make and make test in a clean clone of HEAD on CORES cores each.
+CORES ?= 8 2
+times: $(VENV)/.installed
+	$(PY) -m link_muller times $(CORES)
+
+# build/release/link_muller-<version>.tar.gz: every view, the PCells, usage and reports, SHA256SUMS.
+# Refused while unmet.toml holds a row.
+release: $(VENV)/.installed
+	$(PY) -m link_muller release
+
+# The figures not yet met (unmet.toml), as a table.
+unmet: $(VENV)/.installed
+	@$(PY) -m link_muller unmet
 
 # tests/cases/<cell>.vec: the input sequences of the extracted-vs-model check.
 vectors: $(VENV)/.installed

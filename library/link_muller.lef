@@ -1,3 +1,4 @@
+# link_muller 0.4.0
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -12,6 +13,7 @@ MACRO lm_c2_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6630 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.535 1.62 3.365 1.78 ;
@@ -91,6 +93,7 @@ MACRO lm_c2_2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.7310 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.525 1.62 3.355 1.78 ;
@@ -172,6 +175,7 @@ MACRO lm_c2m_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6630 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.015 1.62 2.9 1.78 ;
@@ -249,6 +253,7 @@ MACRO lm_c2p_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6630 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.015 1.62 2.9 1.78 ;
@@ -320,119 +325,16 @@ MACRO lm_c2r_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN lm_c2r_1 0 0 ;
-  SIZE 4.8 BY 3.78 ;
-  SYMMETRY X Y ;
-  SITE CoreSite ;
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 1.505 1.62 2.62 1.78 ;
-        RECT 2.62 1.28 3.42 1.44 ;
-        RECT 2.62 1.44 2.78 1.78 ;
-        RECT 3.42 1.28 3.58 1.62 ;
-        RECT 3.42 1.62 4.355 1.78 ;
-        RECT 4.355 0.5 4.515 3.28 ;
-    END
-  END Y
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.3484 LAYER Metal1 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.995 1.28 2.275 1.44 ;
-        RECT 1.115 1.44 1.325 1.78 ;
-    END
-  END A
-  PIN B
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.3484 LAYER Metal1 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.485 1.96 2.69 2.12 ;
-        RECT 0.725 1.62 0.935 1.96 ;
-    END
-  END B
-  PIN RESET_B
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1742 LAYER Metal1 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 3.02 1.96 3.69 2.12 ;
-        RECT 3.03 1.62 3.24 1.96 ;
-    END
-  END RESET_B
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0 3.56 4.8 4 ;
-        RECT 0.79 2.68 0.95 3.56 ;
-        RECT 2.735 2.68 2.895 3.56 ;
-        RECT 3.795 2.68 3.955 3.56 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0 -0.22 4.8 0.22 ;
-        RECT 0.79 0.22 0.95 0.76 ;
-        RECT 3.795 0.22 3.955 0.76 ;
-    END
-  END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 0.28 0.5 0.44 0.94 ;
-      RECT 0.28 0.94 1.3 1.1 ;
-      RECT 0.28 2.3 1.3 2.46 ;
-      RECT 0.28 2.46 0.44 3.28 ;
-      RECT 1.3 0.5 1.46 1.1 ;
-      RECT 1.3 2.3 1.46 3.28 ;
-      RECT 1.81 0.5 1.97 1.1 ;
-      RECT 1.81 2.3 3.965 2.46 ;
-      RECT 1.81 2.46 1.97 3.28 ;
-      RECT 1.97 0.94 3.965 1.1 ;
-      RECT 2.735 0.5 2.895 0.55 ;
-      RECT 2.735 0.55 3.245 0.71 ;
-      RECT 2.735 0.71 2.895 0.76 ;
-      RECT 3.245 0.5 3.405 0.76 ;
-      RECT 3.245 2.46 3.405 3.28 ;
-      RECT 3.915 1.28 4.175 1.44 ;
-      RECT 3.915 1.96 4.175 2.12 ;
-      RECT 3.965 0.94 4.125 1.28 ;
-      RECT 3.965 2.12 4.125 2.46 ;
-  END
-END lm_c2r_1
-
-MACRO lm_c2r_2
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN lm_c2r_2 0 0 ;
   SIZE 5.28 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.5848 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.49 1.62 2.605 1.78 ;
-        RECT 2.605 1.28 3.405 1.44 ;
-        RECT 2.605 1.44 2.765 1.78 ;
-        RECT 3.405 1.28 3.565 1.62 ;
-        RECT 3.405 1.62 4.34 1.78 ;
+        RECT 1.49 1.96 4.34 2.12 ;
         RECT 4.34 0.5 4.5 3.28 ;
     END
   END Y
@@ -440,33 +342,33 @@ MACRO lm_c2r_2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.4420 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.3120 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.98 1.28 2.26 1.44 ;
-        RECT 1.1 1.44 1.31 1.78 ;
+        RECT 0.98 1.62 3.28 1.78 ;
+        RECT 2.44 1.28 2.65 1.62 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.4420 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.3120 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.47 1.96 2.675 2.12 ;
-        RECT 0.71 1.62 0.92 1.96 ;
+        RECT 0.47 2.3 3.675 2.46 ;
+        RECT 1.1 1.96 1.31 2.3 ;
     END
   END B
   PIN RESET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1950 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.3120 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.005 1.96 3.675 2.12 ;
-        RECT 3.015 1.62 3.225 1.96 ;
+        RECT 1.915 0.94 2.125 1.28 ;
+        RECT 1.915 1.28 2.26 1.44 ;
     END
   END RESET_B
   PIN VDD
@@ -476,10 +378,10 @@ MACRO lm_c2r_2
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 5.28 4 ;
-        RECT 0.775 2.68 0.935 3.56 ;
-        RECT 2.72 2.68 2.88 3.56 ;
-        RECT 3.78 2.68 3.94 3.56 ;
-        RECT 4.85 2.68 5.01 3.56 ;
+        RECT 0.775 3.02 0.935 3.56 ;
+        RECT 2.305 3.02 2.465 3.56 ;
+        RECT 3.78 3.02 3.94 3.56 ;
+        RECT 4.85 3.02 5.01 3.56 ;
     END
   END VDD
   PIN VSS
@@ -498,23 +400,116 @@ MACRO lm_c2r_2
     LAYER Metal1 ;
       RECT 0.265 0.5 0.425 0.94 ;
       RECT 0.265 0.94 1.285 1.1 ;
-      RECT 0.265 2.3 1.285 2.46 ;
-      RECT 0.265 2.46 0.425 3.28 ;
+      RECT 0.265 2.64 1.285 2.8 ;
+      RECT 0.265 2.8 0.425 3.28 ;
       RECT 1.285 0.5 1.445 1.1 ;
-      RECT 1.285 2.3 1.445 3.28 ;
-      RECT 1.795 0.5 1.955 1.1 ;
-      RECT 1.795 2.3 3.95 2.46 ;
-      RECT 1.795 2.46 1.955 3.28 ;
-      RECT 1.955 0.94 3.95 1.1 ;
-      RECT 2.72 0.5 2.88 0.55 ;
-      RECT 2.72 0.55 3.23 0.71 ;
-      RECT 2.72 0.71 2.88 0.76 ;
-      RECT 3.23 0.5 3.39 0.76 ;
-      RECT 3.23 2.46 3.39 3.28 ;
+      RECT 1.285 2.64 1.445 3.28 ;
+      RECT 1.795 2.64 3.95 2.8 ;
+      RECT 1.795 2.8 1.955 3.28 ;
+      RECT 2.305 0.5 2.465 1.1 ;
+      RECT 2.465 0.94 3.95 1.1 ;
+      RECT 2.815 2.8 2.975 3.28 ;
       RECT 3.9 1.28 4.16 1.44 ;
-      RECT 3.9 1.96 4.16 2.12 ;
+      RECT 3.9 2.3 4.16 2.46 ;
       RECT 3.95 0.94 4.11 1.28 ;
-      RECT 3.95 2.12 4.11 2.46 ;
+      RECT 3.95 2.46 4.11 2.8 ;
+  END
+END lm_c2r_1
+
+MACRO lm_c2r_2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN lm_c2r_2 0 0 ;
+  SIZE 5.76 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 1.0472 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.475 1.96 5.345 2.12 ;
+        RECT 4.325 0.5 4.485 1.96 ;
+        RECT 4.325 2.12 4.485 3.28 ;
+        RECT 5.345 0.5 5.505 3.28 ;
+    END
+  END Y
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3120 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.965 1.62 3.265 1.78 ;
+        RECT 2.425 1.28 2.635 1.62 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3120 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.455 2.3 3.66 2.46 ;
+        RECT 1.085 1.96 1.295 2.3 ;
+    END
+  END B
+  PIN RESET_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3120 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.9 0.94 2.11 1.28 ;
+        RECT 1.9 1.28 2.245 1.44 ;
+    END
+  END RESET_B
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 5.76 4 ;
+        RECT 0.76 3.02 0.92 3.56 ;
+        RECT 2.29 3.02 2.45 3.56 ;
+        RECT 3.765 3.02 3.925 3.56 ;
+        RECT 4.835 3.02 4.995 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 5.76 0.22 ;
+        RECT 0.76 0.22 0.92 0.76 ;
+        RECT 3.765 0.22 3.925 0.76 ;
+        RECT 4.835 0.22 4.995 0.76 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.25 0.5 0.41 0.94 ;
+      RECT 0.25 0.94 1.27 1.1 ;
+      RECT 0.25 2.64 1.27 2.8 ;
+      RECT 0.25 2.8 0.41 3.28 ;
+      RECT 1.27 0.5 1.43 1.1 ;
+      RECT 1.27 2.64 1.43 3.28 ;
+      RECT 1.78 2.64 3.935 2.8 ;
+      RECT 1.78 2.8 1.94 3.28 ;
+      RECT 2.29 0.5 2.45 1.1 ;
+      RECT 2.45 0.94 3.935 1.1 ;
+      RECT 2.8 2.8 2.96 3.28 ;
+      RECT 3.885 1.28 4.145 1.44 ;
+      RECT 3.885 2.3 4.145 2.46 ;
+      RECT 3.935 0.94 4.095 1.28 ;
+      RECT 3.935 2.46 4.095 2.8 ;
   END
 END lm_c2r_2
 
@@ -528,6 +523,7 @@ MACRO lm_c2s_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6716 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.525 1.62 3.355 1.78 ;
@@ -622,6 +618,7 @@ MACRO lm_c2s_2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.0932 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.705 1.62 3.535 1.78 ;
@@ -721,6 +718,7 @@ MACRO lm_c3_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.5848 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.015 1.62 4.33 1.78 ;
@@ -815,6 +813,7 @@ MACRO lm_c3_2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.1016 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.985 1.62 5.32 1.78 ;
@@ -827,7 +826,7 @@ MACRO lm_c3_2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.3536 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2808 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.455 1.28 2.755 1.44 ;
@@ -838,7 +837,7 @@ MACRO lm_c3_2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.3536 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2808 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.965 1.96 3.15 2.12 ;
@@ -849,7 +848,7 @@ MACRO lm_c3_2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.3536 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2808 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.475 2.3 3.63 2.46 ;
@@ -913,6 +912,7 @@ MACRO lm_c3m_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.5168 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.475 1.96 2.52 2.12 ;
@@ -1008,6 +1008,7 @@ MACRO lm_c3p_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.5168 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.475 1.62 2.52 1.78 ;

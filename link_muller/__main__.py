@@ -29,6 +29,19 @@ def main(argv=None):
     rp = sub.add_parser("report", help="write reports/characterisation.md")
     rp.add_argument("--out", default="reports/characterisation.md")
     rp.add_argument("--work", default="build/report")
+    bn = sub.add_parser("bench", help="characterisation cost: core-seconds per table point")
+    bn.add_argument("cells", nargs="*", help="default: lm_c2_1 lm_c2r_1 (a plain cell and one with races)")
+    bn.add_argument("--corner", default="typ")
+    bn.add_argument("--work", default="build/bench")
+    bn.add_argument("--jobs", type=int, default=None)
+    bn.add_argument("--out", default="reports/bench.md")
+    tm = sub.add_parser("times", help="wall time of make and make test in a clean clone; writes reports/times.md")
+    tm.add_argument("cores", nargs="+", type=int, help="core counts, e.g. 8 2")
+    tm.add_argument("--work", default="build/times")
+    tm.add_argument("--out", default="reports/times.md")
+    sub.add_parser("unmet", help="print the list of figures not yet met (unmet.toml)")
+    rl = sub.add_parser("release", help="link_muller-<version>.tar.gz, refused while unmet.toml holds a row")
+    rl.add_argument("--out", default="build/release")
     v = sub.add_parser("vectors", help="write the extracted-vs-model input sequences to tests/cases/")
     v.add_argument("--out", default="tests/cases")
     args = ap.parse_args(argv)
@@ -88,6 +101,18 @@ def main(argv=None):
             if bad:
                 print("link_muller: error: failing: " + ", ".join(bad) + "; see the report", file=sys.stderr)
                 return 1
+        elif args.cmd == "bench":
+            from . import benchmark
+            benchmark.bench(args.cells or ["lm_c2_1", "lm_c2r_1"], args.corner, args.work, args.out, args.jobs)
+        elif args.cmd == "times":
+            from . import benchmark
+            benchmark.times(args.cores, args.work, args.out)
+        elif args.cmd == "release":
+            from . import release
+            release.release(args.out)
+        elif args.cmd == "unmet":
+            from . import unmet
+            print(unmet.table(unmet.load()))
         elif args.cmd == "list":
             from . import cells
             print("\n".join(cells.names()))

@@ -25,13 +25,14 @@ def atomic_layout(layout, path, cell=None):
     os.makedirs(d, exist_ok=True)
     tmp = os.path.join(d, ".tmp-" + os.path.basename(path))
     try:
-        if cell is None:
-            layout.write(tmp)
-        else:
-            opt = db.SaveLayoutOptions()
-            opt.format = "GDS2"
+        opt = db.SaveLayoutOptions()
+        opt.format = "GDS2"
+        # no time stamps: the same source gives the same bytes (a release
+        # regenerates byte for byte)
+        opt.gds2_write_timestamps = False
+        if cell is not None:
             opt.select_cell(cell.cell_index())
-            layout.write(tmp, opt)
+        layout.write(tmp, opt)
         os.replace(tmp, path)
     except BaseException:
         if os.path.exists(tmp):

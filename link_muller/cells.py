@@ -154,38 +154,57 @@ def _c2s(name, wn_maj, wp_maj, wn_out, wp_out, fingers=1):
                 next_state=_set(c_element(["A", "B"])))
 
 
-def _c2r(name, wn_maj, wp_maj, wn_inv, wp_inv, fingers=1):
-    """Core whose A-B stack ends in a series RESET_B nmos, plus a RESET_B pmos
-    that pulls X up: RESET_B low forces X=1, Y=0; the feedback branch is then
-    off (Y=0) and the A-B branch cut, so nothing fights.  Row:
-    core (.. s |B| t) || t/X |RESET_B| VSS/VDD |X| Y; t is joined across the
-    break at the contact level, under the X strap on T2."""
-    devices, columns = _core(wn_maj, wp_maj, b_last="t")
-    # MP_R no wider than drive 1's: its X drain (c6) then stays clear of RESET_B on T5
-    devices += [Mos("MN_R", "n", wn_maj, L, "t", "RESET_B", "VSS"),
-                Mos("MP_R", "p", min(wp_maj, 0.84), L, "X", "RESET_B", "VDD")]
-    columns += [BREAK, ("MN_R", "MP_R")]
+def _c2r(name, wn_maj, wp_maj, wn_inv, wp_inv, fingers=2):
+    """Reset that wins by construction: RESET_B low cuts every path from X to
+    VSS, the A-B stack (MN_R on top of it) and the Y feedback branch (MN_RY
+    between X and the Y-gated nmos), and two pmos pull X up; nothing pulls
+    against them at any corner, so Y = !X falls.  (A reset that only cut the
+    A-B stack left the feedback branch on while Y=1, a fight its pmos lost at
+    the fs corner.)  Both reset nmos hang off X, so their gates sit side by
+    side and share one GatPoly strap:
+      n  m |B2| VSS |A2| m |Y| q |RY| X |R| t |A1| s |B1| VSS |X| Y |X| VSS ...
+      p  mp |B2| VDD |A2| mp |Y| X |R| VDD |R| X |A1| sp |B1| VDD |X| Y |X| VDD ...
+    A, B, Y and RESET_B all cross the reset gates, so the band holds four
+    tracks: RESET_B on T3 (its via pad reaches down to T2, free between the m
+    strap and X's drain), A on T4, Y on T5, B on T6."""
+    devices = [
+        Mos("MN_B2", "n", wn_maj, L, "m", "B", "VSS"), Mos("MN_A2", "n", wn_maj, L, "m", "A", "VSS"),
+        Mos("MN_Y", "n", wn_maj, L, "q", "Y", "m"), Mos("MN_RY", "n", wn_maj, L, "X", "RESET_B", "q"),
+        Mos("MN_R", "n", wn_maj, L, "X", "RESET_B", "t"), Mos("MN_A1", "n", wn_maj, L, "t", "A", "s"),
+        Mos("MN_B1", "n", wn_maj, L, "s", "B", "VSS"),
+        Mos("MP_B2", "p", wp_maj, L, "mp", "B", "VDD"), Mos("MP_A2", "p", wp_maj, L, "mp", "A", "VDD"),
+        Mos("MP_Y", "p", wp_maj, L, "X", "Y", "mp"), Mos("MP_R", "p", wp_maj, L, "X", "RESET_B", "VDD"),
+        Mos("MP_R2", "p", wp_maj, L, "X", "RESET_B", "VDD"), Mos("MP_A1", "p", wp_maj, L, "X", "A", "sp"),
+        Mos("MP_B1", "p", wp_maj, L, "sp", "B", "VDD"),
+    ]
+    columns = [("MN_B2", "MP_B2"), ("MN_A2", "MP_A2"), ("MN_Y", "MP_Y"), ("MN_RY", "MP_R"), ("MN_R", "MP_R2"),
+               ("MN_A1", "MP_A1"), ("MN_B1", "MP_B1")]
     for f in range(fingers):
         devices += [Mos(f"MN_INV{f}", "n", wn_inv, L, "Y", "X", "VSS"),
                     Mos(f"MP_INV{f}", "p", wp_inv, L, "Y", "X", "VDD")]
         columns.append((f"MN_INV{f}", f"MP_INV{f}"))
-    x_tap = "g6-0.085"
-    contacts, routes = _core_wiring(x_tap, b_dx=0)
-    contacts += [GateContact(6, "T3", -0.085), GateContact(6, "T5", -0.085), GateContact(5, "T5", -0.02)]
-    # RESET_B runs on T5 back over the break, where Y steps down to T3 so that
-    # T4 above the break stays free for RESET_B's via pad
-    routes = [Route("Y", [("c8", "n"), ("c8", "p")]),
-              Route("Y", [("c8", "T4"), ("c6+0.175", "T4"), ("c6+0.175", "T3"), ("c5-0.115", "T3"),
-                          ("c5-0.115", "T4"), ("g2", "T4")]),
-              Route("X", [("c3", "p"), ("c3", "T6"), ("c6", "T6"), ("c6", "p")]),
-              Route("X", [("c6", "T6"), (x_tap, "T6"), (x_tap, "T5")]),
-              Route("RESET_B", [("g5-0.02", "T5"), ("c5+0.285", "T5")])] + routes
-    recipe = Recipe(columns=columns, gate_contacts=contacts, routes=routes,
-                    extra_space={4: 0.105, 7: 0.04, 8: 0.05}, low_straps=[("t", [5, 6], "n")],
-                    poly_straps=[(6, 7, "T3", "T5")] if fingers == 2 else [])
+    x_tap = "g7-0.085"
+    ys = [8 + 2 * k for k in range((fingers + 1) // 2)]       # Y drain columns of the output stage
+    contacts = [GateContact(3, "T3"), GateContact(1, "T4"), GateContact(5, "T4"), GateContact(2, "T5"),
+                GateContact(0, "T6"), GateContact(6, "T6", -0.02),
+                GateContact(7, "T3", -0.085), GateContact(7, "T6", -0.085)]
+    routes = [Route("Y", [(f"c{ys[0]}", "n"), (f"c{ys[0]}", "p")]),
+              Route("Y", [(f"c{ys[-1]}", "T5"), ("g2", "T5")]),
+              Route("A", [("g1", "T4"), ("g5", "T4")]),
+              Route("B", [("g0", "T6"), ("g6-0.02", "T6")]),
+              Route("RESET_B", [("g3", "T3"), ("g3", "T3")]),
+              Route("X", [("c4", "n"), ("c4", "T2"), (x_tap, "T2"), (x_tap, "T3")]),
+              Route("X", [("c3", "p"), ("c3", "T7"), ("c5", "T7"), ("c5", "p")]),
+              Route("X", [("c5", "T7"), (x_tap, "T7"), (x_tap, "T6")]),
+              Route("m", [("c0", "n"), ("c0", "T2"), ("c2", "T2"), ("c2", "n")]),
+              Route("mp", [("c0", "p"), ("c0", "T7"), ("c2", "T7"), ("c2", "p")])]
+    routes += [Route("Y", [(f"c{j}", "n"), (f"c{j}", "p")]) for j in ys[1:]]
+    straps = [(3, 4, "T3", "T3")] + ([(7, 7 + fingers - 1, "T3", "T6")] if fingers > 1 else [])
+    recipe = Recipe(columns=columns, gate_contacts=contacts, routes=routes, band=4,
+                    extra_space={6: 0.105, 7: 0.04, 8: 0.05}, poly_straps=straps)
     return Cell(name=name, inputs=["A", "B", "RESET_B"], outputs=["Y"], devices=devices,
                 function="Y' = RESET_B & (A&B | (A|B)&Y)", recipe=recipe,
-                doc=f"2-input C-element with active-low reset (forces Y=0), static, drive {fingers}",
+                doc=f"2-input C-element with active-low reset (forces Y=0), static, output of {fingers} fingers",
                 next_state=_reset(c_element(["A", "B"])))
 
 
@@ -230,22 +249,25 @@ def _c2_asym(name, kind, wn, wp, wn_inv, wp_inv):
                 doc=f"asymmetric C-element, {kind} input {q}: Y {what}, static", next_state=nxt)
 
 
-def _c3(name, wn, wp, wn_inv, wp_inv, fingers):
+def _c3(name, wn, wp, wn_inv, wp_inv, fingers, wfn=None, wfp=None):
     """3-input symmetric C-element: X = !(A.B.C + (A+B+C).Y).  Pull-down A-B-C in
     series, or Y in series with (A || B || C); pull-up the same in pmos.
     Row (an Euler circuit of the graph, n and p alike):
       VSS |A| m |B| VSS |C| m |Y| X |A| s1 |B| s2 |C| VSS |X| Y (|X| VSS ...)
     Three input wires and the Y feedback cross between the two halves, so the
-    band holds four tracks (T3-T6) and the pmos row is shorter."""
+    band holds four tracks (T3-T6) and the pmos row is shorter.
+    wfn/wfp size the feedback branch (Y and the parallel inputs), wn/wp the
+    series stack: a weaker feedback branch lets the stack flip X sooner."""
+    fn, fp = wfn or wn, wfp or wp
     devices = [
         Mos("MN_A1", "n", wn, L, "X", "A", "s1"), Mos("MN_B1", "n", wn, L, "s1", "B", "s2"),
-        Mos("MN_C1", "n", wn, L, "s2", "C", "VSS"), Mos("MN_Y", "n", wn, L, "X", "Y", "m"),
-        Mos("MN_A2", "n", wn, L, "m", "A", "VSS"), Mos("MN_B2", "n", wn, L, "m", "B", "VSS"),
-        Mos("MN_C2", "n", wn, L, "m", "C", "VSS"),
+        Mos("MN_C1", "n", wn, L, "s2", "C", "VSS"), Mos("MN_Y", "n", fn, L, "X", "Y", "m"),
+        Mos("MN_A2", "n", fn, L, "m", "A", "VSS"), Mos("MN_B2", "n", fn, L, "m", "B", "VSS"),
+        Mos("MN_C2", "n", fn, L, "m", "C", "VSS"),
         Mos("MP_A1", "p", wp, L, "X", "A", "sp1"), Mos("MP_B1", "p", wp, L, "sp1", "B", "sp2"),
-        Mos("MP_C1", "p", wp, L, "sp2", "C", "VDD"), Mos("MP_Y", "p", wp, L, "X", "Y", "mp"),
-        Mos("MP_A2", "p", wp, L, "mp", "A", "VDD"), Mos("MP_B2", "p", wp, L, "mp", "B", "VDD"),
-        Mos("MP_C2", "p", wp, L, "mp", "C", "VDD"),
+        Mos("MP_C1", "p", wp, L, "sp2", "C", "VDD"), Mos("MP_Y", "p", fp, L, "X", "Y", "mp"),
+        Mos("MP_A2", "p", fp, L, "mp", "A", "VDD"), Mos("MP_B2", "p", fp, L, "mp", "B", "VDD"),
+        Mos("MP_C2", "p", fp, L, "mp", "C", "VDD"),
     ]
     columns = [("MN_A2", "MP_A2"), ("MN_B2", "MP_B2"), ("MN_C2", "MP_C2"), ("MN_Y", "MP_Y"),
                ("MN_A1", "MP_A1"), ("MN_B1", "MP_B1"), ("MN_C1", "MP_C1")]
@@ -357,12 +379,16 @@ def _c3_asym(name, kind, wn, wp, wn_inv, wp_inv, fingers=2):
 CELLS = {
     "lm_c2_1": lambda: _c2("lm_c2_1", 0.50, 0.84, 0.66, 1.04),
     "lm_c2_2": lambda: _c2("lm_c2_2", 0.66, 1.04, 0.66, 1.04, fingers=2),
-    "lm_c2r_1": lambda: _c2r("lm_c2r_1", 0.50, 0.84, 0.66, 1.04),
-    "lm_c2r_2": lambda: _c2r("lm_c2r_2", 0.66, 1.04, 0.66, 1.04, fingers=2),
+    "lm_c2r_1": lambda: _c2r("lm_c2r_1", 0.50, 0.70, 0.66, 0.70, fingers=2),
+    # drive 2: core nmos as drive 1's (wider ones held X low longer while a slow
+    # RESET_B or A/B edge let the pmos pull up, so _2 fell later than _1)
+    "lm_c2r_2": lambda: _c2r("lm_c2r_2", 0.50, 0.70, 0.66, 0.70, fingers=3),
     "lm_c2s_1": lambda: _c2s("lm_c2s_1", 0.50, 0.84, 0.66, 1.04),
     "lm_c2s_2": lambda: _c2s("lm_c2s_2", 0.66, 1.04, 0.66, 1.04, fingers=2),
     "lm_c3_1": lambda: _c3("lm_c3_1", 0.66, 0.70, 0.66, 0.70, fingers=2),
-    "lm_c3_2": lambda: _c3("lm_c3_2", 0.66, 0.70, 0.66, 0.70, fingers=4),
+    # drive 2: a 0.40 um feedback branch, which X's stack then overcomes sooner
+    # (at full width _2 was no faster than _1 at 0.3 pF with slow inputs)
+    "lm_c3_2": lambda: _c3("lm_c3_2", 0.66, 0.70, 0.66, 0.70, fingers=4, wfn=0.40, wfp=0.40),
     "lm_c2p_1": lambda: _c2_asym("lm_c2p_1", "plus", 0.50, 0.84, 0.66, 1.04),
     "lm_c2m_1": lambda: _c2_asym("lm_c2m_1", "minus", 0.50, 0.84, 0.66, 1.04),
     "lm_c3p_1": lambda: _c3_asym("lm_c3p_1", "plus", 0.66, 0.70, 0.66, 0.70),

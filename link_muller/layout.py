@@ -447,18 +447,51 @@ def _pin_pads(cell, top, frame, plan):
 GRID_STEP = 0.005   # the manufacturing grid; pads are searched on it
 
 
+def _label_point(top, metal, near):
+    """Where a pin's label goes: on its Metal1 at least Cnt_b/2 from every
+    Cont, nearest to `near`.  Magic reads a contact and the Metal1 round it
+    as one contact tile; a label there is not taken as the pin's port, and
+    plain extraction (no `port makeall`) then drops the pin."""
+    ly = top.layout()
+    r = tech().r
+    cont = db.Region(top.shapes(pcells.layer_index(ly, "Cont"))).sized(pcells.nm(r("Cnt_b") / 2))
+    free = (metal - cont).merged()
+    if free.is_empty():
+        raise LinkMullerError(f"{top.name}: a pin's Metal1 lies wholly on contacts; no place for its label")
+    px, py = pcells.nm(near[0]), pcells.nm(near[1])
+    best = None
+    for b in (p.bbox() for p in free.decompose_trapezoids_to_region(1).each()):
+        cx = min(max(px, b.left), b.right)
+        cy = min(max(py, b.bottom), b.top)
+        inset = min(b.width(), b.height())
+        key = (-(inset >= pcells.nm(r("M1_a"))), (cx - px) ** 2 + (cy - py) ** 2, b.left, b.bottom)
+        # keep the label off the box's edge: the middle of its short side
+        if b.width() < b.height():
+            cx = b.center().x
+        else:
+            cy = b.center().y
+        if best is None or key < best[0]:
+            best = (key, cx, cy)
+    return best[1] * 0.001, best[2] * 0.001
+
+
 def _pins(cell, top, frame, plan):
-    """Pin shapes: the merged Metal1 that holds each signal net's first route point."""
+    """Pin shapes: the merged Metal1 that holds each signal net's first route
+    point; each label on plain Metal1 (see _label_point)."""
     t = tech()
     for net in cell.inputs + cell.outputs:
         _, polys, (x, y) = _net_polygons(cell, top, frame, plan, net)
         if polys.count() != 1:
             raise LinkMullerError(f"{cell.name}: pin {net}: no single Metal1 shape at its route")
-        pcells.pin(top, net, [p for p in polys.each()], (x, y))
+        # As rectangles, like the kit's pins: Magic takes only one trapezoid
+        # of a polygon pin as the port, and a label elsewhere on it is no port.
+        rects = [p.bbox() for p in polys.decompose_trapezoids_to_region(1).each()]
+        pcells.pin(top, net, rects, _label_point(top, polys, (x, y)))
     w = frame.width
     hw = t.rail_hw
-    pcells.pin(top, "VSS", [pcells.box(0, -hw, w, hw)], (w / 2, 0))
-    pcells.pin(top, "VDD", [pcells.box(0, t.row_h - hw, w, t.row_h + hw)], (w / 2, t.row_h))
+    for net, y in (("VSS", 0.0), ("VDD", t.row_h)):
+        rail = pcells.box(0, y - hw, w, y + hw)
+        pcells.pin(top, net, [rail], _label_point(top, db.Region(rail), (w / 2, y)))
 
 
 def draw_mos_strip(target, kind, widths):

@@ -3,7 +3,7 @@
   gds/<cell>.gds, cdl/<cell>.cdl, link_muller.{gds,cdl}   layout and schematic
   link_muller.lef                                          abstract (from the layout)
   link_muller.v, link_muller_blackbox.v                    simulation / Yosys models
-  link_muller_<corner>.lib                                 ngspice characterisation
+  link_muller_<corner>.lib                                 ngspice characterisation, the kit's 6 corners
 """
 import os
 import time
@@ -15,7 +15,7 @@ from .atomic import atomic_layout, atomic_write
 from .technology import tech
 from .views import cdl, lef, liberty, verilog
 
-LIB_CORNERS = ("typ", "slow", "fast")
+LIB_CORNERS = ("typ", "slow", "fast", "typ_1p50V", "slow_1p35V", "fast_1p65V")   # the kit's six
 COMMITTED = ("link_muller.lef",) + tuple(liberty.file_name(c) for c in LIB_CORNERS)
 
 
@@ -55,7 +55,9 @@ def build(out_dir, names=None, log=print, characterise=True, jobs=None, corners=
     atomic_write(os.path.join(out_dir, "link_muller_blackbox.v"), verilog.blackbox([c for c, _, _ in built]))
     log(f"{'library':14s} views        GDS CDL LEF Verilog  {time.time() - t_all:.2f} s")
     if characterise:
+        import resource
         from .characterisation import run
+        cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
         work = os.path.join(out_dir, "char")
         subjects = [run.subject_from_gds(c, os.path.join(out_dir, "gds", f"{c.name}.gds"),
                                          os.path.join(work, "extract")) for c, _, _ in built]
@@ -65,5 +67,11 @@ def build(out_dir, names=None, log=print, characterise=True, jobs=None, corners=
             text = liberty.library(f"link_muller_{liberty.CORNERS[corner].tag}", corner,
                                    [(c, area(t), results[(c.name, corner)]) for c, _, t in built])
             atomic_write(os.path.join(out_dir, liberty.file_name(corner)), text)
-        log(f"{'library':14s} liberty      {', '.join(corners)}  {time.time() - t_all:.1f} s")
+        cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
+        lines, per_point = run.cost_summary(run.characterise.cost)
+        for ln in lines:
+            log(f"{'library':14s} cost         {ln}")
+        log(f"{'library':14s} liberty      {', '.join(corners)}  {time.time() - t_all:.1f} s, "
+            f"{cpu:.0f} core-s of characterisation, {per_point:.4f} core-s per table point")
     return [c for c, _, _ in built]

@@ -75,6 +75,15 @@ def _session_start():
 
 
 @pytest.fixture(scope="session")
+def layout_views():
+    """GDS, CDL, LEF and Verilog of the whole library, rebuilt from source
+    (no characterisation: seconds)."""
+    def make(d):
+        library.build(d, log=lambda *_: None, characterise=False)
+    return shared("layout_views", make)
+
+
+@pytest.fixture(scope="session")
 def views():
     """The whole library with every view, rebuilt from source (characterisation included)."""
     def make(d):
@@ -83,3 +92,10 @@ def views():
         with open(os.path.join(d, "build_seconds"), "w") as f:
             f.write(f"{time.time() - t0:.2f}")
     return shared("views", make)
+
+
+@pytest.fixture(scope="session")
+def subjects(lib):
+    """Every cell extracted by Magic (devices and parasitic capacitance)."""
+    from link_muller.characterisation import run
+    return {n: run.subject_from_gds(lib[n][0], gds_of(lib, n), work_dir("extract")) for n in cells.names()}

@@ -45,11 +45,11 @@ def test_c_element_replaced_by_a_gate_fails_the_test_bench(where, inst, gate, re
 
 
 @pytest.fixture(scope="session")
-def add(views):
+def add(layout_views):
     """Both variants of lm_adder8 run once for all workers; figures as JSON."""
     def make(d):
         shutil.rmtree(os.path.join(d, "work"), ignore_errors=True)
-        out = A.run(os.path.join(d, "work"), views, 8, log=lambda *_: None)
+        out = A.run(os.path.join(d, "work"), layout_views, 8, log=lambda *_: None)
         A.report(out, os.path.join(d, "adder.md"))
         with open(os.path.join(d, "out.json"), "w") as f:
             json.dump(out, f)

@@ -21,18 +21,18 @@ LATCHES = ("lm_c2r_", "lm_c2s_")
 
 
 @pytest.fixture(scope="session")
-def blk(views):
+def blk(layout_views):
     """The block run once for all workers; its figures as JSON."""
     def make(d):
         shutil.rmtree(os.path.join(d, "work"), ignore_errors=True)
-        out = B.run(os.path.join(d, "work"), views, log=lambda *_: None)
+        out = B.run(os.path.join(d, "work"), layout_views, log=lambda *_: None)
         with open(os.path.join(d, "out.json"), "w") as f:
             json.dump(out, f)
     d = shared("block", make)
     with open(os.path.join(d, "out.json")) as f:
         out = json.load(f)
     out["work"] = os.path.join(d, "work")
-    out["views"] = views
+    out["views"] = layout_views
     return out
 
 
@@ -134,10 +134,10 @@ def _pins_and_sites(lef_text):
     return pins, sites
 
 
-def test_the_router_reaches_every_pin_of_every_cell(views, record_property):
+def test_the_router_reaches_every_pin_of_every_cell(layout_views, record_property):
     """OpenROAD's pin access on every cell in both row orientations at every
     offset against the Metal2 tracks."""
-    lef = os.path.join(views, "link_muller.lef")
+    lef = os.path.join(layout_views, "link_muller.lef")
     pins, sites = _pins_and_sites(open(lef).read())
     missing = access.run(lef, pins, sites, work_dir("access", "ours"))
     record_property("detail", f"{len(sites)} cells x {len(access.placements(sites[:1]))} placements; "
@@ -157,3 +157,42 @@ def test_a_cell_drawn_without_via_pads_is_caught(monkeypatch):
         f.write(lef.library([lef.macro(cell, ly, top)]))
     missing = access.run(path, {"lm_c2_1": (cell.inputs, cell.outputs)}, [("lm_c2_1", top.frame.sites)], d)
     assert ("lm_c2_1", "A") in missing
+
+
+RESET_PINS = ("RESET_B", "SET_B")
+
+
+def _reset_pins(blk):
+    return {f"{inst}/{'RESET_B' if cell.startswith('lm_c2r_') else 'SET_B'}"
+            for inst, (cell, _, _) in blk["sta"]["typ"]["through"].items() if cell.startswith(LATCHES)}
+
+
+def test_opensta_checks_recovery_and_removal_of_every_reset_in_the_block(blk, record_property):
+    """With flows/block/reset_checks.sdc after the block's SDC (the README's
+    recipe), OpenSTA reports a recovery and a removal check at every RESET_B
+    and SET_B of the routed block, all met."""
+    got, _ = B.reset_checks(blk["work"], work_dir("block", "reset"))
+    want = _reset_pins(blk)
+    record_property("detail", f"{len(got)} pins; worst recovery slack "
+                              f"{min(v[0] for v in got.values()):.3f} ns, removal {min(v[1] for v in got.values()):.3f} ns")
+    assert set(got) == want
+    assert all(v[0] is not None and v[1] is not None and v[0] > 0 and v[1] > 0 for v in got.values())
+
+
+def test_a_late_reset_release_is_reported_as_a_recovery_violation(blk):
+    """The reset released 4.9 ns late, 0.1 ns before the first handshake edge:
+    OpenSTA reports the recovery of every reset as violated."""
+    got, text = B.reset_checks(blk["work"], work_dir("block", "reset_late"), rst_dly=4.9, tag="late")
+    assert "VIOLATED" in text
+    assert all(v[0] < 0 for v in got.values())
+
+
+def test_opensta_checks_the_reset_pulse_width_of_every_reset_in_the_block(blk, record_property):
+    """With flows/block/reset_pulse.sdc: a 10 ns low pulse on rst_n meets every
+    RESET_B/SET_B min_pulse_width; a 20 ps one violates them."""
+    long_, _ = B.reset_pulse_checks(blk["work"], work_dir("block", "pulse"), low=10.0)
+    short, text = B.reset_pulse_checks(blk["work"], work_dir("block", "pulse_short"), low=0.02, tag="short")
+    record_property("detail", f"{len(long_)} pins; slack at 10 ns {min(long_.values()):.3f}, "
+                              f"at 20 ps {max(short.values()):.3f}")
+    assert set(long_) == _reset_pins(blk) and all(v > 0 for v in long_.values())
+    assert set(short) == _reset_pins(blk) and all(v < 0 for v in short.values())

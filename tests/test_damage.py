@@ -23,10 +23,12 @@ def damaged(lib, tag, damage, name=CELL):
 
 
 def test_metal1_spacing_cut_fails_drc(lib, record_property):
+    """Checked as the cells alone are (drc.run_cells), beside a clean cell:
+    the damaged one gets the errors, its neighbour none."""
     gds = damaged(lib, "m1", lambda ly, c: mutate.cut_spacing(ly, c, "Metal1", "M1_b"))
-    res = drc.run(gds, CELL, work_dir("damage", "m1", "drc"))
-    record_property("detail", drc.describe(res))
-    assert "M1.b" in res
+    res = drc.run_cells({CELL: gds, "lm_c2_2": gds_of(lib, "lm_c2_2")}, work_dir("damage", "m1", "drc"))
+    record_property("detail", drc.describe(res[CELL]))
+    assert "M1.b" in res[CELL] and res["lm_c2_2"] == {}
 
 
 def test_gatpoly_spacing_cut_fails_drc(lib, record_property):
@@ -82,18 +84,19 @@ def test_keeper_node_cut_fails_lvs(lib, name, record_property):
     assert not ok and problems
 
 
-@pytest.mark.parametrize("name, device", [("lm_c2r_1", "MN_R"), ("lm_c2r_2", "MN_R"), ("lm_c2s_1", "MN_OS"),
+@pytest.mark.parametrize("name, device", [("lm_c2r_1", "MN_R"), ("lm_c2r_2", "MN_R"), ("lm_c2r_1", "MN_RY"),
+                                          ("lm_c2r_2", "MN_RY"), ("lm_c2s_1", "MN_OS"),
                                           ("lm_c2s_2", "MN_OS0")])
 def test_set_or_reset_transistor_removed_fails_lvs(lib, name, device, record_property):
     cell, _, top = lib[name]
     f = top.frame
-    plan = Plan()
+    plan = Plan(cell.recipe.band)
     i = next(k for k, (n, p) in enumerate(f.gates) if n == device)
     w = cell.device(device).w
     cut = lambda ly, c: mutate.remove_transistor(ly, c, f.gate_x[i], f.lengths[i], plan.n_bottom - 0.2,
                                                  plan.n_bottom + w + 0.02)
     gds = damaged(lib, f"no_{device}", cut, name)
-    ok, problems = lvs.run(gds, cdl_of(lib, name), name, work_dir("damage", f"no_{device}", "lvs"))
+    ok, problems = lvs.run(gds, cdl_of(lib, name), name, work_dir("damage", f"no_{device}", name, "lvs"))
     record_property("detail", "; ".join(problems[:4]))
     assert not ok and problems
 

@@ -6,21 +6,31 @@ import re
 
 import pytest
 
-from conftest import ROOT, gds_of, work_dir
-from link_muller import cells, library
+from conftest import ROOT, work_dir
+from link_muller import cells, corners, library, report, unmet
 from link_muller.characterisation import bench as B
-from link_muller.characterisation import calibrate, run
+from link_muller.characterisation import calibrate, libread, run
 from link_muller.characterisation import race as R
 from link_muller.checks import sim_model, views as V
 from link_muller.errors import LinkMullerError
 from link_muller.views import liberty
 
-CORNERS = ("typ", "slow", "fast")
+CORNERS = library.LIB_CORNERS
 COMMITTED = os.path.join(ROOT, "library")
+MODEL = os.path.join(COMMITTED, "link_muller.v")
 
 
-@pytest.mark.parametrize("name", library.COMMITTED)
-def test_committed_view_equals_regenerated(views, name):
+@pytest.mark.parametrize("name", ("link_muller.lef", "link_muller.v", "link_muller_blackbox.v"))
+def test_committed_layout_view_equals_regenerated(layout_views, name):
+    with open(os.path.join(layout_views, name)) as f:
+        fresh = f.read()
+    with open(os.path.join(COMMITTED, name)) as f:
+        kept = f.read()
+    assert kept == fresh, f"library/{name} is stale: run `make library` and commit"
+
+
+@pytest.mark.parametrize("name", [f for f in library.COMMITTED if f.endswith(".lib")])
+def test_committed_liberty_equals_regenerated(views, name):
     with open(os.path.join(views, name)) as f:
         fresh = f.read()
     with open(os.path.join(COMMITTED, name)) as f:
@@ -35,15 +45,15 @@ def test_one_cell_characterises_in_under_60_s_on_8_cores(views):
 
 
 @pytest.mark.parametrize("name", cells.names())
-def test_lef_ports_are_the_layout_metal1(lib, views, name):
+def test_lef_ports_are_the_layout_metal1(lib, layout_views, name):
     cell, ly, top = lib[name]
-    text = open(os.path.join(views, "link_muller.lef")).read()
+    text = open(os.path.join(layout_views, "link_muller.lef")).read()
     assert V.lef_vs_layout(text, ly, top, cell) == []
 
 
-def test_lef_pin_moved_off_its_shape_is_caught(lib, views):
+def test_lef_pin_moved_off_its_shape_is_caught(lib, layout_views):
     cell, ly, top = lib["lm_c2_1"]
-    text = open(os.path.join(views, "link_muller.lef")).read()
+    text = open(os.path.join(layout_views, "link_muller.lef")).read()
     pin_a = re.search(r"PIN A\b.*?RECT ([-\d.]+) ", text, re.S)
     x = float(pin_a.group(1))
     damaged = text[:pin_a.start(1)] + f"{x + 0.1:g}" + text[pin_a.end(1):]
@@ -51,33 +61,35 @@ def test_lef_pin_moved_off_its_shape_is_caught(lib, views):
     assert any(p.startswith("lm_c2_1.A:") for p in problems)
 
 
-def test_openroad_reads_the_lef(views):
-    masters = V.openroad_masters(os.path.join(views, "link_muller.lef"), work_dir("openroad"))
+def test_openroad_reads_the_lef(layout_views):
+    masters = V.openroad_masters(os.path.join(layout_views, "link_muller.lef"), work_dir("openroad"))
     assert set(masters) == set(cells.names())
     for name, (w, h, terms, site) in masters.items():
         assert h == pytest.approx(3.78) and terms == len(cells.get(name).pins) and site == "CoreSite"
 
 
 def expected_arcs(cell):
-    """Delay arcs the behaviour allows, and the recovery/removal checks of each
-    control release against the data edges it races."""
+    """Delay arcs the behaviour allows, the recovery/removal checks of each
+    control release against the data edges it races, and each control's
+    low-pulse width (OpenSTA lists it as control -> control, fall to rise)."""
     sym = {"rise": "^", "fall": "v"}
     arcs = {f"{a.pin}->{cell.outputs[0]} {sym[a.in_edge]}->{sym[a.out_edge]}" for a in B.arcs(cell)}
-    return arcs | {f"{r.data}->{r.control} {sym[r.data_edge]}->^" for r in R.races(cell, liberty.CONTROL_ARCS)}
+    arcs |= {f"{r.data}->{r.control} {sym[r.data_edge]}->^" for r in R.races(cell, liberty.CONTROL_ARCS)}
+    return arcs | {f"{p.control}->{p.control} v->^" for p in R.pulses(cell, liberty.CONTROL_ARCS)}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_opensta_reads_liberty_with_every_arc(views, corner, record_property):
-    arcs = V.sta_arcs(os.path.join(views, liberty.file_name(corner)), cells.names(), work_dir("sta", corner))
+def test_opensta_reads_liberty_with_every_arc(corner, record_property):
+    arcs = V.sta_arcs(os.path.join(COMMITTED, liberty.file_name(corner)), cells.names(), work_dir("sta", corner))
     record_property("detail", "; ".join(f"{c}: {len(a)} arcs" for c, a in arcs.items()))
     for name in cells.names():
         assert arcs[name] == expected_arcs(cells.get(name))
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_yosys_reads_liberty(views, corner):
-    ok, out = V.yosys_reads(os.path.join(views, liberty.file_name(corner)),
-                            os.path.join(views, "link_muller_blackbox.v"))
+def test_yosys_reads_liberty(corner):
+    ok, out = V.yosys_reads(os.path.join(COMMITTED, liberty.file_name(corner)),
+                            os.path.join(COMMITTED, "link_muller_blackbox.v"))
     assert ok, out
 
 
@@ -94,12 +106,7 @@ def test_sequence_has_200_changes_and_every_row_of_the_truth_table(name):
     assert set(sim_model.hold_cases(cell)) <= covered
 
 
-@pytest.fixture(scope="session")
-def subjects(lib):
-    return {n: run.subject_from_gds(lib[n][0], gds_of(lib, n), work_dir("extract")) for n in cells.names()}
-
-
-def _compare(subjects, views, name, corner, model, tag):
+def _compare(subjects, name, corner, model, tag):
     cell = cells.get(name)
     seq = sim_model.read_sequence(cell, os.path.join(ROOT, "tests", "cases", f"{name}.vec"))
     spice = sim_model.spice_run(subjects[name], corner, seq, work_dir("simvsmodel", name, corner))
@@ -107,22 +114,25 @@ def _compare(subjects, views, name, corner, model, tag):
     return sim_model.compare(cell, seq, spice, verilog)
 
 
-@pytest.mark.parametrize("corner", ("typ", "slow"))
 @pytest.mark.parametrize("name", cells.names())
-def test_extracted_cell_behaves_as_its_verilog_model(subjects, views, name, corner, record_property):
-    bad = _compare(subjects, views, name, corner, os.path.join(views, "link_muller.v"), "model")
-    record_property("detail", f"{len(bad)} mismatches" + (": " + "; ".join(bad[:3]) if bad else ""))
-    assert bad == []
+def test_extracted_cell_behaves_as_its_verilog_model_at_every_corner(subjects, name, record_property):
+    """Every kit MOS corner (tt ss ff sf fs) at 1.20 V 25 C and at the
+    voltage/temperature extremes (corners.CHECK): zero mismatches."""
+    bad = {c: _compare(subjects, name, c, MODEL, "model") for c in corners.CHECK}
+    failing = {c: b for c, b in bad.items() if b}
+    record_property("detail", f"{len(corners.CHECK)} corners, " + (
+        "; ".join(f"{c}: {len(b)} mismatches ({b[0]})" for c, b in failing.items()) if failing else "0 mismatches"))
+    assert failing == {}
 
 
-def test_model_without_its_hold_state_is_caught(subjects, views):
-    text = open(os.path.join(views, "link_muller.v")).read()
-    damaged = re.sub(r"(\t\t[01x ]+: [01x] : )-;", r"\g<1>0;", text)   # holding rows now reset Y
+def test_model_without_its_hold_state_is_caught(subjects):
+    text = open(MODEL).read()
+    damaged = re.sub(r"(\t\t\? [^:\n]+: [01x] : )-;", r"\g<1>0;", text)   # holding rows now reset Y
     assert damaged != text
     path = os.path.join(work_dir("simvsmodel", "nohold"), "link_muller_nohold.v")
     with open(path, "w") as f:
         f.write(damaged)
-    bad = _compare(subjects, views, "lm_c2_1", "typ", path, "nohold")
+    bad = _compare(subjects, "lm_c2_1", "typ", path, "nohold")
     assert bad
 
 
@@ -130,13 +140,13 @@ def _picked(name):
     """One arc and one table point off the first index, picked per cell by a seeded draw."""
     rng = random.Random(name)
     arc = rng.choice(B.arcs(cells.get(name)))
-    slews, loads = B.kit_indices()
+    slews, loads = B.kit_indices(run.drive_of(name))
     return arc, rng.randrange(1, len(slews)), rng.randrange(1, len(loads))
 
 
 def _resim_error(subjects, lib_text, name, tag):
     arc, i, j = _picked(name)
-    slews, loads = B.kit_indices()
+    slews, loads = B.kit_indices(run.drive_of(name))
     d, t = V.resimulate(subjects[name], "typ", arc, slews[i], loads[j], work_dir("resim", name, tag))
     table = V.liberty_value(lib_text, name, arc.pin, f"cell_{arc.out_edge}", i, j)
     return (table / d - 1) * 100, f"{arc.pin} {arc.in_edge} at ({slews[i]} ns, {loads[j]} pF): " \
@@ -210,6 +220,80 @@ def _shorten_recovery(text, name, by):
     return text[:start] + body + text[end:]
 
 
+OFF_GRID = "recovery/removal between table points"      # its row in unmet.toml, while not met
+
+
+def _off_grid(subjects, name, text, ends_only=False):
+    tag = "ends" if ends_only else "full"
+    return V.off_grid(subjects[name], cells.get(name), text, work_dir("race_off_grid", name, tag), ends_only)
+
+
+@pytest.mark.parametrize("name", RACING)
+def test_recovery_and_removal_between_table_points_within_10_percent(subjects, name, record_property):
+    """The 4x4 tables on the kit's constraint axes: a point between them (seeded
+    pick), searched afresh, lands within 10% of what a tool interpolates; the
+    report holds the same figures, and while a cell misses 10% the unmet list
+    holds the row (its value, the report's worst, is checked in test_unmet)."""
+    text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
+    got, (race, sc, sd) = _off_grid(subjects, name, text)
+    record_property("detail", f"{race.key} at ({sc:.4f}, {sd:.4f}) ns: " + "; ".join(
+        f"{k} Liberty {lib:.4f} simulated {sim:.4f} ns ({e:+.1f}%)" for k, (lib, sim, e) in got.items()))
+    reported = report.off_grid_rows(open(os.path.join(ROOT, "reports", "characterisation.md")).read())
+    assert reported[name] == {k: round(e, 1) for k, (_, _, e) in got.items()}, "reports/ stale: `make report`"
+    worst = max(abs(e) for _, _, e in got.values())
+    assert worst <= 10 or unmet.row_for(OFF_GRID) is not None
+
+
+def test_constraint_tables_reduced_to_their_corners_miss_between_them(subjects):
+    """Tables of only the axis ends (as the library had: 2x2, linear in between)
+    miss the same off-grid points by more than 10% in at least one cell."""
+    text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
+    worst = max(abs(e) for n in RACING for _, _, e in _off_grid(subjects, n, text, ends_only=True)[0].values())
+    assert worst > 10
+
+
+PULSED = [n for n in cells.names() if R.pulses(cells.get(n), liberty.CONTROL_ARCS)]
+
+
+def _mpw_check(subjects, lib_text, name, tag):
+    """At each control slew, a low pulse just over the Liberty's min_pulse_width
+    leaves Y at the forced value in every pulse case, one just under it fails
+    in at least one."""
+    cell = cells.get(name)
+    pulses = R.pulses(cell, liberty.CONTROL_ARCS)
+    sl = B.kit_constraint_indices()
+    ok, seen = [], []
+    for control in sorted({p.control for p in pulses}):
+        widths = V.liberty_mpw(lib_text, name, control)
+        for i, sc in enumerate(sl):
+            m = R.tolerance(sc, 0) * 2
+            outs = [V.pulse_outcomes(subjects[name], "typ", p, i, [widths[i] + m, widths[i] - m],
+                                     work_dir("mpw", name, tag, f"{p.key}{i}")) for p in pulses if p.control == control]
+            ok.append(all(o[0] for o in outs) and not all(o[1] for o in outs))
+            seen.append(f"{control} at {sc} ns: {widths[i]:.4f} ns")
+    return ok, "; ".join(seen)
+
+
+@pytest.mark.parametrize("name", PULSED)
+def test_min_pulse_width_resimulated_from_scratch(subjects, name, record_property):
+    text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
+    ok, seen = _mpw_check(subjects, text, name, "committed")
+    record_property("detail", f"{seen}; {ok}")
+    assert all(ok)
+
+
+def test_min_pulse_width_too_short_in_the_liberty_is_caught(subjects):
+    name = PULSED[0]
+    text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
+    start = text.index(f"cell ({name})")
+    m = re.search(r"timing_type : min_pulse_width;.*?values \(\"([^\"]*)\"\);", text[start:], re.S)
+    vals = [float(v) for v in m.group(1).split(",")]
+    shorter = ", ".join(liberty.fmt(v * 0.7) for v in vals)
+    damaged = text[:start + m.start(1)] + shorter + text[start + m.end(1):]
+    ok, _ = _mpw_check(subjects, damaged, name, "damaged")
+    assert not all(ok)
+
+
 def test_recovery_too_short_in_the_liberty_is_caught(subjects):
     name = RACING[0]
     text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
@@ -227,6 +311,48 @@ def test_bench_lands_within_10_percent_of_the_kit_on_sg13g2_inv_1(record_propert
     assert all(abs(e) <= 10 for e, _ in worst.values())
 
 
+@pytest.fixture(scope="session")
+def power_calibration():
+    return calibrate.compare_power(work_dir("calibrate_power"), corners=("typ", "slow"), log=lambda *_: None)
+
+
+def _rows(rows, quantity):
+    return "; ".join(f"{nl} {c} {cell} {pin} {v[2]:+.1f}%" for (nl, c, cell, q, pin), v in sorted(rows.items())
+                     if q == quantity)
+
+
+def test_bench_meets_the_kit_on_capacitance_energy_and_leakage(power_calibration, record_property):
+    """On sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dlhq_1 at typical and slow:
+    input capacitance within 10%, internal energy per cycle within 15% (mean
+    over the grid, and every point up to 0.108 pF), leakage within 15% of the
+    kit's Liberty (calibrate.LIMITS says on which netlist, and why)."""
+    record_property("detail", " | ".join(f"{q}: {_rows(power_calibration, q)}" for q in
+                                         ("rise_capacitance", "fall_capacitance", "energy_mean_error", "leakage")))
+    assert {k[3] for k in power_calibration} >= {"rise_capacitance", "fall_capacitance", "energy_mean_error",
+                                                  "energy_worst", "leakage"}
+    assert calibrate.failures(power_calibration) == []
+
+
+def test_energy_check_fails_on_magics_extraction(power_calibration, record_property):
+    """The same energy check on Magic's extraction of the kit's cells fails: the
+    kit's energies leave out the output wiring that Magic adds (so the check
+    can fail, and the extraction's share is known)."""
+    over = [(k, v) for k, v in power_calibration.items() if k[0] == "extracted" and k[3] == "energy_mean_error"
+            and abs(v[2]) > 15]
+    record_property("detail", _rows(power_calibration, "energy_mean_error"))
+    assert over
+
+
+def test_capacitance_as_a_slow_driver_sees_it_misses_the_kit(record_property):
+    """Capacitance seen through 20x the kit inverters' resistance (nearly the
+    pin's whole charge, Miller included, as the bench used to integrate it)
+    is more than 10% off the kit."""
+    rows = calibrate.compare_power(work_dir("calibrate_power_slow_driver"), corners=("typ",), log=lambda *_: None,
+                                   netlists=("extracted",), cap_scale=20.0)
+    record_property("detail", _rows(rows, "rise_capacitance"))
+    assert any(k[3].endswith("capacitance") for k, _ in calibrate.failures(rows))
+
+
 def test_a_bench_with_linear_ramps_misses_the_kit(record_property):
     """The calibration can fail: plain ramps miss the kit's own inverter by more than 10%."""
     worst = calibrate.compare(work_dir("calibrate_linear"), corners=("typ",), log=lambda *_: None,
@@ -235,8 +361,8 @@ def test_a_bench_with_linear_ramps_misses_the_kit(record_property):
     assert any(abs(e) > 10 for e, _ in worst.values())
 
 
-def test_liberty_missing_an_arc_is_caught(views):
-    text = open(os.path.join(views, liberty.file_name("typ"))).read()
+def test_liberty_missing_an_arc_is_caught():
+    text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
     damaged = re.sub(r'timing \(\) \{\s*related_pin : "B";', 'timing () {\n        related_pin : "A";', text, 1)
     path = os.path.join(work_dir("sta", "damaged"), liberty.file_name("typ"))
     with open(path, "w") as f:
@@ -245,19 +371,72 @@ def test_liberty_missing_an_arc_is_caught(views):
     assert arcs["lm_c2_1"] != expected_arcs(cells.get("lm_c2_1"))
 
 
-def test_broken_liberty_is_refused_by_yosys(views):
-    text = open(os.path.join(views, liberty.file_name("typ"))).read()
+def test_broken_liberty_is_refused_by_yosys():
+    text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
     path = os.path.join(work_dir("yosys", "damaged"), "broken.lib")
     with open(path, "w") as f:
         f.write(text.replace("statetable (", "statetable (( ", 1))
-    ok, _ = V.yosys_reads(path, os.path.join(views, "link_muller_blackbox.v"))
+    ok, _ = V.yosys_reads(path, os.path.join(COMMITTED, "link_muller_blackbox.v"))
     assert not ok
 
 
-def test_lef_with_a_wrong_site_is_caught(views):
-    text = open(os.path.join(views, "link_muller.lef")).read().replace("SITE CoreSite", "SITE NoSuchSite")
+def test_lef_with_a_wrong_site_is_caught(layout_views):
+    text = open(os.path.join(layout_views, "link_muller.lef")).read().replace("SITE CoreSite", "SITE NoSuchSite")
     path = os.path.join(work_dir("openroad", "damaged"), "link_muller.lef")
     with open(path, "w") as f:
         f.write(text)
     with pytest.raises(LinkMullerError, match="unknown site"):
         V.openroad_masters(path, work_dir("openroad", "damaged"))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_each_drive_has_the_kits_load_axis_and_max_capacitance(corner, record_property):
+    """A cell of suffix _k gets the load axis and max_capacitance of the kit's
+    sg13g2_inv_k (the kit doubles both per drive)."""
+    text = open(os.path.join(COMMITTED, liberty.file_name(corner))).read()
+    seen = []
+    for name in cells.names():
+        k = run.drive_of(name)
+        body = libread.cell(text, name)
+        pins = dict(libread.groups(body, "pin"))
+        axes = set()
+        for _, tg in libread.groups(pins["Y"], "timing"):
+            for e in ("rise", "fall"):
+                if libread.table(tg, f"cell_{e}"):
+                    axes.add(tuple(libread.index(tg, f"cell_{e}")))
+        assert axes == {tuple(B.kit_indices(k)[1])}, name
+        assert float(libread.attr(pins["Y"], "max_capacitance")) == pytest.approx(B.kit_max_capacitance(k)), name
+        seen.append(f"{name} {B.kit_max_capacitance(k)} pF")
+    record_property("detail", ", ".join(seen))
+
+
+def _delay_at(text, name, pin, edge, slew_i, load):
+    """cell_<edge> of pin's arc at slew index slew_i, interpolated to load."""
+    for tg in libread.timing(libread.cell(text, name), "Y", pin):
+        t = libread.table(tg, f"cell_{edge}")
+        if t:
+            ld = libread.index(tg, f"cell_{edge}")
+            j = max(k for k in range(len(ld) - 1) if ld[k] <= load)
+            u = (load - ld[j]) / (ld[j + 1] - ld[j])
+            return t[slew_i][j] * (1 - u) + t[slew_i][j + 1] * u
+    return None
+
+
+@pytest.mark.parametrize("family", ["lm_c2", "lm_c2r", "lm_c2s", "lm_c3"])
+def test_drive_2_is_faster_than_drive_1_at_drive_1s_largest_load(family, record_property):
+    """Every arc of the _2 cell beats its _1 twin at the _1 axis's last load
+    (0.3 pF), at every slew, every corner (lm_c2r_2's reset arc was slower)."""
+    seen = []
+    for corner in CORNERS:
+        text = open(os.path.join(COMMITTED, liberty.file_name(corner))).read()
+        load = B.kit_indices(1)[1][-1]
+        for pin in cells.get(f"{family}_1").inputs:
+            for edge in ("rise", "fall"):
+                for i in range(len(B.kit_indices(1)[0])):
+                    d1 = _delay_at(text, f"{family}_1", pin, edge, i, load)
+                    d2 = _delay_at(text, f"{family}_2", pin, edge, i, load)
+                    if d1 is None:
+                        continue
+                    seen.append(d2 / d1)
+                    assert d2 < d1, f"{family} {pin} {edge} slew {i} at {corner}: {d2:.4f} vs {d1:.4f} ns"
+    record_property("detail", f"_2/_1 delay at 0.3 pF: {min(seen):.2f}-{max(seen):.2f}")

@@ -1,15 +1,24 @@
 """Our ngspice harness for state-holding cells.
 
-For each timing arc the bench first drives the cell into the state the arc
-needs (from an input vector whose output is forced, through single-input
-steps), then moves the related input with the table's slew and measures, on
-the extracted netlist with its parasitic capacitance:
+For each timing arc the bench starts the cell in the state the arc needs:
+the inputs at their values from t=0 and the DC operating point found with
+Y held at its value (a state-holding cell has two; the initial condition
+picks the one the arc starts from, and the run checks Y there).  It then
+moves the related input with the table's slew and measures, on the
+extracted netlist with its parasitic capacitance:
   delay (50%-50%), output transition (20%-80%, as the kit's slew thresholds),
-  internal energy (supply energy less C*V^2 charged into the load on a rise),
-  input pin charge (capacitance).
+  the energy drawn from VDD (the Liberty writer turns it into internal energy).
+Beside the arcs:
+  input capacitance by delay matching: the pin driven by a step through a
+    resistor R reaches 50% at t50; the pin's capacitance is the capacitor that
+    would do the same, t50 / (R ln 2), averaged over drive resistances and loads;
+  the energy of input edges that leave the output alone (passive power);
+  leakage: the power all sources deliver (VDD and the inputs, whose gate
+    current the cell draws) in each stable state.
 All points of one arc run in one ngspice process (an unrolled .control loop
 of alter/tran/meas); arcs and corners run in parallel processes.
 """
+import math
 import itertools
 import os
 import re
@@ -19,65 +28,73 @@ from collections import deque
 from dataclasses import dataclass
 from functools import lru_cache
 
+from .. import corners as C
 from ..errors import LinkMullerError
 from ..technology import kit_file
 
 SLEW_LO, SLEW_HI = 0.2, 0.8      # kit: slew_lower/upper_threshold_pct 20/80
 DELAY_TH = 0.5                   # kit: input/output_threshold_pct 50
-TSTEP_PER_SLEW = 0.1             # tran print step (and so the largest step) per slew
-# The largest step never below 10 ps: at the fastest slews a step of a tenth of
-# the slew held ngspice to thousands of steps over the settled tail; the error
-# introduced (<2.2% on a few light-load transitions) is below the 3.5% between
-# that setting and half of it, and the bench still meets the kit (calibrate.py).
-TMAX_FLOOR = 0.01
-STEP = 0.2                       # ns between preconditioning steps
-EDGE = 0.02                      # ns, preconditioning edges
+TSTEP_PER_SLEW = 0.1             # tran print step per input slew
+# The time step is left to ngspice's truncation-error control (trtol=1, a
+# largest step of TMAX): against a 1 ps fixed-step reference this is within
+# 0.5% on delay, 1.2% on energy and 4.3% on the lightest-load transition of
+# lm_c2_1, where a step held to a tenth of the input slew (floor 10 ps) was
+# off by up to 1.6%, 4.6% and 10.2%, and took 1.7x as long.
+TMAX = 1.0
+SOLVER = "method=gear trtol=1"
+STEP = 0.2                       # ns between the steps of an input sequence
+EDGE = 0.02                      # ns, the edges of an input sequence
+T0 = 0.05                        # ns from the DC start to the measured edge
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    section: str        # cornerMOSlv.lib section
-    vdd: float
-    temp: float
-    tag: str            # as in the kit's Liberty file names
-
-
-CORNERS = {
-    "typ": Corner("typ", "mos_tt", 1.20, 25, "typ_1p20V_25C"),
-    "slow": Corner("slow", "mos_ss", 1.08, 125, "slow_1p08V_125C"),
-    "fast": Corner("fast", "mos_ff", 1.32, -40, "fast_1p32V_m40C"),
-}
+# The corners we characterise (the kit's six Liberty corners) and check.
+CORNERS = C.LIBERTY
 
 
 def kit_liberty(corner):
     return kit_file("libs.ref", "sg13g2_stdcell", "lib", f"sg13g2_stdcell_{CORNERS[corner].tag}.lib")
 
 
-@lru_cache(maxsize=1)
-def kit_indices():
-    """The kit's NLDM axes (input slew ns, load pF) from its delay template."""
+@lru_cache(maxsize=None)
+def kit_indices(drive=1):
+    """The kit's NLDM axes (input slew ns, load pF) for a cell of drive
+    `drive`: the slews of its delay template, and the load axis and
+    max_capacitance that the kit gives its inverter of that drive
+    (sg13g2_inv_<drive>; the kit doubles both per drive)."""
+    from . import libread
     text = open(kit_liberty("typ")).read()
     m = re.search(r"lu_table_template\s*\(\s*TIMING_DELAY_7x7ds1\s*\)\s*\{(.*?)\}", text, re.S)
     if not m:
         raise LinkMullerError("the kit's Liberty has no TIMING_DELAY_7x7ds1 template")
     idx = re.findall(r'index_\d\s*\(\s*"([^"]+)"', m.group(1))
     slews = [float(v) for v in idx[0].split(",")]
-    loads = [float(v) for v in idx[1].split(",")]
+    try:
+        inv = libread.cell(text, f"sg13g2_inv_{drive}")
+    except KeyError:
+        raise LinkMullerError(f"the kit has no sg13g2_inv_{drive}: drive {drive} is not defined")
+    loads = libread.index(libread.timing(inv, "Y", "A")[0], "cell_rise")
     return slews, loads
+
+
+@lru_cache(maxsize=None)
+def kit_max_capacitance(drive=1):
+    """max_capacitance of the kit's inverter of drive `drive` (pF)."""
+    from . import libread
+    inv = libread.cell(open(kit_liberty("typ")).read(), f"sg13g2_inv_{drive}")
+    for name, body in libread.groups(inv, "pin"):
+        if name == "Y":
+            return float(libread.attr(body, "max_capacitance"))
+    raise LinkMullerError(f"sg13g2_inv_{drive} has no max_capacitance on Y")
 
 
 @lru_cache(maxsize=1)
 def kit_constraint_indices():
-    """Transition axis of the kit's constraint template; we characterise its two
-    ends (recovery/removal cost a bisection per point, and the kit's own tables
-    are close to linear between them)."""
+    """Transition axis of the kit's constraint template (CONSTRAINT_4x4)."""
     text = open(kit_liberty("typ")).read()
     m = re.search(r"lu_table_template\s*\(\s*CONSTRAINT_4x4\s*\)\s*\{(.*?)\}", text, re.S)
     if not m:
         raise LinkMullerError("the kit's Liberty has no CONSTRAINT_4x4 template")
-    idx = [float(v) for v in re.findall(r'index_1\s*\(\s*"([^"]+)"', m.group(1))[0].split(",")]
-    return [idx[0], idx[-1]]
+    return [float(v) for v in re.findall(r'index_1\s*\(\s*"([^"]+)"', m.group(1))[0].split(",")]
 
 
 @dataclass
@@ -241,30 +258,63 @@ def settle_time(load_pf):
 
 
 class Bench:
-    """An ngspice run folder for one cell at one corner."""
+    """An ngspice run folder for one cell at one corner.  The cell's output
+    port (whatever its name) is the deck's node y."""
 
-    def __init__(self, run_dir, corner, netlist, cell_name, ports):
+    def __init__(self, run_dir, corner, netlist, cell_name, ports, output="Y", ic_start=True):
         self.dir = run_dir
-        self.corner = CORNERS[corner]
+        self.ic_start = ic_start
+        self.corner = C.get(corner)
         self.netlist = os.path.abspath(netlist)
         self.cell = cell_name
         self.ports = ports
+        self.output = output
         install_spiceinit(run_dir)
 
-    def header(self, inputs):
+    def header(self, inputs, reltol=1e-4, series_r=None, envelope=None, y0=None):
+        """The deck's netlist: supplies, one PWL source per input (a source
+        `v<pin>`; where series_r names the pin, the source drives it through
+        that many ohms), the cell and its load CL on y.  The pin `envelope`
+        follows the higher of two PWL sources vf<pin> and vr<pin> instead: a
+        falling edge and a later rising one make a low pulse of any width,
+        down to pulses too short to reach the rail.  y0 (0 or 1) picks the
+        DC start with Y at that value."""
         c = self.corner
-        conn = " ".join(p.lower() for p in self.ports)
+        series_r = series_r or {}
+        conn = " ".join("y" if p == self.output else p.lower() for p in self.ports)
         lines = [f"* link-muller bench: {self.cell} at {c.name}",
                  f".lib cornerMOSlv.lib {c.section}",
                  f".include {self.netlist}",
-                 f".temp {c.temp}",
-                 ".option method=gear reltol=1e-4",
-                 f"VVDD vdd 0 {c.vdd}",
+                 f".temp {c.temp:g}",
+                 f".option {SOLVER} reltol={reltol:g}",
+                 f"VVDD vdd 0 {c.vdd:g}",
                  "VVSS vss 0 0"]
         for p in inputs:
-            lines.append(f"V{p.lower()} {p.lower()} 0 PWL(0 0 1 0)")
+            q = p.lower()
+            if p == envelope:
+                lines += [f"Vf{q} f_{q} 0 PWL(0 0 1 0)", f"Vr{q} r_{q} 0 PWL(0 0 1 0)",
+                          f"B{q} {q} 0 V = max(v(f_{q}), v(r_{q}))"]
+            elif p in series_r:
+                lines += [f"V{q} s_{q} 0 PWL(0 0 1 0)", f"R{q} s_{q} {q} {series_r[p]:g}"]
+            else:
+                lines.append(f"V{q} {q} 0 PWL(0 0 1 0)")
         lines += [f"XDUT {conn} {self.cell}", "CL y 0 1f"]
+        if y0 is not None and self.ic_start:
+            # an initial condition, not a nodeset: the operating point is
+            # found with Y held there (a nodeset is a hint that high-ohmic
+            # inputs let Newton ignore), and Y is released at t=0
+            lines.append(f".ic v(y)={c.vdd * y0:g}")
         return lines
+
+    def start(self, steps):
+        """(input vectors, their duration ns) that bring the cell to the
+        state `steps` ends in: its last vector alone from the DC start where
+        Y sets the state (ic_start), else the whole sequence of single-input
+        steps from a vector that forces Y (for cells that keep their state
+        on a node other than the output, such as the kit's latches)."""
+        if self.ic_start:
+            return [steps[-1]], 0.0
+        return steps, STEP * (len(steps) - 1) + 0.3
 
     def run(self, name, lines):
         deck = os.path.join(self.dir, f"{name}.sp")
@@ -285,13 +335,15 @@ def pwl(points):
     return "[ " + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + " ]"
 
 
-def stimulus(inputs, steps, final, t0, slew, vdd, shape):
-    """PWL points per input: the preconditioning steps, then `final` from t0 with
-    a shaped edge of 20-80% `slew` ns.  Returns (points, t50 of that edge, its end)."""
+def stimulus(inputs, steps, final, t0, slew, vdd, shape, step=None):
+    """PWL points per input: the preconditioning steps (`step` ns apart), then
+    `final` from t0 with a shaped edge of 20-80% `slew` ns (a 1 ps step where
+    shape is None).  Returns (points, t50 of that edge, its end)."""
+    step = step or STEP
     pts = {p: [(0.0, vdd * steps[0][p])] for p in inputs}
     t = 0.0
     for v_prev, v in zip(steps, steps[1:]):
-        t += STEP
+        t += step
         for p in inputs:
             if v[p] != v_prev[p]:
                 pts[p] += [(t, vdd * v_prev[p]), (t + EDGE, vdd * v[p])]
@@ -299,29 +351,44 @@ def stimulus(inputs, steps, final, t0, slew, vdd, shape):
     t50, t_end = t0, t0
     for p in inputs:
         if final[p] != last[p]:
-            edge = "rise" if final[p] else "fall"
-            e, t50, t_end = edge_points(shape, edge, t0, slew, vdd * last[p], vdd * final[p])
+            if shape is None:
+                e = [(t0, vdd * last[p]), (t0 + 0.001, vdd * final[p])]
+                t50, t_end = t0 + 0.0005, t0 + 0.001
+            else:
+                edge = "rise" if final[p] else "fall"
+                e, t50, t_end = edge_points(shape, edge, t0, slew, vdd * last[p], vdd * final[p])
             pts[p] += e
     return pts, t50, t_end
 
 
-def characterise_arc(bench, inputs, arc, slews, loads, shape):
-    """Return {(i, j): (delay, transition, energy, input_charge)} in ns, ns, pJ, pC."""
+def _tran(step, tstop):
+    return f"tran {step:.6g}n {tstop:.6g}n 0 {TMAX:g}n"
+
+
+def _start_check(bench, y_expected, vy, what):
     vdd = bench.corner.vdd
-    t0 = STEP * len(arc.steps) + 0.3
-    lines = bench.header(inputs) + CONTROL
+    if (float(vy) > vdd / 2) != bool(y_expected):
+        raise LinkMullerError(f"{bench.cell} {what}: the DC start has Y={float(vy):.3f} V, not {y_expected}")
+
+
+def characterise_arc(bench, inputs, arc, slews, loads, shape):
+    """Return {(i, j): (delay ns, transition ns, energy drawn from VDD pJ)}."""
+    vdd = bench.corner.vdd
+    seq, pre = bench.start(arc.steps)
+    t0 = pre + T0
+    lines = bench.header(inputs, y0=arc.y_before) + CONTROL
     p = arc.pin.lower()
     final = dict(arc.others, **{arc.pin: 1 if arc.in_edge == "rise" else 0})
     lo, mid, hi = SLEW_LO * vdd, DELAY_TH * vdd, SLEW_HI * vdd
     for i, s in enumerate(slews):
         for j, c in enumerate(loads):
-            pts, t50, t_end = stimulus(inputs, arc.steps, final, t0, s, vdd, shape)
+            pts, t50, t_end = stimulus(inputs, seq, final, t0, s, vdd, shape)
             tstop = t_end + settle_time(c)
             for q in inputs:
                 pts[q].append((tstop + 1.0, pts[q][-1][1]))
                 lines.append(f"alter @v{q.lower()}[pwl] = {pwl(pts[q])}")
-            lines += [f"alter CL {c}p",
-                      f"tran {TSTEP_PER_SLEW * s:.6g}n {tstop:.6g}n 0 {max(TSTEP_PER_SLEW * s, TMAX_FLOOR):.6g}n",
+            lines += [f"alter CL {c}p", _tran(TSTEP_PER_SLEW * s, tstop),
+                      f"meas tran y0 find v(y) at={t0 - T0 / 2:.6g}n",
                       f"meas tran d trig v({p}) val={mid} {arc.in_edge}=1 td={t0 - 0.001}n "
                       f"targ v(y) val={mid} {arc.out_edge}=1 td={t0 - 0.001}n",
                       (f"meas tran tr trig v(y) val={lo} rise=1 td={t0 - 0.001}n targ v(y) val={hi} rise=1 "
@@ -329,24 +396,71 @@ def characterise_arc(bench, inputs, arc, slews, loads, shape):
                       (f"meas tran tr trig v(y) val={hi} fall=1 td={t0 - 0.001}n targ v(y) val={lo} fall=1 "
                        f"td={t0 - 0.001}n"),
                       f"meas tran q integ i(vvdd) from={t0}n to={tstop}n",
-                      f"meas tran qin integ i(v{p}) from={t0}n to={tstop}n",
-                      f"echo \"RES {i} {j} $&d $&tr $&q $&qin\""]
+                      f"echo \"RES {i} {j} $&d $&tr $&q $&y0\""]
     lines.append(".endc")
     out = {}
-    for i, j, d, tr, q, qin in bench.run(f"arc_{arc.key}", lines):
-        i, j = int(i), int(j)
-        c = loads[j]
-        e = -float(q) * 1e12 * vdd                       # pJ drawn from VDD
-        if arc.out_edge == "rise":
-            e -= c * vdd * vdd                            # less what the load stores and returns
-        out[(i, j)] = (float(d) * 1e9, float(tr) * 1e9, e, abs(float(qin)) * 1e12)
+    for i, j, d, tr, q, y0 in bench.run(f"arc_{arc.key}", lines):
+        _start_check(bench, arc.y_before, y0, f"arc {arc.key}")
+        out[(int(i), int(j))] = (float(d) * 1e9, float(tr) * 1e9, -float(q) * 1e12 * vdd)
     return out
 
 
-# Held states settle through leakage: series-stack nodes took far longer than
-# 20 ns (currents of the wrong sign, up to 1.8 nA, were read there).  Hold 2 us
-# with steps up to 10 ns and average over the last 100 ns.
-LEAK_HOLD = 2000.0
+# Delay matching: the load indices (of the cell's load axis) at which each
+# pin's capacitance is measured, with each of the drive resistances below,
+# and averaged.
+CAP_LOAD_INDEX = (0, 2, 4)
+CAP_DRIVES = (1, 2, 4, 8)
+
+
+@lru_cache(maxsize=None)
+def cap_resistances():
+    """The capacitance is the one the kit's own inverters (drives CAP_DRIVES)
+    see when they drive the pin: each as the step-and-resistor driver with
+    its delay: R = (slope of its 50% delay against load) / ln 2, from the
+    kit's typical Liberty (mean of rise and fall, at its second slew)."""
+    from . import libread
+    text = open(kit_liberty("typ")).read()
+    out = []
+    for k in CAP_DRIVES:
+        tg = libread.timing(libread.cell(text, f"sg13g2_inv_{k}"), "Y", "A")[0]
+        ld = libread.index(tg, "cell_rise")
+        slopes = [(libread.table(tg, f"cell_{e}")[1][-1] - libread.table(tg, f"cell_{e}")[1][-3]) / (ld[-1] - ld[-3])
+                  for e in ("rise", "fall")]
+        out.append(sum(slopes) / 2 / math.log(2) * 1e3)       # ns/pF = kOhm -> Ohm
+    return tuple(out)
+CAP_STEP = 1.0      # ns between sequence steps where the pin is behind a resistor
+
+
+def capacitance(bench, inputs, arc, loads, r_scale=1.0):
+    """[C pF] of arc.pin for its edge, one per (R, load): the pin, driven by
+    a step through R, crosses 50% at t50 after the step; a plain capacitor C
+    would do so at R C ln 2."""
+    vdd = bench.corner.vdd
+    seq, pre = bench.start(arc.steps)
+    seq_step = CAP_STEP
+    t0 = pre / STEP * seq_step + T0 if pre else T0
+    p = arc.pin.lower()
+    final = dict(arc.others, **{arc.pin: 1 if arc.in_edge == "rise" else 0})
+    rs = [r * r_scale for r in cap_resistances()]
+    lines = bench.header(inputs, series_r={arc.pin: rs[0]}, y0=arc.y_before) + CONTROL
+    points = [(r, loads[j]) for r in rs for j in CAP_LOAD_INDEX]
+    for k, (r, c) in enumerate(points):
+        pts, _, t_end = stimulus(inputs, seq, final, t0, None, vdd, None, step=seq_step)
+        tstop = t_end + 8 * r * 10e-15 * 1e9 + settle_time(c)
+        for q in inputs:
+            pts[q].append((tstop + 1.0, pts[q][-1][1]))
+            lines.append(f"alter @v{q.lower()}[pwl] = {pwl(pts[q])}")
+        lines += [f"alter R{p} {r:g}", f"alter CL {c}p", _tran(0.001, tstop),
+                  f"meas tran y0 find v(y) at={t0 - T0 / 2:.6g}n",
+                  f"meas tran t50 when v({p})={DELAY_TH * vdd} {arc.in_edge}=1 td={t0 - 0.01}n",
+                  f"echo \"RES {k} $&t50 $&y0\""]
+    lines.append(".endc")
+    out = []
+    for k, t, y0 in bench.run(f"cap_{arc.key}", lines):
+        _start_check(bench, arc.y_before, y0, f"capacitance {arc.key}")
+        r, c = points[int(k)]
+        out.append((float(t) - (t0 + 0.0005) * 1e-9) / (r * math.log(2)) * 1e12)
+    return out
 
 
 def stable_states(cell):
@@ -362,25 +476,124 @@ def stable_states(cell):
     return states
 
 
+# Leakage is read LEAK_AFTER ns after a DC start with Y held at its value:
+# that operating point already has every stack node settled through leakage
+# (a start from a sequence of input steps needed 2 us of holding for that).
+LEAK_AFTER = (10.0, 20.0)
+LEAK_HOLD = 2000.0
+
+
 def leakage(bench, inputs, states):
-    """Leakage power (pW) in each stable state: {(vector, y): pW}."""
+    """Leakage power (pW) in each stable state: {(vector, y): pW}, the power
+    that VDD and the input sources together deliver (an input held high
+    feeds its nmos gates' tunnelling current, as the kit counts it).  Each
+    state is a copy of the cell in one deck, its own supply and inputs, and
+    its Y started at the held value: LEAK_AFTER ns later every stack node is
+    at its DC level.  A cell brought to its states by input sequences
+    (Bench.start) is held LEAK_HOLD ns instead, for those nodes to settle
+    through leakage."""
     vdd = bench.corner.vdd
-    lines = bench.header(inputs) + CONTROL + ["alter CL 1f"]
-    for k, (v, y, path) in enumerate(states):
-        t0 = STEP * len(path) + 0.5
-        pts, _, _ = stimulus(inputs, path, path[-1], t0, EDGE, vdd, None)
-        for q in inputs:
-            pts[q].append((t0 + 50, pts[q][-1][1]))
-            lines.append(f"alter @v{q.lower()}[pwl] = {pwl(pts[q])}")
-        lines += [f"tran 0.01n {t0 + LEAK_HOLD}n 0 10n",
-                  f"meas tran i avg i(vvdd) from={t0 + LEAK_HOLD - 100}n to={t0 + LEAK_HOLD}n",
-                  f"meas tran vy find v(y) at={t0 + LEAK_HOLD - 1}n",
-                  f"echo \"RES {k} $&i $&vy\""]
-    lines.append(".endc")
+    c = bench.corner
+    lines = [f"* link-muller leakage: {bench.cell} at {c.name}", f".lib cornerMOSlv.lib {c.section}",
+             f".include {bench.netlist}", f".temp {c.temp:g}", f".option {SOLVER} reltol=1e-6", "VVSS vss 0 0"]
+    measures, t2 = [], 0.0
+    plans = [(k, v, y, *bench.start(path)) for k, (v, y, path) in enumerate(states)]
+    for k, v, y, seq, pre in plans:
+        t2 = max(t2, pre + (LEAK_AFTER[1] if bench.ic_start else LEAK_HOLD))
+    t1 = t2 - (LEAK_AFTER[1] - LEAK_AFTER[0] if bench.ic_start else 100.0)
+    for k, v, y, seq, pre in plans:
+        conn = " ".join(f"y{k}" if p == bench.output else ("vss" if p == "VSS" else f"vdd{k}" if p == "VDD"
+                        else f"{p.lower()}{k}") for p in bench.ports)
+        pts, _, _ = stimulus(inputs, seq, seq[-1], pre, 0, vdd, None)
+        lines += [f"VVDD{k} vdd{k} 0 {vdd:g}"]
+        lines += [f"V{q.lower()}{k} {q.lower()}{k} 0 PWL(" + " ".join(f"{t:.6g}n {x:.6g}" for t, x in
+                  pts[q] + [(t2 + 1, pts[q][-1][1])]) + ")" for q in inputs]
+        lines += [f"X{k} {conn} {bench.cell}", f"CL{k} y{k} 0 1f"]
+        if bench.ic_start:
+            lines.append(f".ic v(y{k})={vdd * y:g}")
+        terms = [f"{vdd:g} * i(vvdd{k})"] + [f"{vdd * v[q]:g} * i(v{q.lower()}{k})" for q in inputs if v[q]]
+        measures += [f"let p{k} = {' + '.join(terms)}", f"meas tran pw{k} avg p{k} from={t1}n to={t2}n",
+                     f"meas tran vy{k} find v(y{k}) at={t2}n", f"echo \"RES {k} $&pw{k} $&vy{k}\""]
+    lines += CONTROL + [f"tran 0.1n {t2}n 0 {1 if bench.ic_start else 10}n"] + measures + [".endc"]
     out = {}
-    for k, i, vy in bench.run("leakage", lines):
+    for k, pw, vy in bench.run("leakage", lines):
         v, y, _ = states[int(k)]
         if (float(vy) > vdd / 2) != bool(y):
-            raise LinkMullerError(f"{bench.cell}: state {v} Y={y} not held in simulation")
-        out[(_vec_key(v), y)] = abs(float(i)) * vdd * 1e12
+            raise LinkMullerError(f"{bench.cell}: state {v} Y={y} not held")
+        out[(_vec_key(v), y)] = -float(pw) * 1e12
+    return out
+
+
+@dataclass
+class Passive:
+    """An input that toggles without moving the output: pin, the other
+    inputs, the held Y, and the way into that state."""
+    pin: str
+    others: dict
+    y: int
+    steps: list
+
+    @property
+    def when(self):
+        return dict(self.others, Y=self.y)
+
+    @property
+    def key(self):
+        return f"{self.pin}_" + "".join(f"{k}{v}" for k, v in sorted(self.others.items())) + f"_Y{self.y}"
+
+
+def passive(cell):
+    """Every (pin, other inputs, Y) in which the pin may rise and fall while Y
+    holds: the input edges whose energy no output arc accounts for."""
+    found = []
+    for p in cell.inputs:
+        rest = [q for q in cell.inputs if q != p]
+        for vals in itertools.product((0, 1), repeat=len(rest)):
+            others = dict(zip(rest, vals))
+            for y in (0, 1):
+                lo, hi = dict(others, **{p: 0}), dict(others, **{p: 1})
+                if cell.next_state(lo, y) == y and cell.next_state(hi, y) == y:
+                    steps = _path_to(cell, lo, y) or None
+                    if steps:
+                        found.append(Passive(p, others, y, steps))
+    return found
+
+
+PASSIVE_GAP = 1.0   # ns from one passive edge to the next
+
+
+def passive_energy(bench, inputs, pas, slews, shape):
+    """{i: (rise pJ, fall pJ)} drawn from VDD when pas.pin rises, then falls,
+    at input slew i, the output held: one run, the pairs of edges one slew
+    after the other (the state comes back after each pair)."""
+    vdd = bench.corner.vdd
+    p = pas.pin
+    lines = bench.header(inputs, y0=pas.y) + CONTROL + ["alter CL 1f"]
+    seq, pre = bench.start(pas.steps)
+    pts, _, _ = stimulus(inputs, seq, seq[-1], pre, 0, vdd, None)
+    t, windows = pre + T0, []
+    for i, s in enumerate(slews):
+        up, _, t1 = edge_points(shape, "rise", t, s, 0.0, vdd)
+        t1 += PASSIVE_GAP
+        dn, _, t2 = edge_points(shape, "fall", t1, s, vdd, 0.0)
+        t2 += PASSIVE_GAP
+        pts[p] += up + dn
+        windows.append((t, t1, t2))
+        t = t2
+    for q in inputs:
+        pts[q].append((t + 1.0, pts[q][-1][1]))
+        lines.append(f"alter @v{q.lower()}[pwl] = {pwl(pts[q])}")
+    lines += [_tran(TSTEP_PER_SLEW * min(slews), t),
+              f"meas tran ymin min v(y) from={pre + T0 / 2}n to={t}n",
+              f"meas tran ymax max v(y) from={pre + T0 / 2}n to={t}n"]
+    for i, (a, b, c) in enumerate(windows):
+        lines += [f"meas tran qr{i} integ i(vvdd) from={a}n to={b}n", f"meas tran qf{i} integ i(vvdd) from={b}n to={c}n",
+                  f"echo \"RES {i} $&qr{i} $&qf{i} $&ymin $&ymax\""]
+    lines.append(".endc")
+    out = {}
+    for i, qr, qf, ymin, ymax in bench.run(f"passive_{pas.key}", lines):
+        held = (float(ymin) > vdd / 2) if pas.y else (float(ymax) < vdd / 2)
+        if not held:
+            raise LinkMullerError(f"{bench.cell} {pas.key}: Y did not hold through the passive edges")
+        out[int(i)] = (-float(qr) * 1e12 * vdd, -float(qf) * 1e12 * vdd)
     return out

@@ -22,24 +22,31 @@ quit -noprompt
 """
 
 
-def magic(gds, cell, out_dir):
-    """Extract `cell` from `gds` into out_dir/<cell>.spice; return its path."""
+def run_magic(script, run_dir, name, expect):
+    """Run a Magic Tcl script (run_dir/<name>.tcl) with the kit's magicrc and
+    no display; `expect` is the file it must write (removed first)."""
     if shutil.which("magic") is None:
         raise LinkMullerError("magic not found on PATH (needed for extraction)")
-    os.makedirs(out_dir, exist_ok=True)
-    spice = os.path.join(out_dir, f"{cell}.spice")
-    tcl = os.path.join(out_dir, f"extract_{cell}.tcl")
+    os.makedirs(run_dir, exist_ok=True)
+    tcl = os.path.join(run_dir, f"{name}.tcl")
     with open(tcl, "w") as f:
-        f.write(TCL.format(gds=os.path.abspath(gds), cell=cell, out=os.path.abspath(out_dir),
-                           spice=os.path.abspath(spice)))
-    if os.path.exists(spice):
-        os.unlink(spice)
+        f.write(script)
+    if os.path.exists(expect):
+        os.unlink(expect)
     rc = kit_file("libs.tech", "magic", "ihp-sg13g2.magicrc")
-    with open(os.path.join(out_dir, f"extract_{cell}.log"), "w") as log:
-        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, os.path.abspath(tcl)], cwd=out_dir,
+    with open(os.path.join(run_dir, f"{name}.log"), "w") as log:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, os.path.abspath(tcl)], cwd=run_dir,
                        stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, check=False)
-    if not os.path.exists(spice):
-        raise LinkMullerError(f"Magic wrote no netlist for {cell}; see {out_dir}/extract_{cell}.log")
+    if not os.path.exists(expect):
+        raise LinkMullerError(f"Magic wrote no {os.path.basename(expect)}; see {run_dir}/{name}.log")
+    return expect
+
+
+def magic(gds, cell, out_dir):
+    """Extract `cell` from `gds` into out_dir/<cell>.spice; return its path."""
+    spice = os.path.join(os.path.abspath(out_dir), f"{cell}.spice")
+    run_magic(TCL.format(gds=os.path.abspath(gds), cell=cell, out=os.path.abspath(out_dir), spice=spice),
+              out_dir, f"extract_{cell}", spice)
     canonical(spice)
     return spice
 

@@ -1,6 +1,8 @@
-"""Characterise cells (ours, or kit cells for calibration) at the corners,
-arcs and corners in parallel; one progress line per cell and corner."""
+"""Characterise cells (ours, or kit cells for calibration) at the corners:
+arcs, capacitances, passive edges, races, pulses and leakage as parallel
+tasks, longest first; one progress line per cell and corner."""
 import os
+import resource
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
@@ -12,106 +14,197 @@ from . import race as R
 
 @dataclass
 class Subject:
-    """What a bench needs of a cell: its behaviour and its extracted netlist."""
+    """What a bench needs of a cell: its behaviour, its extracted netlist and
+    its drive (the kit inverter whose load axis it gets)."""
     name: str
     inputs: list
     outputs: list
     next_state: object
     spice: str
     ports: list = field(default_factory=list)
+    drive: int = 1
+    ic_start: bool = True     # Y sets the state (see Bench.start)
+
+    def bench(self, corner, run_dir):
+        """An ngspice run folder for this cell at that corner."""
+        return B.Bench(run_dir, corner, self.spice, self.name, self.ports, self.outputs[0], self.ic_start)
 
 
 @dataclass
 class Result:
     subject: str
     corner: str
-    arcs: dict            # arc key -> (Arc, {(i, j): (delay, tran, energy, qin)})
+    arcs: dict            # arc key -> (Arc, {(i, j): (delay ns, transition ns, VDD energy pJ)})
     leakage: dict         # ((pin, v)..., y) -> pW
     slews: list
     loads: list
     races: dict = field(default_factory=dict)   # race key -> (Race, {(i, j): (recovery, removal)})
     race_slews: list = field(default_factory=list)
+    caps: dict = field(default_factory=dict)    # (pin, edge) -> [pF] over the drives x CAP_LOAD_INDEX
+    passive: dict = field(default_factory=dict)  # key -> (Passive, {i: (rise pJ, fall pJ)})
+    pulses: dict = field(default_factory=dict)  # key -> (Pulse, {i: width ns})
 
-    def capacitance(self, pin, edge, point=(1, 0)):
-        """Input capacitance (pF): the pin's charge over the swing, by default at
-        the second slew and the lightest load."""
-        vdd = B.CORNERS[self.corner].vdd
-        vals = [tab[point][3] / vdd for arc, tab in self.arcs.values() if arc.pin == pin and arc.in_edge == edge]
+    def capacitance(self, pin, edge):
+        """The pin's capacitance (pF) for that edge: the mean over the drive
+        resistances and loads of the delay-matched values."""
+        vals = self.caps.get((pin, edge))
         return sum(vals) / len(vals) if vals else None
+
+    def capacitance_range(self, pin, edge):
+        vals = self.caps.get((pin, edge))
+        return (min(vals), max(vals)) if vals else None
+
+
+def drive_of(name):
+    """A cell's drive from its suffix: lm_c2_2 -> 2 (see the README)."""
+    tail = name.rsplit("_", 1)[-1]
+    return int(tail) if tail.isdigit() else 1
 
 
 def subject_from_gds(cell, gds, work):
     spice = extract.magic(gds, cell.name, work)
     return Subject(cell.name, list(cell.inputs), list(cell.outputs), cell.next_state, spice,
-                   extract.ports(spice, cell.name))
+                   extract.ports(spice, cell.name), drive_of(cell.name))
 
 
 def _arc_task(args):
     subj, corner, arc, run_dir, shape, slews, loads = args
-    b = B.Bench(run_dir, corner, subj.spice, subj.name, subj.ports)
-    return ("arc", subj.name, corner, arc, B.characterise_arc(b, subj.inputs, arc, slews, loads, shape))
+    return ("arc", subj.name, corner, arc, B.characterise_arc(subj.bench(corner, run_dir), subj.inputs, arc,
+                                                              slews, loads, shape))
+
+
+def _cap_task(args):
+    subj, corner, arc, run_dir, loads, scale = args
+    return ("cap", subj.name, corner, arc, B.capacitance(subj.bench(corner, run_dir), subj.inputs, arc, loads,
+                                                         scale))
+
+
+def _passive_task(args):
+    subj, corner, pas, run_dir, shape, slews = args
+    return ("passive", subj.name, corner, pas, B.passive_energy(subj.bench(corner, run_dir), subj.inputs, pas,
+                                                                  slews, shape))
 
 
 def _race_task(args):
     subj, corner, race, run_dir, shape, slews, load = args
-    b = B.Bench(run_dir, corner, subj.spice, subj.name, subj.ports)
-    return ("race", subj.name, corner, race, R.characterise_race(b, subj.inputs, race, slews, slews, load, shape))
+    return ("race", subj.name, corner, race, R.characterise_race(subj.bench(corner, run_dir), subj.inputs, race,
+                                                                 slews, slews, load, shape))
+
+
+def _pulse_task(args):
+    subj, corner, pulse, run_dir, shape, slews, load = args
+    return ("pulse", subj.name, corner, pulse, R.characterise_pulse(subj.bench(corner, run_dir), subj.inputs,
+                                                                    pulse, slews, load, shape))
 
 
 def _leak_task(args):
     subj, corner, run_dir, states = args
-    b = B.Bench(run_dir, corner, subj.spice, subj.name, subj.ports)
-    return ("leak", subj.name, corner, None, B.leakage(b, subj.inputs, states))
+    return ("leak", subj.name, corner, None, B.leakage(subj.bench(corner, run_dir), subj.inputs, states))
+
+
+def _timed(fn, args):
+    """Run a task; its result and the CPU seconds its ngspice runs took."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    out = fn(args)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return out, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 def _portable(s):
     """The subject without its behaviour function (closures do not pickle)."""
-    return Subject(s.name, s.inputs, s.outputs, None, s.spice, s.ports)
+    return Subject(s.name, s.inputs, s.outputs, None, s.spice, s.ports, s.drive, s.ic_start)
 
 
-# Recovery/removal are measured with this load on Y (the kit's second load index).
+# Recovery/removal and pulse widths are measured with this load on Y (the
+# second index of the cell's load axis).
 RACE_LOAD_INDEX = 1
+
+# Relative cost of a task, for scheduling the longest first.
+_COST = {_race_task: 40, _pulse_task: 8, _arc_task: 4, _passive_task: 1, _cap_task: 1, _leak_task: 1}
 
 
 def characterise(subjects, corners, work, jobs=None, log=print, slews=None, loads=None, shape=None,
-                 controls=()):
-    """Return {(subject, corner): Result}; recovery/removal of the `controls`
-    (active-low pins such as RESET_B) against the data inputs where they race."""
+                 controls=(), what=("arcs", "caps", "passive", "leakage"), cap_scale=1.0):
+    """Return {(subject, corner): Result}; recovery/removal and pulse widths
+    of the `controls` (active-low pins such as RESET_B).  slews/loads
+    override the kit's axes (for reports at one point); cap_scale multiplies
+    the drive resistances of the capacitance measurement."""
     jobs = jobs or len(os.sched_getaffinity(0))
     shape = shape or B.driver_shape(os.path.join(work, "shape"))
-    ks, kl = B.kit_indices()
-    slews, loads = slews or ks, loads or kl
     race_slews = B.kit_constraint_indices()
-    tasks = []
+    tasks, axes = [], {}
     for s in subjects:
+        ks, kl = B.kit_indices(s.drive)
+        sl, ld = slews or ks, loads or kl
+        axes[s.name] = (sl, ld)
         arcs, states, ps = B.arcs(s), B.stable_states(s), _portable(s)
-        races = R.races(s, controls)
+        races, pulses, passive = R.races(s, controls), R.pulses(s, controls), B.passive(s)
         for c in corners:
             run_dir = os.path.join(work, s.name, c)
             for arc in arcs:
-                tasks.append((_arc_task, (ps, c, arc, run_dir, shape, slews, loads)))
-            for race in races:
-                tasks.append((_race_task, (ps, c, race, run_dir, shape, race_slews, kl[RACE_LOAD_INDEX])))
-            tasks.append((_leak_task, (ps, c, run_dir, states)))
-    # Longest first (more inputs, more arcs; the slow corner), so no core idles at the end.
-    tasks.sort(key=lambda t: (-len(t[1][0].inputs), t[1][1] != "slow"))
-    results = {(s.name, c): Result(s.name, c, {}, {}, slews, loads, {}, race_slews) for s in subjects for c in corners}
+                if "arcs" in what:
+                    tasks.append((_arc_task, (ps, c, arc, run_dir, shape, sl, ld)))
+                if "caps" in what:
+                    tasks.append((_cap_task, (ps, c, arc, run_dir, kl, cap_scale)))
+            if "passive" in what:
+                tasks += [(_passive_task, (ps, c, p, run_dir, shape, sl)) for p in passive]
+            tasks += [(_race_task, (ps, c, r, run_dir, shape, race_slews, kl[RACE_LOAD_INDEX])) for r in races]
+            tasks += [(_pulse_task, (ps, c, p, run_dir, shape, race_slews, kl[RACE_LOAD_INDEX])) for p in pulses]
+            if "leakage" in what:
+                tasks.append((_leak_task, (ps, c, run_dir, states)))
+    tasks.sort(key=lambda t: (-_COST[t[0]], t[1][1] not in ("slow", "slow_1p35V")))
+    results = {(s.name, c): Result(s.name, c, {}, {}, *axes[s.name], {}, race_slews)
+               for s in subjects for c in corners}
+    cost = {}     # task kind -> [core-seconds, table points]
     pending = {k: sum(1 for fn, a in tasks if (a[0].name, a[1]) == k) for k in results}
     t0 = time.time()
     with ProcessPoolExecutor(max_workers=jobs) as ex:
-        futs = [ex.submit(fn, a) for fn, a in tasks]
+        futs = [ex.submit(_timed, fn, a) for fn, a in tasks]
         for f in as_completed(futs):
-            kind, name, corner, arc, data = f.result()
+            (kind, name, corner, item, data), cpu = f.result()
+            c = cost.setdefault(kind, [0.0, 0])
+            c[0] += cpu
+            c[1] += _points(kind, data)
             r = results[(name, corner)]
             if kind == "arc":
-                r.arcs[arc.key] = (arc, data)
+                r.arcs[item.key] = (item, data)
+            elif kind == "cap":
+                r.caps[(item.pin, item.in_edge)] = data
+            elif kind == "passive":
+                r.passive[item.key] = (item, data)
             elif kind == "race":
-                r.races[arc.key] = (arc, data)
+                r.races[item.key] = (item, data)
+            elif kind == "pulse":
+                r.pulses[item.key] = (item, data)
             else:
                 r.leakage = data
             pending[(name, corner)] -= 1
             if pending[(name, corner)] == 0:
-                races = f", {len(r.races)} races x {len(race_slews) ** 2} points" if r.races else ""
-                log(f"{name:14s} characterise {corner:5s} {len(r.arcs)} arcs x {len(slews) * len(loads)} points"
-                    f"{races}  {time.time() - t0:.1f} s")
+                extra = f", {len(r.races)} races, {len(r.pulses)} pulses" if r.races else ""
+                log(f"{name:14s} characterise {corner:10s} {len(r.arcs)} arcs x {len(r.slews) * len(r.loads)} "
+                    f"points, {len(r.passive)} passive{extra}  {time.time() - t0:.1f} s")
+    characterise.cost = cost
+    # in key order, not the order the tasks finished in: sums over arcs (the
+    # Liberty's internal energies) then round the same way in every run
+    for r in results.values():
+        for f in ("arcs", "passive", "races", "pulses"):
+            setattr(r, f, dict(sorted(getattr(r, f).items())))
     return results
+
+
+def _points(kind, data):
+    """Table points a task's result fills: a delay/transition/power table point
+    of an arc, a recovery and a removal point of a race, a pulse width, a
+    passive power point, one capacitance value, one leakage state."""
+    if kind == "race":
+        return 2 * len(data)
+    if kind == "cap":
+        return 1
+    return len(data)
+
+
+def cost_summary(cost):
+    """'kind: core-s / points = core-s per point' lines, and the total per point."""
+    lines = [f"{k:8s} {c:8.1f} core-s / {n:6d} points = {c / max(n, 1):.4f}" for k, (c, n) in sorted(cost.items())]
+    total_c, total_n = sum(c for c, _ in cost.values()), sum(n for _, n in cost.values())
+    return lines, total_c / max(total_n, 1)

@@ -7,6 +7,7 @@ import collections
 import glob
 import os
 
+import klayout.db as db
 import klayout.rdb as rdb
 
 from ..errors import LinkMullerError
@@ -42,6 +43,59 @@ def run(gds, top, run_dir, mp=1):
     if rc != 0 and not total:
         raise LinkMullerError(f"DRC of {top} failed (exit {rc}) with an empty report; see {log}")
     return dict(total)
+
+
+# Cells checked together lie this far apart (um): far beyond any rule's reach,
+# so that each is checked as if alone; one run of the deck costs about what
+# one cell alone does, most of it the deck's own start-up.
+GAP = 20.0
+
+
+def _marker_boxes(lyrdb):
+    """[(rule, DBox)] of every violation marker in a report."""
+    rep = rdb.ReportDatabase("")
+    rep.load(lyrdb)
+    out = []
+    for item in rep.each_item():
+        rule = rep.category_by_id(item.category_id()).name()
+        box = db.DBox()
+        for v in item.each_value():
+            for kind in ("box", "polygon", "path", "edge", "edge_pair", "text"):
+                if getattr(v, f"is_{kind}")():
+                    box += getattr(v, kind)().bbox()
+        out.append((rule, box))
+    return out
+
+
+def run_cells(gds_by_name, run_dir):
+    """The same check of many cells in one run: each cell placed alone, GAP
+    apart in a row; {name: {rule: violations}}, each marker counted against
+    the cell whose extent holds it.  A marker near no cell is an error."""
+    os.makedirs(run_dir, exist_ok=True)
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("lm_drc_cells")
+    spans, x = {}, 0.0
+    for name, gds in gds_by_name.items():
+        src = db.Layout()
+        src.read(gds)
+        cell = ly.create_cell(name)
+        cell.copy_tree(src.cell(name))
+        bb = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - bb.left, 0)))
+        spans[name] = db.DBox(x, bb.bottom, x + bb.width(), bb.top).enlarged(GAP / 2, GAP / 2)
+        x += bb.width() + GAP
+    gds = os.path.join(run_dir, "lm_drc_cells.gds")
+    ly.write(gds)
+    run(gds, top.name, run_dir)
+    out = {name: collections.Counter() for name in gds_by_name}
+    for r in glob.glob(os.path.join(run_dir, "*.lyrdb")):
+        for rule, box in _marker_boxes(r):
+            owner = [n for n, span in spans.items() if span.contains(box.center())]
+            if len(owner) != 1:
+                raise LinkMullerError(f"DRC marker {rule} at {box} lies near no single cell; see {r}")
+            out[owner[0]][rule] += 1
+    return {n: dict(c) for n, c in out.items()}
 
 
 def describe(per_rule):

@@ -102,3 +102,36 @@ def swap_labels(layout, cell, a, b):
             found += 1
     if found != 2:
         raise RuntimeError(f"labels {a}, {b} not both in {cell.name}")
+
+
+def merge_pin_shapes(layout, cell):
+    """Each pin's rectangles merged into one polygon per net (how the library
+    drew its pins before it wrote them as rectangles)."""
+    li = layer_index(layout, "Metal1.pin")
+    _replace(cell, li, _flat_region(cell, li))
+
+
+def move_label(layout, cell, net, xy):
+    """Move net's pin label to xy (um)."""
+    li = layer_index(layout, "Metal1.text")
+    for s in cell.shapes(li).each():
+        if s.is_text() and s.text.string == net:
+            t = s.text
+            t.trans = db.Trans(nm(xy[0]), nm(xy[1]))
+            s.text = t
+            return
+    raise RuntimeError(f"no label {net} in {cell.name}")
+
+
+def contact_on_pin(layout, cell, net):
+    """Centre (um) of a Cont under net's pin shapes."""
+    pins = _flat_region(cell, layer_index(layout, "Metal1.pin"))
+    texts = [s.text for s in cell.shapes(layer_index(layout, "Metal1.text")).each()
+             if s.is_text() and s.text.string == net]
+    p = texts[0].trans.disp
+    own = pins.interacting(db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
+    for s in cell.shapes(layer_index(layout, "Cont")).each():
+        if not own.interacting(db.Region(s.box)).is_empty():
+            c = s.box.center()
+            return c.x / 1000, c.y / 1000
+    raise RuntimeError(f"no contact under pin {net} of {cell.name}")

@@ -11,6 +11,12 @@ from ..errors import LinkMullerError
 PERIOD = 2.0      # ns per step: long enough to settle at the slow corner with LOAD
 EDGE = 0.05       # ns input edges
 LOAD = 0.010      # pF on Y
+# Only settled values are compared, so the step is left to ngspice's error
+# control (the PWL corners are breakpoints) at ngspice's default reltol:
+# against a 10 ps step the settled Y of a 240-step run moved by under 0.1 mV
+# (at a tenth of the time), and against reltol 3e-4 by under 3 uV (lm_c2r_1,
+# tt; 23% less time).
+TSTEP, TMAX, RELTOL = 0.05, 2.0, 1e-3
 
 
 def hold_cases(cell):
@@ -89,9 +95,9 @@ def read_sequence(cell, path):
 
 def spice_run(subject, corner, seq, run_dir):
     """Y (0/1, or None if not settled) at the end of every step."""
-    b = B.Bench(run_dir, corner, subject.spice, subject.name, subject.ports)
+    b = subject.bench(corner, run_dir)
     vdd = b.corner.vdd
-    body = [ln for ln in b.header(subject.inputs) if not ln.startswith("CL")]
+    body = [ln for ln in b.header(subject.inputs, reltol=RELTOL) if not ln.startswith("CL")]
     for p in subject.inputs:
         pts = [(0.0, vdd * seq[0][p])]
         for k in range(1, len(seq)):
@@ -102,7 +108,7 @@ def spice_run(subject, corner, seq, run_dir):
         body = [ln for ln in body if not ln.lower().startswith(f"v{p.lower()} ")]
         body.append(f"V{p.lower()} {p.lower()} 0 PWL(" + " ".join(f"{t:.6g}n {x:.6g}" for t, x in pts) + ")")
     body.append(f"CL y 0 {LOAD}p")
-    ctl = B.CONTROL + [f"tran 0.01n {len(seq) * PERIOD:.6g}n"]
+    ctl = B.CONTROL + [f"tran {TSTEP}n {len(seq) * PERIOD:.6g}n 0 {TMAX}n"]
     for k in range(len(seq)):
         ctl += [f"meas tran y{k} find v(y) at={(k + 1) * PERIOD - 0.01:.6g}n", f'echo "RES {k} $&y{k}"']
     rows = b.run("sim_vs_model", body + ctl + [".endc"])

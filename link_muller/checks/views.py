@@ -116,16 +116,90 @@ def race_outcomes(subject, corner, race, i, j, deltas, run_dir):
     from ..characterisation import race as R
     from ..characterisation.run import RACE_LOAD_INDEX
     shape = B.driver_shape(os.path.join(run_dir, "shape"))
-    b = B.Bench(run_dir, corner, subject.spice, subject.name, subject.ports)
     slews = B.kit_constraint_indices()
-    load = B.kit_indices()[1][RACE_LOAD_INDEX]
-    return R.outcomes(b, subject.inputs, race, slews[i], slews[j], load, shape, deltas)
+    load = B.kit_indices(subject.drive)[1][RACE_LOAD_INDEX]
+    return R.outcomes(subject.bench(corner, run_dir), subject.inputs, race, slews[i], slews[j], load, shape,
+                      deltas)
+
+
+def race_values(subject, corner, race, sc, sd, run_dir):
+    """(recovery, removal) ns of one race at one (control slew, data slew),
+    searched afresh."""
+    from ..characterisation import race as R
+    from ..characterisation.run import RACE_LOAD_INDEX
+    shape = B.driver_shape(os.path.join(run_dir, "shape"))
+    load = B.kit_indices(subject.drive)[1][RACE_LOAD_INDEX]
+    return R.characterise_race(subject.bench(corner, run_dir), subject.inputs, race, [sc], [sd], load,
+                               shape)[(0, 0)]
+
+
+def interpolate(table, xs, ys, x, y):
+    """Bilinear interpolation in a table (rows over xs, columns over ys), as
+    the tools read it."""
+    i = max(k for k in range(len(xs) - 1) if xs[k] <= x)
+    j = max(k for k in range(len(ys) - 1) if ys[k] <= y)
+    u, v = (x - xs[i]) / (xs[i + 1] - xs[i]), (y - ys[j]) / (ys[j + 1] - ys[j])
+    return ((1 - u) * (1 - v) * table[i][j] + u * (1 - v) * table[i + 1][j] + (1 - u) * v * table[i][j + 1]
+            + u * v * table[i + 1][j + 1])
+
+
+def off_grid_point(cell):
+    """A race of the cell and a (control slew, data slew) between the points
+    of its constraint tables, drawn by a generator seeded with the cell's
+    name (the same point in every run)."""
+    import random
+    from ..characterisation import race as R
+    from ..views.liberty import CONTROL_ARCS
+    rng = random.Random(cell.name + "off-grid")
+    race = rng.choice(R.races(cell, CONTROL_ARCS))
+    sl = B.kit_constraint_indices()
+    i, j = rng.randrange(len(sl) - 1), rng.randrange(len(sl) - 1)
+    return (race, sl[i] + rng.uniform(0.25, 0.75) * (sl[i + 1] - sl[i]),
+            sl[j] + rng.uniform(0.25, 0.75) * (sl[j + 1] - sl[j]))
+
+
+def off_grid(subject, cell, lib_text, run_dir, ends_only=False):
+    """The cell's recovery and removal at off_grid_point, searched afresh, and
+    what a tool interpolates there from the Liberty's table (of only its
+    four corner points where ends_only): {check: (liberty ns, simulated ns,
+    error %)}, and the race and point."""
+    from ..views.liberty import EDGE_ING
+    race, sc, sd = off_grid_point(cell)
+    sl = B.kit_constraint_indices()
+    idx = [0, len(sl) - 1] if ends_only else list(range(len(sl)))
+    axis = [sl[k] for k in idx]
+    sim = race_values(subject, "typ", race, sc, sd, run_dir)
+    out = {}
+    for k, check in enumerate(("recovery", "removal")):
+        table = [[liberty_constraint(lib_text, cell.name, race.control, race.data,
+                                     f"{check}_{EDGE_ING[race.data_edge]}", i, j) for j in idx] for i in idx]
+        lib = interpolate(table, axis, axis, sc, sd)
+        out[check] = (lib, sim[k], (lib / sim[k] - 1) * 100)
+    return out, (race, sc, sd)
+
+
+def pulse_outcomes(subject, corner, pulse, i, widths, run_dir):
+    """[Y kept the forced value] for each low-pulse width (ns) at control slew i."""
+    from ..characterisation import race as R
+    from ..characterisation.run import RACE_LOAD_INDEX
+    shape = B.driver_shape(os.path.join(run_dir, "shape"))
+    slews = B.kit_constraint_indices()
+    load = B.kit_indices(subject.drive)[1][RACE_LOAD_INDEX]
+    return R.pulse_outcomes(subject.bench(corner, run_dir), subject.inputs, pulse, slews[i], load, shape, widths)
+
+
+def liberty_mpw(lib_text, cell, pin):
+    """[min pulse width ns per slew] of pin's min_pulse_width group."""
+    body = libread.cell(lib_text, cell)
+    for tg in libread.timing(body, pin, pin):
+        if libread.attr(tg, "timing_type") == "min_pulse_width":
+            return libread.table(tg, "fall_constraint")[0]
+    raise KeyError(f"{cell} {pin} min_pulse_width")
 
 
 def resimulate(subject, corner, arc, slew, load, run_dir):
     """(delay, transition) in ns of one arc at one point, in a fresh bench."""
     shape = B.driver_shape(os.path.join(run_dir, "shape"))
-    b = B.Bench(run_dir, corner, subject.spice, subject.name, subject.ports)
-    res = B.characterise_arc(b, subject.inputs, arc, [slew], [load], shape)
-    d, t, _, _ = res[(0, 0)]
+    res = B.characterise_arc(subject.bench(corner, run_dir), subject.inputs, arc, [slew], [load], shape)
+    d, t, _ = res[(0, 0)]
     return d, t

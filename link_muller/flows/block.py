@@ -15,6 +15,8 @@ from ..technology import kit_file
 
 CONFIG = os.path.join(ROOT, "flows", "block", "config.mk")
 SDC = os.path.join(ROOT, "flows", "block", "constraint.sdc")
+RESET_SDC = os.path.join(ROOT, "flows", "block", "reset_checks.sdc")
+PULSE_SDC = os.path.join(ROOT, "flows", "block", "reset_pulse.sdc")
 RTL = os.path.join(ROOT, "flows", "block", "lm_block.v")
 TB = os.path.join(ROOT, "tests", "cases", "lm_block_tb.v")
 TOP = "lm_block"
@@ -113,6 +115,53 @@ def sta(work, run_dir, corner):
         through[inst] = (cell, float(row.group(3)) if row else None, row.group(1) if row else None)
     worst = text[text.index("WORST") + 6:text.index("END_WORST")]
     return {"loops": loops, "through": through, "worst": worst}
+
+
+def _load(work, corner):
+    reads = "".join(f"read_liberty {p}\n" for p in lib_files(corner))
+    return (f"{reads}read_verilog {results(work)}/6_final.v\nlink_design {TOP}\n"
+            f"read_spef {results(work)}/6_final.spef\nread_sdc {SDC}\n")
+
+
+def reset_checks(work, run_dir, corner="typ", rst_dly=0.0, tag="reset"):
+    """OpenSTA's recovery and removal checks of every reset/set pin, with
+    flows/block/reset_checks.sdc after the block's SDC: {pin: (recovery
+    slack, removal slack)} ns, and the report text."""
+    pins = ('[get_pins -of_objects [get_cells -filter "ref_name =~ lm_c2r_*"] -filter "name == RESET_B"] '
+            '[get_pins -of_objects [get_cells -filter "ref_name =~ lm_c2s_*"] -filter "name == SET_B"]')
+    script = (_load(work, corner) + f"set RST_DLY {rst_dly}\nsource {RESET_SDC}\n"
+              f"set ends [concat {pins}]\n"
+              "puts RECOVERY\nreport_checks -to $ends -path_delay max -group_path_count 1000 "
+              "-endpoint_path_count 1 -format end -digits 4\n"
+              "puts REMOVAL\nreport_checks -to $ends -path_delay min -group_path_count 1000 "
+              "-endpoint_path_count 1 -format end -digits 4\n"
+              "puts END\nreport_check_types -recovery -removal -violators\nexit\n")
+    text = O.sta(script, run_dir, f"{tag}_{corner}")
+    if "END" not in text:
+        raise LinkMullerError(f"OpenSTA's reset checks failed; see {run_dir}/{tag}_{corner}.log")
+    out = {}
+    for k, part in enumerate(text.split("REMOVAL")[:2]):
+        for pin, slack in re.findall(r"^(\S+/(?:RESET_B|SET_B)) \(\w+\)\s+\S+\s+\S+\s+(-?[\d.]+) \((?:MET|VIOLATED)\)",
+                                     part.split("RECOVERY")[-1], re.M):
+            out.setdefault(pin, [None, None])[k] = float(slack)
+    return {p: tuple(v) for p, v in out.items()}, text
+
+
+def reset_pulse_checks(work, run_dir, corner="typ", low=10.0, tag="pulse"):
+    """OpenSTA's min_pulse_width checks of every reset/set pin for a low pulse
+    of `low` ns (flows/block/reset_pulse.sdc): {pin: slack ns}, and the text."""
+    script = (_load(work, corner) + f"set RESET_LOW {low}\nsource {PULSE_SDC}\n"
+              "puts PULSE\nreport_check_types -min_pulse_width -verbose -max_count 1000\nputs END\nexit\n")
+    text = O.sta(script, run_dir, f"{tag}_{corner}")
+    if "END" not in text:
+        raise LinkMullerError(f"OpenSTA's pulse checks failed; see {run_dir}/{tag}_{corner}.log")
+    out = {}
+    for blk in text.split("Pin: ")[1:]:
+        pin = blk.split()[0]
+        m = re.search(r"^\s*(-?[\d.]+)\s+slack \((?:MET|VIOLATED)\)", blk, re.M)
+        if m and re.search(r"/(RESET_B|SET_B)$", pin):
+            out[pin] = float(m.group(1))
+    return out, text
 
 
 def simulate(netlist, run_dir, sdf_file=None, models=None, tag="gls", ntok=200):

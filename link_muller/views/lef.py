@@ -29,6 +29,19 @@ def net_metal1(layout, top):
     return nets, m1 - used
 
 
+def diff_areas(layout, top, nets):
+    """{pin: um2 of source/drain diffusion its Metal1 contacts}: the pieces of
+    Activ outside GatPoly that hold a Cont under the pin's Metal1, as the
+    kit's ANTENNADIFFAREA counts them (a pin's own n and p drains)."""
+    activ = db.Region(top.begin_shapes_rec(layer_index(layout, "Activ"))).merged()
+    poly = db.Region(top.begin_shapes_rec(layer_index(layout, "GatPoly"))).merged()
+    cont = db.Region(top.begin_shapes_rec(layer_index(layout, "Cont")))
+    sd = (activ - poly).merged()
+    um2 = layout.dbu * layout.dbu
+    return {name: sum(p.area() for p in sd.interacting(cont & metal).each()) * um2
+            for name, metal in nets.items()}
+
+
 def macro(cell, layout, top):
     dbu = layout.dbu
     bnd = top.bbox_per_layer(layer_index(layout, "prBoundary.boundary"))
@@ -37,6 +50,7 @@ def macro(cell, layout, top):
     def um(v):
         return f"{v * dbu:.3f}".rstrip("0").rstrip(".")
 
+    diff = diff_areas(layout, top, {n: nets[n] for n in cell.outputs if n in nets})
     gate_area = {}
     for d in cell.devices:
         gate_area[d.g] = gate_area.get(d.g, 0.0) + d.w * d.l
@@ -56,6 +70,10 @@ def macro(cell, layout, top):
             L.append("    SHAPE ABUTMENT ;")
         if name in cell.inputs:
             L += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {gate_area[name]:.4f} LAYER Metal1 ;"]
+        if name in cell.outputs:
+            # the drains discharge the net's antenna charge (OpenROAD's
+            # diffusion-connected limit instead of the bare-gate one)
+            L.append(f"    ANTENNADIFFAREA {diff[name]:.4f} LAYER Metal1 ;")
         L += ["    PORT", "      LAYER Metal1 ;"]
         L += [f"        RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in _rects(nets[name])]
         L += ["    END", f"  END {name}"]
@@ -68,7 +86,8 @@ def macro(cell, layout, top):
 
 
 def library(macros):
-    head = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+    from .. import __version__
+    head = [f"# link_muller {__version__}", "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
     return "\n".join(head + [m + "\n" for m in macros] + ["END LIBRARY", ""])
 
 

@@ -1,9 +1,21 @@
-"""Liberty, one file per corner, in the kit's units and thresholds, from our
-own ngspice characterisation.  A C-element keeps state, so each cell carries a
-statetable with an internal node (as the kit does for sg13g2_lgcp_1) and Y's
-state_function reads that node."""
+"""Liberty, one file per corner, in the kit's units, thresholds and table
+templates, from our own ngspice characterisation.  A C-element keeps state,
+so each cell carries a statetable with an internal node (as the kit does for
+sg13g2_lgcp_1) and Y's state_function reads that node.
+
+Drive: a cell's load axis and max_capacitance are those the kit gives its
+inverter of the same drive (sg13g2_inv_<k>).
+
+Internal energy: the bench measures the energy each arc draws from VDD.  Over
+a cycle of Y (one rise, one fall) the cell dissipates the sum less C*V^2 of
+the load; that sum is split evenly between the rise and fall tables, each
+arc keeping its difference from the mean of its edge (so no table goes
+negative where the supply gets charge back on a falling output).  Input
+edges that leave Y alone carry their own (passive) internal power on the
+input pin, under a `when` for the held state."""
 import itertools
 
+from ..characterisation import bench as B
 from ..characterisation.bench import CORNERS
 
 
@@ -37,6 +49,7 @@ def header(lib_name, corner, max_tran, max_cap):
     c = CORNERS[corner]
     return f"""library ({lib_name}) {{
   comment : "link-muller: asynchronous cells for IHP SG13G2, characterised with ngspice on Magic-extracted netlists";
+  revision : "{version()}";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -53,6 +66,7 @@ def header(lib_name, corner, max_tran, max_cap):
   default_max_fanout : 8;
   default_max_transition : {fmt(max_tran)};
   default_output_pin_cap : 0;
+  in_place_swap_mode : match_footprint;
   input_threshold_pct_fall : 50;
   input_threshold_pct_rise : 50;
   nom_process : 1;
@@ -73,7 +87,14 @@ def header(lib_name, corner, max_tran, max_cap):
   default_operating_conditions : {lib_name};"""
 
 
+def version():
+    from .. import __version__
+    return __version__
+
+
 def templates(slews, loads, race_slews):
+    """The kit's template names and axes (drive 1); every table restates
+    its own index_2, which carries the cell's drive."""
     s = ", ".join(fmt(v) for v in slews)
     l = ", ".join(fmt(v) for v in loads)
     r = ", ".join(fmt(v) for v in race_slews)
@@ -84,17 +105,25 @@ def templates(slews, loads, race_slews):
     index_1 ("{r}");
     index_2 ("{r}");
   }}
+  power_lut_template (POWER_7x7ds1) {{
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{s}");
+    index_2 ("{l}");
+  }}
   lu_table_template (TIMING_DELAY_7x7ds1) {{
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("{s}");
     index_2 ("{l}");
   }}
-  power_lut_template (POWER_7x7ds1) {{
+  lu_table_template (mpw_CONSTRAINT_{n}x{n}) {{
+    variable_1 : constrained_pin_transition;
+    index_1 ("{r}");
+  }}
+  power_lut_template (passive_POWER_7x1ds1) {{
     variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
     index_1 ("{s}");
-    index_2 ("{l}");
   }}"""
 
 
@@ -120,6 +149,11 @@ def _when(vec, y, out):
     return "&".join(terms)
 
 
+def sdf_cond(values):
+    """The Verilog/SDF form of a `when` of pin values: A == 1'b1 && B == 1'b0."""
+    return " && ".join(f"{k} == 1'b{v}" for k, v in sorted(values.items()))
+
+
 EDGE_ING = {"rise": "rising", "fall": "falling"}
 
 
@@ -141,10 +175,65 @@ def _race_groups(pin, result):
     return L
 
 
+def min_pulse_widths(pin, result):
+    """[width ns per control slew]: the widest of the pin's pulse cases, or None."""
+    tabs = [tab for key, (p, tab) in result.pulses.items() if p.control == pin]
+    if not tabs:
+        return None
+    return [max(t[i] for t in tabs) for i in range(len(result.race_slews))]
+
+
+def _mpw_group(pin, result):
+    widths = min_pulse_widths(pin, result)
+    if widths is None:
+        return []
+    n = len(result.race_slews)
+    return ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;",
+            f"        fall_constraint (mpw_CONSTRAINT_{n}x{n}) {{",
+            f'          index_1 ("{", ".join(fmt(s) for s in result.race_slews)}");',
+            f"          values ({_row(widths)});", "        }", "      }"]
+
+
+def internal_energies(result, vdd):
+    """{arc key: {(i, j): internal energy pJ}} from the VDD energies (see the
+    module's docstring)."""
+    out = {}
+    arcs = list(result.arcs.values())
+    for (i, j) in next(iter(arcs))[1]:
+        cv2 = result.loads[j] * vdd * vdd
+        rise = [t[(i, j)][2] for a, t in arcs if a.out_edge == "rise"]
+        fall = [t[(i, j)][2] for a, t in arcs if a.out_edge == "fall"]
+        d = sum(rise) / len(rise) - sum(fall) / len(fall)
+        for a, t in arcs:
+            e = t[(i, j)][2]
+            out.setdefault(a.key, {})[(i, j)] = e - (cv2 + d) / 2 if a.out_edge == "rise" else e + (d - cv2) / 2
+    return out
+
+
+def _passive_groups(pin, result):
+    L = []
+    for key, (pas, tab) in sorted(result.passive.items()):
+        if pas.pin != pin:
+            continue
+        # a rise and a fall bring the pin back: the pair's energy, split evenly
+        vals = [(tab[i][0] + tab[i][1]) / 2 for i in range(len(result.slews))]
+        when = "&".join(k if v else f"!{k}" for k, v in sorted(pas.when.items()))
+        L += ["      internal_power () {", f'        when : "{when}";']
+        for kind in ("rise_power", "fall_power"):
+            L += [f"        {kind} (passive_POWER_7x1ds1) {{",
+                  f'          index_1 ("{", ".join(fmt(s) for s in result.slews)}");',
+                  f"          values ({_row(vals)});", "        }"]
+        L.append("      }")
+    return L
+
+
 def cell_group(cell, area, result):
     out = cell.outputs[0]
     ni, nj = len(result.slews), len(result.loads)
     leak = result.leakage
+    vdd = CORNERS[result.corner].vdd
+    energy = internal_energies(result, vdd)
+    drive = next((int(t) for t in [cell.name.rsplit("_", 1)[-1]] if t.isdigit()), 1)
     L = [f"  cell ({cell.name}) {{",
          f"    area : {fmt(area)};",
          f'    cell_footprint : "{cell.name.rsplit("_", 1)[0]}";',
@@ -156,7 +245,7 @@ def cell_group(cell, area, result):
     L.append('      table : "' + ",\\\n               ".join(rows) + '";')
     L += ["    }", "    pin (IQ) {", '      direction : "internal";', '      internal_node : "IQ";', "    }"]
     L += [f"    pin ({out}) {{", '      direction : "output";', f"      min_capacitance : {fmt(result.loads[0])};",
-          f"      max_capacitance : {fmt(result.loads[-1])};", '      state_function : "IQ";']
+          f"      max_capacitance : {fmt(B.kit_max_capacitance(drive))};", '      state_function : "IQ";']
     for pin in cell.inputs:
         arcs = [(a, t) for a, t in result.arcs.values() if a.pin == pin]
         if not arcs:
@@ -173,7 +262,7 @@ def cell_group(cell, area, result):
             L += ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {sense};",
                   f"        timing_type : {ttype};"]
             if pin in CONTROL_ARCS and ttype == "combinational":
-                L.append(f'        when : "{garcs[0][0].when}";')
+                L += [f'        when : "{garcs[0][0].when}";', f'        sdf_cond : "{sdf_cond(garcs[0][0].others)}";']
             for a, t in sorted(garcs, key=lambda x: x[0].out_edge, reverse=True):
                 e = a.out_edge
                 L += _table(f"cell_{e}", "TIMING_DELAY_7x7ds1", result.slews, result.loads, _grid(t, 0, ni, nj),
@@ -183,8 +272,8 @@ def cell_group(cell, area, result):
             L.append("      }")
         L += ["      internal_power () {", f'        related_pin : "{pin}";']
         for a, t in sorted(arcs, key=lambda x: x[0].out_edge, reverse=True):
-            L += _table(f"{a.out_edge}_power", "POWER_7x7ds1", result.slews, result.loads, _grid(t, 2, ni, nj),
-                        "        ")
+            grid = [[energy[a.key][(i, j)] for j in range(nj)] for i in range(ni)]
+            L += _table(f"{a.out_edge}_power", "POWER_7x7ds1", result.slews, result.loads, grid, "        ")
         L.append("      }")
     L.append("    }")
     for pin in cell.inputs:
@@ -192,11 +281,13 @@ def cell_group(cell, area, result):
         vals = [v for v in (cr, cf) if v is not None]
         L += [f"    pin ({pin}) {{", '      direction : "input";', f"      max_transition : {fmt(result.slews[-1])};",
               f"      capacitance : {fmt(sum(vals) / len(vals))};"]
-        if cr is not None:
-            L.append(f"      rise_capacitance : {fmt(cr)};")
-        if cf is not None:
-            L.append(f"      fall_capacitance : {fmt(cf)};")
+        for edge, c in (("rise", cr), ("fall", cf)):
+            if c is not None:
+                lo, hi = result.capacitance_range(pin, edge)
+                L += [f"      {edge}_capacitance : {fmt(c)};", f"      {edge}_capacitance_range ({fmt(lo)}, {fmt(hi)});"]
         L += _race_groups(pin, result)
+        L += _mpw_group(pin, result)
+        L += _passive_groups(pin, result)
         L.append("    }")
     L.append("  }")
     return "\n".join(L)
@@ -204,9 +295,10 @@ def cell_group(cell, area, result):
 
 def library(lib_name, corner, cells_areas_results):
     """cells_areas_results: [(cell, area_um2, Result)] all at `corner`."""
+    slews, loads = B.kit_indices(1)
     first = cells_areas_results[0][2]
-    parts = [header(lib_name, corner, first.slews[-1], first.loads[-1]),
-             templates(first.slews, first.loads, first.race_slews)]
+    parts = [header(lib_name, corner, slews[-1], B.kit_max_capacitance(1)),
+             templates(slews, loads, first.race_slews)]
     parts += [cell_group(c, a, r) for c, a, r in cells_areas_results]
     return "\n".join(parts) + "\n}\n"
 

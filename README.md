@@ -8,8 +8,11 @@ kit's `sg13g2_stdcell` cells and route beside them.
 
 ```sh
 make        # build the library: every cell's GDS and CDL in build/lib/
-make test   # run every check (DRC, LVS, XOR against the kit, abutment, damaged copies)
+make test   # run every check (DRC, LVS, XOR against the kit, abutment, damaged copies, every corner)
 ```
+
+CI runs `.ci/run`: `make test`, then (pass or fail) `make unmet`, the list of
+figures not yet met (see [Figures not yet met](#figures-not-yet-met)).
 
 The kit is taken from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). `make`
 creates a virtual environment in `build/venv` from `requirements.txt`
@@ -19,10 +22,13 @@ creates a virtual environment in `build/venv` from `requirements.txt`
 
 | target | makes | time (8 cores / 2 cores) |
 |---|---|---|
-| `make` | every cell and view in `build/lib/`: `gds/<cell>.gds`, `cdl/<cell>.cdl`, `link_muller.{gds,cdl,lef,v}`, `link_muller_blackbox.v`, `link_muller_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` | 4.1 min / 17.3 min (layout and CDL of all cells: under 1 s; the rest is characterisation: 12 cells x 3 corners, and recovery/removal races) |
-| `make test` | every check (219), one line per cell and check with result and time; run folders in `build/test/` | 11.9 min / 34.5 min (2 cores: a clean clone under `taskset -c 0,1`) |
+| `make` | every cell and view in `build/lib/`: `gds/<cell>.gds`, `cdl/<cell>.cdl`, `link_muller.{gds,cdl,lef,v}`, `link_muller_blackbox.v`, `link_muller_<corner>.lib` at the kit's six corners (`typ_1p20V_25C`, `slow_1p08V_125C`, `fast_1p32V_m40C`, `typ_1p50V_25C`, `slow_1p35V_125C`, `fast_1p65V_m40C`) | see `reports/times.md` (layout and CDL of all cells: under 1 s; the rest is characterisation: 12 cells x 6 corners) |
+| `make test` | every check, one line per cell and check with result and time; run folders in `build/test/` | see `reports/times.md` |
 | `make library` | copies the built LEF, Liberty and Verilog into `library/` (committed; `make test` fails if they are stale) | as `make` |
-| `make report` | `reports/characterisation.md`: every cell beside its kit-only twin, drive, and the bench's calibration | 1 min |
+| `make report` | `reports/characterisation.md`: every cell beside its kit-only twin at all six corners, drive, constraint tables between their points, the bench's calibration (delay; capacitance, energy, leakage) | 4 min / - |
+| `make bench` | `reports/bench.md`: what characterisation costs, core-seconds per table point (`lm_c2_1` and `lm_c2r_1` at typ, every kind of table) | 20 s |
+| `make times` | `reports/times.md`: `make` and `make test` timed in a clean clone of HEAD under `taskset` on 8 and on 2 cores (`CORES="8 2"`) | the sum of those |
+| `make unmet` | prints `unmet.toml`, the figures not yet met, as a table | |
 | `make vectors` | `tests/cases/<cell>.vec`, the input sequences of the extracted-vs-model check | 1 s |
 | `make block` | `reports/block.md`: `lm_block` (every cell, `flows/block/`) through ORFS in `build/block/`, then the kit's DRC and LVS on the merged GDS, OpenSTA at three corners, the block's test bench on the routed netlist with SDF | 3.2 min / 5.5 min after `make` |
 | `make adder` | `reports/adder.md`: the dual-rail adder proof (`flows/adder/`): the SBFA and DBFA against the paper's equations and `lm_adder8` on 1000 words in Icarus, then `lm_adder8` through ORFS twice (ours, kit only) in `build/adder8/`, each routed netlist on the same test bench with SDF, OpenSTA, power from the simulation's activity | 2.4 min / 4.5 min after `make` |
@@ -66,15 +72,107 @@ at the latches' enable inputs, and run OpenSTA with
 `set sta_dynamic_loop_breaking 1` (its levelizer lists the rings whatever the
 SDC says; dynamic loop breaking keeps its own cuts from hiding paths).
 
+The Liberty comes at the kit's six corners, named as the kit names its own
+(`link_muller_typ_1p20V_25C.lib` beside `sg13g2_stdcell_typ_1p20V_25C.lib`);
+for a 1.5 V design take the `*_1p50V_25C`, `*_1p35V_125C` and `*_1p65V_m40C`
+files. Each file's `revision` and the LEF's first line carry the library's
+version (`link_muller/__init__.py`, the one place it is set).
+
+### Drive suffixes
+
+A suffix `_k` means the strength of the kit's `sg13g2_inv_k`: the cell's
+Liberty carries that inverter's load axis and `max_capacitance` (the kit
+doubles both per drive: 0.3 pF for `_1`, 0.6 pF for `_2`), so that
+`repair_design` upsizes a `_1` to its `_2` where the load asks for it, and
+`cell_footprint` (the name without the suffix) with
+`in_place_swap_mode : match_footprint` lets it swap them in place.
+`reports/characterisation.md` (section Drive) gives each cell's output
+resistance against `sg13g2_inv_k`; where a cell is weaker than its suffix
+says (today the set cells' falling edge, through their NAND stack) the
+figure is in the list of figures not yet met. Every `_2` is faster than its
+`_1` at every slew and corner from 0.3 pF up (a test).
+
+### Reset and set timing in OpenSTA
+
+Recovery and removal of `RESET_B`/`SET_B` are related to the data pins A and
+B, and OpenSTA checks such a group only when its related pin carries a clock;
+in a handshake design they carry data, so with a virtual clock
+`report_checks -to u/RESET_B` finds nothing and says nothing. Run the checks
+in a separate OpenSTA session, after the design's own SDC, with
+`flows/block/reset_checks.sdc`: it makes the data pins of every
+`lm_c2r_*`/`lm_c2s_*` the sources of an ideal clock whose edges stand for the
+handshake's first and last data edges around the release (`T_SEP` ns after
+it, `PERIOD - T_SEP` before it), with the reset port's input delay
+`RST_DLY`. Then
+
+```tcl
+set RESET_PORT rst_n; set T_SEP 5.0; set PERIOD 10.0; set RST_DLY 0.0
+source $LM_ROOT/flows/block/reset_checks.sdc
+report_checks -to [get_pins -of_objects [get_cells -filter "ref_name =~ lm_c2r_*"] -filter "name == RESET_B"] -path_delay max   ;# recovery
+report_checks -to ... -path_delay min                                                                                     ;# removal
+```
+
+reports a recovery and a removal check at every reset pin (slack = `T_SEP`
+less the recovery and the reset net's delay; the test suite releases the reset
+4.9 ns late and sees every recovery violated). `flows/block/reset_pulse.sdc`
+checks the `min_pulse_width` of every reset/set pin against the low pulse
+the design gives (`RESET_LOW` ns) with `report_check_types -min_pulse_width
+-verbose -max_count 1000` (without `-max_count` OpenSTA shows one pin).
+
+### Vectorless power
+
+OpenSTA propagates switching activity only through output pins that have a
+Liberty `function` or sit in an ff/latch group; a statetable output gets
+none, so `report_power` without simulation activity gives 0 for every
+C-element's switching and for everything it drives (only the inputs' own
+internal power remains). No Liberty form fixes this without lying about the
+cell: a C-element is not a function of its inputs, and an ff/latch group would
+make OpenSTA time it as a latch. So the library ships a recipe,
+`flows/power/lm_activity.tcl`, which gives each statetable output the
+stationary activity of its table driven by its inputs' densities (a 2-input
+C-element whose inputs toggle at densities dA, dB toggles at
+dA.dB/(dA+dB)):
+
+```tcl
+source $LM_ROOT/flows/power/lm_activity.tcl
+celem_annotate_activity $LM_ROOT/library/link_muller_typ_1p20V_25C.lib
+report_power
+```
+
+Inside a handshake ring the inputs are not independent and the passes decay
+towards 0 (it says so): take the activity from simulation there
+(`read_vcd`/`read_saif`), as `make adder` does.
+
+### Simulation models
+
+`link_muller.v` models each cell with a UDP that holds its state and a
+`notifier` input, as the kit's flip-flops do: the `specify` block has a path
+per input (the release of a control as an `if` path matching the Liberty's
+`sdf_cond`), `$recrem` of each control's release against the data edges it
+races and `$width` of its low pulse; a violation makes a held Y `x` (an
+input that forces Y still wins). Delays and limits are 0.0, as in the kit's
+models: SDF carries the values.
+
+### Other tools
+
+LEF outputs carry `ANTENNADIFFAREA` (the drain diffusion their Metal1
+contacts, computed from the layout as the kit's LEF counts it; the same
+computation reproduces every value of the kit's LEF), inputs
+`ANTENNAGATEAREA`, so OpenROAD's antenna check treats a net our cell drives
+as the kit's inverter's. Pins are Metal1 rectangles with their labels on
+plain Metal1 (off every contact), so Magic's plain extraction with the kit's
+magicrc (`gds read; load; extract all; ext2spice lvs; ext2spice`, no `port
+makeall`) lists every pin as a port.
+
 ## Cells
 
 | cell | pins | Y rises when | Y falls when | otherwise | size | transistors |
 |---|---|---|---|---|---|---|
 | `lm_c2_1` | A B -> Y | A=B=1 | A=B=0 | holds | 8 sites, 14.52 um2 | 12 |
 | `lm_c2_2` | A B -> Y | A=B=1 | A=B=0 | holds | 9 sites, 16.33 um2 | 14 |
-| `lm_c2r_1` | A B RESET_B -> Y | A=B=1 while RESET_B=1 | A=B=0, or at once while RESET_B=0 | holds | 10 sites, 18.14 um2 | 14 |
+| `lm_c2r_1` | A B RESET_B -> Y | A=B=1 while RESET_B=1 | A=B=0, or at once while RESET_B=0 | holds | 11 sites, 19.96 um2 | 18 |
 | `lm_c2s_1` | A B SET_B -> Y | A=B=1, or at once while SET_B=0 | A=B=0 while SET_B=1 | holds | 9 sites, 16.33 um2 | 14 |
-| `lm_c2r_2` | A B RESET_B -> Y | as `lm_c2r_1` | | | 11 sites, 19.96 um2 | 16 |
+| `lm_c2r_2` | A B RESET_B -> Y | as `lm_c2r_1` | | | 12 sites, 21.77 um2 | 20 |
 | `lm_c3_1` | A B C -> Y | A=B=C=1 | A=B=C=0 | holds | 11 sites, 19.96 um2 | 18 |
 | `lm_c3_2` | A B C -> Y | A=B=C=1 | A=B=C=0 | holds | 13 sites, 23.59 um2 | 22 |
 | `lm_c2p_1` | A (symmetric) P (plus) -> Y | A=P=1 | A=0 | holds | 7 sites, 12.70 um2 | 8 |
@@ -91,19 +189,37 @@ devices of 0.50/0.84 um (n/p) and an inverter of 0.66/1.04 um; `_2` uses
 output resistance (see `reports/characterisation.md`, section Drive). The
 3-input cells need four gate-contact tracks in the band (three input wires and
 the Y feedback cross between the two halves of the row), which leaves 0.70 um
-to the pmos: `lm_c3_1` has a two-finger output stage, `lm_c3_2` four.
+to the pmos: `lm_c3_1` has a two-finger output stage, `lm_c3_2` four, and
+its feedback branch (the Y-gated pair and the parallel inputs) is 0.40 um wide
+against the series stack's 0.66/0.70 um: at full width X's load doubled while
+its pull-up did not, and `lm_c3_2` was no faster than `lm_c3_1` at 0.3 pF
+with slow inputs.
 The asymmetric 3-input cells have different n and p graphs: `lm_c3p_1` pulls X
 down through A-B-P in series or Y in series with (A || B), and up through pA-pB
 in series or pY in series with (pA || pB || pP); written with two branches from
 X on both sides, one gate order (B A Y A B P) shares diffusion in both rows,
 and X leaves the n row on T2 and the p row on T6 to meet on the inverter's
 GatPoly. `lm_c3m_1` is its n/p dual (every track mirrored about the band).
-RESET_B low pulls X up and cuts the A-B pull-down stack (the feedback branch is
-off once Y=0); SET_B low acts on the output stage, a NAND2(X, SET_B); `lm_c2s_2` has two NAND
+Set and reset win by construction, never by a ratio. RESET_B low cuts every
+path from X to VSS, the A-B stack (a series nmos on top of it) and the Y
+feedback branch (a series nmos between X and the Y-gated nmos), and two pmos
+pull X up; nothing fights them in any state at any corner, and Y = !X falls.
+(The library's first reset cut only the A-B stack: with Y=1 the feedback
+branch fought the reset pmos, and at the fs corner the nmos won, leaving Y at
+1.198 V.) The four reset gates share diffusion with X and one GatPoly strap,
+so the band holds four tracks, which leaves the pmos 0.70 um; `lm_c2r_1` has a
+two-finger output stage and `lm_c2r_2` three, with the same 0.50 um core nmos
+(wider ones held X low longer while a slow edge let the pmos pull up, and
+`_2` fell later than `_1`). SET_B low acts on the output stage, a
+NAND2(X, SET_B): it pulls Y up and cuts the NAND's own pull-down, and the core
+then follows Y; `lm_c2s_2` has two NAND
 fingers whose SET_B gates sit side by side on one GatPoly strap, X reaching the
 outer gate along T3 and Y joining its n and p drains over the last rail column. Both
 dominate the data inputs, and when released with A and B disagreeing Y keeps
-the forced value (the extracted-vs-model check walks through these cases). For
+the forced value (the extracted-vs-model check walks through these cases). A
+switch-level check on each extracted netlist (`checks/fights.py`) proves it:
+for every value of the inputs and of X and Y, no set of conducting channels
+joins VDD to VSS. For
 comparison, the gate loop that Yosys builds from the kit (nand2 + o21ai +
 nand2) is 23.6 um2.
 
@@ -155,7 +271,9 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    differ only in case) is a one-line error
    and leaves no view behind.
 2. The kit's DRC (full rules, `--no_density`) reports 0 errors on each cell alone
-   and on an abutment array: each cell beside `sg13g2_inv_1`, itself, its
+   (all cells in one run of the deck, 20 um apart, each marker counted against
+   the cell it lies by; a damaged cell checked beside a clean one gets the
+   errors, its neighbour none) and on an abutment array: each cell beside `sg13g2_inv_1`, itself, its
    left-right mirror and `sg13g2_nand2_1`, in two rows, the second mirrored in Y
    sharing the VSS rail.
 3. The kit's LVS matches each cell against its CDL, and every schematic pin
@@ -166,7 +284,8 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
 5. Damaged copies, each caught: a Metal1 spacing cut below M1.b and a GatPoly
    spacing cut below Gat.b (DRC); the only contact of node X removed and the
    strap of the feedback stack's inner node cut, in every cell; the reset and
-   set transistors removed (both drives); two inputs of each asymmetric cell
+   set transistors removed (both drives), and the reset's feedback-branch nmos
+   (LVS, and the switch-level check finds the fight it leaves); two inputs of each asymmetric cell
    swapped (A and P or M; B and P in `lm_c3p_1`) (LVS); Activ stretched to the
    cell edge, clean alone but caught in the abutment array; a kit cell renamed
    (and mirrored) caught by the XOR.
@@ -174,12 +293,28 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    pin port is exactly the layout's Metal1 of its net (a pin moved in the LEF is
    caught); OpenROAD reads the LEF beside the kit's (a wrong SITE is caught);
    OpenSTA reads each corner's Liberty and reports exactly the arcs the cell's
-   behaviour allows (a missing arc is caught); Yosys reads each Liberty.
-7. Silicon against model: the extracted netlist (Magic, with parasitic
-   capacitance) simulated in ngspice at typical and slow on the sequence in
-   `tests/cases/<cell>.vec` (at least 200 single-input changes, every hold case)
-   gives the same settled Y as the Verilog model in Icarus; the model with its
-   hold state removed is caught.
+   behaviour allows, the recovery/removal checks and the reset/set pulse
+   widths (a missing arc is caught); Yosys reads each Liberty. Each `_k` has
+   the load axis and `max_capacitance` of `sg13g2_inv_k`, and every arc of a
+   `_2` beats its `_1` at 0.3 pF at every slew and corner. Every output has
+   the layout's `ANTENNADIFFAREA` (the method reproduces the kit's own LEF on
+   every kit cell).
+7. Silicon against model, at every corner: the extracted netlist (Magic, with
+   parasitic capacitance) simulated in ngspice on the sequence in
+   `tests/cases/<cell>.vec` (at least 200 single-input changes, every hold
+   case) gives the same settled Y as the Verilog model in Icarus, with zero
+   mismatches, at 26 corners (`link_muller/corners.py`): each of the kit's
+   five MOS corners (tt ss ff sf fs) at 1.20 V 25 C, 1.08 V 125 C and 1.32 V
+   -40 C; sf and fs also at 1.08 V -40 C and 1.32 V 125 C; tt 1.50 V 25 C,
+   ss 1.35 V 125 C, ff 1.65 V -40 C; sf and fs at both 1.5 V extremes. The model
+   with its hold state removed is caught. Set and reset by construction: in
+   no state of any extracted cell (inputs, X and Y at any values) do
+   conducting channels join VDD to VSS; the reset with its feedback-branch
+   nmos removed (the library's first reset) is caught.
+7a. Pins as a user's tools see them: Magic's plain extraction (kit magicrc, no
+   `port makeall`) lists every pin of every cell as a port, and every label
+   sits on plain Metal1 of its pin; pins drawn as merged polygons (Magic drops
+   A and Y of `lm_c2_1`) and a label moved onto a contact are caught.
 8. One arc per cell, picked by a seeded draw, re-simulated from scratch at a
    table point off the first index, lands within 10% of the committed Liberty;
    the same with the Liberty delay halved is caught. For each cell with
@@ -187,7 +322,19 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    its recovery/removal table, just past and just short of each value: past
    recovery Y completes its move, short of it it does not; past removal Y stays
    put, short of it it moves. The same check with every recovery value 0.1 ns
-   shorter is caught.
+   shorter is caught. The tables are 4x4 on the kit's constraint axes; at a
+   seeded point between their points the re-searched recovery and removal
+   are compared with what a tool interpolates (the report holds the same
+   figures; where one misses 10%, the unmet list holds the row), and tables
+   cut to their four corners (as the library had) miss by more than 10%. The
+   `min_pulse_width` of each control, re-simulated at every control slew: a
+   low pulse just over it leaves Y forced, one just under it does not in at
+   least one case; a Liberty with shorter widths is caught.
+8a. Verilog: every control has `$recrem` against each data edge it races and
+   `$width`, as the Liberty has them, and `if` paths whose conditions are the
+   Liberty's `sdf_cond`; a notifier toggle makes a held Y `x` (a model whose
+   notifier row holds Y is caught); Icarus compiles every model with
+   `-gspecify`.
 9. The router reaches every pin: OpenROAD's pin access on every cell in both
    row orientations at each of the 7 offsets of its origin against the Metal2
    tracks finds an access point for every pin; a Metal1 obstruction laid over
@@ -199,7 +346,11 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    our CDL) matches; OpenSTA times a path through every C-element at all
    three corners, and every loop its levelizer lists passes a latch enable
    that the SDC cuts; the routed netlist with typical SDF passes the block's
-   test bench (Icarus, our models and the kit's). Damaged copies caught: a
+   test bench (Icarus, our models and the kit's). With the README's recipe
+   (`flows/block/reset_checks.sdc`, `reset_pulse.sdc`) OpenSTA reports a met
+   recovery, removal and pulse-width check at every RESET_B and SET_B of the
+   routed block; the reset released 4.9 ns late violates every recovery, a
+   20 ps reset pulse every pulse width. Damaged copies caught: a
    pin label moved inside `lm_c2r_1` in the merged GDS (LVS), the A and P nets
    of the routed `lm_c2p_1` exchanged (test bench).
 11. The adders (issue 6, `tests/test_adder.py`): `lm_sbfa` and `lm_dbfa`
@@ -215,39 +366,86 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
 12. The bench itself: the kit's `sg13g2_inv_1`, extracted and characterised the
    same way, lands within 10% of the kit's Liberty on every point compared (7
    slews x the 6 loads from 23.4 fF up, at typical and slow); a bench with plain
-   linear ramps misses by up to 17% and is caught.
+   linear ramps misses by up to 17% and is caught. On `sg13g2_inv_1`,
+   `sg13g2_nand2_1` and the latch `sg13g2_dlhq_1`: input capacitance within
+   10% of the kit's (Magic's extraction), internal energy per cycle within 15%
+   (mean over the grid and worst point to 0.108 pF, the kit's schematic
+   netlist) and leakage within 15% (both netlists); capacitance seen through
+   20x the drivers' resistance (the old bench's charge integral) and the
+   energy of Magic's extraction (its output wiring, which the kit leaves out)
+   miss and are caught.
+13. Vectorless power: without the recipe OpenSTA gives the C-elements' outputs
+   no activity (no switching power, and the inverters they drive leakage
+   only); with `flows/power/lm_activity.tcl` the 2-input C-element's output
+   gets dA.dB/(dA+dB) and everything downstream switches.
+14. The list of figures not yet met (`unmet.toml`): every row's value is its
+   source report's and still misses its target (a row that disagrees, one
+   whose source meets its target and one whose source is gone are caught);
+   nothing in the suite is skipped, expected to fail or deselected (a skip is
+   found).
 
 ## Characterisation
 
 Our own ngspice harness (`link_muller/characterisation/`), because no packaged
-characteriser handles a C-element: for each arc it walks the cell into the
-state the arc needs (from a vector that forces the output, one input at a
-time), then moves the related input and measures delay (50%), output slew
-(20-80%), internal energy and input charge on the Magic-extracted netlist, on
-the kit's 7x7 slew/load axes, at typical (1.20 V, 25 C), slow (1.08 V, 125 C)
-and fast (1.32 V, -40 C) with `cornerMOSlv.lib`. Input edges have the shape of
-a kit inverter's output (measured at run time), scaled to each slew; linear
-ramps missed the kit by up to 19%. All points of an arc run in one ngspice
-process; arcs and corners run in parallel. The Liberty models the C-element
-with a `statetable` and an internal node `IQ`, `Y` carrying
-`state_function : "IQ"`, as the kit does for `sg13g2_lgcp_1`.
+characteriser handles a C-element. On the Magic-extracted netlist, with
+`cornerMOSlv.lib`, at the kit's six Liberty corners, on the kit's axes:
 
-Recovery and removal (`link_muller/characterisation/race.py`). Released while
-the data inputs ask for the other value (A=B=1 under RESET_B, A=B=0 under
-SET_B), a control lets Y move; a data edge that withdraws the request (A or B
-falling, resp. rising) races the release. The races come from the cell's
-next-state function; for each, the bench bisects the offset between the two
-50% points inside one ngspice process: recovery is the smallest offset at which
-Y crosses 50% no later than 1.1x its unraced delay and ends at the new value;
-removal is the largest at which Y moves less than 10% of VDD (negated, as
-Liberty's removal counts from the data edge to the release). They are written
-as `recovery_falling`/`removal_falling` (RESET_B against A and B falling) and
-`*_rising` (SET_B against A and B rising) on the control pin, on the two ends
-of the kit's constraint axis (18.6 ps and 2.51 ns), at a 23.4 fF load. For
-`lm_c2r_1` at typical (18.6 ps edges) the data must fall at least 212 ps after
-RESET_B's release for Y to rise, and at most 159 ps after it for Y to stay low:
-the C-element takes time to turn round, and a data edge inside that window
-leaves Y late or half way.
+- Delay (50%), output transition (20-80%) and the energy drawn from VDD, for
+  each arc on the kit's 7x7 slew/load axes, the load axis of the kit's
+  inverter of the cell's drive. Each run starts from the DC operating point
+  with Y held at the value the arc starts from (`.ic`; a state-holding cell
+  has two, and the run checks Y is there), then moves the related input.
+  Input edges have the shape of a kit inverter's output (measured at run
+  time), scaled to each slew; linear ramps missed the kit by up to 19%. The
+  time step is left to ngspice's error control (gear, trtol=1): within 0.5%
+  on delay and 1.2% on energy of a 1 ps fixed-step reference.
+- Internal energy: over a cycle of Y (one rise, one fall) the cell
+  dissipates the VDD energy of both less C*V^2 of the load; that is split
+  evenly between the rise and fall tables (each arc keeping its difference
+  from the mean of its edge), so no table goes negative where the supply gets
+  charge back on a falling output. Input edges that leave Y alone carry their
+  own internal power on the input pin, under a `when` for the held state.
+- Input capacitance by delay matching: the pin driven by a step through a
+  resistor R reaches 50% at t50; its capacitance is the capacitor that would
+  do the same, t50 / (R ln 2), with R the effective resistance of the kit's
+  inverters of drive 1, 2, 4 and 8 (from the kit's Liberty), at three loads,
+  averaged (the spread is the Liberty's `rise/fall_capacitance_range`). The
+  old charge integral (the pin's whole charge, Miller included) gave 4.16 fF
+  on `sg13g2_inv_1` against the kit's 2.92.
+- Leakage: the power that VDD and the inputs together deliver (an input
+  held high feeds its nmos gates' tunnelling current, as the kit counts it)
+  in each stable state, 10-20 ns after a DC start with Y held (every stack
+  node is then at its DC level).
+- Recovery and removal (`race.py`). Released while the data inputs ask for
+  the other value (A=B=1 under RESET_B, A=B=0 under SET_B), a control lets Y
+  move; a data edge that withdraws the request (A or B falling, resp.
+  rising) races the release. The races come from the cell's next-state
+  function; for each, the bench searches the offset between the two 50%
+  points inside one ngspice process (regula falsi, started in a bracket that
+  the table's earlier points predict, to 2 ps plus 0.5% of the slews):
+  recovery is the smallest offset at which Y crosses 50% no later than 1.1x
+  its unraced delay and ends at the new value; removal is the largest at
+  which Y moves less than 10% of VDD (negated, as Liberty's removal counts
+  from the data edge to the release). Written as `recovery_falling`/
+  `removal_falling` (RESET_B against A and B falling) and `*_rising` (SET_B
+  against A and B rising) on the control pin, 4x4 on the kit's constraint
+  axes (`CONSTRAINT_4x4`), at a 23.4 fF load. For `lm_c2r_1` at typical
+  (18.6 ps edges) the data must fall some 200 ps after RESET_B's release for
+  Y to rise, and at most some 150 ps after it for Y to stay low: the
+  C-element takes time to turn round, and a data edge inside that window
+  leaves Y late or half way.
+- Minimum pulse width of each control (`min_pulse_width`, per control slew):
+  from each held state the control overrides, the narrowest low pulse (50% to
+  50%, shaped edges; the narrowest ones stop short of the rail) after which Y
+  keeps the forced value.
+
+All points of a table run in one ngspice process; tables, cells and corners
+run in parallel, longest first. The Liberty models the C-element with a
+`statetable` and an internal node `IQ`, `Y` carrying `state_function : "IQ"`,
+as the kit does for `sg13g2_lgcp_1`; control arcs carry `when` and
+`sdf_cond`. `make bench` measures the cost in core-seconds per table point
+(`reports/bench.md`; 0.20 before the work of issue 11, 0.13 now: the
+four-fold cut that issue aimed for is in the unmet list).
 
 `reports/characterisation.md` (regenerated by `make report`) sets every cell
 beside its kit-only twin: the same behaviour written as `assign Y = ...` with Y
@@ -255,12 +453,10 @@ on both sides, mapped by Yosys onto kit gates (a combinational loop, e.g.
 nand2 + o21ai + nand2 for the 2-input C-element, 23.6 um2), each kit cell
 extracted from the kit's GDS and the loop simulated by the same bench. At
 typical (96.6 ps, 10 fF), our cells take 0.61-1.00 of the twin's area,
-0.72-1.06 of its energy per transition and 0.51-0.95 of its leakage, and are
-1.04-1.26x its delay (mean of rise and fall; the falling edge of `lm_c3_2`,
-whose pmos row is short, is slower still): the figures are as measured, in the
-report's library table. Leakage is read after holding each stable state for 2 us: series-stack
-nodes settle through leakage, and 20 ns (the first setting) read currents of
-the wrong sign.
+0.71-1.06 of its energy per transition and 0.53-0.91 of its leakage, and are
+1.04-1.48x its delay (mean of rise and fall; the reset cells, whose reset now
+cuts the feedback branch too, are the slowest): the figures are as measured, in the
+report's library table.
 
 Extraction is Magic's (`ext2spice cthresh 0`: devices and parasitic
 capacitance, no resistance). Magic lists devices and capacitors in an order
@@ -318,7 +514,18 @@ parasitics extracted again with the platform's rules, in `build/` only:
 Icarus's `$sdf_annotate` cannot find escaped names, and OpenSTA's `read_vcd`
 must find the simulation's instances in the netlist it times.
 
+## Figures not yet met
+
+`unmet.toml` is the one list of every figure that a target sets and the
+library does not yet reach: its name, the target, the value now, the command
+that measures it, the report that command writes (the row's source, and the
+pattern that finds the figure there) and where the target comes from. The
+value is read, not typed: `make test` fails when a row disagrees with its
+source, or when the source meets the target and the row is still there. A
+figure that is met leaves the list in the change that meets it; a new target
+that is not met enters it. `.ci/run` prints the list after every test run
+(`make unmet`).
+
 ## Not in the library yet
 
-Mutexes and 4-phase handshake controllers (later issues). The Verilog models
-carry path delays but no `$recovery`/`$removal` checks; the Liberty has them.
+Mutexes and 4-phase handshake controllers (later issues).

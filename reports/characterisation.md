@@ -26,121 +26,185 @@ Typical corner, reference point above. Delay: mean of the rise and fall delays; 
 
 | cell | sites | area um2 | transistors | input cap fF | delay ps | energy fJ | leakage pW | kit-only twin: area um2, delay ps, energy fJ, leakage pW | ratio area, delay, energy, leakage |
 |---|---|---|---|---|---|---|---|---|---|
-| lm_c2_1 | 8 | 14.52 | 12 | A 5.81, B 5.95 | 203.9 | 20.02 | 141 | kit_c2: 23.59, 178.3, 26.15, 279 | 0.62, 1.14, 0.77, 0.51 |
-| lm_c2_2 | 9 | 16.33 | 14 | A 7.04, B 7.06 | 192.3 | 24.93 | 219 | kit_c2: 23.59, 178.3, 26.15, 279 | 0.69, 1.08, 0.95, 0.79 |
-| lm_c2m_1 | 7 | 12.70 | 8 | A 3.60, M 3.36 | 162.8 | 16.30 | 115 | kit_c2m: 12.70, 144.7, 16.26, 135 | 1.00, 1.12, 1.00, 0.85 |
-| lm_c2p_1 | 7 | 12.70 | 8 | A 3.27, P 3.47 | 161.2 | 19.29 | 124 | kit_c2p: 14.52, 146.0, 20.60, 158 | 0.87, 1.10, 0.94, 0.79 |
-| lm_c2r_1 | 10 | 18.14 | 14 | A 5.79, B 5.86, RESET_B 3.29 | 248.4 | 21.59 | 157 | kit_c2r: 25.40, 196.8, 27.83, 253 | 0.71, 1.26, 0.78, 0.62 |
-| lm_c2r_2 | 11 | 19.96 | 16 | A 7.02, B 6.94, RESET_B 3.57 | 229.3 | 26.47 | 240 | kit_c2r: 25.40, 196.8, 27.83, 253 | 0.79, 1.17, 0.95, 0.95 |
-| lm_c2s_1 | 9 | 16.33 | 14 | A 5.81, B 5.99, SET_B 4.15 | 226.9 | 21.39 | 157 | kit_c2s: 25.40, 206.4, 26.96, 293 | 0.64, 1.10, 0.79, 0.54 |
-| lm_c2s_2 | 12 | 21.77 | 18 | A 7.05, B 7.11, SET_B 7.66 | 215.6 | 28.64 | 249 | kit_c2s: 25.40, 206.4, 26.96, 293 | 0.86, 1.04, 1.06, 0.85 |
-| lm_c3_1 | 11 | 19.96 | 18 | A 6.28, B 5.94, C 6.40 | 272.3 | 22.89 | 179 | kit_c3: 32.66, 255.5, 31.90, 350 | 0.61, 1.07, 0.72, 0.51 |
-| lm_c3_2 | 13 | 23.59 | 22 | A 6.27, B 5.94, C 6.40 | 321.5 | 30.15 | 267 | kit_c3: 32.66, 255.5, 31.90, 350 | 0.72, 1.26, 0.95, 0.76 |
-| lm_c3m_1 | 10 | 18.14 | 16 | A 6.08, B 5.97, M 3.07 | 254.1 | 22.37 | 171 | kit_c3m: 25.40, 204.2, 26.70, 281 | 0.71, 1.24, 0.84, 0.61 |
-| lm_c3p_1 | 10 | 18.14 | 16 | A 6.08, B 6.00, P 3.08 | 235.3 | 23.79 | 179 | kit_c3p: 25.40, 198.6, 26.44, 258 | 0.71, 1.18, 0.90, 0.69 |
+| lm_c2_1 | 8 | 14.52 | 12 | A 4.53, B 5.03 | 204.7 | 20.06 | 166 | kit_c2: 23.59, 179.3, 26.19, 312 | 0.62, 1.14, 0.77, 0.53 |
+| lm_c2_2 | 9 | 16.33 | 14 | A 5.46, B 5.98 | 193.0 | 24.96 | 256 | kit_c2: 23.59, 179.3, 26.19, 312 | 0.69, 1.08, 0.95, 0.82 |
+| lm_c2m_1 | 7 | 12.70 | 8 | A 2.53, M 2.44 | 163.7 | 16.37 | 124 | kit_c2m: 12.70, 145.6, 16.35, 148 | 1.00, 1.12, 1.00, 0.84 |
+| lm_c2p_1 | 7 | 12.70 | 8 | A 2.56, P 2.50 | 162.9 | 19.34 | 132 | kit_c2p: 14.52, 146.4, 20.54, 185 | 0.87, 1.11, 0.94, 0.71 |
+| lm_c2r_1 | 11 | 19.96 | 18 | A 4.53, B 5.15, RESET_B 3.74 | 274.9 | 24.03 | 229 | kit_c2r: 25.40, 198.8, 27.92, 305 | 0.79, 1.38, 0.86, 0.75 |
+| lm_c2r_2 | 12 | 21.77 | 20 | A 4.56, B 5.16, RESET_B 3.80 | 294.8 | 27.74 | 279 | kit_c2r: 25.40, 198.8, 27.92, 305 | 0.86, 1.48, 0.99, 0.91 |
+| lm_c2s_1 | 9 | 16.33 | 14 | A 4.53, B 5.03, SET_B 2.81 | 228.4 | 21.41 | 188 | kit_c2s: 25.40, 208.8, 27.08, 339 | 0.64, 1.09, 0.79, 0.56 |
+| lm_c2s_2 | 12 | 21.77 | 18 | A 5.47, B 5.98, SET_B 5.27 | 217.4 | 28.66 | 297 | kit_c2s: 25.40, 208.8, 27.08, 339 | 0.86, 1.04, 1.06, 0.88 |
+| lm_c3_1 | 11 | 19.96 | 18 | A 4.92, B 4.88, C 5.34 | 272.0 | 22.83 | 232 | kit_c3: 32.66, 257.1, 31.96, 417 | 0.61, 1.06, 0.71, 0.56 |
+| lm_c3_2 | 13 | 23.59 | 22 | A 4.22, B 4.11, C 4.57 | 301.5 | 28.40 | 276 | kit_c3: 32.66, 257.1, 31.96, 417 | 0.72, 1.17, 0.89, 0.66 |
+| lm_c3m_1 | 10 | 18.14 | 16 | A 4.66, B 5.07, M 2.41 | 255.8 | 22.40 | 218 | kit_c3m: 25.40, 205.7, 26.75, 344 | 0.71, 1.24, 0.84, 0.63 |
+| lm_c3p_1 | 10 | 18.14 | 16 | A 4.67, B 4.97, P 2.35 | 235.2 | 23.70 | 221 | kit_c3p: 25.40, 200.4, 26.48, 296 | 0.71, 1.17, 0.89, 0.75 |
+
+Worst delay ratio against the kit-only twin: 1.48 (lm_c2r_2); lm_c2_1: 1.14
+
+Largest rise of a delay ratio from typ to slow or fast: 0.05 (lm_c2r_2 at slow)
 
 ## Every corner
 
 | cell | corner | area um2 | input cap fF | delay rise/fall ps | slew rise/fall ps | energy fJ | leakage pW |
 |---|---|---|---|---|---|---|---|
-| lm_c2_1 | typ | 14.52 | 5.88 | 201.8 / 205.9 | 76.2 / 71.1 | 20.02 | 141 |
-| lm_c2_2 | typ | 16.33 | 7.05 | 182.4 / 202.2 | 53.7 / 56.8 | 24.93 | 219 |
-| lm_c2m_1 | typ | 12.70 | 3.52 | 140.8 / 184.7 | 69.7 / 69.9 | 16.30 | 115 |
-| lm_c2p_1 | typ | 12.70 | 3.34 | 178.1 / 144.4 | 76.2 / 61.9 | 19.29 | 124 |
-| lm_c2r_1 | typ | 18.14 | 5.82 | 269.9 / 227.0 | 90.7 / 76.7 | 21.59 | 157 |
-| lm_c2r_2 | typ | 19.96 | 6.98 | 241.5 / 217.2 | 67.5 / 60.8 | 26.47 | 240 |
-| lm_c2s_1 | typ | 16.33 | 5.90 | 208.9 / 244.8 | 81.8 / 104.9 | 21.39 | 157 |
-| lm_c2s_2 | typ | 21.77 | 7.08 | 195.7 / 235.6 | 60.5 / 73.3 | 28.64 | 249 |
-| lm_c3_1 | typ | 19.96 | 6.21 | 219.9 / 324.6 | 71.4 / 80.7 | 22.89 | 179 |
-| lm_c3_2 | typ | 23.59 | 6.20 | 248.5 / 394.4 | 67.5 / 97.7 | 30.15 | 267 |
-| lm_c3m_1 | typ | 18.14 | 5.43 | 184.7 / 323.5 | 64.5 / 84.0 | 22.37 | 171 |
-| lm_c3p_1 | typ | 18.14 | 5.45 | 221.9 / 248.8 | 73.2 / 65.3 | 23.79 | 179 |
-| kit_c2 | typ | 23.59 | 6.30 | 177.9 / 178.8 | 93.9 / 114.8 | 26.15 | 279 |
-| kit_c2m | typ | 12.70 | 3.84 | 125.3 / 164.2 | 65.3 / 61.5 | 16.26 | 135 |
-| kit_c2p | typ | 14.52 | 4.36 | 161.5 / 130.5 | 68.9 / 55.2 | 20.60 | 158 |
-| kit_c2r | typ | 25.40 | 5.89 | 223.3 / 170.2 | 159.3 / 74.8 | 27.83 | 253 |
-| kit_c2s | typ | 25.40 | 6.30 | 182.5 / 230.3 | 96.4 / 170.5 | 26.96 | 293 |
-| kit_c3 | typ | 32.66 | 6.51 | 274.8 / 236.2 | 219.1 / 135.2 | 31.90 | 350 |
-| kit_c3m | typ | 25.40 | 5.83 | 176.7 / 231.7 | 88.6 / 119.6 | 26.70 | 281 |
-| kit_c3p | typ | 25.40 | 5.41 | 227.7 / 169.6 | 157.8 / 75.6 | 26.44 | 258 |
-| lm_c2_1 | slow | 14.52 | 5.62 | 305.9 / 309.4 | 117.7 / 113.5 | 16.17 | 668 |
-| lm_c2_2 | slow | 16.33 | 6.72 | 273.1 / 300.6 | 82.1 / 88.8 | 20.01 | 1051 |
-| lm_c2m_1 | slow | 12.70 | 3.38 | 205.7 / 276.8 | 106.4 / 111.1 | 13.09 | 565 |
-| lm_c2p_1 | slow | 12.70 | 3.20 | 268.4 / 210.9 | 116.8 / 98.7 | 15.61 | 636 |
-| lm_c2r_1 | slow | 18.14 | 5.56 | 420.9 / 343.7 | 141.7 / 122.6 | 17.45 | 728 |
-| lm_c2r_2 | slow | 19.96 | 6.65 | 371.8 / 325.1 | 105.5 / 95.4 | 21.27 | 1152 |
-| lm_c2s_1 | slow | 16.33 | 5.64 | 316.5 / 374.8 | 125.7 / 170.7 | 17.25 | 765 |
-| lm_c2s_2 | slow | 21.77 | 6.75 | 293.8 / 356.3 | 92.4 / 117.2 | 22.98 | 1200 |
-| lm_c3_1 | slow | 19.96 | 5.93 | 335.8 / 496.0 | 110.5 / 127.4 | 18.28 | 781 |
-| lm_c3_2 | slow | 23.59 | 5.93 | 381.8 / 602.0 | 106.6 / 154.7 | 23.74 | 1190 |
-| lm_c3m_1 | slow | 18.14 | 5.19 | 276.4 / 495.0 | 98.9 / 132.8 | 17.87 | 779 |
-| lm_c3p_1 | slow | 18.14 | 5.20 | 339.2 / 374.6 | 113.5 / 102.9 | 19.11 | 771 |
-| kit_c2 | slow | 23.59 | 6.00 | 265.9 / 268.1 | 140.8 / 184.2 | 20.90 | 1328 |
-| kit_c2m | slow | 12.70 | 3.67 | 181.8 / 243.6 | 99.0 / 97.1 | 13.01 | 661 |
-| kit_c2p | slow | 14.52 | 4.14 | 241.4 / 187.3 | 105.9 / 88.1 | 16.59 | 806 |
-| kit_c2r | slow | 25.40 | 5.60 | 336.2 / 253.4 | 243.5 / 117.8 | 22.14 | 1254 |
-| kit_c2s | slow | 25.40 | 6.00 | 273.2 / 352.8 | 145.9 / 275.1 | 21.53 | 1387 |
-| kit_c3 | slow | 32.66 | 6.19 | 407.8 / 356.2 | 333.8 / 217.7 | 25.37 | 1718 |
-| kit_c3m | slow | 25.40 | 5.53 | 264.4 / 348.1 | 134.5 / 191.8 | 21.26 | 1429 |
-| kit_c3p | slow | 25.40 | 5.15 | 341.6 / 252.3 | 241.0 / 118.5 | 21.14 | 1172 |
-| lm_c2_1 | fast | 14.52 | 6.18 | 143.0 / 140.1 | 51.8 / 48.5 | 24.50 | 278 |
-| lm_c2_2 | fast | 16.33 | 7.43 | 131.5 / 137.7 | 38.0 / 38.3 | 30.76 | 433 |
-| lm_c2m_1 | fast | 12.70 | 3.68 | 99.8 / 126.0 | 46.8 / 48.0 | 20.06 | 219 |
-| lm_c2p_1 | fast | 12.70 | 3.48 | 125.4 / 101.8 | 52.0 / 43.5 | 23.60 | 230 |
-| lm_c2r_1 | fast | 18.14 | 6.12 | 189.4 / 153.2 | 62.2 / 52.4 | 26.40 | 310 |
-| lm_c2r_2 | fast | 19.96 | 7.36 | 172.3 / 147.0 | 47.2 / 41.1 | 32.64 | 474 |
-| lm_c2s_1 | fast | 16.33 | 6.20 | 147.8 / 166.7 | 55.5 / 73.7 | 26.23 | 301 |
-| lm_c2s_2 | fast | 21.77 | 7.46 | 140.6 / 159.9 | 42.6 / 51.5 | 35.31 | 482 |
-| lm_c3_1 | fast | 19.96 | 6.52 | 156.3 / 213.2 | 49.7 / 53.2 | 28.39 | 376 |
-| lm_c3_2 | fast | 23.59 | 6.52 | 177.8 / 258.1 | 47.3 / 62.8 | 39.03 | 552 |
-| lm_c3m_1 | fast | 18.14 | 5.71 | 132.4 / 212.3 | 44.5 / 55.3 | 27.91 | 355 |
-| lm_c3p_1 | fast | 18.14 | 5.73 | 157.5 / 167.1 | 50.8 / 43.7 | 29.26 | 368 |
-| kit_c2 | fast | 23.59 | 6.63 | 125.5 / 126.8 | 64.0 / 82.3 | 32.33 | 600 |
-| kit_c2m | fast | 12.70 | 4.03 | 88.9 / 112.9 | 43.6 / 43.2 | 20.21 | 265 |
-| kit_c2p | fast | 14.52 | 4.59 | 114.3 / 93.4 | 46.5 / 39.4 | 25.19 | 334 |
-| kit_c2r | fast | 25.40 | 6.22 | 152.0 / 117.5 | 104.3 / 53.0 | 34.64 | 554 |
-| kit_c2s | fast | 25.40 | 6.62 | 128.7 / 163.4 | 65.2 / 123.2 | 33.42 | 649 |
-| kit_c3 | fast | 32.66 | 6.87 | 189.6 / 165.7 | 144.0 / 97.3 | 39.88 | 814 |
-| kit_c3m | fast | 25.40 | 6.16 | 124.7 / 162.3 | 59.7 / 85.4 | 33.15 | 635 |
-| kit_c3p | fast | 25.40 | 5.69 | 155.9 / 117.1 | 103.3 / 54.0 | 32.65 | 545 |
+| lm_c2_1 | typ | 14.52 | 4.78 | 202.4 / 206.9 | 76.1 / 70.9 | 20.06 | 166 |
+| lm_c2_2 | typ | 16.33 | 5.72 | 183.0 / 203.1 | 53.1 / 56.4 | 24.96 | 256 |
+| lm_c2m_1 | typ | 12.70 | 2.50 | 140.5 / 186.9 | 69.6 / 69.6 | 16.37 | 124 |
+| lm_c2p_1 | typ | 12.70 | 2.54 | 179.7 / 146.2 | 76.1 / 61.8 | 19.34 | 132 |
+| lm_c2r_1 | typ | 19.96 | 4.84 | 287.8 / 262.1 | 85.9 / 65.8 | 24.03 | 229 |
+| lm_c2r_2 | typ | 21.77 | 4.86 | 305.8 / 283.8 | 84.8 / 69.8 | 27.74 | 279 |
+| lm_c2s_1 | typ | 16.33 | 4.78 | 209.6 / 247.3 | 81.8 / 104.9 | 21.41 | 188 |
+| lm_c2s_2 | typ | 21.77 | 5.73 | 196.3 / 238.6 | 60.1 / 72.9 | 28.66 | 297 |
+| lm_c3_1 | typ | 19.96 | 5.05 | 220.4 / 323.6 | 71.2 / 80.4 | 22.83 | 232 |
+| lm_c3_2 | typ | 23.59 | 4.30 | 235.1 / 368.0 | 65.1 / 94.9 | 28.40 | 276 |
+| lm_c3m_1 | typ | 18.14 | 4.37 | 185.4 / 326.1 | 64.2 / 83.8 | 22.40 | 218 |
+| lm_c3p_1 | typ | 18.14 | 4.32 | 223.6 / 246.9 | 73.1 / 65.1 | 23.70 | 221 |
+| kit_c2 | typ | 23.59 | 4.60 | 179.2 / 179.5 | 94.1 / 115.2 | 26.19 | 312 |
+| kit_c2m | typ | 12.70 | 2.54 | 125.0 / 166.2 | 64.9 / 61.1 | 16.35 | 148 |
+| kit_c2p | typ | 14.52 | 3.16 | 162.6 / 130.3 | 68.9 / 55.3 | 20.54 | 185 |
+| kit_c2r | typ | 25.40 | 4.43 | 225.2 / 172.3 | 159.8 / 74.4 | 27.92 | 305 |
+| kit_c2s | typ | 25.40 | 4.60 | 183.9 / 233.6 | 96.5 / 171.0 | 27.08 | 339 |
+| kit_c3 | typ | 32.66 | 5.05 | 276.2 / 238.1 | 219.0 / 135.3 | 31.96 | 417 |
+| kit_c3m | typ | 25.40 | 4.50 | 178.0 / 233.3 | 88.7 / 119.8 | 26.75 | 344 |
+| kit_c3p | typ | 25.40 | 3.97 | 229.4 / 171.5 | 158.3 / 75.1 | 26.48 | 296 |
+| lm_c2_1 | slow | 14.52 | 4.55 | 307.3 / 310.9 | 118.4 / 113.6 | 16.20 | 673 |
+| lm_c2_2 | slow | 16.33 | 5.41 | 274.2 / 302.0 | 82.1 / 88.8 | 20.03 | 1058 |
+| lm_c2m_1 | slow | 12.70 | 2.42 | 205.7 / 280.1 | 106.8 / 111.4 | 13.15 | 567 |
+| lm_c2p_1 | slow | 12.70 | 2.45 | 271.2 / 213.8 | 117.1 / 99.1 | 15.63 | 638 |
+| lm_c2r_1 | slow | 19.96 | 4.63 | 453.6 / 394.2 | 136.1 / 103.7 | 19.23 | 890 |
+| lm_c2r_2 | slow | 21.77 | 4.65 | 483.3 / 427.0 | 136.0 / 109.3 | 22.07 | 1132 |
+| lm_c2s_1 | slow | 16.33 | 4.55 | 317.9 / 378.9 | 126.1 / 171.8 | 17.26 | 770 |
+| lm_c2s_2 | slow | 21.77 | 5.43 | 294.9 / 361.4 | 92.5 / 117.3 | 23.01 | 1209 |
+| lm_c3_1 | slow | 19.96 | 4.83 | 336.8 / 496.1 | 110.9 / 127.0 | 18.27 | 786 |
+| lm_c3_2 | slow | 23.59 | 4.14 | 359.8 / 561.6 | 102.9 / 150.1 | 22.30 | 1098 |
+| lm_c3m_1 | slow | 18.14 | 4.17 | 277.7 / 499.0 | 99.0 / 132.7 | 17.89 | 783 |
+| lm_c3p_1 | slow | 18.14 | 4.14 | 342.2 / 373.4 | 113.8 / 102.8 | 19.06 | 779 |
+| kit_c2 | slow | 23.59 | 4.37 | 268.4 / 269.4 | 141.2 / 184.7 | 20.93 | 1336 |
+| kit_c2m | slow | 12.70 | 2.42 | 181.5 / 246.7 | 99.3 / 97.2 | 13.06 | 664 |
+| kit_c2p | slow | 14.52 | 3.01 | 243.6 / 187.2 | 106.1 / 88.2 | 16.57 | 812 |
+| kit_c2r | slow | 25.40 | 4.21 | 339.2 / 256.5 | 245.4 / 117.8 | 22.22 | 1264 |
+| kit_c2s | slow | 25.40 | 4.37 | 275.7 / 358.7 | 146.4 / 276.9 | 21.62 | 1396 |
+| kit_c3 | slow | 32.66 | 4.77 | 410.0 / 359.5 | 333.1 / 218.8 | 25.40 | 1731 |
+| kit_c3m | slow | 25.40 | 4.26 | 266.8 / 350.8 | 135.1 / 192.5 | 21.29 | 1441 |
+| kit_c3p | slow | 25.40 | 3.77 | 344.3 / 255.2 | 242.7 / 118.7 | 21.18 | 1179 |
+| lm_c2_1 | fast | 14.52 | 5.06 | 143.0 / 140.5 | 51.1 / 48.1 | 24.48 | 406 |
+| lm_c2_2 | fast | 16.33 | 6.09 | 131.6 / 138.2 | 37.2 / 38.0 | 30.79 | 624 |
+| lm_c2m_1 | fast | 12.70 | 2.61 | 99.4 / 127.2 | 46.3 / 47.6 | 20.14 | 273 |
+| lm_c2p_1 | fast | 12.70 | 2.65 | 126.1 / 102.6 | 51.3 / 42.8 | 23.61 | 282 |
+| lm_c2r_1 | fast | 19.96 | 5.10 | 200.0 / 175.9 | 58.8 / 44.0 | 29.83 | 564 |
+| lm_c2r_2 | fast | 21.77 | 5.13 | 213.3 / 189.7 | 57.9 / 46.1 | 35.07 | 669 |
+| lm_c2s_1 | fast | 16.33 | 5.07 | 147.9 / 168.0 | 54.9 / 73.4 | 26.18 | 464 |
+| lm_c2s_2 | fast | 21.77 | 6.10 | 140.7 / 161.4 | 41.9 / 50.9 | 35.24 | 741 |
+| lm_c3_1 | fast | 19.96 | 5.30 | 155.9 / 211.7 | 48.9 / 52.7 | 28.31 | 645 |
+| lm_c3_2 | fast | 23.59 | 4.49 | 167.7 / 240.3 | 45.3 / 61.4 | 36.86 | 665 |
+| lm_c3m_1 | fast | 18.14 | 4.63 | 132.4 / 213.7 | 43.8 / 54.8 | 27.87 | 589 |
+| lm_c3p_1 | fast | 18.14 | 4.54 | 158.5 / 165.3 | 50.2 / 43.1 | 29.11 | 591 |
+| kit_c2 | fast | 23.59 | 4.90 | 126.2 / 127.2 | 63.5 / 82.4 | 32.45 | 785 |
+| kit_c2m | fast | 12.70 | 2.67 | 88.7 / 113.9 | 43.1 / 42.3 | 20.28 | 342 |
+| kit_c2p | fast | 14.52 | 3.35 | 115.0 / 93.2 | 46.0 / 39.0 | 25.21 | 475 |
+| kit_c2r | fast | 25.40 | 4.71 | 152.9 / 118.5 | 104.5 / 52.6 | 34.74 | 815 |
+| kit_c2s | fast | 25.40 | 4.89 | 129.3 / 165.3 | 64.8 / 123.8 | 33.60 | 893 |
+| kit_c3 | fast | 32.66 | 5.41 | 190.3 / 166.8 | 144.2 / 97.3 | 39.94 | 1159 |
+| kit_c3m | fast | 25.40 | 4.80 | 125.4 / 163.2 | 59.3 / 85.4 | 33.23 | 952 |
+| kit_c3p | fast | 25.40 | 4.22 | 156.8 / 118.0 | 103.4 / 53.6 | 32.73 | 756 |
+| lm_c2_1 | typ_1p50V | 14.52 | 4.95 | 138.6 / 143.2 | 55.1 / 50.5 | 31.39 | 513 |
+| lm_c2_2 | typ_1p50V | 16.33 | 5.95 | 125.0 / 139.9 | 38.5 / 39.9 | 39.61 | 789 |
+| lm_c2m_1 | typ_1p50V | 12.70 | 2.56 | 98.2 / 129.3 | 51.1 / 50.3 | 25.87 | 358 |
+| lm_c2p_1 | typ_1p50V | 12.70 | 2.59 | 122.4 / 103.6 | 55.7 / 45.1 | 30.40 | 379 |
+| lm_c2r_1 | typ_1p50V | 19.96 | 5.00 | 188.8 / 179.4 | 59.7 / 46.5 | 38.63 | 725 |
+| lm_c2r_2 | typ_1p50V | 21.77 | 5.02 | 200.3 / 193.2 | 56.7 / 48.7 | 46.06 | 874 |
+| lm_c2s_1 | typ_1p50V | 16.33 | 4.95 | 143.9 / 167.3 | 59.7 / 72.4 | 33.53 | 585 |
+| lm_c2s_2 | typ_1p50V | 21.77 | 5.96 | 134.4 / 161.5 | 44.1 / 51.1 | 45.15 | 925 |
+| lm_c3_1 | typ_1p50V | 19.96 | 5.20 | 147.2 / 215.6 | 50.8 / 55.0 | 36.72 | 796 |
+| lm_c3_2 | typ_1p50V | 23.59 | 4.42 | 156.4 / 244.8 | 44.5 / 64.4 | 49.62 | 873 |
+| lm_c3m_1 | typ_1p50V | 18.14 | 4.52 | 126.6 / 217.5 | 46.3 / 57.4 | 36.20 | 733 |
+| lm_c3p_1 | typ_1p50V | 18.14 | 4.45 | 149.3 / 167.7 | 52.1 / 45.3 | 37.57 | 740 |
+| kit_c2 | typ_1p50V | 23.59 | 4.77 | 125.9 / 124.0 | 71.8 / 79.7 | 41.54 | 997 |
+| kit_c2m | typ_1p50V | 12.70 | 2.60 | 87.0 / 115.4 | 48.0 / 44.6 | 26.02 | 441 |
+| kit_c2p | typ_1p50V | 14.52 | 3.26 | 113.5 / 93.3 | 50.5 / 40.6 | 32.39 | 595 |
+| kit_c2r | typ_1p50V | 25.40 | 4.59 | 155.0 / 120.5 | 115.8 / 55.1 | 44.32 | 988 |
+| kit_c2s | typ_1p50V | 25.40 | 4.77 | 129.3 / 157.4 | 72.5 / 116.7 | 43.06 | 1123 |
+| kit_c3 | typ_1p50V | 32.66 | 5.27 | 192.3 / 167.8 | 150.8 / 97.6 | 51.47 | 1413 |
+| kit_c3m | typ_1p50V | 25.40 | 4.68 | 124.7 / 160.5 | 66.1 / 83.0 | 42.44 | 1169 |
+| kit_c3p | typ_1p50V | 25.40 | 4.11 | 157.4 / 120.0 | 114.4 / 56.1 | 41.81 | 927 |
+| lm_c2_1 | slow_1p35V | 14.52 | 4.70 | 201.9 / 207.8 | 80.7 / 77.0 | 25.24 | 1076 |
+| lm_c2_2 | slow_1p35V | 16.33 | 5.63 | 180.4 / 200.5 | 55.8 / 59.7 | 31.49 | 1693 |
+| lm_c2m_1 | slow_1p35V | 12.70 | 2.46 | 140.4 / 187.6 | 74.2 / 76.4 | 20.61 | 895 |
+| lm_c2p_1 | slow_1p35V | 12.70 | 2.49 | 178.3 / 147.6 | 81.1 / 68.3 | 24.41 | 1010 |
+| lm_c2r_1 | slow_1p35V | 19.96 | 4.77 | 283.1 / 259.1 | 88.8 / 69.9 | 30.62 | 1435 |
+| lm_c2r_2 | slow_1p35V | 21.77 | 4.79 | 300.3 / 278.6 | 85.9 / 72.8 | 35.93 | 1819 |
+| lm_c2s_1 | slow_1p35V | 16.33 | 4.71 | 209.6 / 246.5 | 87.0 / 111.0 | 26.93 | 1235 |
+| lm_c2s_2 | slow_1p35V | 21.77 | 5.63 | 194.4 / 235.0 | 63.8 / 77.2 | 36.06 | 1941 |
+| lm_c3_1 | slow_1p35V | 19.96 | 4.98 | 215.5 / 318.0 | 74.2 / 83.1 | 29.10 | 1281 |
+| lm_c3_2 | slow_1p35V | 23.59 | 4.25 | 228.2 / 358.5 | 66.2 / 95.8 | 37.82 | 1756 |
+| lm_c3m_1 | slow_1p35V | 18.14 | 4.30 | 182.8 / 318.7 | 67.4 / 86.6 | 28.53 | 1264 |
+| lm_c3p_1 | slow_1p35V | 18.14 | 4.26 | 218.5 / 244.1 | 76.1 / 68.4 | 30.05 | 1263 |
+| kit_c2 | slow_1p35V | 23.59 | 4.51 | 182.9 / 180.0 | 102.5 / 121.2 | 32.94 | 2129 |
+| kit_c2m | slow_1p35V | 12.70 | 2.49 | 124.2 / 166.3 | 69.4 / 67.2 | 20.58 | 1050 |
+| kit_c2p | slow_1p35V | 14.52 | 3.10 | 165.1 / 131.3 | 73.8 / 61.3 | 25.92 | 1279 |
+| kit_c2r | slow_1p35V | 25.40 | 4.35 | 226.7 / 174.5 | 168.2 / 83.0 | 35.07 | 2002 |
+| kit_c2s | slow_1p35V | 25.40 | 4.51 | 188.0 / 232.0 | 104.5 / 176.7 | 34.14 | 2237 |
+| kit_c3 | slow_1p35V | 32.66 | 4.96 | 276.4 / 244.2 | 221.4 / 149.3 | 40.60 | 2741 |
+| kit_c3m | slow_1p35V | 25.40 | 4.42 | 181.3 / 232.6 | 95.2 / 125.8 | 33.62 | 2285 |
+| kit_c3p | slow_1p35V | 25.40 | 3.89 | 228.7 / 173.7 | 166.5 / 84.2 | 33.23 | 1880 |
+| lm_c2_1 | fast_1p65V | 14.52 | 5.23 | 101.7 / 100.6 | 38.8 / 36.3 | 38.94 | 1670 |
+| lm_c2_2 | fast_1p65V | 16.33 | 6.33 | 93.3 / 98.8 | 28.2 / 28.5 | 50.19 | 2590 |
+| lm_c2m_1 | fast_1p65V | 12.70 | 2.66 | 70.9 / 90.6 | 35.8 / 36.3 | 32.45 | 1102 |
+| lm_c2p_1 | fast_1p65V | 12.70 | 2.68 | 89.2 / 74.4 | 39.4 / 33.1 | 37.90 | 1143 |
+| lm_c2r_1 | fast_1p65V | 19.96 | 5.26 | 138.0 / 125.4 | 42.7 / 33.0 | 49.00 | 2408 |
+| lm_c2r_2 | fast_1p65V | 21.77 | 5.28 | 147.8 / 134.9 | 40.9 / 34.2 | 60.14 | 2877 |
+| lm_c2s_1 | fast_1p65V | 16.33 | 5.23 | 105.3 / 118.3 | 42.1 / 54.2 | 41.49 | 1912 |
+| lm_c2s_2 | fast_1p65V | 21.77 | 6.33 | 99.9 / 113.7 | 32.3 / 38.1 | 56.54 | 3058 |
+| lm_c3_1 | fast_1p65V | 19.96 | 5.45 | 108.7 / 148.1 | 36.5 / 38.1 | 46.68 | 2860 |
+| lm_c3_2 | fast_1p65V | 23.59 | 4.60 | 117.4 / 167.9 | 32.6 / 44.2 | 66.84 | 2903 |
+| lm_c3m_1 | fast_1p65V | 18.14 | 4.78 | 93.5 / 149.4 | 33.3 / 39.7 | 46.15 | 2603 |
+| lm_c3p_1 | fast_1p65V | 18.14 | 4.67 | 110.5 / 117.7 | 37.6 / 32.0 | 47.24 | 2607 |
+| kit_c2 | fast_1p65V | 23.59 | 5.06 | 91.5 / 91.1 | 50.1 / 61.2 | 52.41 | 3333 |
+| kit_c2m | fast_1p65V | 12.70 | 2.74 | 63.0 / 81.4 | 33.2 / 32.5 | 33.08 | 1410 |
+| kit_c2p | fast_1p65V | 14.52 | 3.45 | 82.8 / 68.4 | 35.5 / 30.2 | 40.65 | 2001 |
+| kit_c2r | fast_1p65V | 25.40 | 4.89 | 108.2 / 85.3 | 79.0 / 41.0 | 55.83 | 3392 |
+| kit_c2s | fast_1p65V | 25.40 | 5.06 | 93.8 / 116.6 | 50.4 / 90.7 | 54.29 | 3872 |
+| kit_c3 | fast_1p65V | 32.66 | 5.63 | 137.5 / 122.5 | 104.3 / 74.4 | 65.51 | 4979 |
+| kit_c3m | fast_1p65V | 25.40 | 4.98 | 90.7 / 117.0 | 46.0 / 63.2 | 53.39 | 4107 |
+| kit_c3p | fast_1p65V | 25.40 | 4.35 | 111.4 / 85.1 | 78.1 / 42.2 | 52.61 | 3130 |
 
 Ratio ours / its kit-only twin at typical:
 
 | cell | twin | area | input cap | delay rise | delay fall | energy | leakage |
 |---|---|---|---|---|---|---|---|
-| lm_c2_1 | kit_c2 | 0.62 | 0.93 | 1.13 | 1.15 | 0.77 | 0.51 |
-| lm_c2_2 | kit_c2 | 0.69 | 1.12 | 1.03 | 1.13 | 0.95 | 0.79 |
-| lm_c2m_1 | kit_c2m | 1.00 | 0.92 | 1.12 | 1.13 | 1.00 | 0.85 |
-| lm_c2p_1 | kit_c2p | 0.87 | 0.77 | 1.10 | 1.11 | 0.94 | 0.79 |
-| lm_c2r_1 | kit_c2r | 0.71 | 0.99 | 1.21 | 1.33 | 0.78 | 0.62 |
-| lm_c2r_2 | kit_c2r | 0.79 | 1.19 | 1.08 | 1.28 | 0.95 | 0.95 |
-| lm_c2s_1 | kit_c2s | 0.64 | 0.94 | 1.14 | 1.06 | 0.79 | 0.54 |
-| lm_c2s_2 | kit_c2s | 0.86 | 1.12 | 1.07 | 1.02 | 1.06 | 0.85 |
-| lm_c3_1 | kit_c3 | 0.61 | 0.95 | 0.80 | 1.37 | 0.72 | 0.51 |
-| lm_c3_2 | kit_c3 | 0.72 | 0.95 | 0.90 | 1.67 | 0.95 | 0.76 |
-| lm_c3m_1 | kit_c3m | 0.71 | 0.93 | 1.05 | 1.40 | 0.84 | 0.61 |
-| lm_c3p_1 | kit_c3p | 0.71 | 1.01 | 0.97 | 1.47 | 0.90 | 0.69 |
+| lm_c2_1 | kit_c2 | 0.62 | 1.04 | 1.13 | 1.15 | 0.77 | 0.53 |
+| lm_c2_2 | kit_c2 | 0.69 | 1.24 | 1.02 | 1.13 | 0.95 | 0.82 |
+| lm_c2m_1 | kit_c2m | 1.00 | 0.99 | 1.12 | 1.12 | 1.00 | 0.84 |
+| lm_c2p_1 | kit_c2p | 0.87 | 0.80 | 1.10 | 1.12 | 0.94 | 0.71 |
+| lm_c2r_1 | kit_c2r | 0.79 | 1.09 | 1.28 | 1.52 | 0.86 | 0.75 |
+| lm_c2r_2 | kit_c2r | 0.86 | 1.10 | 1.36 | 1.65 | 0.99 | 0.91 |
+| lm_c2s_1 | kit_c2s | 0.64 | 1.04 | 1.14 | 1.06 | 0.79 | 0.56 |
+| lm_c2s_2 | kit_c2s | 0.86 | 1.25 | 1.07 | 1.02 | 1.06 | 0.88 |
+| lm_c3_1 | kit_c3 | 0.61 | 1.00 | 0.80 | 1.36 | 0.71 | 0.56 |
+| lm_c3_2 | kit_c3 | 0.72 | 0.85 | 0.85 | 1.55 | 0.89 | 0.66 |
+| lm_c3m_1 | kit_c3m | 0.71 | 0.97 | 1.04 | 1.40 | 0.84 | 0.63 |
+| lm_c3p_1 | kit_c3p | 0.71 | 1.09 | 0.97 | 1.44 | 0.89 | 0.75 |
 
 ## Drive
 
-Output resistance from the committed typical Liberty: the slope of delay against load between the two largest loads of the table at 96.6 ps input slew, per output edge (data arcs), with the kit's inverters from the kit's own Liberty beside them.
+A suffix _k means the strength of the kit's sg13g2_inv_k: the cell's Liberty carries that inverter's load axis and max_capacitance. Output resistance from the committed typical Liberty: the slope of delay against load between the two largest loads of the cell's table at 96.6 ps input slew, per output edge (data arcs), against the kit's inverter of the same suffix from the kit's own Liberty.
 
-| cell | rise kOhm | fall kOhm |
-|---|---|---|
-| lm_c2_1 | 2.96 | 2.48 |
-| lm_c2_2 | 1.49 | 1.25 |
-| lm_c2m_1 | 2.96 | 2.48 |
-| lm_c2p_1 | 2.96 | 2.48 |
-| lm_c2r_1 | 2.97 | 2.48 |
-| lm_c2r_2 | 1.49 | 1.26 |
-| lm_c2s_1 | 2.96 | 4.62 |
-| lm_c2s_2 | 1.49 | 2.31 |
-| lm_c3_1 | 2.20 | 1.29 |
-| lm_c3_2 | 1.12 | 0.77 |
-| lm_c3m_1 | 2.19 | 1.29 |
-| lm_c3p_1 | 2.20 | 1.26 |
-| sg13g2_inv_1 | 2.76 | 2.21 |
-| sg13g2_inv_2 | 1.38 | 1.10 |
+| cell | rise kOhm | fall kOhm | kit inverter: rise, fall kOhm | ratio rise, fall |
+|---|---|---|---|---|
+| lm_c2_1 | 2.98 | 2.49 | sg13g2_inv_1: 2.76, 2.21 | 1.08, 1.13 |
+| lm_c2_2 | 1.49 | 1.25 | sg13g2_inv_2: 1.38, 1.10 | 1.08, 1.13 |
+| lm_c2m_1 | 2.96 | 2.49 | sg13g2_inv_1: 2.76, 2.21 | 1.07, 1.13 |
+| lm_c2p_1 | 2.97 | 2.49 | sg13g2_inv_1: 2.76, 2.21 | 1.07, 1.13 |
+| lm_c2r_1 | 2.20 | 1.27 | sg13g2_inv_1: 2.76, 2.21 | 0.80, 0.57 |
+| lm_c2r_2 | 1.47 | 0.84 | sg13g2_inv_2: 1.38, 1.10 | 1.06, 0.76 |
+| lm_c2s_1 | 2.98 | 4.62 | sg13g2_inv_1: 2.76, 2.21 | 1.08, 2.09 |
+| lm_c2s_2 | 1.49 | 2.31 | sg13g2_inv_2: 1.38, 1.10 | 1.08, 2.09 |
+| lm_c3_1 | 2.21 | 1.29 | sg13g2_inv_1: 2.76, 2.21 | 0.80, 0.59 |
+| lm_c3_2 | 1.10 | 0.67 | sg13g2_inv_2: 1.38, 1.10 | 0.80, 0.61 |
+| lm_c3m_1 | 2.20 | 1.30 | sg13g2_inv_1: 2.76, 2.21 | 0.80, 0.59 |
+| lm_c3p_1 | 2.20 | 1.26 | sg13g2_inv_1: 2.76, 2.21 | 0.80, 0.57 |
+
+Worst output resistance against the kit inverter of the same suffix: 2.09 (lm_c2s_1, fall)
 
 ## Bench calibration on the kit's sg13g2_inv_1
 
@@ -149,10 +213,126 @@ The kit's inverter, extracted and characterised by the same bench, against the k
 | corner | table | worst error | at (slew ns, load pF) |
 |---|---|---|---|
 | slow | cell_fall | -4.2% | (2.5074, 0.0648) |
-| slow | cell_rise | -6.5% | (2.5074, 0.108) |
-| slow | fall_transition | -4.6% | (2.5074, 0.039) |
-| slow | rise_transition | -6.6% | (2.5074, 0.039) |
-| typ | cell_fall | -5.2% | (2.5074, 0.0648) |
-| typ | cell_rise | -7.7% | (2.5074, 0.0648) |
-| typ | fall_transition | -6.2% | (2.5074, 0.039) |
-| typ | rise_transition | -9.1% | (2.5074, 0.039) |
+| slow | cell_rise | -6.3% | (2.5074, 0.108) |
+| slow | fall_transition | -4.8% | (2.5074, 0.039) |
+| slow | rise_transition | -7.3% | (2.5074, 0.039) |
+| typ | cell_fall | -5.0% | (2.5074, 0.0648) |
+| typ | cell_rise | -7.5% | (2.5074, 0.0648) |
+| typ | fall_transition | -6.9% | (2.5074, 0.039) |
+| typ | rise_transition | -9.3% | (2.5074, 0.039) |
+
+## Bench calibration: capacitance, energy, leakage
+
+The kit's sg13g2_inv_1, sg13g2_nand2_1 and the latch sg13g2_dlhq_1 through the same bench, on the kit's schematic netlist and on Magic's extraction of its GDS, against the kit's Liberty. Capacitance: delay-matched, as the kit's inverters of drives 1, 2, 4, 8 see the pin. Energy per cycle: a rise and a fall of the output caused by the pin, less C*V^2 of the load (the kit's figure adds the pin's own internal power that applies in every state); its mean |error| over the 7x7 grid and the worst point up to 0.108 pF. Leakage: the mean over the stable states. `make test` holds the rows marked with a limit to it (`calibrate.LIMITS`): the kit's capacitances include the pins' wiring (they match the extraction), its energies leave out the output's (they match the schematic netlist and sit below the extraction by about its wiring's C*V^2).
+
+| netlist | corner | cell | quantity | pin | ours | kit | error | limit |
+|---|---|---|---|---|---|---|---|---|
+| extracted | slow | sg13g2_dlhq_1 | energy_mean_error | D |  |  | +25.9% | - |
+| extracted | slow | sg13g2_dlhq_1 | energy_worst | D | 37.975 fJ | 29.772 fJ | +27.6% at (0.0186, 0.108) | - |
+| extracted | slow | sg13g2_dlhq_1 | energy_worst_all | D | 37.231 fJ | 28.828 fJ | +29.1% at (0.0966, 0.3) | - |
+| extracted | slow | sg13g2_dlhq_1 | fall_capacitance | D | 2.189 fF | 2.100 fF | +4.2% | 10% |
+| extracted | slow | sg13g2_dlhq_1 | leakage | - | 1667.210 pW | 1700.590 pW | -2.0% | 15% |
+| extracted | slow | sg13g2_dlhq_1 | rise_capacitance | D | 2.216 fF | 2.167 fF | +2.2% | 10% |
+| extracted | slow | sg13g2_dlhq_1 | rise_capacitance | GATE | 2.456 fF | 2.417 fF | +1.6% | 10% |
+| extracted | slow | sg13g2_inv_1 | energy_mean_error | A |  |  | +15.1% | - |
+| extracted | slow | sg13g2_inv_1 | energy_worst | A | 3.686 fJ | 2.944 fJ | +25.2% at (0.0186, 0.108) | - |
+| extracted | slow | sg13g2_inv_1 | energy_worst_all | A | 3.250 fJ | 2.462 fJ | +32.0% at (0.0186, 0.3) | - |
+| extracted | slow | sg13g2_inv_1 | fall_capacitance | A | 2.760 fF | 2.646 fF | +4.3% | 10% |
+| extracted | slow | sg13g2_inv_1 | leakage | - | 304.164 pW | 306.521 pW | -0.8% | 15% |
+| extracted | slow | sg13g2_inv_1 | rise_capacitance | A | 2.849 fF | 2.759 fF | +3.2% | 10% |
+| extracted | slow | sg13g2_nand2_1 | energy_mean_error | A |  |  | +26.9% | - |
+| extracted | slow | sg13g2_nand2_1 | energy_mean_error | B |  |  | +16.0% | - |
+| extracted | slow | sg13g2_nand2_1 | energy_worst | A | 4.905 fJ | 3.660 fJ | +34.0% at (0.0186, 0.108) | - |
+| extracted | slow | sg13g2_nand2_1 | energy_worst | B | 5.847 fJ | 4.852 fJ | +20.5% at (0.0186, 0.108) | - |
+| extracted | slow | sg13g2_nand2_1 | energy_worst_all | A | 4.472 fJ | 2.804 fJ | +59.5% at (0.0186, 0.3) | - |
+| extracted | slow | sg13g2_nand2_1 | energy_worst_all | B | 5.473 fJ | 4.014 fJ | +36.3% at (0.0186, 0.3) | - |
+| extracted | slow | sg13g2_nand2_1 | fall_capacitance | A | 2.747 fF | 2.670 fF | +2.9% | 10% |
+| extracted | slow | sg13g2_nand2_1 | fall_capacitance | B | 2.832 fF | 2.693 fF | +5.2% | 10% |
+| extracted | slow | sg13g2_nand2_1 | leakage | - | 313.056 pW | 316.193 pW | -1.0% | 15% |
+| extracted | slow | sg13g2_nand2_1 | rise_capacitance | A | 2.869 fF | 2.775 fF | +3.4% | 10% |
+| extracted | slow | sg13g2_nand2_1 | rise_capacitance | B | 2.904 fF | 2.882 fF | +0.8% | 10% |
+| extracted | typ | sg13g2_dlhq_1 | energy_mean_error | D |  |  | +22.9% | - |
+| extracted | typ | sg13g2_dlhq_1 | energy_worst | D | 47.500 fJ | 37.825 fJ | +25.6% at (0.0186, 0.108) | - |
+| extracted | typ | sg13g2_dlhq_1 | energy_worst_all | D | 47.016 fJ | 37.182 fJ | +26.5% at (0.0186, 0.3) | - |
+| extracted | typ | sg13g2_dlhq_1 | fall_capacitance | D | 2.286 fF | 2.253 fF | +1.5% | 10% |
+| extracted | typ | sg13g2_dlhq_1 | leakage | - | 349.133 pW | 368.537 pW | -5.3% | 15% |
+| extracted | typ | sg13g2_dlhq_1 | rise_capacitance | D | 2.327 fF | 2.312 fF | +0.7% | 10% |
+| extracted | typ | sg13g2_dlhq_1 | rise_capacitance | GATE | 2.553 fF | 2.581 fF | -1.1% | 10% |
+| extracted | typ | sg13g2_inv_1 | energy_mean_error | A |  |  | +12.0% | - |
+| extracted | typ | sg13g2_inv_1 | energy_worst | A | 3.760 fJ | 3.068 fJ | +22.5% at (0.0186, 0.001) | - |
+| extracted | typ | sg13g2_inv_1 | energy_worst_all | A | 3.842 fJ | 2.967 fJ | +29.5% at (0.0186, 0.3) | - |
+| extracted | typ | sg13g2_inv_1 | fall_capacitance | A | 2.911 fF | 2.816 fF | +3.4% | 10% |
+| extracted | typ | sg13g2_inv_1 | leakage | - | 60.094 pW | 63.003 pW | -4.6% | 15% |
+| extracted | typ | sg13g2_inv_1 | rise_capacitance | A | 2.977 fF | 2.919 fF | +2.0% | 10% |
+| extracted | typ | sg13g2_nand2_1 | energy_mean_error | A |  |  | +21.8% | - |
+| extracted | typ | sg13g2_nand2_1 | energy_mean_error | B |  |  | +12.9% | - |
+| extracted | typ | sg13g2_nand2_1 | energy_worst | A | 5.255 fJ | 4.016 fJ | +30.8% at (0.0186, 0.001) | - |
+| extracted | typ | sg13g2_nand2_1 | energy_worst | B | 7.220 fJ | 6.024 fJ | +19.8% at (0.0186, 0.108) | - |
+| extracted | typ | sg13g2_nand2_1 | energy_worst_all | A | 5.374 fJ | 3.455 fJ | +55.5% at (0.0186, 0.3) | - |
+| extracted | typ | sg13g2_nand2_1 | energy_worst_all | B | 6.645 fJ | 4.891 fJ | +35.9% at (0.0186, 0.3) | - |
+| extracted | typ | sg13g2_nand2_1 | fall_capacitance | A | 2.899 fF | 2.844 fF | +1.9% | 10% |
+| extracted | typ | sg13g2_nand2_1 | fall_capacitance | B | 2.985 fF | 2.860 fF | +4.4% | 10% |
+| extracted | typ | sg13g2_nand2_1 | leakage | - | 77.371 pW | 81.246 pW | -4.8% | 15% |
+| extracted | typ | sg13g2_nand2_1 | rise_capacitance | A | 3.001 fF | 2.928 fF | +2.5% | 10% |
+| extracted | typ | sg13g2_nand2_1 | rise_capacitance | B | 3.021 fF | 3.096 fF | -2.4% | 10% |
+| schematic | slow | sg13g2_dlhq_1 | energy_mean_error | D |  |  | +5.1% | 15% |
+| schematic | slow | sg13g2_dlhq_1 | energy_worst | D | 27.830 fJ | 29.572 fJ | -5.9% at (0.174, 0.0648) | 15% |
+| schematic | slow | sg13g2_dlhq_1 | energy_worst_all | D | 27.363 fJ | 29.710 fJ | -7.9% at (0.6408, 0.3) | - |
+| schematic | slow | sg13g2_dlhq_1 | fall_capacitance | D | 1.731 fF | 2.100 fF | -17.6% | - |
+| schematic | slow | sg13g2_dlhq_1 | leakage | - | 1660.713 pW | 1700.590 pW | -2.3% | 15% |
+| schematic | slow | sg13g2_dlhq_1 | rise_capacitance | D | 1.774 fF | 2.167 fF | -18.2% | - |
+| schematic | slow | sg13g2_dlhq_1 | rise_capacitance | GATE | 2.007 fF | 2.417 fF | -16.9% | - |
+| schematic | slow | sg13g2_inv_1 | energy_mean_error | A |  |  | +5.9% | 15% |
+| schematic | slow | sg13g2_inv_1 | energy_worst | A | 2.496 fJ | 2.760 fJ | -9.6% at (0.3294, 0.108) | 15% |
+| schematic | slow | sg13g2_inv_1 | energy_worst_all | A | 1.817 fJ | 2.361 fJ | -23.0% at (0.6408, 0.3) | - |
+| schematic | slow | sg13g2_inv_1 | fall_capacitance | A | 2.400 fF | 2.646 fF | -9.3% | - |
+| schematic | slow | sg13g2_inv_1 | leakage | - | 304.164 pW | 306.521 pW | -0.8% | 15% |
+| schematic | slow | sg13g2_inv_1 | rise_capacitance | A | 2.482 fF | 2.759 fF | -10.0% | - |
+| schematic | slow | sg13g2_nand2_1 | energy_mean_error | A |  |  | +9.9% | 15% |
+| schematic | slow | sg13g2_nand2_1 | energy_mean_error | B |  |  | +9.2% | 15% |
+| schematic | slow | sg13g2_nand2_1 | energy_worst | A | 4.203 fJ | 3.660 fJ | +14.8% at (0.0186, 0.108) | 15% |
+| schematic | slow | sg13g2_nand2_1 | energy_worst | B | 5.471 fJ | 4.852 fJ | +12.8% at (0.0186, 0.108) | 15% |
+| schematic | slow | sg13g2_nand2_1 | energy_worst_all | A | 3.665 fJ | 2.724 fJ | +34.5% at (0.174, 0.3) | - |
+| schematic | slow | sg13g2_nand2_1 | energy_worst_all | B | 5.099 fJ | 4.014 fJ | +27.0% at (0.0186, 0.3) | - |
+| schematic | slow | sg13g2_nand2_1 | fall_capacitance | A | 2.303 fF | 2.670 fF | -13.8% | - |
+| schematic | slow | sg13g2_nand2_1 | fall_capacitance | B | 2.387 fF | 2.693 fF | -11.3% | - |
+| schematic | slow | sg13g2_nand2_1 | leakage | - | 313.128 pW | 316.193 pW | -1.0% | 15% |
+| schematic | slow | sg13g2_nand2_1 | rise_capacitance | A | 2.440 fF | 2.775 fF | -12.1% | - |
+| schematic | slow | sg13g2_nand2_1 | rise_capacitance | B | 2.490 fF | 2.882 fF | -13.6% | - |
+| schematic | typ | sg13g2_dlhq_1 | energy_mean_error | D |  |  | +6.0% | 15% |
+| schematic | typ | sg13g2_dlhq_1 | energy_worst | D | 35.255 fJ | 37.807 fJ | -6.8% at (0.174, 0.0648) | 15% |
+| schematic | typ | sg13g2_dlhq_1 | energy_worst_all | D | 35.650 fJ | 38.900 fJ | -8.4% at (0.6408, 0.3) | - |
+| schematic | typ | sg13g2_dlhq_1 | fall_capacitance | D | 1.830 fF | 2.253 fF | -18.8% | - |
+| schematic | typ | sg13g2_dlhq_1 | leakage | - | 347.324 pW | 368.537 pW | -5.8% | 15% |
+| schematic | typ | sg13g2_dlhq_1 | rise_capacitance | D | 1.852 fF | 2.312 fF | -19.9% | - |
+| schematic | typ | sg13g2_dlhq_1 | rise_capacitance | GATE | 2.125 fF | 2.581 fF | -17.7% | - |
+| schematic | typ | sg13g2_inv_1 | energy_mean_error | A |  |  | +6.8% | 15% |
+| schematic | typ | sg13g2_inv_1 | energy_worst | A | 3.104 fJ | 3.594 fJ | -13.6% at (0.174, 0.108) | 15% |
+| schematic | typ | sg13g2_inv_1 | energy_worst_all | A | 2.178 fJ | 3.269 fJ | -33.4% at (0.6408, 0.3) | - |
+| schematic | typ | sg13g2_inv_1 | fall_capacitance | A | 2.547 fF | 2.816 fF | -9.5% | - |
+| schematic | typ | sg13g2_inv_1 | leakage | - | 60.094 pW | 63.003 pW | -4.6% | 15% |
+| schematic | typ | sg13g2_inv_1 | rise_capacitance | A | 2.610 fF | 2.919 fF | -10.6% | - |
+| schematic | typ | sg13g2_nand2_1 | energy_mean_error | A |  |  | +7.0% | 15% |
+| schematic | typ | sg13g2_nand2_1 | energy_mean_error | B |  |  | +5.6% | 15% |
+| schematic | typ | sg13g2_nand2_1 | energy_worst | A | 4.114 fJ | 3.711 fJ | +10.9% at (0.0966, 0.001) | 15% |
+| schematic | typ | sg13g2_nand2_1 | energy_worst | B | 6.661 fJ | 6.024 fJ | +10.6% at (0.0186, 0.108) | 15% |
+| schematic | typ | sg13g2_nand2_1 | energy_worst_all | A | 4.440 fJ | 3.455 fJ | +28.5% at (0.0186, 0.3) | - |
+| schematic | typ | sg13g2_nand2_1 | energy_worst_all | B | 6.068 fJ | 4.891 fJ | +24.1% at (0.0186, 0.3) | - |
+| schematic | typ | sg13g2_nand2_1 | fall_capacitance | A | 2.458 fF | 2.844 fF | -13.6% | - |
+| schematic | typ | sg13g2_nand2_1 | fall_capacitance | B | 2.552 fF | 2.860 fF | -10.8% | - |
+| schematic | typ | sg13g2_nand2_1 | leakage | - | 77.371 pW | 81.246 pW | -4.8% | 15% |
+| schematic | typ | sg13g2_nand2_1 | rise_capacitance | A | 2.564 fF | 2.928 fF | -12.4% | - |
+| schematic | typ | sg13g2_nand2_1 | rise_capacitance | B | 2.615 fF | 3.096 fF | -15.5% | - |
+
+## Constraint tables between their points
+
+Recovery and removal on the kit's 4x4 constraint axes, at one point between the table's points per cell (a seeded draw, `checks.views.off_grid_point`): searched afresh by the bench, against what a tool interpolates from the committed typical Liberty. `make test` repeats this.
+
+| cell | race | control slew ns | data slew ns | recovery Liberty / simulated ns | error | removal Liberty / simulated ns | error |
+|---|---|---|---|---|---|---|---|
+| lm_c2r_1 | RESET_B_B_fall | 1.9027 | 0.8486 | 0.8199 / 0.8154 | +0.5% | -0.6487 / -0.6554 | -1.0% |
+| lm_c2r_2 | RESET_B_B_fall | 0.3020 | 1.7982 | 1.2490 / 1.2076 | +3.4% | -0.5796 / -0.5816 | -0.4% |
+| lm_c2s_1 | SET_B_B_rise | 0.8161 | 0.1544 | 0.2273 / 0.2202 | +3.2% | 0.0026 / 0.0165 | -84.0% |
+| lm_c2s_2 | SET_B_A_rise | 1.6250 | 0.7520 | 0.2654 / 0.2657 | -0.1% | 0.0815 / 0.0880 | -7.4% |
+
+Worst error between table points: 84.0% (lm_c2s_1)
