@@ -271,7 +271,7 @@ class Bench:
         self.output = output
         install_spiceinit(run_dir)
 
-    def header(self, inputs, reltol=1e-4, series_r=None, envelope=None, y0=None):
+    def header(self, inputs, reltol=1e-4, series_r=None, envelope=None, y0=None, solver=SOLVER):
         """The deck's netlist: supplies, one PWL source per input (a source
         `v<pin>`; where series_r names the pin, the source drives it through
         that many ohms), the cell and its load CL on y.  The pin `envelope`
@@ -286,7 +286,7 @@ class Bench:
                  f".lib cornerMOSlv.lib {c.section}",
                  f".include {self.netlist}",
                  f".temp {c.temp:g}",
-                 f".option {SOLVER} reltol={reltol:g}",
+                 f".option {solver} reltol={reltol:g}",
                  f"VVDD vdd 0 {c.vdd:g}",
                  "VVSS vss 0 0"]
         for p in inputs:

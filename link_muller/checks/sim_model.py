@@ -12,11 +12,12 @@ PERIOD = 2.0      # ns per step: long enough to settle at the slow corner with L
 EDGE = 0.05       # ns input edges
 LOAD = 0.010      # pF on Y
 # Only settled values are compared, so the step is left to ngspice's error
-# control (the PWL corners are breakpoints) at ngspice's default reltol:
-# against a 10 ps step the settled Y of a 240-step run moved by under 0.1 mV
-# (at a tenth of the time), and against reltol 3e-4 by under 3 uV (lm_c2r_1,
-# tt; 23% less time).
-TSTEP, TMAX, RELTOL = 0.05, 2.0, 1e-3
+# control (the PWL corners are breakpoints) at ngspice's defaults (reltol
+# 1e-3, trtol 7): against a 10 ps step the settled Y of a 240-step run moved
+# by under 0.1 mV (at a tenth of the time), and against the characterisation's
+# setting (trtol 1) with reltol 3e-4 by under 10 uV (lm_c2r_1, tt; a third
+# less time than that setting at reltol 1e-3).
+TSTEP, TMAX, RELTOL, SOLVER = 0.05, 2.0, 1e-3, "method=gear"
 
 
 def hold_cases(cell):
@@ -97,7 +98,7 @@ def spice_run(subject, corner, seq, run_dir):
     """Y (0/1, or None if not settled) at the end of every step."""
     b = subject.bench(corner, run_dir)
     vdd = b.corner.vdd
-    body = [ln for ln in b.header(subject.inputs, reltol=RELTOL) if not ln.startswith("CL")]
+    body = [ln for ln in b.header(subject.inputs, reltol=RELTOL, solver=SOLVER) if not ln.startswith("CL")]
     for p in subject.inputs:
         pts = [(0.0, vdd * seq[0][p])]
         for k in range(1, len(seq)):

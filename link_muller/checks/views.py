@@ -86,6 +86,39 @@ def openroad_masters(lef_path, run_dir):
     return out_d
 
 
+def equiv_cells(lef_path, lib_path, cells, run_dir):
+    """{cell: set of cells} that OpenROAD's resizer may swap it for in place
+    (report_equiv_cells -match_cell_footprint), with our LEF and Liberty read
+    beside the kit's, on a netlist holding one instance of each cell."""
+    from .. import cells as C
+    ports, insts = [], []
+    for k, name in enumerate(cells):
+        cell = C.get(name)
+        conns = ", ".join(f".{p}(n{k}_{p})" for p in cell.inputs + cell.outputs)
+        ports += [f"n{k}_{p}" for p in cell.inputs + cell.outputs]
+        insts.append(f"  {name} u{k} ({conns});")
+    with open(os.path.join(run_dir, "one_of_each.v"), "w") as f:
+        f.write(f"module one_of_each ({', '.join(ports)});\n  inout {', '.join(ports)};\n" + "\n".join(insts)
+                + "\nendmodule\n")
+    script = (f"read_lef {kit_file('libs.ref', 'sg13g2_stdcell', 'lef', 'sg13g2_tech.lef')}\n"
+              f"read_lef {kit_file('libs.ref', 'sg13g2_stdcell', 'lef', 'sg13g2_stdcell.lef')}\n"
+              f"read_lef {os.path.abspath(lef_path)}\nread_liberty {B.kit_liberty('typ')}\n"
+              f"read_liberty {os.path.abspath(lib_path)}\nread_verilog one_of_each.v\nlink_design one_of_each\n"
+              + "".join(f"puts \"CELL {c}\"\nreport_equiv_cells -match_cell_footprint [get_lib_cells */{c}]\n"
+                        for c in cells) + "exit\n")
+    rc, out = _run(["openroad", "-no_init", "-no_splash", "-exit"], script, run_dir, "equiv.tcl")
+    if rc != 0 or re.search(r"^Error", out, re.M):
+        raise LinkMullerError(f"OpenROAD's report_equiv_cells failed: {out.strip()[-600:]}")
+    found, cur = {}, None
+    for ln in out.splitlines():
+        if ln.startswith("CELL "):
+            cur = ln.split()[1]
+            found[cur] = set()
+        elif cur and re.match(r"^lm_\w+\s+[\d.]+\s", ln):
+            found[cur].add(ln.split()[0])
+    return found
+
+
 def yosys_reads(lib_path, blackbox_v):
     r = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {lib_path}; read_verilog {blackbox_v}; stat"],
                        capture_output=True, text=True, env=dict(os.environ, TMPDIR="/tmp"))
