@@ -78,7 +78,8 @@ def times(cores, work, out, log=print):
         build, rc_b = _timed_make(clone, "", have[:n], log)
         test, rc_t = _timed_make(clone, "test", have[:n], log)
         tail = open(os.path.join(clone, f"make_test_{n}.log")).read()[-3000:]
-        summary = (re.findall(r"^=+ (.*?) in [\d.]+s", tail, re.M) or ["?"])[-1]
+        # pytest -q's last line: "324 passed in 2430.00s (0:40:29)"
+        summary = (re.findall(r"^=*\s*(\d+ (?:passed|failed).*?) in [\d.]+s", tail, re.M) or ["?"])[-1]
         rows.append((n, head, build, rc_b, test, rc_t, summary))
     # core counts not measured this time keep their earlier rows
     kept = []

@@ -99,3 +99,18 @@ def subjects(lib):
     """Every cell extracted by Magic (devices and parasitic capacitance)."""
     from link_muller.characterisation import run
     return {n: run.subject_from_gds(lib[n][0], gds_of(lib, n), work_dir("extract")) for n in cells.names()}
+
+
+def lvs_cells(tag, lib, gds_by_name):
+    """The kit's LVS of many cells in one run (checks.lvs.run_cells), once for
+    all workers: gds_by_name() gives {cell: GDS} (called only by the worker
+    that runs it); returns {cell: (match, [problems])}."""
+    import json
+    from link_muller.checks import lvs
+
+    def make(d):
+        views = {n: (g, open(cdl_of(lib, n)).read(), cells.get(n).pins) for n, g in gds_by_name().items()}
+        with open(os.path.join(d, "res.json"), "w") as f:
+            json.dump(lvs.run_cells(views, os.path.join(d, "run")), f)
+    with open(os.path.join(shared(tag, make), "res.json")) as f:
+        return {n: tuple(v) for n, v in json.load(f).items()}

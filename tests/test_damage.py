@@ -4,7 +4,7 @@ import os
 import klayout.db as db
 import pytest
 
-from conftest import cdl_of, gds_of, work_dir
+from conftest import cdl_of, gds_of, lvs_cells, work_dir
 from link_muller import cells
 from link_muller.checks import abut, drc, lvs, mutate
 from link_muller.layout import Plan
@@ -70,16 +70,28 @@ def _keeper_strap(cell, top):
     raise AssertionError(f"{cell.name}: no feedback strap on T2")
 
 
-@pytest.mark.parametrize("name", cells.names())
-def test_keeper_node_cut_fails_lvs(lib, name, record_property):
+def _keeper_cut(lib, name):
     """Cut the strap of the feedback (keeper) path's inner node in the middle
-    of its T2 run, between its contacts (every cell)."""
+    of its T2 run, between its contacts."""
     cell, _, top = lib[name]
-    net, x = _keeper_strap(cell, top)
+    _, x = _keeper_strap(cell, top)
     plan = Plan(cell.recipe.band)
     y_lo, y_hi = plan.track_lo["T2"] - 0.05, plan.track_hi["T2"] + 0.05
-    gds = damaged(lib, "keeper", lambda ly, c: mutate.cut_metal1(ly, c, x, y_lo, y_hi), name)
-    ok, problems = lvs.run(gds, cdl_of(lib, name), name, work_dir("damage", "keeper", name, "lvs"))
+    return damaged(lib, "keeper", lambda ly, c: mutate.cut_metal1(ly, c, x, y_lo, y_hi), name)
+
+
+@pytest.fixture(scope="session")
+def keeper_cut_lvs(lib):
+    """Every cell's keeper node cut, all checked in one LVS run."""
+    return lvs_cells("lvs_keeper", lib, lambda: {n: _keeper_cut(lib, n) for n in cells.names()})
+
+
+@pytest.mark.parametrize("name", cells.names())
+def test_keeper_node_cut_fails_lvs(lib, keeper_cut_lvs, name, record_property):
+    """(every cell)"""
+    cell, _, top = lib[name]
+    net, x = _keeper_strap(cell, top)
+    ok, problems = keeper_cut_lvs[name]
     record_property("detail", f"{net} cut at x={x:.3f}; " + "; ".join(problems[:4]))
     assert not ok and problems
 
@@ -111,10 +123,20 @@ def test_activ_too_close_to_edge_fails_only_in_the_array(lib, record_property):
     assert alone == {} and "Act.b" in arr
 
 
-@pytest.mark.parametrize("name, a, b", [("lm_c2p_1", "A", "P"), ("lm_c2m_1", "A", "M"),
-                                        ("lm_c3p_1", "B", "P"), ("lm_c3m_1", "A", "M")])
-def test_asymmetric_inputs_swapped_fail_lvs(lib, name, a, b, record_property):
-    gds = damaged(lib, f"swap_{a}{b}", lambda ly, c: mutate.swap_labels(ly, c, a, b), name)
-    ok, problems = lvs.run(gds, cdl_of(lib, name), name, work_dir("damage", f"swap_{a}{b}", "lvs"))
+SWAPS = [("lm_c2p_1", "A", "P"), ("lm_c2m_1", "A", "M"), ("lm_c3p_1", "B", "P"), ("lm_c3m_1", "A", "M")]
+
+
+@pytest.fixture(scope="session")
+def swapped_lvs(lib):
+    """Two inputs of each asymmetric cell swapped, all checked in one LVS run
+    (the pins-by-name check through the batch)."""
+    return lvs_cells("lvs_swapped", lib, lambda: {
+        n: damaged(lib, f"swap_{a}{b}", lambda ly, c, a=a, b=b: mutate.swap_labels(ly, c, a, b), n)
+        for n, a, b in SWAPS})
+
+
+@pytest.mark.parametrize("name, a, b", SWAPS)
+def test_asymmetric_inputs_swapped_fail_lvs(swapped_lvs, name, a, b, record_property):
+    ok, problems = swapped_lvs[name]
     record_property("detail", "; ".join(problems[:4]))
     assert not ok and problems

@@ -1,14 +1,19 @@
 """The kit's LVS matches each cell's layout against its CDL, which is written
-from the cell's transistor list and never from the layout."""
+from the cell's transistor list and never from the layout.  All cells in one
+run of the deck (deep, each cell its own circuit pair)."""
 import pytest
 
-from conftest import cdl_of, gds_of, work_dir
+from conftest import gds_of, lvs_cells
 from link_muller import cells
-from link_muller.checks import lvs
+
+
+@pytest.fixture(scope="session")
+def lvs_alone(lib):
+    return lvs_cells("lvs_alone", lib, lambda: {n: gds_of(lib, n) for n in cells.names()})
 
 
 @pytest.mark.parametrize("name", cells.names())
-def test_lvs_matches_schematic(lib, name, record_property):
-    ok, problems = lvs.run(gds_of(lib, name), cdl_of(lib, name), name, work_dir("lvs", name))
+def test_lvs_matches_schematic(lvs_alone, name, record_property):
+    ok, problems = lvs_alone[name]
     record_property("detail", "match" if ok else "; ".join(problems[:8]))
     assert ok, problems

@@ -348,7 +348,7 @@ def test_capacitance_as_a_slow_driver_sees_it_misses_the_kit(record_property):
     pin's whole charge, Miller included, as the bench used to integrate it)
     is more than 10% off the kit."""
     rows = calibrate.compare_power(work_dir("calibrate_power_slow_driver"), corners=("typ",), log=lambda *_: None,
-                                   netlists=("extracted",), cap_scale=20.0)
+                                   netlists=("extracted",), cap_scale=20.0, what=("caps",))
     record_property("detail", _rows(rows, "rise_capacitance"))
     assert any(k[3].endswith("capacitance") for k, _ in calibrate.failures(rows))
 

@@ -119,7 +119,7 @@ ENERGY_POINT_MAX_LOAD = 0.108
 
 
 def compare_power(work, corners=("typ",), jobs=None, log=print, netlists=("schematic", "extracted"),
-                  cap_scale=1.0):
+                  cap_scale=1.0, what=("arcs", "caps", "leakage")):
     """Rows {(netlist, corner, cell, quantity, pin): (ours, kit, error %[, at])}:
     rise/fall_capacitance of each pin; for each pin whose rise and fall both
     move the output, the internal energy per cycle: its mean |error| over the
@@ -127,12 +127,13 @@ def compare_power(work, corners=("typ",), jobs=None, log=print, netlists=("schem
     up to ENERGY_POINT_MAX_LOAD (energy_worst) and over the whole grid
     (energy_worst_all); the leakage (mean over the states, as the kit's
     cell_leakage_power).  cap_scale multiplies the drive resistances of the
-    capacitance measurement (a check that the comparison can fail)."""
+    capacitance measurement (a check that the comparison can fail); `what`
+    limits the runs (and so the rows) to those kinds."""
     rows = {}
     for nl in netlists:
         subs = [kit_subject(os.path.join(work, nl), n, nl) for n in KIT_CELLS]
         res = characterise(subs, corners, os.path.join(work, nl), jobs=jobs, log=log,
-                           what=("arcs", "caps", "leakage"), cap_scale=cap_scale)
+                           what=what, cap_scale=cap_scale)
         for corner in corners:
             text = open(B.kit_liberty(corner)).read()
             vdd = B.CORNERS[corner].vdd
@@ -158,10 +159,10 @@ def compare_power(work, corners=("typ",), jobs=None, log=print, netlists=("schem
                     near = [x for x in errs if x[3][1] <= ENERGY_POINT_MAX_LOAD + 1e-9]
                     rows[(nl, corner, s.name, "energy_worst", pin)] = max(near, key=lambda x: abs(x[2]))
                     rows[(nl, corner, s.name, "energy_worst_all", pin)] = max(errs, key=lambda x: abs(x[2]))
-                leak = r.leakage
-                mean = sum(leak.values()) / len(leak)
-                kit_leak = float(libread.attr(body, "cell_leakage_power"))
-                rows[(nl, corner, s.name, "leakage", "-")] = (mean, kit_leak, (mean / kit_leak - 1) * 100)
+                if r.leakage:
+                    mean = sum(r.leakage.values()) / len(r.leakage)
+                    kit_leak = float(libread.attr(body, "cell_leakage_power"))
+                    rows[(nl, corner, s.name, "leakage", "-")] = (mean, kit_leak, (mean / kit_leak - 1) * 100)
     return rows
 
 

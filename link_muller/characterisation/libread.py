@@ -1,5 +1,6 @@
 """Just enough of a Liberty reader to compare tables: cells, pins, timing groups."""
 import re
+from functools import lru_cache
 
 
 def _group_body(text, start):
@@ -30,11 +31,18 @@ def groups(text, kind):
         pos = m.start() + len(body) + 2
 
 
+@lru_cache(maxsize=16)
+def _cells(text):
+    """{name: body} of every cell in a library's text (read once per text:
+    walking a whole Liberty for each lookup made table checks take minutes)."""
+    return dict(groups(text, "cell"))
+
+
 def cell(text, name):
-    for n, body in groups(text, "cell"):
-        if n == name:
-            return body
-    raise KeyError(name)
+    body = _cells(text).get(name)
+    if body is None:
+        raise KeyError(name)
+    return body
 
 
 def table(body, kind):

@@ -10,7 +10,7 @@ import os
 import klayout.db as db
 
 from ..errors import LinkMullerError
-from ..technology import kit_file
+from ..technology import kit_file, tech
 from . import run_kit_script
 
 
@@ -31,14 +31,23 @@ def run(gds, cdl, top, run_dir, deep=False):
 
 
 def read(lvsdb):
+    """(match, [mismatch descriptions]) over every circuit pair."""
+    pairs = read_pairs(lvsdb)
+    if not pairs:
+        return False, ["no circuit compared"]
+    problems = [p for _, probs in pairs.values() for p in probs]
+    return all(ok for ok, _ in pairs.values()), problems
+
+
+def read_pairs(lvsdb):
+    """{circuit name: (match, [problems])} for each circuit pair."""
     lvs = db.LayoutVsSchematic()
     lvs.read(lvsdb)
     xref = lvs.xref()
-    problems = []
-    ok = True
-    npairs = 0
+    out = {}
     for cp in xref.each_circuit_pair():
-        npairs += 1
+        problems = []
+        name = (cp.second() or cp.first()).name
         status = cp.status()
         if status in (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning,
                       db.NetlistCrossReference.Skipped):
@@ -49,12 +58,10 @@ def read(lvsdb):
                 for np_ in xref.each_net_pair(cp):
                     a, b = np_.first(), np_.second()
                     if a and b and b.name.upper() in pins and a.name.upper() != b.name.upper():
-                        ok = False
                         problems.append(f"{cp.second().name}: pin {b.name} of the schematic is net "
                                         f"{a.name or a.expanded_name()} in the layout")
+            out[name] = (not problems, problems)
             continue
-        ok = False
-        name = (cp.first() or cp.second()).name
         for np_ in xref.each_net_pair(cp):
             if np_.status() not in (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning):
                 a = np_.first().expanded_name() if np_.first() else "-"
@@ -65,9 +72,58 @@ def read(lvsdb):
                 a = dp.first().expanded_name() if dp.first() else "-"
                 b = dp.second().expanded_name() if dp.second() else "-"
                 problems.append(f"{name}: device layout {a} / schematic {b}")
-        if not problems:
-            problems.append(f"{name}: circuits differ")
-    if npairs == 0:
-        ok = False
-        problems.append("no circuit compared")
-    return ok, problems
+        out[name] = (False, problems or [f"{name}: circuits differ"])
+    return out
+
+
+GAP = 20.0    # um between cells checked together
+
+
+def run_cells(cells_views, run_dir):
+    """The kit's LVS (deep, keeping the hierarchy) of many cells in one run:
+    cells_views {name: (gds, cdl text of its .SUBCKT, pins)}; each cell is an
+    instance, GAP apart, of a top cell whose schematic gives every instance
+    its own nets.  {name: (match, [problems])}, from each cell's own circuit
+    pair; a cell the comparer did not pair is a mismatch."""
+    os.makedirs(run_dir, exist_ok=True)
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("lm_lvs_cells")
+    x = 0.0
+    sub = []
+    for k, (name, (gds, _, pins)) in enumerate(cells_views.items()):
+        src = db.Layout()
+        src.read(gds)
+        c = ly.create_cell(name)
+        c.copy_tree(src.cell(name))
+        bb = c.dbbox()
+        t = db.DTrans(x - bb.left, 0)
+        top.insert(db.DCellInstArray(c.cell_index(), t))
+        # each pin joined to a net of the top through a patch of Metal1 on its
+        # label, named as the schematic's top names it: the cell's nets then
+        # reach up and become its pins, as in a block
+        m1, txt = ly.layer(*tech().layer("Metal1")), ly.layer(*tech().layer("Metal1.text"))
+        for s in c.shapes(txt).each():
+            if s.is_text() and s.text.string in pins:
+                d = s.dtext.trans.disp
+                p = t * db.DPoint(d.x, d.y)
+                top.shapes(m1).insert(db.DBox(p.x - 0.05, p.y - 0.05, p.x + 0.05, p.y + 0.05))
+                top.shapes(txt).insert(db.DText(f"i{k}_{s.text.string}", db.DTrans(p.x, p.y)))
+        x += bb.width() + GAP
+        sub.append(f"X{k} " + " ".join(f"i{k}_{p}" for p in pins) + f" {name}")
+    gds = os.path.join(run_dir, "lm_lvs_cells.gds")
+    ly.write(gds)
+    cdl = os.path.join(run_dir, "lm_lvs_cells.cdl")
+    with open(cdl, "w") as f:
+        f.write("\n".join(text for _, text, _ in cells_views.values()))
+        f.write("\n.SUBCKT lm_lvs_cells\n" + "\n".join(sub) + "\n.ENDS\n")
+    for old in glob.glob(os.path.join(run_dir, "*.lvsdb")):
+        os.unlink(old)
+    script = kit_file("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
+    rc, log = run_kit_script([script, f"--layout={gds}", f"--netlist={cdl}", "--topcell=lm_lvs_cells",
+                              f"--run_dir={os.path.abspath(run_dir)}", "--run_mode=deep"], run_dir, "lvs.log")
+    dbs = glob.glob(os.path.join(run_dir, "*.lvsdb"))
+    if not dbs:
+        raise LinkMullerError(f"LVS of lm_lvs_cells wrote no .lvsdb (exit {rc}); see {log}")
+    pairs = {k.upper(): v for k, v in read_pairs(dbs[0]).items()}
+    return {n: pairs.get(n.upper(), (False, [f"{n}: not compared"])) for n in cells_views}

@@ -278,7 +278,11 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    sharing the VSS rail.
 3. The kit's LVS matches each cell against its CDL, and every schematic pin
    lands on the layout net of the same name (KLayout's comparer matches by
-   topology, so a label on the wrong net would otherwise pass).
+   topology, so a label on the wrong net would otherwise pass). All cells go
+   through one run of the deck (`lvs.run_cells`: deep mode, each cell an
+   instance of a top cell whose schematic gives it its own nets, each judged
+   by its own circuit pair); the keeper cuts and the swapped inputs below go
+   through it the same way and are caught.
 4. XOR of Activ, GatPoly and Metal1 against every cell of `sg13g2_stdcell.gds`,
    as drawn and mirrored, finds no cell equal to a kit cell.
 5. Damaged copies, each caught: a Metal1 spacing cut below M1.b and a GatPoly
