@@ -16,6 +16,18 @@ def test_every_row_agrees_with_its_source_and_misses_its_target(record_property)
     assert unmet.check(rows) == []
 
 
+# Targets met today, read the same way: each must stay met, or enter the list.
+MET = [{"name": "make test on 2 cores", "target": "< 40", "source": "reports/times.md", "command": "make times",
+        "pattern": r"make test on 2 cores: ([\d.]+) min", "origin": "issue 11, Performance"}]
+
+
+@pytest.mark.parametrize("target", MET, ids=[t["name"] for t in MET])
+def test_a_met_target_is_still_met_or_in_the_list(target, record_property):
+    v = unmet.measured(target)
+    record_property("detail", f"{v:g} ({target['target']})")
+    assert unmet.met(target, v) or unmet.row_for(target["name"]) is not None
+
+
 def _row(d, reported):
     """A row like the list's, whose source (a report in d) says `reported`."""
     os.makedirs(os.path.join(d, "reports"), exist_ok=True)

@@ -29,6 +29,7 @@ creates a virtual environment in `build/venv` from `requirements.txt`
 | `make bench` | `reports/bench.md`: what characterisation costs, core-seconds per table point (`lm_c2_1` and `lm_c2r_1` at typ, every kind of table) | 20 s |
 | `make times` | `reports/times.md`: `make` and `make test` timed in a clean clone of HEAD under `taskset` on 8 and on 2 cores (`CORES="8 2"`) | the sum of those |
 | `make unmet` | prints `unmet.toml`, the figures not yet met, as a table | |
+| `make release` | `build/release/link_muller-<version>.tar.gz`: GDS, CDL, LEF, Liberty at every corner, Verilog models and blackboxes, the KLayout PCell library (`klayout/link_muller`, `pcells.register_library()`), the usage section of this README, the reports and `SHA256SUMS`; regenerates byte for byte from the same commit. Refused, with one line naming the rows, while `unmet.toml` holds a row | 10 s |
 | `make vectors` | `tests/cases/<cell>.vec`, the input sequences of the extracted-vs-model check | 1 s |
 | `make block` | `reports/block.md`: `lm_block` (every cell, `flows/block/`) through ORFS in `build/block/`, then the kit's DRC and LVS on the merged GDS, OpenSTA at three corners, the block's test bench on the routed netlist with SDF | 3.2 min / 5.5 min after `make` |
 | `make adder` | `reports/adder.md`: the dual-rail adder proof (`flows/adder/`): the SBFA and DBFA against the paper's equations and `lm_adder8` on 1000 words in Icarus, then `lm_adder8` through ORFS twice (ours, kit only) in `build/adder8/`, each routed netlist on the same test bench with SDF, OpenSTA, power from the simulation's activity | 2.4 min / 4.5 min after `make` |
@@ -49,7 +50,11 @@ The committed views in `library/` are what a design needs:
 `read_liberty -lib`), `link_muller.v` (simulation models: UDPs with a hold
 state and `specify` paths, for Icarus) and `link_muller_blackbox.v` (for
 Yosys, which reads no UDPs: instantiate the cells by name). The GDS comes from
-`make` (`build/lib/link_muller.gds`).
+`make` (`build/lib/link_muller.gds`). A release archive (`make release`)
+holds all of them: `gds/`, `cdl/`, `lef/`, `lib/`, `verilog/`, and
+`klayout/link_muller/`, our PCells for the KLayout GUI (add `klayout/` to
+Python's path, then `from link_muller import pcells;
+pcells.register_library()`; the kit is read from `$PDK_ROOT`).
 
 In OpenROAD-flow-scripts (platform ihp-sg13g2), add the library to your
 design's `config.mk` without copying the platform, as `flows/block/config.mk`
