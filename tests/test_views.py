@@ -20,22 +20,22 @@ COMMITTED = os.path.join(ROOT, "library")
 MODEL = os.path.join(COMMITTED, "link_muller.v")
 
 
-@pytest.mark.parametrize("name", ("link_muller.lef", "link_muller.v", "link_muller_blackbox.v"))
-def test_committed_layout_view_equals_regenerated(layout_views, name):
-    with open(os.path.join(layout_views, name)) as f:
+def _assert_committed_is(built_dir, name):
+    with open(os.path.join(built_dir, name)) as f:
         fresh = f.read()
     with open(os.path.join(COMMITTED, name)) as f:
         kept = f.read()
     assert kept == fresh, f"library/{name} is stale: run `make library` and commit"
+
+
+@pytest.mark.parametrize("name", ("link_muller.lef", "link_muller.v", "link_muller_blackbox.v"))
+def test_committed_layout_view_equals_regenerated(layout_views, name):
+    _assert_committed_is(layout_views, name)
 
 
 @pytest.mark.parametrize("name", [f for f in library.COMMITTED if f.endswith(".lib")])
 def test_committed_liberty_equals_regenerated(views, name):
-    with open(os.path.join(views, name)) as f:
-        fresh = f.read()
-    with open(os.path.join(COMMITTED, name)) as f:
-        kept = f.read()
-    assert kept == fresh, f"library/{name} is stale: run `make library` and commit"
+    _assert_committed_is(views, name)
 
 
 def test_one_cell_characterises_in_under_60_s_on_8_cores(views):
