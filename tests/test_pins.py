@@ -56,19 +56,37 @@ def _lef_pins(text, macro):
     return {p.group(1): p.group(2) for p in re.finditer(r"PIN (\S+)(.*?)END \1\b", m.group(1), re.S)}
 
 
+def _antenna_problems(lef_text, lib, name):
+    """[problem] where an output's ANTENNADIFFAREA is missing or is not the
+    drain diffusion its Metal1 contacts in the layout; and the values seen."""
+    cell, ly, top = lib[name]
+    pins_lef = _lef_pins(lef_text, name)
+    nets, _ = lef.net_metal1(ly, top)
+    bad, seen = [], []
+    for out in cell.outputs:
+        m = re.search(r"ANTENNADIFFAREA ([\d.]+) LAYER Metal1", pins_lef[out])
+        want = lef.diff_areas(ly, top, {out: nets[out]})[out]
+        if not m or want <= 0 or abs(float(m.group(1)) - want) > 1e-4:
+            bad.append(f"{name}.{out}: ANTENNADIFFAREA {m.group(1) if m else 'missing'}, layout {want:.4f} um2")
+        seen.append(f"{out} {want:.4f} um2")
+    return bad, seen
+
+
 @pytest.mark.parametrize("name", cells.names())
 def test_output_antenna_diff_area_is_the_layouts(lib, layout_views, name, record_property):
     """ANTENNADIFFAREA on every output: the drain diffusion the pin's Metal1
     contacts.  Without it OpenROAD holds the net to the bare-gate limit."""
-    cell, ly, top = lib[name]
-    pins_lef = _lef_pins(open(os.path.join(layout_views, "link_muller.lef")).read(), name)
-    nets, _ = lef.net_metal1(ly, top)
-    for out in cell.outputs:
-        m = re.search(r"ANTENNADIFFAREA ([\d.]+) LAYER Metal1", pins_lef[out])
-        assert m, f"{name}.{out} has no ANTENNADIFFAREA"
-        want = lef.diff_areas(ly, top, {out: nets[out]})[out]
-        record_property("detail", f"{out} {m.group(1)} um2")
-        assert float(m.group(1)) == pytest.approx(want, abs=1e-4) and want > 0
+    bad, seen = _antenna_problems(open(os.path.join(layout_views, "link_muller.lef")).read(), lib, name)
+    record_property("detail", ", ".join(seen))
+    assert bad == []
+
+
+def test_a_wrong_or_missing_antenna_diff_area_is_caught(lib, layout_views):
+    text = open(os.path.join(layout_views, "link_muller.lef")).read()
+    m = re.search(r"(MACRO lm_c2_1\b.*?ANTENNADIFFAREA )([\d.]+)( LAYER Metal1 ;\n)", text, re.S)
+    wrong = text[:m.start(2)] + f"{float(m.group(2)) + 0.1:.4f}" + text[m.end(2):]
+    missing = text[:m.start(1) + len(m.group(1)) - len("ANTENNADIFFAREA ")].rstrip(" ") + text[m.end(3):]
+    assert _antenna_problems(wrong, lib, "lm_c2_1")[0] and _antenna_problems(missing, lib, "lm_c2_1")[0]
 
 
 def test_diff_area_method_reproduces_the_kits_lef():

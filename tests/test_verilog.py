@@ -38,18 +38,32 @@ def _liberty_checks(name):
     return recrem, widths, conds
 
 
-@pytest.mark.parametrize("name", CONTROLLED)
-def test_model_checks_and_conditions_match_the_liberty(name, record_property):
-    mod = _module(open(MODEL).read(), name)
+def _model_mismatches(model_text, name):
+    """[what differs] between a cell's specify checks and conditional paths
+    and its Liberty's; and counts of what the model holds."""
+    mod = _module(model_text, name)
     recrem = set(re.findall(r"\$recrem \(posedge (\w+), (negedge|posedge) (\w+), 0\.0, 0\.0, notifier\);", mod))
     widths = set(re.findall(r"\$width \(negedge (\w+), 0\.0, 0, notifier\);", mod))
     conds = {(c.strip(), p) for c, p in re.findall(r"if \(([^)]*)\) \((\w+) => Y\)", mod)}
     lib_recrem, lib_widths, lib_conds = _liberty_checks(name)
-    record_property("detail", f"{len(recrem)} $recrem, {len(widths)} $width, {len(conds)} if-paths")
-    assert recrem == lib_recrem and recrem
-    assert widths == lib_widths and widths
-    assert conds == lib_conds and conds
-    assert re.search(rf"{name}_udp u0 \(Y, notifier,", mod)
+    bad = [what for what, ours, theirs in (("$recrem", recrem, lib_recrem), ("$width", widths, lib_widths),
+                                           ("if paths", conds, lib_conds)) if ours != theirs or not ours]
+    if not re.search(rf"{name}_udp u0 \(Y, notifier,", mod):
+        bad.append("notifier not on the UDP")
+    return bad, f"{len(recrem)} $recrem, {len(widths)} $width, {len(conds)} if-paths"
+
+
+@pytest.mark.parametrize("name", CONTROLLED)
+def test_model_checks_and_conditions_match_the_liberty(name, record_property):
+    bad, seen = _model_mismatches(open(MODEL).read(), name)
+    record_property("detail", seen)
+    assert bad == []
+
+
+def test_a_model_missing_a_recovery_check_is_caught():
+    text = open(MODEL).read()
+    damaged = re.sub(r"\t\t\$recrem \(posedge RESET_B, negedge B,[^\n]*\n", "", text, count=1)
+    assert damaged != text and _model_mismatches(damaged, "lm_c2r_1")[0] == ["$recrem"]
 
 
 def _notifier_bench(model, run_dir):

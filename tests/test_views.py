@@ -389,25 +389,34 @@ def test_lef_with_a_wrong_site_is_caught(layout_views):
         V.openroad_masters(path, work_dir("openroad", "damaged"))
 
 
+def _drive_problems(text):
+    """[cell] whose load axis or max_capacitance is not sg13g2_inv_k's."""
+    bad = []
+    for name in cells.names():
+        k = run.drive_of(name)
+        pins = dict(libread.groups(libread.cell(text, name), "pin"))
+        axes = {tuple(libread.index(tg, f"cell_{e}")) for _, tg in libread.groups(pins["Y"], "timing")
+                for e in ("rise", "fall") if libread.table(tg, f"cell_{e}")}
+        if axes != {tuple(B.kit_indices(k)[1])} or \
+                abs(float(libread.attr(pins["Y"], "max_capacitance")) - B.kit_max_capacitance(k)) > 1e-9:
+            bad.append(name)
+    return bad
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_each_drive_has_the_kits_load_axis_and_max_capacitance(corner, record_property):
     """A cell of suffix _k gets the load axis and max_capacitance of the kit's
     sg13g2_inv_k (the kit doubles both per drive)."""
     text = open(os.path.join(COMMITTED, liberty.file_name(corner))).read()
-    seen = []
-    for name in cells.names():
-        k = run.drive_of(name)
-        body = libread.cell(text, name)
-        pins = dict(libread.groups(body, "pin"))
-        axes = set()
-        for _, tg in libread.groups(pins["Y"], "timing"):
-            for e in ("rise", "fall"):
-                if libread.table(tg, f"cell_{e}"):
-                    axes.add(tuple(libread.index(tg, f"cell_{e}")))
-        assert axes == {tuple(B.kit_indices(k)[1])}, name
-        assert float(libread.attr(pins["Y"], "max_capacitance")) == pytest.approx(B.kit_max_capacitance(k)), name
-        seen.append(f"{name} {B.kit_max_capacitance(k)} pF")
-    record_property("detail", ", ".join(seen))
+    record_property("detail", ", ".join(f"{n} {B.kit_max_capacitance(run.drive_of(n))} pF" for n in cells.names()))
+    assert _drive_problems(text) == []
+
+
+def test_a_drive_2_with_drive_1s_max_capacitance_is_caught():
+    text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
+    m = re.search(r"cell \(lm_c2_2\) \{.*?max_capacitance : ([\d.]+);", text, re.S)
+    damaged = text[:m.start(1)] + f"{B.kit_max_capacitance(1):g}" + text[m.end(1):]
+    assert _drive_problems(damaged) == ["lm_c2_2"]
 
 
 def _delay_at(text, name, pin, edge, slew_i, load):
@@ -422,21 +431,41 @@ def _delay_at(text, name, pin, edge, slew_i, load):
     return None
 
 
+def _drive_2_slower(text, family):
+    """[(pin, edge, slew index)] where the _2 cell is not faster than its _1
+    at the _1 axis's last load; and the ratios seen."""
+    load = B.kit_indices(1)[1][-1]
+    slow, seen = [], []
+    for pin in cells.get(f"{family}_1").inputs:
+        for edge in ("rise", "fall"):
+            for i in range(len(B.kit_indices(1)[0])):
+                d1 = _delay_at(text, f"{family}_1", pin, edge, i, load)
+                if d1 is None:
+                    continue
+                d2 = _delay_at(text, f"{family}_2", pin, edge, i, load)
+                seen.append(d2 / d1)
+                if not d2 < d1:
+                    slow.append((pin, edge, i))
+    return slow, seen
+
+
 @pytest.mark.parametrize("family", ["lm_c2", "lm_c2r", "lm_c2s", "lm_c3"])
 def test_drive_2_is_faster_than_drive_1_at_drive_1s_largest_load(family, record_property):
     """Every arc of the _2 cell beats its _1 twin at the _1 axis's last load
     (0.3 pF), at every slew, every corner (lm_c2r_2's reset arc was slower)."""
-    seen = []
+    seen, slow = [], {}
     for corner in CORNERS:
-        text = open(os.path.join(COMMITTED, liberty.file_name(corner))).read()
-        load = B.kit_indices(1)[1][-1]
-        for pin in cells.get(f"{family}_1").inputs:
-            for edge in ("rise", "fall"):
-                for i in range(len(B.kit_indices(1)[0])):
-                    d1 = _delay_at(text, f"{family}_1", pin, edge, i, load)
-                    d2 = _delay_at(text, f"{family}_2", pin, edge, i, load)
-                    if d1 is None:
-                        continue
-                    seen.append(d2 / d1)
-                    assert d2 < d1, f"{family} {pin} {edge} slew {i} at {corner}: {d2:.4f} vs {d1:.4f} ns"
+        s, r = _drive_2_slower(open(os.path.join(COMMITTED, liberty.file_name(corner))).read(), family)
+        seen += r
+        if s:
+            slow[corner] = s
     record_property("detail", f"_2/_1 delay at 0.3 pF: {min(seen):.2f}-{max(seen):.2f}")
+    assert slow == {}
+
+
+def test_a_drive_2_slower_than_its_drive_1_is_caught():
+    """The typical Liberty with lm_c2r_1 and lm_c2r_2 exchanged."""
+    text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
+    damaged = text.replace("cell (lm_c2r_1)", "cell (TMP)").replace("cell (lm_c2r_2)", "cell (lm_c2r_1)") \
+        .replace("cell (TMP)", "cell (lm_c2r_2)")
+    assert _drive_2_slower(damaged, "lm_c2r")[0]

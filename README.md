@@ -305,9 +305,12 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    behaviour allows, the recovery/removal checks and the reset/set pulse
    widths (a missing arc is caught); Yosys reads each Liberty. Each `_k` has
    the load axis and `max_capacitance` of `sg13g2_inv_k`, and every arc of a
-   `_2` beats its `_1` at 0.3 pF at every slew and corner. Every output has
-   the layout's `ANTENNADIFFAREA` (the method reproduces the kit's own LEF on
-   every kit cell).
+   `_2` beats its `_1` at 0.3 pF at every slew and corner (a `_2` given
+   `_1`'s `max_capacitance`, and `lm_c2r_1`/`_2` exchanged, are caught).
+   Every output has the layout's `ANTENNADIFFAREA` (the method reproduces the
+   kit's own LEF on every kit cell; a value changed or removed is caught).
+   OpenROAD's resizer finds exactly each family's drives as in-place
+   equivalents (`cell_footprint`; a changed footprint is caught).
 7. Silicon against model, at every corner: the extracted netlist (Magic, with
    parasitic capacitance) simulated in ngspice on the sequence in
    `tests/cases/<cell>.vec` (at least 200 single-input changes, every hold
@@ -341,9 +344,9 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    least one case; a Liberty with shorter widths is caught.
 8a. Verilog: every control has `$recrem` against each data edge it races and
    `$width`, as the Liberty has them, and `if` paths whose conditions are the
-   Liberty's `sdf_cond`; a notifier toggle makes a held Y `x` (a model whose
-   notifier row holds Y is caught); Icarus compiles every model with
-   `-gspecify`.
+   Liberty's `sdf_cond` (a model missing a `$recrem` is caught); a notifier
+   toggle makes a held Y `x` (a model whose notifier row holds Y is caught);
+   Icarus compiles every model with `-gspecify`.
 9. The router reaches every pin: OpenROAD's pin access on every cell in both
    row orientations at each of the 7 offsets of its origin against the Metal2
    tracks finds an access point for every pin; a Metal1 obstruction laid over
