@@ -39,22 +39,6 @@ def _delay(f):
     return (f["d_rise"] + f["d_fall"]) / 2
 
 
-def output_resistance(lib_text, name):
-    """{edge: kOhm}: the mean over the cell's data arcs of the slope of delay
-    against load between its table's two largest loads, at the second slew."""
-    slopes = {}
-    for _, pb in libread.groups(libread.cell(lib_text, name), "pin"):
-        for _, tb in libread.groups(pb, "timing"):
-            if libread.attr(tb, "related_pin") in CONTROL_ARCS:
-                continue
-            for edge in ("rise", "fall"):
-                t = libread.table(tb, f"cell_{edge}")
-                if t:
-                    ld = libread.index(tb, f"cell_{edge}")
-                    slopes.setdefault(edge, []).append((t[1][-1] - t[1][-3]) / (ld[-1] - ld[-3]))
-    return {e: sum(v) / len(v) for e, v in slopes.items()}
-
-
 def off_grid_rows(text):
     """{cell: {'recovery': error %, 'removal': error %}} from the report's
     section on constraint tables between their points."""
@@ -156,7 +140,7 @@ def make(path, work, jobs=None, log=print):
     lib_typ = open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "library", file_name("typ"))).read()
     kit_text = open(B.kit_liberty("typ")).read()
     drives = sorted({run.drive_of(n) for n in names})
-    res_k = {k: output_resistance(kit_text, f"sg13g2_inv_{k}") for k in drives}
+    res_k = {k: libread.output_resistance(kit_text, f"sg13g2_inv_{k}") for k in drives}
     L += ["", "## Drive", "",
           "A suffix _k means the strength of the kit's sg13g2_inv_k: the cell's Liberty carries that "
           "inverter's load axis and max_capacitance. Output resistance from the committed typical Liberty: "
@@ -168,7 +152,7 @@ def make(path, work, jobs=None, log=print):
     worst_r = (0.0, "", "")
     for n in names:
         k = run.drive_of(n)
-        r, kr = output_resistance(lib_typ, n), res_k[k]
+        r, kr = libread.output_resistance(lib_typ, n, CONTROL_ARCS), res_k[k]
         ratio = {e: r[e] / kr[e] for e in ("rise", "fall")}
         L.append(f"| {n} | {r['rise']:.2f} | {r['fall']:.2f} | sg13g2_inv_{k}: {kr['rise']:.2f}, {kr['fall']:.2f} "
                  f"| {ratio['rise']:.2f}, {ratio['fall']:.2f} |")

@@ -422,12 +422,11 @@ def cap_resistances():
     text = open(kit_liberty("typ")).read()
     out = []
     for k in CAP_DRIVES:
-        tg = libread.timing(libread.cell(text, f"sg13g2_inv_{k}"), "Y", "A")[0]
-        ld = libread.index(tg, "cell_rise")
-        slopes = [(libread.table(tg, f"cell_{e}")[1][-1] - libread.table(tg, f"cell_{e}")[1][-3]) / (ld[-1] - ld[-3])
-                  for e in ("rise", "fall")]
-        out.append(sum(slopes) / 2 / math.log(2) * 1e3)       # ns/pF = kOhm -> Ohm
+        r = libread.output_resistance(text, f"sg13g2_inv_{k}")
+        out.append((r["rise"] + r["fall"]) / 2 / math.log(2) * 1e3)       # ns/pF = kOhm -> Ohm
     return tuple(out)
+
+
 CAP_STEP = 1.0      # ns between sequence steps where the pin is behind a resistor
 
 

@@ -74,3 +74,20 @@ def index(body, kind, n=2):
         m = re.search(rf'index_{n}\s*\(\s*"([^"]+)"', tb)
         return [float(v) for v in m.group(1).split(",")]
     return None
+
+
+def output_resistance(lib_text, name, skip=()):
+    """{edge: kOhm} of a cell's output: the mean over its arcs (those related
+    to a pin in `skip` left out) of the slope of delay against load between
+    the table's two largest loads but one, at the second slew."""
+    slopes = {}
+    for _, pb in groups(cell(lib_text, name), "pin"):
+        for _, tb in groups(pb, "timing"):
+            if attr(tb, "related_pin") in skip:
+                continue
+            for edge in ("rise", "fall"):
+                t = table(tb, f"cell_{edge}")
+                if t:
+                    ld = index(tb, f"cell_{edge}")
+                    slopes.setdefault(edge, []).append((t[1][-1] - t[1][-3]) / (ld[-1] - ld[-3]))
+    return {e: sum(v) / len(v) for e, v in slopes.items()}

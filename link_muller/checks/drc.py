@@ -12,7 +12,7 @@ import klayout.rdb as rdb
 
 from ..errors import LinkMullerError
 from ..technology import kit_file
-from . import run_kit_script
+from . import GAP, place_apart, run_kit_script
 
 
 def count(lyrdb):
@@ -45,12 +45,6 @@ def run(gds, top, run_dir, mp=1):
     return dict(total)
 
 
-# Cells checked together lie this far apart (um): far beyond any rule's reach,
-# so that each is checked as if alone; one run of the deck costs about what
-# one cell alone does, most of it the deck's own start-up.
-GAP = 20.0
-
-
 def _marker_boxes(lyrdb):
     """[(rule, DBox)] of every violation marker in a report."""
     rep = rdb.ReportDatabase("")
@@ -69,22 +63,13 @@ def _marker_boxes(lyrdb):
 
 def run_cells(gds_by_name, run_dir):
     """The same check of many cells in one run: each cell placed alone, GAP
-    apart in a row; {name: {rule: violations}}, each marker counted against
-    the cell whose extent holds it.  A marker near no cell is an error."""
+    apart in a row (one run of the deck costs about what one cell alone
+    does, most of it the deck's own start-up); {name: {rule: violations}},
+    each marker counted against the cell whose extent holds it.  A marker
+    near no cell is an error."""
     os.makedirs(run_dir, exist_ok=True)
-    ly = db.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell("lm_drc_cells")
-    spans, x = {}, 0.0
-    for name, gds in gds_by_name.items():
-        src = db.Layout()
-        src.read(gds)
-        cell = ly.create_cell(name)
-        cell.copy_tree(src.cell(name))
-        bb = cell.dbbox()
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - bb.left, 0)))
-        spans[name] = db.DBox(x, bb.bottom, x + bb.width(), bb.top).enlarged(GAP / 2, GAP / 2)
-        x += bb.width() + GAP
+    ly, top, placed = place_apart(gds_by_name, "lm_drc_cells")
+    spans = {n: box.enlarged(GAP / 2, GAP / 2) for n, (_, box) in placed.items()}
     gds = os.path.join(run_dir, "lm_drc_cells.gds")
     ly.write(gds)
     run(gds, top.name, run_dir)

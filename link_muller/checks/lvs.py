@@ -11,11 +11,11 @@ import klayout.db as db
 
 from ..errors import LinkMullerError
 from ..technology import kit_file, tech
-from . import run_kit_script
+from . import place_apart, run_kit_script
 
 
-def run(gds, cdl, top, run_dir, deep=False):
-    """Return (match, [mismatch descriptions])."""
+def _deck(gds, cdl, top, run_dir, deep=False):
+    """Run the kit's run_lvs.py; the path of the .lvsdb it wrote."""
     script = kit_file("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
     for old in glob.glob(os.path.join(run_dir, "*.lvsdb")):
         os.unlink(old)
@@ -27,7 +27,12 @@ def run(gds, cdl, top, run_dir, deep=False):
     dbs = glob.glob(os.path.join(run_dir, "*.lvsdb"))
     if not dbs:
         raise LinkMullerError(f"LVS of {top} wrote no .lvsdb (exit {rc}); see {log}")
-    return read(dbs[0])
+    return dbs[0]
+
+
+def run(gds, cdl, top, run_dir, deep=False):
+    """Return (match, [mismatch descriptions])."""
+    return read(_deck(gds, cdl, top, run_dir, deep))
 
 
 def read(lvsdb):
@@ -76,9 +81,6 @@ def read_pairs(lvsdb):
     return out
 
 
-GAP = 20.0    # um between cells checked together
-
-
 def run_cells(cells_views, run_dir):
     """The kit's LVS (deep, keeping the hierarchy) of many cells in one run:
     cells_views {name: (gds, cdl text of its .SUBCKT, pins)}; each cell is an
@@ -86,30 +88,20 @@ def run_cells(cells_views, run_dir):
     its own nets.  {name: (match, [problems])}, from each cell's own circuit
     pair; a cell the comparer did not pair is a mismatch."""
     os.makedirs(run_dir, exist_ok=True)
-    ly = db.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell("lm_lvs_cells")
-    x = 0.0
+    ly, top, placed = place_apart({n: v[0] for n, v in cells_views.items()}, "lm_lvs_cells")
+    m1, txt = ly.layer(*tech().layer("Metal1")), ly.layer(*tech().layer("Metal1.text"))
     sub = []
-    for k, (name, (gds, _, pins)) in enumerate(cells_views.items()):
-        src = db.Layout()
-        src.read(gds)
-        c = ly.create_cell(name)
-        c.copy_tree(src.cell(name))
-        bb = c.dbbox()
-        t = db.DTrans(x - bb.left, 0)
-        top.insert(db.DCellInstArray(c.cell_index(), t))
+    for k, (name, (_, _, pins)) in enumerate(cells_views.items()):
+        t = placed[name][0]
         # each pin joined to a net of the top through a patch of Metal1 on its
         # label, named as the schematic's top names it: the cell's nets then
         # reach up and become its pins, as in a block
-        m1, txt = ly.layer(*tech().layer("Metal1")), ly.layer(*tech().layer("Metal1.text"))
-        for s in c.shapes(txt).each():
+        for s in ly.cell(name).shapes(txt).each():
             if s.is_text() and s.text.string in pins:
                 d = s.dtext.trans.disp
                 p = t * db.DPoint(d.x, d.y)
                 top.shapes(m1).insert(db.DBox(p.x - 0.05, p.y - 0.05, p.x + 0.05, p.y + 0.05))
                 top.shapes(txt).insert(db.DText(f"i{k}_{s.text.string}", db.DTrans(p.x, p.y)))
-        x += bb.width() + GAP
         sub.append(f"X{k} " + " ".join(f"i{k}_{p}" for p in pins) + f" {name}")
     gds = os.path.join(run_dir, "lm_lvs_cells.gds")
     ly.write(gds)
@@ -117,13 +109,5 @@ def run_cells(cells_views, run_dir):
     with open(cdl, "w") as f:
         f.write("\n".join(text for _, text, _ in cells_views.values()))
         f.write("\n.SUBCKT lm_lvs_cells\n" + "\n".join(sub) + "\n.ENDS\n")
-    for old in glob.glob(os.path.join(run_dir, "*.lvsdb")):
-        os.unlink(old)
-    script = kit_file("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
-    rc, log = run_kit_script([script, f"--layout={gds}", f"--netlist={cdl}", "--topcell=lm_lvs_cells",
-                              f"--run_dir={os.path.abspath(run_dir)}", "--run_mode=deep"], run_dir, "lvs.log")
-    dbs = glob.glob(os.path.join(run_dir, "*.lvsdb"))
-    if not dbs:
-        raise LinkMullerError(f"LVS of lm_lvs_cells wrote no .lvsdb (exit {rc}); see {log}")
-    pairs = {k.upper(): v for k, v in read_pairs(dbs[0]).items()}
+    pairs = {k.upper(): v for k, v in read_pairs(_deck(gds, cdl, "lm_lvs_cells", run_dir, deep=True)).items()}
     return {n: pairs.get(n.upper(), (False, [f"{n}: not compared"])) for n in cells_views}

@@ -143,27 +143,29 @@ def liberty_constraint(lib_text, cell, pin, related, timing_type, i, j):
     raise KeyError(f"{cell} {pin} {related} {timing_type}")
 
 
+def _race_setup(subject, corner, run_dir):
+    """A fresh bench, the input-edge shape and the load that the
+    characterisation uses for races and pulses."""
+    from ..characterisation.run import RACE_LOAD_INDEX
+    return (subject.bench(corner, run_dir), B.driver_shape(os.path.join(run_dir, "shape")),
+            B.kit_indices(subject.drive)[1][RACE_LOAD_INDEX])
+
+
 def race_outcomes(subject, corner, race, i, j, deltas, run_dir):
     """[(recovery met, removal met)] for the data edge at each delta (ns) after
     the release, at constraint table point (i, j), in a fresh bench."""
     from ..characterisation import race as R
-    from ..characterisation.run import RACE_LOAD_INDEX
-    shape = B.driver_shape(os.path.join(run_dir, "shape"))
+    bench, shape, load = _race_setup(subject, corner, run_dir)
     slews = B.kit_constraint_indices()
-    load = B.kit_indices(subject.drive)[1][RACE_LOAD_INDEX]
-    return R.outcomes(subject.bench(corner, run_dir), subject.inputs, race, slews[i], slews[j], load, shape,
-                      deltas)
+    return R.outcomes(bench, subject.inputs, race, slews[i], slews[j], load, shape, deltas)
 
 
 def race_values(subject, corner, race, sc, sd, run_dir):
     """(recovery, removal) ns of one race at one (control slew, data slew),
     searched afresh."""
     from ..characterisation import race as R
-    from ..characterisation.run import RACE_LOAD_INDEX
-    shape = B.driver_shape(os.path.join(run_dir, "shape"))
-    load = B.kit_indices(subject.drive)[1][RACE_LOAD_INDEX]
-    return R.characterise_race(subject.bench(corner, run_dir), subject.inputs, race, [sc], [sd], load,
-                               shape)[(0, 0)]
+    bench, shape, load = _race_setup(subject, corner, run_dir)
+    return R.characterise_race(bench, subject.inputs, race, [sc], [sd], load, shape)[(0, 0)]
 
 
 def interpolate(table, xs, ys, x, y):
@@ -214,11 +216,8 @@ def off_grid(subject, cell, lib_text, run_dir, ends_only=False):
 def pulse_outcomes(subject, corner, pulse, i, widths, run_dir):
     """[Y kept the forced value] for each low-pulse width (ns) at control slew i."""
     from ..characterisation import race as R
-    from ..characterisation.run import RACE_LOAD_INDEX
-    shape = B.driver_shape(os.path.join(run_dir, "shape"))
-    slews = B.kit_constraint_indices()
-    load = B.kit_indices(subject.drive)[1][RACE_LOAD_INDEX]
-    return R.pulse_outcomes(subject.bench(corner, run_dir), subject.inputs, pulse, slews[i], load, shape, widths)
+    bench, shape, load = _race_setup(subject, corner, run_dir)
+    return R.pulse_outcomes(bench, subject.inputs, pulse, B.kit_constraint_indices()[i], load, shape, widths)
 
 
 def liberty_mpw(lib_text, cell, pin):

@@ -17,6 +17,7 @@ import itertools
 
 from ..characterisation import bench as B
 from ..characterisation.bench import CORNERS
+from ..characterisation.run import drive_of
 
 
 # Active-low controls that force Y, as the kit's flops model them.
@@ -233,7 +234,6 @@ def cell_group(cell, area, result):
     leak = result.leakage
     vdd = CORNERS[result.corner].vdd
     energy = internal_energies(result, vdd)
-    drive = next((int(t) for t in [cell.name.rsplit("_", 1)[-1]] if t.isdigit()), 1)
     L = [f"  cell ({cell.name}) {{",
          f"    area : {fmt(area)};",
          f'    cell_footprint : "{cell.name.rsplit("_", 1)[0]}";',
@@ -245,7 +245,7 @@ def cell_group(cell, area, result):
     L.append('      table : "' + ",\\\n               ".join(rows) + '";')
     L += ["    }", "    pin (IQ) {", '      direction : "internal";', '      internal_node : "IQ";', "    }"]
     L += [f"    pin ({out}) {{", '      direction : "output";', f"      min_capacitance : {fmt(result.loads[0])};",
-          f"      max_capacitance : {fmt(B.kit_max_capacitance(drive))};", '      state_function : "IQ";']
+          f"      max_capacitance : {fmt(B.kit_max_capacitance(drive_of(cell.name)))};", '      state_function : "IQ";']
     for pin in cell.inputs:
         arcs = [(a, t) for a, t in result.arcs.values() if a.pin == pin]
         if not arcs:
