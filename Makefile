@@ -7,7 +7,7 @@ SOURCES := $(shell find link_muller -name '*.py')
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test png list clean library report vectors block adder adder32 bench times unmet release
+.PHONY: all test png list clean library report audit vectors block adder adder32 bench times unmet release
 
 # Every cell and every view: GDS, CDL, LEF, Verilog, Liberty (3 corners).
 all: $(LIB)/link_muller.gds
@@ -33,6 +33,10 @@ library: all
 # reports/characterisation.md: our cells beside the kit-only C-element, bench calibration.
 report: $(VENV)/.installed
 	$(PY) -m link_muller report
+
+# reports/audit.md: the committed Liberty against a bench that shares no code with the characteriser.
+audit: all
+	$(PY) -m link_muller audit
 
 # reports/block.md: lm_block (flows/block) through ORFS in build/block, DRC, LVS, STA, gate-level test bench.
 block: all

@@ -39,6 +39,12 @@ def main(argv=None):
     tm.add_argument("cores", nargs="+", type=int, help="core counts, e.g. 8 2")
     tm.add_argument("--work", default="build/times")
     tm.add_argument("--out", default="reports/times.md")
+    au = sub.add_parser("audit", help="the Liberty audit by an independent bench; writes reports/audit.md")
+    au.add_argument("--lib", default="library", help="the Liberty files (default: the committed ones)")
+    au.add_argument("--gds", default="build/lib/gds")
+    au.add_argument("--work", default="build/audit")
+    au.add_argument("--out", default="reports/audit.md")
+    au.add_argument("--jobs", type=int, default=None)
     sub.add_parser("unmet", help="print the list of figures not yet met (unmet.toml)")
     rl = sub.add_parser("release", help="link_muller-<version>.tar.gz, refused while unmet.toml holds a row")
     rl.add_argument("--out", default="build/release")
@@ -110,6 +116,18 @@ def main(argv=None):
         elif args.cmd == "release":
             from . import release
             release.release(args.out)
+        elif args.cmd == "audit":
+            import os
+            import shutil
+            from . import cells, library
+            from .checks import audit, audit_check
+            if not os.path.isdir(args.gds):
+                raise LinkMullerError(f"{args.gds} missing: run `make` first")
+            shutil.rmtree(args.work, ignore_errors=True)
+            res = audit.run(cells.names(), list(library.LIB_CORNERS), args.gds, args.lib, args.work, args.jobs)
+            rows = audit_check.all_rows(res, args.lib, open("reports/characterisation.md").read())
+            audit_check.write_report(res, rows, args.out, list(library.LIB_CORNERS))
+            print(f"{'report':14s} {args.out}")
         elif args.cmd == "unmet":
             from . import unmet
             print(unmet.table(unmet.load()))

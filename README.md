@@ -26,6 +26,7 @@ creates a virtual environment in `build/venv` from `requirements.txt`
 | `make test` | every check, one line per cell and check with result and time; run folders in `build/test/` | see `reports/times.md` |
 | `make library` | copies the built LEF, Liberty and Verilog into `library/` (committed; `make test` fails if they are stale) | as `make` |
 | `make report` | `reports/characterisation.md`: every cell beside its kit-only twin at all six corners, drive, constraint tables between their points, the bench's calibration (delay; capacitance, energy, leakage) | 4 min / - |
+| `make audit` | `reports/audit.md`: the committed Liberty against a bench that shares no code with the characteriser (`docs/audit.md`): a seeded sample of every entry type of every cell at the six corners, the same bench on the kit's own cells, and the report's library table | 2.7 min / - after `make` |
 | `make bench` | `reports/bench.md`: what characterisation costs, core-seconds per table point (`lm_c2_1` and `lm_c2r_1` at typ, every kind of table) | 20 s |
 | `make times` | `reports/times.md`: `make` and `make test` timed in a clean clone of HEAD under `taskset` on 8 and on 2 cores (`CORES="8 2"`) | the sum of those |
 | `make unmet` | prints `unmet.toml`, the figures not yet met, as a table | |
@@ -395,6 +396,20 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    whose source meets its target and one whose source is gone are caught);
    nothing in the suite is skipped, expected to fail or deselected (a skip is
    found).
+15. The Liberty audit (`docs/audit.md`, `tests/test_audit.py`): every cell at
+   every corner, a seeded sample of every entry type re-simulated by a bench
+   written apart from the characteriser (real kit inverters driving the pins,
+   states reached by walking the inputs, its own Liberty reader and waveform
+   measurements), each within its band: delay and transition 10% or 3 ps,
+   energy 15%, capacitance 10%, leakage 20%, recovery, removal and pulse width
+   10% or 5 ps; each arc's sense and type as simulated. The same bench on the
+   kit's own cells against the kit's Liberty, and on the figures of
+   `reports/characterisation.md`. A table of each entry type times 2 and times
+   0.5, rise and fall exchanged, the unateness exchanged, a range's ends
+   exchanged, the clear arc from its fastest state, a removal group deleted and
+   the clear arc made combinational are each caught and named. An entry
+   outside its band is listed in `reports/audit.md` and its family is a row of
+   the list of figures not yet met.
 
 ## Characterisation
 
