@@ -114,15 +114,20 @@ class Arc:
     def key(self):
         return f"{self.pin}_{self.in_edge}"
 
+    @property
+    def state_key(self):
+        """The key and the state the edge starts from (one run folder holds
+        the runs of every state)."""
+        return f"{self.key}_" + "".join(f"{k}{v}" for k, v in sorted(self.others.items())) + f"_Y{self.y_before}"
+
 
 def _vec_key(v):
     return tuple(sorted(v.items()))
 
 
-def arcs(cell):
-    """Every (input edge -> output edge) the cell's next-state function allows,
-    each with a way to reach its starting state."""
-    found = {}
+def _arc_states(cell):
+    """Every (input edge, state of the other inputs and Y) from which the
+    edge moves Y and which the inputs can reach, in a fixed order."""
     ins = list(cell.inputs)
     for p in ins:
         rest = [q for q in ins if q != p]
@@ -137,14 +142,24 @@ def arcs(cell):
                     y2 = cell.next_state(after, y)
                     if y2 == y:
                         continue
-                    key = (p, edge)
-                    if key in found:
-                        continue
                     steps = _path_to(cell, before, y)
-                    if steps is None:
-                        continue
-                    found[key] = Arc(p, edge, "rise" if y2 else "fall", others, steps, y)
+                    if steps is not None:
+                        yield Arc(p, edge, "rise" if y2 else "fall", others, steps, y)
+
+
+def arcs(cell):
+    """Every (input edge -> output edge) the cell's next-state function allows,
+    each in the first state found (with a way to reach it)."""
+    found = {}
+    for a in _arc_states(cell):
+        found.setdefault((a.pin, a.in_edge), a)
     return [found[k] for k in sorted(found)]
+
+
+def arc_states(cell, pin, edge):
+    """[Arc] of that pin and edge in every state from which it moves Y, the
+    one arcs() picks first."""
+    return [a for a in _arc_states(cell) if (a.pin, a.in_edge) == (pin, edge)]
 
 
 def _path_to(cell, target, y_target):
@@ -399,7 +414,7 @@ def characterise_arc(bench, inputs, arc, slews, loads, shape):
                       f"echo \"RES {i} {j} $&d $&tr $&q $&y0\""]
     lines.append(".endc")
     out = {}
-    for i, j, d, tr, q, y0 in bench.run(f"arc_{arc.key}", lines):
+    for i, j, d, tr, q, y0 in bench.run(f"arc_{arc.state_key}", lines):
         _start_check(bench, arc.y_before, y0, f"arc {arc.key}")
         out[(int(i), int(j))] = (float(d) * 1e9, float(tr) * 1e9, -float(q) * 1e12 * vdd)
     return out
@@ -455,7 +470,7 @@ def capacitance(bench, inputs, arc, loads, r_scale=1.0):
                   f"echo \"RES {k} $&t50 $&y0\""]
     lines.append(".endc")
     out = []
-    for k, t, y0 in bench.run(f"cap_{arc.key}", lines):
+    for k, t, y0 in bench.run(f"cap_{arc.state_key}", lines):
         _start_check(bench, arc.y_before, y0, f"capacitance {arc.key}")
         r, c = points[int(k)]
         out.append((float(t) - (t0 + 0.0005) * 1e-9) / (r * math.log(2)) * 1e12)
@@ -558,26 +573,41 @@ def passive(cell):
     return found
 
 
+def passive_edges(cell, pas):
+    """[Arc] of pas.pin rising and falling in the passive state (out_edge
+    None: Y holds), each with a way to reach its start: the pin's
+    capacitance there."""
+    found = []
+    for a, edge in ((0, "rise"), (1, "fall")):
+        steps = _path_to(cell, dict(pas.others, **{pas.pin: a}), pas.y)
+        if steps:
+            found.append(Arc(pas.pin, edge, None, pas.others, steps, pas.y))
+    return found
+
+
 PASSIVE_GAP = 1.0   # ns from one passive edge to the next
 
 
 def passive_energy(bench, inputs, pas, slews, shape):
     """{i: (rise pJ, fall pJ)} drawn from VDD when pas.pin rises, then falls,
     at input slew i, the output held: one run, the pairs of edges one slew
-    after the other (the state comes back after each pair)."""
+    after the other (the state comes back after each pair).  A first pair,
+    not measured, charges the stack nodes that the DC start leaves floating
+    (once only: at the first slew that charge was 5-50x a pair's energy)."""
     vdd = bench.corner.vdd
     p = pas.pin
     lines = bench.header(inputs, y0=pas.y) + CONTROL + ["alter CL 1f"]
     seq, pre = bench.start(pas.steps)
     pts, _, _ = stimulus(inputs, seq, seq[-1], pre, 0, vdd, None)
     t, windows = pre + T0, []
-    for i, s in enumerate(slews):
+    for i, s in [(None, slews[0])] + list(enumerate(slews)):
         up, _, t1 = edge_points(shape, "rise", t, s, 0.0, vdd)
         t1 += PASSIVE_GAP
         dn, _, t2 = edge_points(shape, "fall", t1, s, vdd, 0.0)
         t2 += PASSIVE_GAP
         pts[p] += up + dn
-        windows.append((t, t1, t2))
+        if i is not None:
+            windows.append((t, t1, t2))
         t = t2
     for q in inputs:
         pts[q].append((t + 1.0, pts[q][-1][1]))

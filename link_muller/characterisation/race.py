@@ -32,6 +32,16 @@ ITERATIONS = 16     # ... or after this many runs
 SETTLE = 0.5        # ns after the deadline and the data edge
 
 
+def constraint_indices():
+    """The transition axis of the recovery, removal and pulse-width tables:
+    the kit's constraint axis (CONSTRAINT_4x4) with our own points added
+    where the tables bend (CONSTRAINT_EXTRA)."""
+    return sorted(set(B.kit_constraint_indices()) | set(CONSTRAINT_EXTRA))
+
+
+CONSTRAINT_EXTRA = ()
+
+
 def tolerance(s1, s2):
     """TOL plus half a percent of the two edges' slews (ns): the checks of
     the tables test each value this far and more on either side."""

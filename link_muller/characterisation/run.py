@@ -43,15 +43,21 @@ class Result:
     caps: dict = field(default_factory=dict)    # (pin, edge) -> [pF] over the drives x CAP_LOAD_INDEX
     passive: dict = field(default_factory=dict)  # key -> (Passive, {i: (rise pJ, fall pJ)})
     pulses: dict = field(default_factory=dict)  # key -> (Pulse, {i: width ns})
+    passive_caps: dict = field(default_factory=dict)  # (pin, edge, state) -> [pF], as caps, Y held
+
+    def _passive_caps(self, pin, edge):
+        return [v for (p, e, _), vals in sorted(self.passive_caps.items()) if (p, e) == (pin, edge) for v in vals]
 
     def capacitance(self, pin, edge):
         """The pin's capacitance (pF) for that edge: the mean over the drive
-        resistances and loads of the delay-matched values."""
-        vals = self.caps.get((pin, edge))
+        resistances and loads of the delay-matched values, in the state of
+        its arc; for an edge that never moves Y, over its passive states."""
+        vals = self.caps.get((pin, edge)) or self._passive_caps(pin, edge)
         return sum(vals) / len(vals) if vals else None
 
     def capacitance_range(self, pin, edge):
-        vals = self.caps.get((pin, edge))
+        """(min, max) pF over the arc's state and every passive state."""
+        vals = self.caps.get((pin, edge), []) + self._passive_caps(pin, edge)
         return (min(vals), max(vals)) if vals else None
 
 
@@ -77,6 +83,12 @@ def _cap_task(args):
     subj, corner, arc, run_dir, loads, scale = args
     return ("cap", subj.name, corner, arc, B.capacitance(subj.bench(corner, run_dir), subj.inputs, arc, loads,
                                                          scale))
+
+
+def _passive_cap_task(args):
+    subj, corner, edge, run_dir, loads, scale = args
+    return ("passive_cap", subj.name, corner, edge, B.capacitance(subj.bench(corner, run_dir), subj.inputs, edge,
+                                                                  loads, scale))
 
 
 def _passive_task(args):
@@ -120,34 +132,50 @@ def _portable(s):
 RACE_LOAD_INDEX = 1
 
 # Relative cost of a task, for scheduling the longest first.
-_COST = {_race_task: 40, _pulse_task: 8, _arc_task: 4, _passive_task: 1, _cap_task: 1, _leak_task: 1}
+_COST = {_race_task: 40, _pulse_task: 8, _arc_task: 4, _passive_task: 1, _cap_task: 1, _passive_cap_task: 1,
+         _leak_task: 1}
+
+
+def _worst(a, b):
+    """Two tables of one arc in different states: at each point the larger
+    delay, transition and energy."""
+    return {k: tuple(max(x, y) for x, y in zip(a[k], b[k])) for k in a}
 
 
 def characterise(subjects, corners, work, jobs=None, log=print, slews=None, loads=None, shape=None,
                  controls=(), what=("arcs", "caps", "passive", "leakage"), cap_scale=1.0):
     """Return {(subject, corner): Result}; recovery/removal and pulse widths
-    of the `controls` (active-low pins such as RESET_B).  slews/loads
-    override the kit's axes (for reports at one point); cap_scale multiplies
-    the drive resistances of the capacitance measurement."""
+    of the `controls` (active-low pins such as RESET_B), whose forcing
+    (falling) arcs are characterised in every state they move Y from, the
+    tables keeping the worst.  slews/loads override the kit's axes (for
+    reports at one point); cap_scale multiplies the drive resistances of
+    the capacitance measurement.  With both caps and passive, each pin's
+    capacitance is measured in its passive states too."""
     jobs = jobs or len(os.sched_getaffinity(0))
     shape = shape or B.driver_shape(os.path.join(work, "shape"))
-    race_slews = B.kit_constraint_indices()
-    tasks, axes = [], {}
+    race_slews = R.constraint_indices()
+    tasks, axes, reps = [], {}, {}
     for s in subjects:
         ks, kl = B.kit_indices(s.drive)
         sl, ld = slews or ks, loads or kl
         axes[s.name] = (sl, ld)
         arcs, states, ps = B.arcs(s), B.stable_states(s), _portable(s)
         races, pulses, passive = R.races(s, controls), R.pulses(s, controls), B.passive(s)
+        reps[s.name] = {a.key: a for a in arcs}
         for c in corners:
             run_dir = os.path.join(work, s.name, c)
             for arc in arcs:
                 if "arcs" in what:
-                    tasks.append((_arc_task, (ps, c, arc, run_dir, shape, sl, ld)))
+                    forcing = arc.pin in controls and arc.in_edge == "fall"
+                    tasks += [(_arc_task, (ps, c, a, run_dir, shape, sl, ld))
+                              for a in (B.arc_states(s, arc.pin, arc.in_edge) if forcing else [arc])]
                 if "caps" in what:
                     tasks.append((_cap_task, (ps, c, arc, run_dir, kl, cap_scale)))
             if "passive" in what:
                 tasks += [(_passive_task, (ps, c, p, run_dir, shape, sl)) for p in passive]
+                if "caps" in what:
+                    tasks += [(_passive_cap_task, (ps, c, e, run_dir, kl, cap_scale))
+                              for p in passive for e in B.passive_edges(s, p)]
             tasks += [(_race_task, (ps, c, r, run_dir, shape, race_slews, kl[RACE_LOAD_INDEX])) for r in races]
             tasks += [(_pulse_task, (ps, c, p, run_dir, shape, race_slews, kl[RACE_LOAD_INDEX])) for p in pulses]
             if "leakage" in what:
@@ -167,9 +195,13 @@ def characterise(subjects, corners, work, jobs=None, log=print, slews=None, load
             c[1] += _points(kind, data)
             r = results[(name, corner)]
             if kind == "arc":
-                r.arcs[item.key] = (item, data)
+                # one table per arc: a forcing arc's states merge into it
+                old = r.arcs.get(item.key)
+                r.arcs[item.key] = (reps[name][item.key], _worst(old[1], data) if old else data)
             elif kind == "cap":
                 r.caps[(item.pin, item.in_edge)] = data
+            elif kind == "passive_cap":
+                r.passive_caps[(item.pin, item.in_edge, item.state_key)] = data
             elif kind == "passive":
                 r.passive[item.key] = (item, data)
             elif kind == "race":
@@ -187,7 +219,7 @@ def characterise(subjects, corners, work, jobs=None, log=print, slews=None, load
     # in key order, not the order the tasks finished in: sums over arcs (the
     # Liberty's internal energies) then round the same way in every run
     for r in results.values():
-        for f in ("arcs", "passive", "races", "pulses"):
+        for f in ("arcs", "passive", "races", "pulses", "passive_caps"):
             setattr(r, f, dict(sorted(getattr(r, f).items())))
     return results
 
@@ -198,7 +230,7 @@ def _points(kind, data):
     passive power point, one capacitance value, one leakage state."""
     if kind == "race":
         return 2 * len(data)
-    if kind == "cap":
+    if kind in ("cap", "passive_cap"):
         return 1
     return len(data)
 
