@@ -40,11 +40,17 @@ def _delay(f):
 
 
 def off_grid_rows(text):
-    """{cell: {'recovery': error %, 'removal': error %}} from the report's
-    section on constraint tables between their points."""
-    return {m.group(1): {"recovery": float(m.group(2)), "removal": float(m.group(3))}
-            for m in re.finditer(r"^\| (lm_\w+) \| \w+ \| [\d.]+ \| [\d.]+ \| [-\d.]+ / [-\d.]+ \| ([-+\d.]+)% "
-                                 r"\| [-\d.]+ / [-\d.]+ \| ([-+\d.]+)% \|$", text, re.M)}
+    """{(cell, race): {'recovery': (error %, error ps), 'removal': (...)}}
+    from the report's section on constraint tables between their points."""
+    err = r"\| [-\d.]+ / [-\d.]+ \| ([-+\d.]+|[-+]?inf)% \(([-+\d.]+) ps\) "
+    return {(m.group(1), m.group(2)): {"recovery": (float(m.group(3)), float(m.group(4))),
+                                       "removal": (float(m.group(5)), float(m.group(6)))}
+            for m in re.finditer(rf"^\| (lm_\w+) \| (\w+) \| [\d.]+ \| [\d.]+ {err}{err}\|$", text, re.M)}
+
+
+def off_grid_figures(got):
+    """{check: (error %, error ps)} rounded as the report writes them."""
+    return {k: (round(e, 1), round(ens * 1e3, 1)) for k, (_, _, e, ens) in got.items()}
 
 
 def make(path, work, jobs=None, log=print):
@@ -186,23 +192,28 @@ def make(path, work, jobs=None, log=print):
         lim = calibrate.LIMITS.get((nl, q))
         L.append(f"| {nl} | {corner} | {cell} | {q} | {pin} | {ours} | {kit} | {v[2]:+.1f}%{at} | "
                  f"{f'{lim}%' if lim else '-'} |")
+    axis = ", ".join(f"{v:g}" for v in R.constraint_indices())
     L += ["", "## Constraint tables between their points", "",
-          "Recovery and removal on the kit's 4x4 constraint axes, at one point between the table's points "
-          "per cell (a seeded draw, `checks.views.off_grid_point`): searched afresh by the bench, against "
-          "what a tool interpolates from the committed typical Liberty. `make test` repeats this.", "",
+          f"Recovery and removal on their constraint axis ({axis} ns: the kit's 4x4 axis and the points "
+          "added where the tables bend), at one point between the table's points per race (a seeded draw, "
+          "`checks.views.off_grid_point`): searched afresh by the bench, against what a tool interpolates "
+          f"from the committed typical Liberty. A value lands within {V.OFF_GRID_PCT:g}% or "
+          f"{V.OFF_GRID_NS * 1e3:g} ps, the larger. `make test` repeats this.", "",
           "| cell | race | control slew ns | data slew ns | recovery Liberty / simulated ns | error "
           "| removal Liberty / simulated ns | error |", "|---|---|---|---|---|---|---|---|"]
     worst_og = (-1.0, "")
     for s in subjects_ours:
         cell = cells.get(s.name)
-        if not R.races(cell, CONTROL_ARCS):
-            continue
-        got, (race, sc, sd) = V.off_grid(s, cell, lib_typ, os.path.join(work, "off_grid", s.name))
-        (rl, rs, re_), (ml, ms, me) = got["recovery"], got["removal"]
-        L.append(f"| {s.name} | {race.key} | {sc:.4f} | {sd:.4f} | {rl:.4f} / {rs:.4f} | {re_:+.1f}% "
-                 f"| {ml:.4f} / {ms:.4f} | {me:+.1f}% |")
-        worst_og = max(worst_og, (round(max(abs(re_), abs(me)), 1), s.name))
-    L += ["", f"Worst error between table points: {worst_og[0]:.1f}% ({worst_og[1]})", ""]
+        for race in R.races(cell, CONTROL_ARCS):
+            got, (sc, sd) = V.off_grid(s, cell, race, lib_typ, os.path.join(work, "off_grid", s.name, race.key))
+            figs = off_grid_figures(got)
+            L.append(f"| {s.name} | {race.key} | {sc:.4f} | {sd:.4f} | " + " | ".join(
+                f"{lib:.4f} / {sim:.4f} | {figs[k][0]:+.1f}% ({figs[k][1]:+.1f} ps)"
+                for k, (lib, sim, _, _) in got.items()) + " |")
+            worst_og = max([worst_og] + [(round(V.band_share(lib, sim), 2), f"{s.name} {race.key} {k}")
+                                         for k, (lib, sim, _, _) in got.items()])
+    L += ["", f"Worst error between table points against its band ({V.OFF_GRID_PCT:g}% or "
+          f"{V.OFF_GRID_NS * 1e3:g} ps, the larger): {worst_og[0]:.2f} ({worst_og[1]})", ""]
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as f:
         f.write("\n".join(L))

@@ -181,7 +181,7 @@ def _race_check(subjects, lib_text, name, tag):
     each side behaves as the table says."""
     race = random.Random(name).choice(R.races(cells.get(name), liberty.CONTROL_ARCS))
     edge = liberty.EDGE_ING[race.data_edge]
-    slews = B.kit_constraint_indices()
+    slews = R.constraint_indices()
     sides, seen = [], []
     for i, sc in enumerate(slews):
         for j, sd in enumerate(slews):
@@ -221,35 +221,41 @@ def _shorten_recovery(text, name, by):
 
 
 OFF_GRID = "recovery/removal between table points"      # its row in unmet.toml, while not met
+RACES = [(n, r) for n in RACING for r in R.races(cells.get(n), liberty.CONTROL_ARCS)]
 
 
-def _off_grid(subjects, name, text, ends_only=False):
+def _off_grid(subjects, name, race, text, ends_only=False):
     tag = "ends" if ends_only else "full"
-    return V.off_grid(subjects[name], cells.get(name), text, work_dir("race_off_grid", name, tag), ends_only)
+    return V.off_grid(subjects[name], cells.get(name), race, text,
+                      work_dir("race_off_grid", name, race.key, tag), ends_only)
 
 
-@pytest.mark.parametrize("name", RACING)
-def test_recovery_and_removal_between_table_points_within_10_percent(subjects, name, record_property):
-    """The 4x4 tables on the kit's constraint axes: a point between them (seeded
-    pick), searched afresh, lands within 10% of what a tool interpolates; the
-    report holds the same figures, and while a cell misses 10% the unmet list
-    holds the row (its value, the report's worst, is checked in test_unmet)."""
+@pytest.mark.parametrize("name,race", RACES, ids=[f"{n}-{r.key}" for n, r in RACES])
+def test_recovery_and_removal_between_table_points_within_10_percent_or_5_ps(subjects, name, race,
+                                                                              record_property):
+    """Every race's tables: a point between their points (seeded pick),
+    searched afresh, lands within 10% or 5 ps (the larger) of what a tool
+    interpolates; the report holds the same figures, and while one misses
+    the unmet list holds the row (its value, the report's worst, is checked
+    in test_unmet)."""
     text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
-    got, (race, sc, sd) = _off_grid(subjects, name, text)
+    got, (sc, sd) = _off_grid(subjects, name, race, text)
     record_property("detail", f"{race.key} at ({sc:.4f}, {sd:.4f}) ns: " + "; ".join(
-        f"{k} Liberty {lib:.4f} simulated {sim:.4f} ns ({e:+.1f}%)" for k, (lib, sim, e) in got.items()))
+        f"{k} Liberty {lib:.4f} simulated {sim:.4f} ns ({e:+.1f}%, {V.band_share(lib, sim):.2f} of the band)"
+        for k, (lib, sim, e, _) in got.items()))
     reported = report.off_grid_rows(open(os.path.join(ROOT, "reports", "characterisation.md")).read())
-    assert reported[name] == {k: round(e, 1) for k, (_, _, e) in got.items()}, "reports/ stale: `make report`"
-    worst = max(abs(e) for _, _, e in got.values())
-    assert worst <= 10 or unmet.row_for(OFF_GRID) is not None
+    assert reported[(name, race.key)] == report.off_grid_figures(got), "reports/ stale: `make report`"
+    worst = max(V.band_share(lib, sim) for lib, sim, _, _ in got.values())
+    assert worst <= 1 or unmet.row_for(OFF_GRID) is not None
 
 
 def test_constraint_tables_reduced_to_their_corners_miss_between_them(subjects):
     """Tables of only the axis ends (as the library had: 2x2, linear in between)
-    miss the same off-grid points by more than 10% in at least one cell."""
+    miss the same off-grid points by more than the band in at least one race."""
     text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
-    worst = max(abs(e) for n in RACING for _, _, e in _off_grid(subjects, n, text, ends_only=True)[0].values())
-    assert worst > 10
+    worst = max(V.band_share(lib, sim) for n, r in RACES
+                for lib, sim, _, _ in _off_grid(subjects, n, r, text, ends_only=True)[0].values())
+    assert worst > 1
 
 
 PULSED = [n for n in cells.names() if R.pulses(cells.get(n), liberty.CONTROL_ARCS)]
@@ -261,7 +267,7 @@ def _mpw_check(subjects, lib_text, name, tag):
     in at least one."""
     cell = cells.get(name)
     pulses = R.pulses(cell, liberty.CONTROL_ARCS)
-    sl = B.kit_constraint_indices()
+    sl = R.constraint_indices()
     ok, seen = [], []
     for control in sorted({p.control for p in pulses}):
         widths = V.liberty_mpw(lib_text, name, control)

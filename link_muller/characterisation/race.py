@@ -32,19 +32,24 @@ ITERATIONS = 16     # ... or after this many runs
 SETTLE = 0.5        # ns after the deadline and the data edge
 
 
+# Our points (ns) added to the kit's constraint axis: the set cells' recovery
+# and removal bend between its first two points, where a straight line
+# missed them by up to 18 ps.  Scanned at typ on a 15x15 grid of slews, every
+# race then lands within 10% or 5 ps of its tables (worst 0.97 of that band;
+# with one point added at best 1.38, with a third 0.82).
+CONSTRAINT_EXTRA = (0.1, 0.35)
+
+
 def constraint_indices():
     """The transition axis of the recovery, removal and pulse-width tables:
-    the kit's constraint axis (CONSTRAINT_4x4) with our own points added
-    where the tables bend (CONSTRAINT_EXTRA)."""
+    the kit's constraint axis (CONSTRAINT_4x4) with CONSTRAINT_EXTRA."""
     return sorted(set(B.kit_constraint_indices()) | set(CONSTRAINT_EXTRA))
 
 
-CONSTRAINT_EXTRA = ()
-
-
 def tolerance(s1, s2):
-    """TOL plus half a percent of the two edges' slews (ns): the checks of
-    the tables test each value this far and more on either side."""
+    """TOL plus half a percent of the two edges' slews (ns), the pulse-width
+    search's resolution: its check tests each width this far and more on
+    either side (recovery and removal are searched to TOL)."""
     return TOL + 0.005 * (s1 + s2)
 
 
@@ -269,9 +274,10 @@ def characterise_race(bench, inputs, race, c_slews, d_slews, load, shape):
         for j, sd in enumerate(d_slews):
             setup, test, (_, rec), (_, rem) = _point(bench, inputs, race, sc, sd, shape)
             lines += setup + ["set flo = $lo", "set fhi = $hi"]
-            tol = tolerance(sc, sd)
-            _guided(lines, "delta", test, rec, "r", _predict("rv", i, j, c_slews, d_slews), tol=tol)
-            _guided(lines, "delta", test, rem, "m", _predict("mv", i, j, c_slews, d_slews), tol=tol)
+            # to TOL alone: tables read between their points must land within
+            # 5 ps, and 0.5% of slews up to 2.5 ns would take 15 ps of that
+            _guided(lines, "delta", test, rec, "r", _predict("rv", i, j, c_slews, d_slews), tol=TOL)
+            _guided(lines, "delta", test, rem, "m", _predict("mv", i, j, c_slews, d_slews), tol=TOL)
             # recovery: the earliest data edge found to pass; removal: the latest
             lines += [f"set rv_{i}_{j} = $rb", f"set mv_{i}_{j} = $ma",
                       f"echo \"RES {i} {j} $rb $ma $badr $badm\""]

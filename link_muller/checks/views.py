@@ -9,6 +9,7 @@ import klayout.db as db
 
 from ..characterisation import bench as B
 from ..characterisation import libread
+from ..characterisation import race as R
 from ..errors import LinkMullerError
 from ..technology import kit_file
 from ..views import lef
@@ -154,16 +155,14 @@ def _race_setup(subject, corner, run_dir):
 def race_outcomes(subject, corner, race, i, j, deltas, run_dir):
     """[(recovery met, removal met)] for the data edge at each delta (ns) after
     the release, at constraint table point (i, j), in a fresh bench."""
-    from ..characterisation import race as R
     bench, shape, load = _race_setup(subject, corner, run_dir)
-    slews = B.kit_constraint_indices()
+    slews = R.constraint_indices()
     return R.outcomes(bench, subject.inputs, race, slews[i], slews[j], load, shape, deltas)
 
 
 def race_values(subject, corner, race, sc, sd, run_dir):
     """(recovery, removal) ns of one race at one (control slew, data slew),
     searched afresh."""
-    from ..characterisation import race as R
     bench, shape, load = _race_setup(subject, corner, run_dir)
     return R.characterise_race(bench, subject.inputs, race, [sc], [sd], load, shape)[(0, 0)]
 
@@ -178,29 +177,37 @@ def interpolate(table, xs, ys, x, y):
             + u * v * table[i + 1][j + 1])
 
 
-def off_grid_point(cell):
-    """A race of the cell and a (control slew, data slew) between the points
-    of its constraint tables, drawn by a generator seeded with the cell's
-    name (the same point in every run)."""
+# An interpolated constraint lands where it is within OFF_GRID_PCT % or
+# OFF_GRID_NS of the value searched afresh, the larger (issue 18: near zero a
+# percentage asks for less than the search's resolution).
+OFF_GRID_PCT, OFF_GRID_NS = 10.0, 0.005
+
+
+def band_share(lib, sim):
+    """|lib - sim| as a share of its band: at most 1 where lib lands."""
+    return abs(lib - sim) / max(OFF_GRID_PCT / 100 * abs(sim), OFF_GRID_NS)
+
+
+def off_grid_point(cell, race):
+    """A (control slew, data slew) between the points of the race's
+    constraint tables, drawn by a generator seeded with the cell's name and
+    the race (the same point in every run)."""
     import random
-    from ..characterisation import race as R
-    from ..views.liberty import CONTROL_ARCS
-    rng = random.Random(cell.name + "off-grid")
-    race = rng.choice(R.races(cell, CONTROL_ARCS))
-    sl = B.kit_constraint_indices()
+    rng = random.Random(f"{cell.name} {race.key} off-grid")
+    sl = R.constraint_indices()
     i, j = rng.randrange(len(sl) - 1), rng.randrange(len(sl) - 1)
-    return (race, sl[i] + rng.uniform(0.25, 0.75) * (sl[i + 1] - sl[i]),
+    return (sl[i] + rng.uniform(0.25, 0.75) * (sl[i + 1] - sl[i]),
             sl[j] + rng.uniform(0.25, 0.75) * (sl[j + 1] - sl[j]))
 
 
-def off_grid(subject, cell, lib_text, run_dir, ends_only=False):
-    """The cell's recovery and removal at off_grid_point, searched afresh, and
-    what a tool interpolates there from the Liberty's table (of only its
-    four corner points where ends_only): {check: (liberty ns, simulated ns,
-    error %)}, and the race and point."""
+def off_grid(subject, cell, race, lib_text, run_dir, ends_only=False):
+    """The race's recovery and removal at its off_grid_point, searched
+    afresh, and what a tool interpolates there from the Liberty's table (of
+    only its four corner points where ends_only): {check: (liberty ns,
+    simulated ns, error %, error ns)}, and the point."""
     from ..views.liberty import EDGE_ING
-    race, sc, sd = off_grid_point(cell)
-    sl = B.kit_constraint_indices()
+    sc, sd = off_grid_point(cell, race)
+    sl = R.constraint_indices()
     idx = [0, len(sl) - 1] if ends_only else list(range(len(sl)))
     axis = [sl[k] for k in idx]
     sim = race_values(subject, "typ", race, sc, sd, run_dir)
@@ -209,15 +216,14 @@ def off_grid(subject, cell, lib_text, run_dir, ends_only=False):
         table = [[liberty_constraint(lib_text, cell.name, race.control, race.data,
                                      f"{check}_{EDGE_ING[race.data_edge]}", i, j) for j in idx] for i in idx]
         lib = interpolate(table, axis, axis, sc, sd)
-        out[check] = (lib, sim[k], (lib / sim[k] - 1) * 100)
-    return out, (race, sc, sd)
+        out[check] = (lib, sim[k], (lib / sim[k] - 1) * 100 if sim[k] else float("inf"), lib - sim[k])
+    return out, (sc, sd)
 
 
 def pulse_outcomes(subject, corner, pulse, i, widths, run_dir):
     """[Y kept the forced value] for each low-pulse width (ns) at control slew i."""
-    from ..characterisation import race as R
     bench, shape, load = _race_setup(subject, corner, run_dir)
-    return R.pulse_outcomes(bench, subject.inputs, pulse, B.kit_constraint_indices()[i], load, shape, widths)
+    return R.pulse_outcomes(bench, subject.inputs, pulse, R.constraint_indices()[i], load, shape, widths)
 
 
 def liberty_mpw(lib_text, cell, pin):

@@ -334,11 +334,12 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    its recovery/removal table, just past and just short of each value: past
    recovery Y completes its move, short of it it does not; past removal Y stays
    put, short of it it moves. The same check with every recovery value 0.1 ns
-   shorter is caught. The tables are 4x4 on the kit's constraint axes; at a
-   seeded point between their points the re-searched recovery and removal
-   are compared with what a tool interpolates (the report holds the same
-   figures; where one misses 10%, the unmet list holds the row), and tables
-   cut to their four corners (as the library had) miss by more than 10%. The
+   shorter is caught. For every race, at a seeded point between the
+   tables' points, the re-searched recovery and removal are compared with
+   what a tool interpolates: each lands within 10% or 5 ps, the larger (the
+   report holds the same figures; where one misses, the unmet list holds
+   the row), and tables cut to their four corners (as the library had) miss
+   that band. The
    `min_pulse_width` of each control, re-simulated at every control slew: a
    low pulse just over it leaves Y forced, one just under it does not in at
    least one case; a Liberty with shorter widths is caught.
@@ -410,18 +411,27 @@ characteriser handles a C-element. On the Magic-extracted netlist, with
   Input edges have the shape of a kit inverter's output (measured at run
   time), scaled to each slew; linear ramps missed the kit by up to 19%. The
   time step is left to ngspice's error control (gear, trtol=1): within 0.5%
-  on delay and 1.2% on energy of a 1 ps fixed-step reference.
+  on delay and 1.2% on energy of a 1 ps fixed-step reference. A data arc is
+  run in the first state that reaches it; the forcing edge of RESET_B/SET_B
+  (`clear`/`preset`) in every state of the data inputs from which it moves
+  Y, each table point the worst of them (delay, transition and VDD energy).
 - Internal energy: over a cycle of Y (one rise, one fall) the cell
   dissipates the VDD energy of both less C*V^2 of the load; that is split
   evenly between the rise and fall tables (each arc keeping its difference
   from the mean of its edge), so no table goes negative where the supply gets
   charge back on a falling output. Input edges that leave Y alone carry their
-  own internal power on the input pin, under a `when` for the held state.
+  own internal power on the input pin, under a `when` for the held state,
+  measured after one unmeasured rise and fall of the pin (the first edges
+  after the DC start charge floating stack nodes once).
 - Input capacitance by delay matching: the pin driven by a step through a
   resistor R reaches 50% at t50; its capacitance is the capacitor that would
   do the same, t50 / (R ln 2), with R the effective resistance of the kit's
   inverters of drive 1, 2, 4 and 8 (from the kit's Liberty), at three loads,
-  averaged (the spread is the Liberty's `rise/fall_capacitance_range`). The
+  averaged, in the state of the pin's arc for that edge. The pin is measured
+  the same way in every state where its edge leaves Y alone: the Liberty's
+  `rise/fall_capacitance_range` spans the arc's state and all of these; an
+  edge that never moves Y (P falling in `lm_c2p_1`) gets the mean over its
+  states where Y holds as its `*_capacitance`. The
   old charge integral (the pin's whole charge, Miller included) gave 4.16 fF
   on `sg13g2_inv_1` against the kit's 2.92.
 - Leakage: the power that VDD and the inputs together deliver (an input
@@ -434,19 +444,23 @@ characteriser handles a C-element. On the Magic-extracted netlist, with
   rising) races the release. The races come from the cell's next-state
   function; for each, the bench searches the offset between the two 50%
   points inside one ngspice process (regula falsi, started in a bracket that
-  the table's earlier points predict, to 2 ps plus 0.5% of the slews):
+  the table's earlier points predict, to 2 ps):
   recovery is the smallest offset at which Y crosses 50% no later than 1.1x
   its unraced delay and ends at the new value; removal is the largest at
   which Y moves less than 10% of VDD (negated, as Liberty's removal counts
   from the data edge to the release). Written as `recovery_falling`/
   `removal_falling` (RESET_B against A and B falling) and `*_rising` (SET_B
-  against A and B rising) on the control pin, 4x4 on the kit's constraint
-  axes (`CONSTRAINT_4x4`), at a 23.4 fF load. For `lm_c2r_1` at typical
+  against A and B rising) on the control pin, 6x6 on the kit's constraint
+  axis (`CONSTRAINT_4x4`) with 0.1 and 0.35 ns added between its first two
+  points, where the set cells' tables bend (`race.CONSTRAINT_EXTRA`; a
+  straight line there missed them by up to 18 ps),
+  at a 23.4 fF load. For `lm_c2r_1` at typical
   (18.6 ps edges) the data must fall some 200 ps after RESET_B's release for
   Y to rise, and at most some 150 ps after it for Y to stay low: the
   C-element takes time to turn round, and a data edge inside that window
   leaves Y late or half way.
-- Minimum pulse width of each control (`min_pulse_width`, per control slew):
+- Minimum pulse width of each control (`min_pulse_width`, per control slew
+  on the same axis):
   from each held state the control overrides, the narrowest low pulse (50% to
   50%, shaped edges; the narrowest ones stop short of the rail) after which Y
   keeps the forced value.
