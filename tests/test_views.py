@@ -418,6 +418,35 @@ def test_each_drive_has_the_kits_load_axis_and_max_capacitance(corner, record_pr
     assert _drive_problems(text) == []
 
 
+def _capacitance_problems(text):
+    """[cell.pin edge] whose *_capacitance lies outside its *_capacitance_range,
+    or that has one without the other."""
+    bad = []
+    for name in cells.names():
+        for pin, body in libread.groups(libread.cell(text, name), "pin"):
+            for edge in ("rise", "fall"):
+                c = libread.attr(body, f"{edge}_capacitance")
+                m = re.search(rf"{edge}_capacitance_range \(([^,]+), ([^)]+)\);", body)
+                if (c is None) != (m is None) or (m and not float(m.group(1)) <= float(c) <= float(m.group(2))):
+                    bad.append(f"{name}.{pin} {edge}")
+    return bad
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_input_capacitance_lies_in_its_range(corner):
+    """The value is the arc state's mean, the range spans that state and every
+    state where the pin's edge leaves Y alone: min <= value <= max."""
+    text = open(os.path.join(COMMITTED, liberty.file_name(corner))).read()
+    assert _capacitance_problems(text) == []
+
+
+def test_a_capacitance_outside_its_range_is_caught():
+    text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
+    m = re.search(r"cell \(lm_c2_1\) \{.*?rise_capacitance_range \(([^,]+),", text, re.S)
+    damaged = text[:m.start(1)] + liberty.fmt(float(m.group(1)) * 2) + text[m.end(1):]
+    assert _capacitance_problems(damaged) == ["lm_c2_1.A rise"]
+
+
 def test_a_drive_2_with_drive_1s_max_capacitance_is_caught():
     text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
     m = re.search(r"cell \(lm_c2_2\) \{.*?max_capacitance : ([\d.]+);", text, re.S)

@@ -236,8 +236,13 @@ def liberty_mpw(lib_text, cell, pin):
 
 
 def resimulate(subject, corner, arc, slew, load, run_dir):
-    """(delay, transition) in ns of one arc at one point, in a fresh bench."""
+    """(delay, transition) in ns of one arc at one point, in a fresh bench;
+    a control's forcing arc in every state it moves Y from, the worst (as
+    its Liberty table is made)."""
+    from ..views.liberty import CONTROL_ARCS
     shape = B.driver_shape(os.path.join(run_dir, "shape"))
-    res = B.characterise_arc(subject.bench(corner, run_dir), subject.inputs, arc, [slew], [load], shape)
-    d, t, _ = res[(0, 0)]
-    return d, t
+    forcing = arc.pin in CONTROL_ARCS and arc.in_edge == "fall"
+    states = B.arc_states(subject, arc.pin, arc.in_edge) if forcing else [arc]
+    res = [B.characterise_arc(subject.bench(corner, run_dir), subject.inputs, a, [slew], [load], shape)[(0, 0)]
+           for a in states]
+    return max(d for d, _, _ in res), max(t for _, t, _ in res)

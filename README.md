@@ -307,7 +307,8 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    the load axis and `max_capacitance` of `sg13g2_inv_k`, and every arc of a
    `_2` beats its `_1` at 0.3 pF at every slew and corner (a `_2` given
    `_1`'s `max_capacitance`, and `lm_c2r_1`/`_2` exchanged, are caught).
-   Every output has the layout's `ANTENNADIFFAREA` (the method reproduces the
+   Every input's `rise/fall_capacitance` lies within its range (a range
+   moved past it is caught). Every output has the layout's `ANTENNADIFFAREA` (the method reproduces the
    kit's own LEF on every kit cell; a value changed or removed is caught).
    OpenROAD's resizer finds exactly each family's drives as in-place
    equivalents (`cell_footprint`; a changed footprint is caught).
@@ -328,7 +329,8 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    sits on plain Metal1 of its pin; pins drawn as merged polygons (Magic drops
    A and Y of `lm_c2_1`) and a label moved onto a contact are caught.
 8. One arc per cell, picked by a seeded draw, re-simulated from scratch at a
-   table point off the first index, lands within 10% of the committed Liberty;
+   table point off the first index (a clear/preset arc in each of its states,
+   the worst), lands within 10% of the committed Liberty;
    the same with the Liberty delay halved is caught. For each cell with
    RESET_B or SET_B, one race (seeded pick) is re-simulated at every point of
    its recovery/removal table, just past and just short of each value: past
