@@ -5,6 +5,7 @@ and every fault a library user could be hurt by caught."""
 import json
 import os
 import re
+import shutil
 
 import pytest
 
@@ -17,7 +18,6 @@ from link_muller.views import liberty
 CORNERS = library.LIB_CORNERS
 COMMITTED = os.path.join(ROOT, "library")
 REPORT = os.path.join(ROOT, "reports", "audit.md")
-WORK = os.path.join(ROOT, "build", "test", "audit")
 
 
 def _lib(corner):
@@ -27,13 +27,16 @@ def _lib(corner):
 
 @pytest.fixture(scope="session")
 def netlists(lib):
-    """Every cell and the kit's cells extracted by Magic, once for all workers."""
+    """Every cell and the kit's cells extracted by Magic, once for all
+    workers; the folder also holds the drivers and their calibration, made
+    afresh in each run."""
     def make(d):
+        shutil.rmtree(os.path.join(d, "drivers"), ignore_errors=True)
         nets = A.extract_cells(cells.names(), os.path.dirname(gds_of(lib, cells.names()[0])), d)
         nets.update(A.kit_netlists(d))
         with open(os.path.join(d, "netlists.json"), "w") as f:
-            json.dump(nets, f)
-    with open(os.path.join(shared("audit_netlists", make), "netlists.json")) as f:
+            json.dump(dict(nets, _work=d), f)
+    with open(os.path.join(shared("audit", make), "netlists.json")) as f:
         return json.load(f)
 
 
@@ -42,9 +45,10 @@ def measured(netlists, name, corner):
     def make(d):
         if name in A.KIT_CELLS:
             from link_muller.characterisation.bench import kit_liberty
-            m = A.audit_kit_cell(name, corner, netlists[name], open(kit_liberty(corner)).read(), WORK)
+            m = A.audit_kit_cell(name, corner, netlists[name], open(kit_liberty(corner)).read(), netlists["_work"])
         else:
-            m = A.audit_cell(name, corner, netlists[name], _lib(corner), WORK, reference=corner == "typ")
+            m = A.audit_cell(name, corner, netlists[name], _lib(corner), netlists["_work"],
+                             reference=corner == "typ")
         with open(os.path.join(d, "m.json"), "w") as f:
             json.dump(m, f)
     with open(os.path.join(shared(f"audit_{name}_{corner}", make), "m.json")) as f:

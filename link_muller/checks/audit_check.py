@@ -353,7 +353,8 @@ def _constraints(m, lib):
             est, bracketed = _boundary([(r["delta"], r["removal_ok"]) for r in rs], False)
             est = -est
         row(entry, where, lv, est, bracketed and abs(lv - est) <= band("constraint", lv),
-            "" if bracketed else "the switch lies outside the simulated offsets")
+            "" if bracketed else f"the switch lies beyond every offset tried (one band each side): {check} "
+            f"{'below' if est < lv else 'above'} {est:.4g}")
     pulses = {}
     for p in m["pulses"]:
         if p.get("missing"):
@@ -372,7 +373,8 @@ def _constraints(m, lib):
         bracketed = bracketed and not any(none for _, none in ests)
         row("min_pulse_width", f"{c} at {tb.index_1[i]} (worst of {len(cases)} states)", lv, est,
             bracketed and abs(lv - est) <= band("constraint", lv),
-            "" if bracketed else "the switch lies outside the simulated widths")
+            "" if bracketed else f"the switch lies beyond every width tried (one band each side): width "
+            f"{'below' if est < lv else 'above'} {est:.4g}")
     return rows
 
 
@@ -548,10 +550,8 @@ def write_report(res, rows, path, corners):
     L += _summary_table(kit, corners)
     kbad = [r for r in kit if not r.ok]
     L += ["", f"Kit cell entries outside the band: {len(kbad)} of {len(kit)}", ""]
-    kfams = {}
-    for r in kbad:
-        kfams[family(r.entry)] = kfams.get(family(r.entry), 0) + 1
-    L += [f"Kit cells outside the band, {f}: {n}" for f, n in sorted(kfams.items())] + [""]
+    L += [f"Kit cells outside the band, {f}: {sum(1 for r in kbad if family(r.entry) == f)}"
+          for f in sorted({family(r.entry) for r in kit})] + [""]
     if kbad:
         L += ["### Kit cell entries outside the band", ""] + failures_table(kit) + [""]
     L += ["## Our Liberty", ""] + _summary_table(ours, corners)
