@@ -18,7 +18,10 @@ def test_every_row_agrees_with_its_source_and_misses_its_target(record_property)
 
 # Targets met today, read the same way: each must stay met, or enter the list.
 MET = [{"name": "make test on 2 cores", "target": "< 40", "source": "reports/times.md", "command": "make times",
-        "pattern": r"make test on 2 cores: ([\d.]+) min", "origin": "issue 11, Performance"}]
+        "pattern": r"make test on 2 cores: ([\d.]+) min", "origin": "issue 11, Performance"},
+       {"name": "recovery/removal between table points", "target": "<= 1", "source": "reports/characterisation.md",
+        "command": "make report", "origin": "issue 18: every race's off-grid point within 10% or 5 ps",
+        "pattern": r"Worst error between table points against its band \(10% or 5 ps, the larger\): ([\d.]+)"}]
 
 
 @pytest.mark.parametrize("target", MET, ids=[t["name"] for t in MET])

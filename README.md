@@ -472,7 +472,7 @@ run in parallel, longest first. The Liberty models the C-element with a
 `statetable` and an internal node `IQ`, `Y` carrying `state_function : "IQ"`,
 as the kit does for `sg13g2_lgcp_1`; control arcs carry `when` and
 `sdf_cond`. `make bench` measures the cost in core-seconds per table point
-(`reports/bench.md`: 0.13 now, where issue 11 found about 0.2; the
+(`reports/bench.md`: 0.12 now, where issue 11 found about 0.2; the
 four-fold cut it aimed for is in the unmet list). Between runs of `make bench`
 the figure moves by about 10% with the machine's load.
 
