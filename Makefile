@@ -34,8 +34,8 @@ library: all
 report: $(VENV)/.installed
 	$(PY) -m link_muller report
 
-# reports/audit.md: the committed Liberty against a bench that shares no code with the characteriser.
-audit: all
+# reports/audit.md: the committed Liberty (library/) against a bench that shares no code with the characteriser.
+audit: $(VENV)/.installed
 	$(PY) -m link_muller audit
 
 # reports/block.md: lm_block (flows/block) through ORFS in build/block, DRC, LVS, STA, gate-level test bench.

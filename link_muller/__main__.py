@@ -1,5 +1,6 @@
 """Command line: python -m link_muller build|png ..."""
 import argparse
+import os
 import sys
 
 from .errors import LinkMullerError
@@ -41,7 +42,6 @@ def main(argv=None):
     tm.add_argument("--out", default="reports/times.md")
     au = sub.add_parser("audit", help="the Liberty audit by an independent bench; writes reports/audit.md")
     au.add_argument("--lib", default="library", help="the Liberty files (default: the committed ones)")
-    au.add_argument("--gds", default="build/lib/gds")
     au.add_argument("--work", default="build/audit")
     au.add_argument("--out", default="reports/audit.md")
     au.add_argument("--jobs", type=int, default=None)
@@ -56,7 +56,6 @@ def main(argv=None):
             from . import library
             library.build(args.out, args.cells or None, characterise=not args.no_liberty, jobs=args.jobs)
         elif args.cmd == "png":
-            import os
             from . import cells, render
             for n in args.cells or cells.names():
                 cells.get(n)
@@ -68,7 +67,6 @@ def main(argv=None):
                 render.png(gds, n, out)
                 print(f"{n:12s} png    {out}")
         elif args.cmd == "vectors":
-            import os
             from . import cells
             from .checks import sim_model
             for n in cells.names():
@@ -117,14 +115,14 @@ def main(argv=None):
             from . import release
             release.release(args.out)
         elif args.cmd == "audit":
-            import os
             import shutil
             from . import cells, library
             from .checks import audit, audit_check
-            if not os.path.isdir(args.gds):
-                raise LinkMullerError(f"{args.gds} missing: run `make` first")
             shutil.rmtree(args.work, ignore_errors=True)
-            res = audit.run(cells.names(), list(library.LIB_CORNERS), args.gds, args.lib, args.work, args.jobs)
+            for n in cells.names():         # the layouts afresh (a second): the Liberty is the committed one
+                library.build_cell(n, os.path.join(args.work, "lib"))
+            res = audit.run(cells.names(), list(library.LIB_CORNERS), os.path.join(args.work, "lib", "gds"),
+                            args.lib, args.work, args.jobs)
             rows = audit_check.all_rows(res, args.lib, open("reports/characterisation.md").read())
             audit_check.write_report(res, rows, args.out, list(library.LIB_CORNERS))
             print(f"{'report':14s} {args.out}")

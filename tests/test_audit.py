@@ -275,11 +275,11 @@ def _swap(block, a, b):
     return block.replace(f"{a} (", "@@(").replace(f"{b} (", f"{a} (").replace("@@(", f"{b} (")
 
 
-def _damage_group(text, header, fn):
-    def cell_fn(cell):
-        a, b = _group_span(cell, 0, header)
-        return cell[:a] + fn(cell[a:b]) + cell[b:]
-    return _in_cell(text, cell_fn)
+def _damage_group(text, header, fn, cell=FAULT_CELL):
+    def cell_fn(block):
+        a, b = _group_span(block, 0, header)
+        return block[:a] + fn(block[a:b]) + block[b:]
+    return _in_cell(text, cell_fn, cell)
 
 
 STRUCTURAL_FAULTS = {
@@ -302,6 +302,23 @@ STRUCTURAL_FAULTS = {
                                  lambda g: g.replace("timing_type : clear;", "timing_type : combinational;")),
          "timing_type"),
 }
+
+
+@pytest.mark.parametrize("edges", (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")))
+@pytest.mark.parametrize("name", cells.names())
+def test_rise_and_fall_exchanged_are_caught_in_every_cell(netlists, name, edges):
+    """The two tables of an edge pair exchanged in the arc of the cell's
+    first input, at typical: one of the audited points tells them apart in
+    every cell (the smallest slew and load, where lm_c3_1's rise and fall
+    delays are 2-3% apart at the other two)."""
+    text = _lib("typ")
+    pin = cells.get(name).inputs[0]
+    damaged = _damage_group(text, _timing(pin), lambda g: _swap(g, *edges), name)
+    assert damaged != text
+    m = measured(netlists, name, "typ")
+    assert not _failing(K.compare(m, text), edges[0], f"{pin} ")
+    assert _failing(K.compare(m, damaged), edges[0], f"{pin} ") or \
+        _failing(K.compare(m, damaged), edges[1], f"{pin} ")
 
 
 @pytest.mark.parametrize("fault", sorted(STRUCTURAL_FAULTS))

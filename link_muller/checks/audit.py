@@ -225,14 +225,23 @@ def _build(subj, plans):
 CHUNK = 8
 
 
+# core-seconds of ngspice by deck kind in this process (audit.run reports them)
+COST = {}
+
+
 def _run(subj, corner, drivers, plans, run_dir, title, tmax=None, method="trap", chunk=CHUNK, loose=False):
     """Simulate the plans, `chunk` side by side in a deck; [(plan, Waves)]."""
+    import resource
     out = []
     for k in range(0, len(plans), chunk):
         part = plans[k:k + chunk]
         copies, stop = _build(subj, part)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         waves = S.simulate(copies, corner, drivers, stop, run_dir, f"{title}_{k // chunk}", tmax=tmax,
                            method=method, loose=loose)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        kind = title.rstrip("0123456789")
+        COST[kind] = COST.get(kind, 0.0) + (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         out += [(p, waves[p.tag]) for p in part]
     return out
 
@@ -355,7 +364,10 @@ def measure(subj, corner, lib_text, work, drivers=None, cal=None, kinds=ALL):
     run_dir = os.path.join(work, subj.name, corner)
     walk = lambda v, y: S.walk(subj.inputs, subj.next_state, v, y)
     m = {"cell": subj.name, "corner": corner, "vdd": vdd, "slews": slews, "loads": loads,
-         "points": sample(f"{subj.name}/{corner}/arcs", len(slews), len(loads)),
+         # the arcs' points: the two of every sample, and the smallest slew
+         # and load, where a cell's intrinsic rise and fall differ most (a
+         # swap of the two tables shows there when it hides elsewhere)
+         "points": sample(f"{subj.name}/{corner}/arcs", len(slews), len(loads)) + [(0, 0)],
          "arcs": [], "passive": [], "caps": [], "leak": [], "races": [], "pulses": [], "holds": []}
 
     # arcs: every state of every arc at the sampled points, one deck per point
@@ -371,11 +383,10 @@ def measure(subj, corner, lib_text, work, drivers=None, cal=None, kinds=ALL):
         for p, w in _run(subj, corner, drivers, plans, run_dir, f"arcs{i}{j}"):
             m["arcs"].append(_measure_arc(w, vdd, p))
 
-    # passive edges (each pin's rise and fall while Y holds, after a warm-up
-    # pair) and capacitances, in one deck
     # input-pin internal power: two groups (a seeded draw), one at the
-    # largest slew and one at an interior slew; capacitance: every state in
-    # which an edge of the pin moves Y, and two seeded passive states
+    # largest slew and one at an interior slew, each a rise and a fall while
+    # Y holds after a warm-up pair; capacitance: every state in which an
+    # edge of the pin moves Y, and two seeded passive states
     rng = random.Random(f"{subj.name}/{corner}/passive")
     pas = passive_instances(subj)
     picked = rng.sample(pas, min(PASSIVE_GROUPS, len(pas)))
@@ -441,7 +452,7 @@ def measure(subj, corner, lib_text, work, drivers=None, cal=None, kinds=ALL):
                               held=(S.value_at(w.t, w.y, t2) > vdd / 2) == bool(p.info["y"]),
                               pw=_static_power(w, vdd, t2 - LEAK_HOLD / 4, t2) * 1e12))
 
-    # races and pulses, in one deck
+    # races and pulses
     plans = []
     races = race_instances(subj) if "races" in kinds else []
     for n, (c, d, dedge, v, f) in enumerate(races):
@@ -666,7 +677,7 @@ def subject(name, netlist):
     """A library cell on its extracted netlist."""
     from .. import cells
     cell = cells.get(name)
-    return Subject(name, list(cell.inputs), cell.outputs[0], cell.next_state, netlist)
+    return Subject(name, list(cell.inputs), cell.outputs[0], cell.next_state, os.path.abspath(netlist))
 
 
 def extract_cells(names, gds_dir, work):
@@ -731,9 +742,11 @@ def _cell_task(args):
     import resource
     name, corner, netlist, lib_path, work, reference = args
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    COST.clear()
     m = audit_cell(name, corner, netlist, open(lib_path).read(), work, reference)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return ("cell", name, corner, m, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime))
+    return ("cell", name, corner, m, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
+            dict(COST))
 
 
 def _kit_task(args):
@@ -741,9 +754,11 @@ def _kit_task(args):
     name, corner, extracted, work = args
     from ..characterisation.bench import kit_liberty
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    COST.clear()
     ms = audit_kit_cell(name, corner, extracted, open(kit_liberty(corner)).read(), work)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return ("kit", name, corner, ms, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime))
+    return ("kit", name, corner, ms, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
+            {f"kit {k}": v for k, v in COST.items()})
 
 
 def run(names, corners, gds_dir, lib_dir, work, jobs=None, kit_corners=None, log=print):
@@ -759,13 +774,15 @@ def run(names, corners, gds_dir, lib_dir, work, jobs=None, kit_corners=None, log
     kit_nets = kit_netlists(work)
     kit_corners = corners if kit_corners is None else kit_corners
     tasks += [(_kit_task, (n, c, kit_nets[n], work)) for n in KIT_CELLS for c in kit_corners]
-    out = {"cells": {}, "kit": {}, "cpu": 0.0}
+    out = {"cells": {}, "kit": {}, "cpu": 0.0, "by_kind": {}}
     t0 = time.time()
     with ProcessPoolExecutor(max_workers=jobs) as ex:
         futs = [ex.submit(fn, a) for fn, a in tasks]
         for f in as_completed(futs):
-            kind, name, corner, m, cpu = f.result()
+            kind, name, corner, m, cpu, by_kind = f.result()
             out["cells" if kind == "cell" else "kit"][(name, corner)] = m
             out["cpu"] += cpu
+            for k, v in by_kind.items():
+                out["by_kind"][k] = out["by_kind"].get(k, 0.0) + v
             log(f"{name:14s} audit        {corner:10s} {cpu:5.1f} core-s  {time.time() - t0:.1f} s")
     return out

@@ -570,7 +570,9 @@ def write_report(res, rows, path, corners):
                  f"{'-' if r.error is None else f'{r.error:+.1f}%'}{'' if r.ok else ' OUTSIDE'} |")
     L += ["", f"Library table figures outside their band: {sum(1 for r in table if not r.ok)} of {len(table)}", "",
           f"Audit cost: {res['cpu']:.0f} core-s of ngspice ({len(res['cells'])} cell-corners, "
-          f"{len(res['kit'])} kit cell-corners)", ""]
+          f"{len(res['kit'])} kit cell-corners, the drivers' calibration included; the figure moves with the "
+          "machine's load)", "", "| decks | core-s |", "|---|---|"]
+    L += [f"| {k} | {v:.0f} |" for k, v in sorted(res.get("by_kind", {}).items(), key=lambda kv: -kv[1])] + [""]
     from ..atomic import atomic_write
     atomic_write(path, "\n".join(L))
 

@@ -26,7 +26,7 @@ creates a virtual environment in `build/venv` from `requirements.txt`
 | `make test` | every check, one line per cell and check with result and time; run folders in `build/test/` | see `reports/times.md` |
 | `make library` | copies the built LEF, Liberty and Verilog into `library/` (committed; `make test` fails if they are stale) | as `make` |
 | `make report` | `reports/characterisation.md`: every cell beside its kit-only twin at all six corners, drive, constraint tables between their points, the bench's calibration (delay; capacitance, energy, leakage) | 4 min / - |
-| `make audit` | `reports/audit.md`: the committed Liberty against a bench that shares no code with the characteriser (`docs/audit.md`): a seeded sample of every entry type of every cell at the six corners, the same bench on the kit's own cells, and the report's library table | 2.7 min / - after `make` |
+| `make audit` | `reports/audit.md`: the committed Liberty against a bench that shares no code with the characteriser (`docs/audit.md`): a seeded sample of every entry type of every cell at the six corners, the same bench on the kit's own cells, and the report's library table | 3 min / - |
 | `make bench` | `reports/bench.md`: what characterisation costs, core-seconds per table point (`lm_c2_1` and `lm_c2r_1` at typ, every kind of table) | 20 s |
 | `make times` | `reports/times.md`: `make` and `make test` timed in a clean clone of HEAD under `taskset` on 8 and on 2 cores (`CORES="8 2"`) | the sum of those |
 | `make unmet` | prints `unmet.toml`, the figures not yet met, as a table | |

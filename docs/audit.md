@@ -28,7 +28,9 @@ Shared: the kit's files, the corner list and the extraction command.
 For every cell at each of the six corners (`audit.measure`):
 
 - **Arcs**: every state of every arc (a control's forcing arc in each side-input
-  state) at the largest slew x largest load and at a seeded interior point:
+  state) at the largest slew x largest load, at a seeded interior point and
+  at the smallest slew and load (where the intrinsic rise and fall differ
+  most, so that the two tables exchanged cannot hide):
   `cell_rise`/`cell_fall` and `*_transition` against the worst state;
   `rise_power`/`fall_power` against the library's split of the simulated
   supply energies (each arc's energy less its leakage, less half the load's
