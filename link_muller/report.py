@@ -192,10 +192,11 @@ def make(path, work, jobs=None, log=print):
         lim = calibrate.LIMITS.get((nl, q))
         L.append(f"| {nl} | {corner} | {cell} | {q} | {pin} | {ours} | {kit} | {v[2]:+.1f}%{at} | "
                  f"{f'{lim}%' if lim else '-'} |")
-    axis = ", ".join(f"{v:g}" for v in R.constraint_indices())
+    axes = [", ".join(f"{v:g}" for v in a) for a in R.constraint_indices()]
     L += ["", "## Constraint tables between their points", "",
-          f"Recovery and removal on their constraint axis ({axis} ns: the kit's 4x4 axis and the points "
-          "added where the tables bend), at one point between the table's points per race (a seeded draw, "
+          f"Recovery and removal on their constraint axes (control slew {axes[0]} ns; data slew {axes[1]} ns: "
+          "the kit's 4x4 axis and the points added where the tables bend), at one point between the table's "
+          "points per race (a seeded draw, "
           "`checks.views.off_grid_point`): searched afresh by the bench, against what a tool interpolates "
           f"from the committed typical Liberty. A value lands within {V.OFF_GRID_PCT:g}% or "
           f"{V.OFF_GRID_NS * 1e3:g} ps, the larger. `make test` repeats this.", "",

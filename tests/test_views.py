@@ -181,10 +181,10 @@ def _race_check(subjects, lib_text, name, tag):
     each side behaves as the table says."""
     race = random.Random(name).choice(R.races(cells.get(name), liberty.CONTROL_ARCS))
     edge = liberty.EDGE_ING[race.data_edge]
-    slews = R.constraint_indices()
+    c_slews, d_slews = R.constraint_indices()
     sides, seen = [], []
-    for i, sc in enumerate(slews):
-        for j, sd in enumerate(slews):
+    for i, sc in enumerate(c_slews):
+        for j, sd in enumerate(d_slews):
             rec = V.liberty_constraint(lib_text, name, race.control, race.data, f"recovery_{edge}", i, j)
             rem = V.liberty_constraint(lib_text, name, race.control, race.data, f"removal_{edge}", i, j)
             m = 0.005 + 0.01 * (sc + sd)     # above the bisection's resolution at every table point
@@ -267,7 +267,7 @@ def _mpw_check(subjects, lib_text, name, tag):
     in at least one."""
     cell = cells.get(name)
     pulses = R.pulses(cell, liberty.CONTROL_ARCS)
-    sl = R.constraint_indices()
+    sl = R.constraint_indices()[0]
     ok, seen = [], []
     for control in sorted({p.control for p in pulses}):
         widths = V.liberty_mpw(lib_text, name, control)

@@ -32,18 +32,23 @@ ITERATIONS = 16     # ... or after this many runs
 SETTLE = 0.5        # ns after the deadline and the data edge
 
 
-# Our points (ns) added to the kit's constraint axis: the set cells' recovery
-# and removal bend between its first two points, where a straight line
-# missed them by up to 18 ps.  Scanned at typ on a 15x15 grid of slews, every
-# race then lands within 10% or 5 ps of its tables (worst 0.97 of that band;
-# with one point added at best 1.38, with a third 0.82).
-CONSTRAINT_EXTRA = (0.1, 0.35)
+# Our points (ns) added to the kit's constraint axis, on the control's slew
+# and on the data edge's: the set cells' recovery and removal bend between
+# its first two points, where a straight line missed them by up to 18 ps.
+# Scanned at typ on a 15x15 grid of slews, every race then lands within 10%
+# or 5 ps of its tables (worst 0.92 of that band; 0.97 with 0.1 and 0.35 on
+# both axes, 36 points against these 30; one point on each: 1.38 at best).
+CONTROL_EXTRA = (0.15,)
+DATA_EXTRA = (0.1, 0.27)
 
 
 def constraint_indices():
-    """The transition axis of the recovery, removal and pulse-width tables:
-    the kit's constraint axis (CONSTRAINT_4x4) with CONSTRAINT_EXTRA."""
-    return sorted(set(B.kit_constraint_indices()) | set(CONSTRAINT_EXTRA))
+    """(control slews, data slews): index_1 (the constrained control) and
+    index_2 (the related data edge) of the recovery and removal tables, the
+    kit's constraint axis (CONSTRAINT_4x4) with our points; the pulse widths
+    use the first."""
+    kit = set(B.kit_constraint_indices())
+    return sorted(kit | set(CONTROL_EXTRA)), sorted(kit | set(DATA_EXTRA))
 
 
 def tolerance(s1, s2):

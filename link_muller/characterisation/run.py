@@ -39,11 +39,12 @@ class Result:
     slews: list
     loads: list
     races: dict = field(default_factory=dict)   # race key -> (Race, {(i, j): (recovery, removal)})
-    race_slews: list = field(default_factory=list)
+    race_slews: list = field(default_factory=list)      # control slews (index_1), also the pulse widths
     caps: dict = field(default_factory=dict)    # (pin, edge) -> [pF] over the drives x CAP_LOAD_INDEX
     passive: dict = field(default_factory=dict)  # key -> (Passive, {i: (rise pJ, fall pJ)})
     pulses: dict = field(default_factory=dict)  # key -> (Pulse, {i: width ns})
     passive_caps: dict = field(default_factory=dict)  # (pin, edge, state) -> [pF], as caps, Y held
+    race_data_slews: list = field(default_factory=list)  # data edge slews (index_2)
 
     def _passive_caps(self, pin, edge):
         return [v for (p, e, _), vals in sorted(self.passive_caps.items()) if (p, e) == (pin, edge) for v in vals]
@@ -98,9 +99,9 @@ def _passive_task(args):
 
 
 def _race_task(args):
-    subj, corner, race, run_dir, shape, slews, load = args
+    subj, corner, race, run_dir, shape, (c_slews, d_slews), load = args
     return ("race", subj.name, corner, race, R.characterise_race(subj.bench(corner, run_dir), subj.inputs, race,
-                                                                 slews, slews, load, shape))
+                                                                 c_slews, d_slews, load, shape))
 
 
 def _pulse_task(args):
@@ -153,7 +154,7 @@ def characterise(subjects, corners, work, jobs=None, log=print, slews=None, load
     capacitance is measured in its passive states too."""
     jobs = jobs or len(os.sched_getaffinity(0))
     shape = shape or B.driver_shape(os.path.join(work, "shape"))
-    race_slews = R.constraint_indices()
+    race_slews, data_slews = R.constraint_indices()
     tasks, axes, reps = [], {}, {}
     for s in subjects:
         ks, kl = B.kit_indices(s.drive)
@@ -176,12 +177,13 @@ def characterise(subjects, corners, work, jobs=None, log=print, slews=None, load
                 if "caps" in what:
                     tasks += [(_passive_cap_task, (ps, c, e, run_dir, kl, cap_scale))
                               for p in passive for e in B.passive_edges(s, p)]
-            tasks += [(_race_task, (ps, c, r, run_dir, shape, race_slews, kl[RACE_LOAD_INDEX])) for r in races]
+            tasks += [(_race_task, (ps, c, r, run_dir, shape, (race_slews, data_slews), kl[RACE_LOAD_INDEX]))
+                      for r in races]
             tasks += [(_pulse_task, (ps, c, p, run_dir, shape, race_slews, kl[RACE_LOAD_INDEX])) for p in pulses]
             if "leakage" in what:
                 tasks.append((_leak_task, (ps, c, run_dir, states)))
     tasks.sort(key=lambda t: (-_COST[t[0]], t[1][1] not in ("slow", "slow_1p35V")))
-    results = {(s.name, c): Result(s.name, c, {}, {}, *axes[s.name], {}, race_slews)
+    results = {(s.name, c): Result(s.name, c, {}, {}, *axes[s.name], {}, race_slews, race_data_slews=data_slews)
                for s in subjects for c in corners}
     cost = {}     # task kind -> [core-seconds, table points]
     pending = {k: sum(1 for fn, a in tasks if (a[0].name, a[1]) == k) for k in results}

@@ -156,8 +156,8 @@ def race_outcomes(subject, corner, race, i, j, deltas, run_dir):
     """[(recovery met, removal met)] for the data edge at each delta (ns) after
     the release, at constraint table point (i, j), in a fresh bench."""
     bench, shape, load = _race_setup(subject, corner, run_dir)
-    slews = R.constraint_indices()
-    return R.outcomes(bench, subject.inputs, race, slews[i], slews[j], load, shape, deltas)
+    cs, ds = R.constraint_indices()
+    return R.outcomes(bench, subject.inputs, race, cs[i], ds[j], load, shape, deltas)
 
 
 def race_values(subject, corner, race, sc, sd, run_dir):
@@ -194,10 +194,10 @@ def off_grid_point(cell, race):
     the race (the same point in every run)."""
     import random
     rng = random.Random(f"{cell.name} {race.key} off-grid")
-    sl = R.constraint_indices()
-    i, j = rng.randrange(len(sl) - 1), rng.randrange(len(sl) - 1)
-    return (sl[i] + rng.uniform(0.25, 0.75) * (sl[i + 1] - sl[i]),
-            sl[j] + rng.uniform(0.25, 0.75) * (sl[j + 1] - sl[j]))
+    cs, ds = R.constraint_indices()
+    i, j = rng.randrange(len(cs) - 1), rng.randrange(len(ds) - 1)
+    return (cs[i] + rng.uniform(0.25, 0.75) * (cs[i + 1] - cs[i]),
+            ds[j] + rng.uniform(0.25, 0.75) * (ds[j + 1] - ds[j]))
 
 
 def off_grid(subject, cell, race, lib_text, run_dir, ends_only=False):
@@ -207,15 +207,15 @@ def off_grid(subject, cell, race, lib_text, run_dir, ends_only=False):
     simulated ns, error %, error ns)}, and the point."""
     from ..views.liberty import EDGE_ING
     sc, sd = off_grid_point(cell, race)
-    sl = R.constraint_indices()
-    idx = [0, len(sl) - 1] if ends_only else list(range(len(sl)))
-    axis = [sl[k] for k in idx]
+    cs, ds = R.constraint_indices()
+    ci = [0, len(cs) - 1] if ends_only else list(range(len(cs)))
+    di = [0, len(ds) - 1] if ends_only else list(range(len(ds)))
     sim = race_values(subject, "typ", race, sc, sd, run_dir)
     out = {}
     for k, check in enumerate(("recovery", "removal")):
         table = [[liberty_constraint(lib_text, cell.name, race.control, race.data,
-                                     f"{check}_{EDGE_ING[race.data_edge]}", i, j) for j in idx] for i in idx]
-        lib = interpolate(table, axis, axis, sc, sd)
+                                     f"{check}_{EDGE_ING[race.data_edge]}", i, j) for j in di] for i in ci]
+        lib = interpolate(table, [cs[i] for i in ci], [ds[j] for j in di], sc, sd)
         out[check] = (lib, sim[k], (lib / sim[k] - 1) * 100 if sim[k] else float("inf"), lib - sim[k])
     return out, (sc, sd)
 
@@ -223,7 +223,8 @@ def off_grid(subject, cell, race, lib_text, run_dir, ends_only=False):
 def pulse_outcomes(subject, corner, pulse, i, widths, run_dir):
     """[Y kept the forced value] for each low-pulse width (ns) at control slew i."""
     bench, shape, load = _race_setup(subject, corner, run_dir)
-    return R.pulse_outcomes(bench, subject.inputs, pulse, R.constraint_indices()[i], load, shape, widths)
+    return R.pulse_outcomes(bench, subject.inputs, pulse, R.constraint_indices()[0][i], load, shape,
+                           widths)
 
 
 def liberty_mpw(lib_text, cell, pin):

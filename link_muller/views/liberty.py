@@ -93,18 +93,19 @@ def version():
     return __version__
 
 
-def templates(slews, loads, race_slews):
+def templates(slews, loads, race_slews, data_slews):
     """The kit's template names and axes (drive 1); every table restates
     its own index_2, which carries the cell's drive."""
     s = ", ".join(fmt(v) for v in slews)
     l = ", ".join(fmt(v) for v in loads)
     r = ", ".join(fmt(v) for v in race_slews)
-    n = len(race_slews)
-    return f"""  lu_table_template (CONSTRAINT_{n}x{n}) {{
+    d = ", ".join(fmt(v) for v in data_slews)
+    n, m = len(race_slews), len(data_slews)
+    return f"""  lu_table_template (CONSTRAINT_{n}x{m}) {{
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
     index_1 ("{r}");
-    index_2 ("{r}");
+    index_2 ("{d}");
   }}
   power_lut_template (POWER_7x7ds1) {{
     variable_1 : input_transition_time;
@@ -118,7 +119,7 @@ def templates(slews, loads, race_slews):
     index_1 ("{s}");
     index_2 ("{l}");
   }}
-  lu_table_template (mpw_CONSTRAINT_{n}x{n}) {{
+  lu_table_template (mpw_CONSTRAINT_{n}x{m}) {{
     variable_1 : constrained_pin_transition;
     index_1 ("{r}");
   }}
@@ -163,15 +164,15 @@ def _race_groups(pin, result):
     races (see characterisation/race.py): checked on the control's release
     (rise_constraint), related to the data edge."""
     L = []
-    n = len(result.race_slews)
+    n, m = len(result.race_slews), len(result.race_data_slews)
     for key, (race, tab) in sorted(result.races.items()):
         if race.control != pin:
             continue
         for k, check in ((0, "recovery"), (1, "removal")):
             L += ["      timing () {", f'        related_pin : "{race.data}";',
                   f"        timing_type : {check}_{EDGE_ING[race.data_edge]};"]
-            L += _table("rise_constraint", f"CONSTRAINT_{n}x{n}", result.race_slews, result.race_slews,
-                        _grid(tab, k, n, n), "        ")
+            L += _table("rise_constraint", f"CONSTRAINT_{n}x{m}", result.race_slews, result.race_data_slews,
+                        _grid(tab, k, n, m), "        ")
             L.append("      }")
     return L
 
@@ -188,9 +189,9 @@ def _mpw_group(pin, result):
     widths = min_pulse_widths(pin, result)
     if widths is None:
         return []
-    n = len(result.race_slews)
+    n, m = len(result.race_slews), len(result.race_data_slews)
     return ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;",
-            f"        fall_constraint (mpw_CONSTRAINT_{n}x{n}) {{",
+            f"        fall_constraint (mpw_CONSTRAINT_{n}x{m}) {{",
             f'          index_1 ("{", ".join(fmt(s) for s in result.race_slews)}");',
             f"          values ({_row(widths)});", "        }", "      }"]
 
@@ -298,7 +299,7 @@ def library(lib_name, corner, cells_areas_results):
     slews, loads = B.kit_indices(1)
     first = cells_areas_results[0][2]
     parts = [header(lib_name, corner, slews[-1], B.kit_max_capacitance(1)),
-             templates(slews, loads, first.race_slews)]
+             templates(slews, loads, first.race_slews, first.race_data_slews)]
     parts += [cell_group(c, a, r) for c, a, r in cells_areas_results]
     return "\n".join(parts) + "\n}\n"
 

@@ -452,17 +452,17 @@ characteriser handles a C-element. On the Magic-extracted netlist, with
   which Y moves less than 10% of VDD (negated, as Liberty's removal counts
   from the data edge to the release). Written as `recovery_falling`/
   `removal_falling` (RESET_B against A and B falling) and `*_rising` (SET_B
-  against A and B rising) on the control pin, 6x6 on the kit's constraint
-  axis (`CONSTRAINT_4x4`) with 0.1 and 0.35 ns added between its first two
-  points, where the set cells' tables bend (`race.CONSTRAINT_EXTRA`; a
-  straight line there missed them by up to 18 ps),
-  at a 23.4 fF load. For `lm_c2r_1` at typical
+  against A and B rising) on the control pin, at a 23.4 fF load, 5x6 on
+  the kit's constraint axis (`CONSTRAINT_4x4`) with points added between its
+  first two, where the set cells' tables bend (a straight line there missed
+  them by up to 18 ps): 0.15 ns on the control's slew, 0.1 and 0.27 ns on
+  the data edge's (`race.CONTROL_EXTRA`, `DATA_EXTRA`). For `lm_c2r_1` at typical
   (18.6 ps edges) the data must fall some 200 ps after RESET_B's release for
   Y to rise, and at most some 150 ps after it for Y to stay low: the
   C-element takes time to turn round, and a data edge inside that window
   leaves Y late or half way.
 - Minimum pulse width of each control (`min_pulse_width`, per control slew
-  on the same axis):
+  on the same control axis):
   from each held state the control overrides, the narrowest low pulse (50% to
   50%, shaped edges; the narrowest ones stop short of the rail) after which Y
   keeps the forced value.
