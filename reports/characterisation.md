@@ -326,17 +326,17 @@ The kit's sg13g2_inv_1, sg13g2_nand2_1 and the latch sg13g2_dlhq_1 through the s
 
 ## Constraint tables between their points
 
-Recovery and removal on their constraint axis (0.0186, 0.1, 0.35, 0.51636, 1.263, 2.5074 ns: the kit's 4x4 axis and the points added where the tables bend), at one point between the table's points per race (a seeded draw, `checks.views.off_grid_point`): searched afresh by the bench, against what a tool interpolates from the committed typical Liberty. A value lands within 10% or 5 ps, the larger. `make test` repeats this.
+Recovery and removal on their constraint axes (control slew 0.0186, 0.15, 0.51636, 1.263, 2.5074 ns; data slew 0.0186, 0.1, 0.27, 0.51636, 1.263, 2.5074 ns: the kit's 4x4 axis and the points added where the tables bend), at one point between the table's points per race (a seeded draw, `checks.views.off_grid_point`): searched afresh by the bench, against what a tool interpolates from the committed typical Liberty. A value lands within 10% or 5 ps, the larger. `make test` repeats this.
 
 | cell | race | control slew ns | data slew ns | recovery Liberty / simulated ns | error | removal Liberty / simulated ns | error |
 |---|---|---|---|---|---|---|---|
-| lm_c2r_1 | RESET_B_A_fall | 1.6492 | 0.0620 | 0.5942 / 0.5961 | -0.3% (-1.9 ps) | -0.5060 / -0.5080 | -0.4% (+2.1 ps) |
-| lm_c2r_1 | RESET_B_B_fall | 0.2627 | 0.4169 | 0.4425 / 0.4424 | +0.0% (+0.0 ps) | -0.3143 / -0.3168 | -0.8% (+2.5 ps) |
-| lm_c2r_2 | RESET_B_A_fall | 0.4669 | 0.2632 | 0.4982 / 0.4941 | +0.8% (+4.1 ps) | -0.3906 / -0.3908 | -0.1% (+0.2 ps) |
-| lm_c2r_2 | RESET_B_B_fall | 0.4576 | 0.8415 | 0.7238 / 0.7187 | +0.7% (+5.1 ps) | -0.4765 / -0.4808 | -0.9% (+4.3 ps) |
-| lm_c2s_1 | SET_B_A_rise | 1.6773 | 0.9064 | 0.2715 / 0.2722 | -0.3% (-0.7 ps) | 0.0885 / 0.0892 | -0.8% (-0.7 ps) |
-| lm_c2s_1 | SET_B_B_rise | 0.4459 | 0.2116 | 0.1429 / 0.1407 | +1.5% (+2.1 ps) | 0.0344 / 0.0383 | -10.3% (-4.0 ps) |
-| lm_c2s_2 | SET_B_A_rise | 0.2069 | 0.7722 | 0.0427 / 0.0415 | +3.1% (+1.3 ps) | 0.1265 / 0.1280 | -1.2% (-1.5 ps) |
-| lm_c2s_2 | SET_B_B_rise | 0.0510 | 0.4721 | -0.0049 / -0.0044 | +13.6% (-0.6 ps) | 0.1298 / 0.1289 | +0.7% (+0.9 ps) |
+| lm_c2r_1 | RESET_B_A_fall | 0.0825 | 0.0753 | 0.2540 / 0.2508 | +1.3% (+3.2 ps) | -0.1949 / -0.1944 | +0.3% (-0.5 ps) |
+| lm_c2r_1 | RESET_B_B_fall | 0.3884 | 0.3690 | 0.4452 / 0.4457 | -0.1% (-0.5 ps) | -0.3320 / -0.3360 | -1.2% (+4.0 ps) |
+| lm_c2r_2 | RESET_B_A_fall | 1.0412 | 0.2110 | 0.5912 / 0.5937 | -0.4% (-2.5 ps) | -0.4889 / -0.4922 | -0.7% (+3.2 ps) |
+| lm_c2r_2 | RESET_B_B_fall | 0.9991 | 0.8415 | 0.7879 / 0.7832 | +0.6% (+4.7 ps) | -0.5762 / -0.5847 | -1.5% (+8.6 ps) |
+| lm_c2s_1 | SET_B_A_rise | 1.6005 | 0.1586 | 0.3361 / 0.3391 | -0.9% (-3.0 ps) | 0.0037 / 0.0034 | +9.0% (+0.3 ps) |
+| lm_c2s_1 | SET_B_B_rise | 0.9469 | 0.1759 | 0.2303 / 0.2346 | -1.8% (-4.3 ps) | 0.0181 / 0.0180 | +0.5% (+0.1 ps) |
+| lm_c2s_2 | SET_B_A_rise | 0.3067 | 0.7722 | 0.0652 / 0.0658 | -0.9% (-0.6 ps) | 0.1182 / 0.1186 | -0.3% (-0.3 ps) |
+| lm_c2s_2 | SET_B_B_rise | 0.0709 | 0.4508 | 0.0040 / 0.0059 | -31.8% (-1.9 ps) | 0.1228 / 0.1214 | +1.2% (+1.4 ps) |
 
-Worst error between table points against its band (10% or 5 ps, the larger): 0.79 (lm_c2s_1 SET_B_B_rise removal)
+Worst error between table points against its band (10% or 5 ps, the larger): 0.37 (lm_c2s_2 SET_B_B_rise recovery)
