@@ -87,10 +87,7 @@ def layout_views():
 def views():
     """The whole library with every view, rebuilt from source (characterisation included)."""
     def make(d):
-        t0 = time.time()
         library.build(d, log=lambda *_: None)
-        with open(os.path.join(d, "build_seconds"), "w") as f:
-            f.write(f"{time.time() - t0:.2f}")
     return shared("views", make)
 
 

@@ -308,9 +308,9 @@ STRUCTURAL_FAULTS = {
 @pytest.mark.parametrize("name", cells.names())
 def test_rise_and_fall_exchanged_are_caught_in_every_cell(netlists, name, edges):
     """The two tables of an edge pair exchanged in the arc of the cell's
-    first input, at typical: one of the audited points tells them apart in
-    every cell (the smallest slew and load, where lm_c3_1's rise and fall
-    delays are 2-3% apart at the other two)."""
+    first input, at typical: the point where the cell's rise and fall tables
+    lie furthest apart tells them apart in every cell (lm_c3_1's delays are
+    2-3% apart at the two sampled points)."""
     text = _lib("typ")
     pin = cells.get(name).inputs[0]
     damaged = _damage_group(text, _timing(pin), lambda g: _swap(g, *edges), name)

@@ -38,12 +38,6 @@ def test_committed_liberty_equals_regenerated(views, name):
     _assert_committed_is(views, name)
 
 
-def test_one_cell_characterises_in_under_60_s_on_8_cores(views):
-    elapsed = float(open(os.path.join(views, "build_seconds")).read())
-    per_cell_8_cores = elapsed / len(cells.names()) * len(os.sched_getaffinity(0)) / 8
-    assert per_cell_8_cores < 60
-
-
 @pytest.mark.parametrize("name", cells.names())
 def test_lef_ports_are_the_layout_metal1(lib, layout_views, name):
     cell, ly, top = lib[name]

@@ -348,7 +348,19 @@ def _edge_gap(drives, load):
 ALL = ("arcs", "passive", "caps", "leakage", "races")
 
 
-def measure(subj, corner, lib_text, work, drivers=None, cal=None, kinds=ALL):
+def _apart(out_pin):
+    """The table point (i, j) where the least separated of the output's
+    rise/fall pairs (cell_rise/cell_fall, rise/fall_transition) of any arc
+    is separated most."""
+    pairs = [(AL.table(g.one(a)), AL.table(g.one(b))) for g in out_pin.find("timing")
+             if g.find("cell_rise") and g.find("cell_fall")
+             for a, b in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"))]
+    n1, n2 = len(pairs[0][0].index_1), len(pairs[0][0].index_2)
+    return max(((i, j) for i in range(n1) for j in range(n2)),
+               key=lambda ij: min(abs(r.values[ij[0]][ij[1]] / f.values[ij[0]][ij[1]] - 1) for r, f in pairs))
+
+
+def measure(subj, corner, lib_text, work, drivers=None, cal=None, kinds=ALL, separation=True):
     """Simulate the sample of every entry type of one cell at one corner;
     returns the measurements (a dict that json can hold).  Table points and
     offsets come from the Liberty's own axes and values; the figures come
@@ -364,11 +376,16 @@ def measure(subj, corner, lib_text, work, drivers=None, cal=None, kinds=ALL):
     run_dir = os.path.join(work, subj.name, corner)
     walk = lambda v, y: S.walk(subj.inputs, subj.next_state, v, y)
     m = {"cell": subj.name, "corner": corner, "vdd": vdd, "slews": slews, "loads": loads,
-         # the arcs' points: the two of every sample, and the smallest slew
-         # and load, where a cell's intrinsic rise and fall differ most (a
-         # swap of the two tables shows there when it hides elsewhere)
-         "points": sample(f"{subj.name}/{corner}/arcs", len(slews), len(loads)) + [(0, 0)],
+         "points": sample(f"{subj.name}/{corner}/arcs", len(slews), len(loads)),
          "arcs": [], "passive": [], "caps": [], "leak": [], "races": [], "pulses": [], "holds": []}
+
+    # and where the Liberty's rise and fall tables of every arc lie furthest
+    # apart (lm_c3_1's delays are 2-3% apart at both sampled points: an
+    # exchange of the two tables must show somewhere)
+    if separation:
+        apart = _apart(lib.one("pin", subj.output))
+        if apart not in m["points"]:
+            m["points"].append(apart)
 
     # arcs: every state of every arc at the sampled points, one deck per point
     for i, j in (m["points"] if "arcs" in kinds else []):
@@ -732,7 +749,8 @@ def kit_subject(name, netlist):
 def audit_kit_cell(name, corner, extracted, kit_text, work):
     """The kit cell measured on both netlists: {'extracted': m, 'schematic': m}."""
     drivers, cal = setup(corner, work)
-    return {nl: measure(kit_subject(name, net), corner, kit_text, os.path.join(work, "kit", nl), drivers, cal, kinds)
+    return {nl: measure(kit_subject(name, net), corner, kit_text, os.path.join(work, "kit", nl), drivers, cal, kinds,
+                        separation=False)
             for nl, net, kinds in (("extracted", extracted, ("caps",)), ("schematic", None, ("arcs", "leakage")))}
 
 

@@ -29,8 +29,8 @@ For every cell at each of the six corners (`audit.measure`):
 
 - **Arcs**: every state of every arc (a control's forcing arc in each side-input
   state) at the largest slew x largest load, at a seeded interior point and
-  at the smallest slew and load (where the intrinsic rise and fall differ
-  most, so that the two tables exchanged cannot hide):
+  at the point where the Liberty's rise and fall tables of every arc lie
+  furthest apart (so that the two exchanged cannot hide):
   `cell_rise`/`cell_fall` and `*_transition` against the worst state;
   `rise_power`/`fall_power` against the library's split of the simulated
   supply energies (each arc's energy less its leakage, less half the load's
