@@ -544,9 +544,13 @@ def write_report(res, rows, path, corners):
          "the larger of the two: delay and transition 10% or 3 ps; energy 15%; capacitance 10%; leakage 20%; "
          "recovery, removal and pulse width 10% or 5 ps. `docs/audit.md` says what each check proves.", "",
          "## The bench on the kit's own cells", "",
-         "sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dlhq_1 through the same bench, against the kit's Liberty: "
-         "delay, transition, capacitance and leakage on Magic's extraction, energy per cycle on the kit's "
-         "schematic netlist (its energies leave out the wiring Magic adds).", ""]
+         "sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dlhq_1 through the same bench, against the kit's Liberty, "
+         "each figure on the netlist the kit's follow: capacitance on Magic's extraction (the kit's include the "
+         "pins' wiring); delay, transition, leakage and energy per cycle on the kit's schematic netlist (Magic's "
+         "wiring slows sg13g2_dlhq_1 by 13-17% at small loads and adds the output wiring's C V^2 to every "
+         "energy). The energies that miss lie at the largest load, where the kit's own tables show no "
+         "short-circuit energy at the slow corner (sg13g2_inv_1: 2.46 fJ a cycle at 18.6 ps and 2.53 fJ at "
+         "2.5 ns).", ""]
     L += _summary_table(kit, corners)
     kbad = [r for r in kit if not r.ok]
     L += ["", f"Kit cell entries outside the band: {len(kbad)} of {len(kit)}", ""]
