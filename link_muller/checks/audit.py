@@ -47,7 +47,10 @@ CONTROLS = {"RESET_B": ("clear", 0), "SET_B": ("preset", 1)}
 PUSHOUT, GLITCH = 1.10, 0.10          # recovery: 10% push-out; removal: Y moves < 10% of VDD
 WALK_SLEW = 0.05                      # ns: the edges that walk a cell into a state
 CAP_DRIVES = (1,)                     # the kit inverters that measure a pin's capacitance
-OFFSETS = (-1, 0, 1)                  # constraint copies: the table value plus these bands
+# constraint copies: the table value, and 1.25 bands either side (a copy's
+# edges land a few ps from where the drivers' calibration puts them: the
+# outer copies still lie past one band)
+OFFSETS = (-1.25, 0, 1.25)
 PASSIVE_GROUPS = 2                    # input-pin internal_power groups (and passive states) sampled
 # ns held in a state before its leakage is read (stack nodes settle through
 # leakage: after 2 us some states were still 15% high at typ), in steps of
@@ -469,8 +472,25 @@ def measure(subj, corner, lib_text, work, drivers=None, cal=None, kinds=ALL, sep
                               held=(S.value_at(w.t, w.y, t2) > vdd / 2) == bool(p.info["y"]),
                               pw=_static_power(w, vdd, t2 - LEAK_HOLD / 4, t2) * 1e12))
 
-    # races and pulses
-    plans = []
+    # races and pulses: copies on either side of the table's value
+    ctx, plans = {}, []
+
+    def race_plan(key, check, k, delta):
+        c, d, dedge, v, f, dr, gap, base = ctx[key]
+        # the release stays `gap` after the walk; the data edge moves about it
+        ev = [(c, 1, gap), (d, 1 - v[d], delta)] if delta >= 0 else [(d, 1 - v[d], gap + delta), (c, 1, -delta)]
+        if delta < 0 and gap + delta < gap / 2:
+            ev[0] = (d, 1 - v[d], gap / 2)
+        return Plan("race", f"race_{key[0]}_{key[1]}{key[2]}_{check}{k}", walk(v, f), ev, dr, loads[1],
+                    dict(base, check=check, aim=delta))
+
+    def pulse_plan(key, k, width):
+        c, v, y, dr, gap, env, base = ctx[key]
+        # the pulse's rise is placed `width` after its fall, whichever comes first
+        ev = [(c, 0, gap), (c, 1, width)] if width > 0 else [(c, 1, gap + width), (c, 0, -width)]
+        return Plan("pulse", f"pulse_{key[0]}_{key[1]}_{k}", S.walk(subj.inputs, subj.next_state, v, y, frozen=(c,)),
+                    ev, dr, loads[1], dict(base, aim=width), envelope=env)
+
     races = race_instances(subj) if "races" in kinds else []
     for n, (c, d, dedge, v, f) in enumerate(races):
         rec, rem = constraint_table(lib, c, d, "recovery", dedge), constraint_table(lib, c, d, "removal", dedge)
@@ -486,19 +506,13 @@ def measure(subj, corner, lib_text, work, drivers=None, cal=None, kinds=ALL, sep
             dr = _drives(subj, cal, {c: (sc, "rise"), d: (sd, dedge)})
             gap = _edge_gap(dr, loads[1])
             base = dict(race=name, c=c, d=d, dedge=dedge, forced=f, i=i, j=j, sc=sc, sd=sd)
+            ctx[(name, i, j)] = (c, d, dedge, v, f, dr, gap, base)
             plans.append(Plan("race_ref", f"race_{name}_{i}{j}_ref", walk(v, f), [(c, 1, gap)], dr, loads[1],
                               dict(base)))
             for check, value in (("recovery", rec.at(sc, sd)), ("removal", rem.at(sc, sd))):
                 centre = value if check == "recovery" else -value
-                for k, off in enumerate(OFFSETS):
-                    delta = centre + off * band("constraint", value)
-                    # the release stays `gap` after the walk; the data edge moves about it
-                    ev = [(c, 1, gap), (d, 1 - v[d], delta)] if delta >= 0 else \
-                        [(d, 1 - v[d], gap + delta), (c, 1, -delta)]
-                    if delta < 0 and gap + delta < gap / 2:
-                        ev[0] = (d, 1 - v[d], gap / 2)
-                    plans.append(Plan("race", f"race_{name}_{i}{j}_{check}{k}", walk(v, f), ev, dr, loads[1],
-                                      dict(base, check=check, delta=delta)))
+                plans += [race_plan((name, i, j), check, k, centre + off * band("constraint", value))
+                          for k, off in enumerate(OFFSETS)]
     for c, v, y in (pulse_instances(subj) if "races" in kinds else []):
         mpw = mpw_table(lib, c)
         name = f"{c}_{vec_name(v, y)}"
@@ -508,25 +522,59 @@ def measure(subj, corner, lib_text, work, drivers=None, cal=None, kinds=ALL, sep
         for (i,) in sample(f"{subj.name}/{corner}/{c}/mpw", len(mpw.index_1)):
             sc = mpw.index_1[i]
             dr = _drives(subj, cal, {c: (sc, "fall")})
-            gap = _edge_gap(dr, loads[1]) + sc
-            base = dict(pulse=name, c=c, forced=CONTROLS[c][1], i=i, sc=sc)
-            env = {c: (cal.drive(sc, "fall"), cal.drive(sc, "rise"))}
-            for k, off in enumerate(OFFSETS):
-                width = mpw.at(sc) + off * band("constraint", mpw.at(sc))
-                # the pulse's rise is placed `width` after its fall, whichever comes first
-                ev = [(c, 0, gap), (c, 1, width)] if width > 0 else [(c, 1, gap + width), (c, 0, -width)]
-                path = S.walk(subj.inputs, subj.next_state, v, y, frozen=(c,))
-                plans.append(Plan("pulse", f"pulse_{name}_{i}_{k}", path, ev, dr, loads[1],
-                                  dict(base, width=width), envelope=env))
+            ctx[(name, i)] = (c, v, y, dr, _edge_gap(dr, loads[1]) + sc,
+                              {c: (cal.drive(sc, "fall"), cal.drive(sc, "rise"))},
+                              dict(pulse=name, c=c, forced=CONTROLS[c][1], i=i, sc=sc))
+            plans += [pulse_plan((name, i), k, mpw.at(sc) + off * band("constraint", mpw.at(sc)))
+                      for k, off in enumerate(OFFSETS)]
     done = _run(subj, corner, drivers, plans, run_dir, "races")
     refs = {(p.info["race"], p.info["i"], p.info["j"]): _race_ref(w, vdd, p) for p, w in done
             if p.kind == "race_ref"}
+    got = _race_results(done, vdd, refs)
+    # Each copy's edges land some ps from where the drivers' calibration aims
+    # them (up to 1% of the slew): where the copies of a check then miss one
+    # band beyond the table's value on either side, its copies go again with
+    # that shift taken off.
+    again = []
+    for (key, check), rs in _by_check(got).items():
+        sign = -1 if check == "removal" else 1          # removal: the data edge comes first
+        xs, aims = [sign * r["x"] for r in rs], [sign * r["aim"] for r in rs]
+        b = (max(aims) - min(aims)) / (OFFSETS[-1] - OFFSETS[0])
+        centre = sum(aims) / len(aims)
+        if min(xs) <= centre - b and max(xs) >= centre + b:
+            continue
+        shift = sum(r["x"] - r["aim"] for r in rs) / len(rs)
+        for k, r in enumerate(rs):
+            again.append(pulse_plan(key, k + len(OFFSETS), r["aim"] - shift) if check == "pulse" else
+                         race_plan(key, check, k + len(OFFSETS), r["aim"] - shift))
+    got += _race_results(_run(subj, corner, drivers, again, run_dir, "races_again"), vdd, refs)
+    m["races"] += [r for r in got if "race" in r]
+    m["pulses"] += [r for r in got if "pulse" in r]
+    return m
+
+
+def _race_results(done, vdd, refs):
+    """The raced and pulsed copies measured, each with where it landed ('x':
+    the data edge's offset from the release, or the pulse's width) and
+    where it was aimed."""
+    out = []
     for p, w in done:
         if p.kind == "race":
-            m["races"].append(_measure_race(w, vdd, p, refs[(p.info["race"], p.info["i"], p.info["j"])]))
+            r = _measure_race(w, vdd, p, refs[(p.info["race"], p.info["i"], p.info["j"])])
+            out.append(dict(r, x=r["delta"]))
         elif p.kind == "pulse":
-            m["pulses"].append(_measure_pulse(w, vdd, p))
-    return m
+            r = _measure_pulse(w, vdd, p)
+            out.append(dict(r, x=r["width"]))
+    return out
+
+
+def _by_check(results):
+    """{(point key, 'recovery'|'removal'|'pulse'): [copies]}, in order."""
+    out = {}
+    for r in results:
+        key = ((r["race"], r["i"], r["j"]), r["check"]) if "race" in r else ((r["pulse"], r["i"]), "pulse")
+        out.setdefault(key, []).append(r)
+    return out
 
 
 def _measure_arc(w, vdd, p):

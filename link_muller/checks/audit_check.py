@@ -310,21 +310,38 @@ def _senses_and_roles(m, y_pin, output):
     return rows
 
 
-def _boundary(points, pass_high):
-    """(estimate, bracketed) of where the outcome switches along sorted
-    (x, passed): passing above it if pass_high, below it otherwise."""
+def _switch(points):
+    """Where the outcome switches along (x, passed), passing above it:
+    ('between', midpoint) of the last failing copy and the next, or
+    ('below', smallest x) where every copy passed, ('above', largest x)
+    where every copy failed."""
     pts = sorted(points)
-    if not pass_high:
-        pts = [(-x, ok) for x, ok in reversed(pts)]
     fails = [k for k, (_, ok) in enumerate(pts) if not ok]
     if not fails:
-        est, ok = pts[0][0], False
-    elif fails[-1] == len(pts) - 1:
-        est, ok = pts[-1][0], False
-    else:
-        k = fails[-1]
-        est, ok = (pts[k][0] + pts[k + 1][0]) / 2, True
-    return (est if pass_high else -est), ok
+        return "below", pts[0][0]
+    if fails[-1] == len(pts) - 1:
+        return "above", pts[-1][0]
+    return "between", (pts[fails[-1]][0] + pts[fails[-1] + 1][0]) / 2
+
+
+def _judge(cases, lv, b):
+    """(estimate, ok, note) of a table value lv against copies on either
+    side of it, in each of `cases` (lists of (x, passed), passing above the
+    switch; the value must bound the latest switch of all cases): outside
+    the band only on evidence, a copy that passed at lv - b or less in every
+    case (the table too pessimistic) or one that failed at lv + b or more (too
+    optimistic); else the latest switch, where the copies bracket it."""
+    if any(not ok and x >= lv + b for pts in cases for x, ok in pts):
+        worst = max(x for pts in cases for x, ok in pts if not ok)
+        return worst, False, f"fails at {worst:.4g}, past the band above the table"
+    if all(any(ok and x <= lv - b for x, ok in pts) for pts in cases):
+        best = max(min(x for x, ok in pts if ok) for pts in cases)
+        return best, False, f"passes at {best:.4g}, past the band below the table"
+    sw = [_switch(pts) for pts in cases]
+    if any(kind == "above" for kind, _ in sw) or not any(kind == "between" for kind, _ in sw):
+        return None, False, "undecided: the copies do not reach one band from the table"
+    est = max(x for kind, x in sw if kind == "between")
+    return est, abs(lv - est) <= b, ""
 
 
 def _constraints(m, lib):
@@ -347,14 +364,10 @@ def _constraints(m, lib):
             row(entry, where, None, None, False, "the group is missing")
             continue
         lv = tb.at(sc, sd)
-        if check == "recovery":
-            est, bracketed = _boundary([(r["delta"], r["recovery_ok"]) for r in rs], True)
-        else:
-            est, bracketed = _boundary([(r["delta"], r["removal_ok"]) for r in rs], False)
-            est = -est
-        row(entry, where, lv, est, bracketed and abs(lv - est) <= band("constraint", lv),
-            "" if bracketed else f"the switch lies beyond every offset tried (one band each side): {check} "
-            f"{'below' if est < lv else 'above'} {est:.4g}")
+        # removal in the same orientation as recovery: x = -offset passes above
+        sign = 1 if check == "recovery" else -1
+        est, ok, note = _judge([[(sign * r["delta"], r[f"{check}_ok"]) for r in rs]], lv, band("constraint", lv))
+        row(entry, where, lv, est, ok, note)
     pulses = {}
     for p in m["pulses"]:
         if p.get("missing"):
@@ -363,18 +376,11 @@ def _constraints(m, lib):
         pulses.setdefault((p["c"], p["i"]), {}).setdefault(p["pulse"], []).append(p)
     for (c, i), cases in sorted(pulses.items()):
         tb = mpw_table(lib, c)
-        ests = [(_boundary([(p["width"], p["ok"]) for p in ps], True), all(not p["ok"] for p in ps))
-                for ps in cases.values()]
         slew = sum(p["slew"] for ps in cases.values() for p in ps) / sum(len(ps) for ps in cases.values())
         lv = tb.at(slew)
-        # the widest case decides; one that passed at every width lies below
-        # its narrowest, one that failed at every width above its widest
-        (est, bracketed), _ = max(ests, key=lambda e: e[0][0])
-        bracketed = bracketed and not any(none for _, none in ests)
-        row("min_pulse_width", f"{c} at {tb.index_1[i]} (worst of {len(cases)} states)", lv, est,
-            bracketed and abs(lv - est) <= band("constraint", lv),
-            "" if bracketed else f"the switch lies beyond every width tried (one band each side): width "
-            f"{'below' if est < lv else 'above'} {est:.4g}")
+        est, ok, note = _judge([[(p["width"], p["ok"]) for p in ps] for ps in cases.values()], lv,
+                               band("constraint", lv))
+        row("min_pulse_width", f"{c} at {tb.index_1[i]} (worst of {len(cases)} states)", lv, est, ok, note)
     return rows
 
 

@@ -16,7 +16,7 @@ writes `reports/audit.md`.
 | a deck | one cell, points one after another (`alter`) | many copies of the cell side by side, each with its own drivers, load and supply |
 | time steps | gear, trtol 1 | trapezoidal (steps that keep charge), trtol 1, reltol 1e-4 |
 | figures | ngspice `meas` | its own reader of ngspice's binary raw file (crossings, slews, integrals) |
-| recovery, removal, pulse width | a search for the boundary | copies at the table's value and one band either side |
+| recovery, removal, pulse width | a search for the boundary | copies at the table's value and 1.25 bands either side (again, shifted, where a copy's edges landed too far from their aim to reach one band) |
 | capacitance | a step through a resistor, matched to a capacitor | the kit inverter's own 50% delay into the pin, matched to a plain capacitor on the same inverter |
 | leakage | 10-20 ns after a DC start | 200 us held after the walk (stack nodes settle through leakage) |
 | Liberty | `characterisation/libread.py` | `checks/audit_lib.py`, a parse of the whole file, and the table lookup a tool does (bilinear, linear beyond the ends) |
@@ -51,10 +51,14 @@ For every cell at each of the six corners (`audit.measure`):
 - **Leakage**: every stable state's `leakage_power` and `cell_leakage_power`.
 - **Constraints**: each race (a release against the data edge that withdraws
   the move) at one point, the largest slews and a seeded interior point in
-  turn: the copies at the table's value less one band must fail and at one
-  band more must pass; `min_pulse_width` at the largest and a seeded interior
-  slew, the widest of the held states the pulse must force. The checks exist
-  for every race and control the behaviour has.
+  turn; `min_pulse_width` at the largest and a seeded interior slew, the
+  widest of the held states the pulse must force. A value is outside its band
+  on evidence only: a copy that failed one band or more past it on the side
+  where the check should pass (the table optimistic), or copies that passed
+  one band or more short of it (too pessimistic); otherwise the switch the
+  copies bracket must lie within the band, and where they bracket none the
+  value is undecided and fails. The checks exist for every race and control
+  the behaviour has.
 - **The library table** of `reports/characterisation.md` (delay, energy,
   leakage, input capacitance at 96.6 ps, 10 fF, typical).
 

@@ -174,24 +174,24 @@ Kit cells outside the band, rise_transition: 0
 | leakage_power | typ_1p50V | 116 | 0.0% | +0.0% | 0 |
 | leakage_power | slow_1p35V | 116 | 0.0% | -0.0% | 0 |
 | leakage_power | fast_1p65V | 116 | 0.0% | -0.0% | 0 |
-| min_pulse_width | typ | 8 | 4.8% | +5.4% | 0 |
-| min_pulse_width | slow | 8 | 4.8% | +5.4% | 0 |
-| min_pulse_width | fast | 8 | 5.7% | +32.3% | 2 |
-| min_pulse_width | typ_1p50V | 8 | 5.1% | -16.2% | 2 |
-| min_pulse_width | slow_1p35V | 8 | 4.9% | +10.8% | 1 |
-| min_pulse_width | fast_1p65V | 8 | 5.3% | -8.7% | 2 |
-| recovery | typ | 8 | 5.4% | -7.2% | 0 |
-| recovery | slow | 8 | 5.3% | -6.1% | 0 |
-| recovery | fast | 8 | 5.5% | -6.7% | 0 |
-| recovery | typ_1p50V | 8 | 5.4% | -7.0% | 1 |
-| recovery | slow_1p35V | 8 | 5.4% | -7.4% | 0 |
-| recovery | fast_1p65V | 8 | 5.5% | -6.4% | 0 |
-| removal | typ | 8 | 4.8% | +5.4% | 1 |
-| removal | slow | 8 | 4.7% | +20.3% | 2 |
-| removal | fast | 8 | 4.6% | -6.6% | 1 |
-| removal | typ_1p50V | 8 | 4.7% | -5.2% | 1 |
-| removal | slow_1p35V | 8 | 4.8% | +19.9% | 1 |
-| removal | fast_1p65V | 8 | 4.6% | +7.6% | 0 |
+| min_pulse_width | typ | 8 | 5.9% | +6.8% | 0 |
+| min_pulse_width | slow | 8 | 5.9% | +6.8% | 0 |
+| min_pulse_width | fast | 8 | 7.1% | +47.5% | 2 |
+| min_pulse_width | typ_1p50V | 8 | 6.4% | -21.0% | 2 |
+| min_pulse_width | slow_1p35V | 8 | 6.0% | +14.1% | 1 |
+| min_pulse_width | fast_1p65V | 8 | 6.3% | +6.7% | 0 |
+| recovery | typ | 8 | 6.8% | -8.2% | 0 |
+| recovery | slow | 8 | 6.7% | +7.5% | 0 |
+| recovery | fast | 8 | 6.9% | -7.9% | 0 |
+| recovery | typ_1p50V | 8 | 6.9% | -8.1% | 0 |
+| recovery | slow_1p35V | 8 | 6.7% | -7.2% | 0 |
+| recovery | fast_1p65V | 8 | 6.9% | -7.4% | 0 |
+| removal | typ | 8 | 5.9% | +6.7% | 0 |
+| removal | slow | 8 | 5.4% | +6.7% | 0 |
+| removal | fast | 8 | 5.7% | -6.1% | 0 |
+| removal | typ_1p50V | 8 | 5.8% | -6.2% | 0 |
+| removal | slow_1p35V | 8 | 5.9% | +6.2% | 0 |
+| removal | fast_1p65V | 8 | 5.3% | -6.1% | 0 |
 | rise_capacitance | typ | 32 | 2.6% | -4.7% | 0 |
 | rise_capacitance | slow | 31 | 4.0% | -5.5% | 0 |
 | rise_capacitance | fast | 32 | 1.3% | -4.0% | 0 |
@@ -229,7 +229,7 @@ Kit cells outside the band, rise_transition: 0
 | timing_type | slow_1p35V | 40 | - | - | 0 |
 | timing_type | fast_1p65V | 40 | - | - | 0 |
 
-Liberty entries outside their band: 171 of 5996
+Liberty entries outside their band: 162 of 5996
 
 Outside the band, cell_rise: 0
 Outside the band, cell_fall: 0
@@ -245,9 +245,9 @@ Outside the band, rise_capacitance_range: 0
 Outside the band, fall_capacitance_range: 0
 Outside the band, cell_leakage_power: 0
 Outside the band, leakage_power: 0
-Outside the band, recovery: 1
-Outside the band, removal: 6
-Outside the band, min_pulse_width: 7
+Outside the band, recovery: 0
+Outside the band, removal: 0
+Outside the band, min_pulse_width: 5
 Outside the band, timing_sense: 0
 Outside the band, timing_type: 0
 
@@ -303,30 +303,28 @@ Outside the band, timing_type: 0
 | lm_c2p_1 | typ_1p50V | internal_power | A when !P&!Y at 2.5074 | 0.03934 | 0.05113 | -23.1% | a rise and a fall, fJ |
 | lm_c2r_1 | fast | internal_power | A when !B&!RESET_B&!Y at 0.6408 | 0.002957 | 0.01049 | -71.8% | a rise and a fall, fJ |
 | lm_c2r_1 | fast | internal_power | B when !A&RESET_B&!Y at 2.5074 | 0.03213 | 8.025e-05 | +39941.7% | a rise and a fall, fJ |
-| lm_c2r_1 | fast | min_pulse_width | RESET_B at 2.5074 (worst of 2 states) | -0.03934 | -0.04325 | -9.0% | the switch lies beyond every width tried (one band each side): width below -0.04325 |
+| lm_c2r_1 | fast | min_pulse_width | RESET_B at 2.5074 (worst of 2 states) | -0.03933 | -0.04442 | -11.5% | passes at -0.04442, past the band below the table |
 | lm_c2r_1 | fast_1p65V | internal_power | B when !A&!RESET_B&!Y at 0.6408 | 0.01585 | 0.02276 | -30.4% | a rise and a fall, fJ |
 | lm_c2r_1 | fast_1p65V | internal_power | RESET_B when A&!B&!Y at 2.5074 | 0.1165 | 0.06194 | +88.1% | a rise and a fall, fJ |
-| lm_c2r_1 | fast_1p65V | min_pulse_width | RESET_B at 2.5074 (worst of 2 states) | -0.3006 | -0.3292 | -8.7% | the switch lies beyond every width tried (one band each side): width below -0.3292 |
 | lm_c2r_1 | slow | internal_power | A when B&RESET_B&Y at 0.6408 | 0.007786 | 0.003751 | +107.6% | a rise and a fall, fJ |
 | lm_c2r_1 | slow_1p35V | internal_power | RESET_B when !A&B&!Y at 0.3294 | 0.01803 | 0.05243 | -65.6% | a rise and a fall, fJ |
 | lm_c2r_1 | slow_1p35V | internal_power | A when B&!RESET_B&!Y at 2.5074 | 0.0405 | 0.01425 | +184.2% | a rise and a fall, fJ |
-| lm_c2r_1 | slow_1p35V | min_pulse_width | RESET_B at 2.5074 (worst of 2 states) | 0.09852 | 0.08895 | +10.8% | the switch lies beyond every width tried (one band each side): width below 0.08895 |
+| lm_c2r_1 | slow_1p35V | min_pulse_width | RESET_B at 2.5074 (worst of 2 states) | 0.0985 | 0.08633 | +14.1% | passes at 0.08633, past the band below the table |
 | lm_c2r_1 | typ | internal_power | A when B&RESET_B&Y at 0.6408 | -0.003065 | 0.01224 | -125.0% | a rise and a fall, fJ |
 | lm_c2r_1 | typ | internal_power | A when B&!RESET_B&!Y at 2.5074 | 0.01145 | 0.004376 | +161.5% | a rise and a fall, fJ |
 | lm_c2r_1 | typ_1p50V | internal_power | RESET_B when !A&B&!Y at 1.263 | 0.04903 | 0.03427 | +43.1% | a rise and a fall, fJ |
-| lm_c2r_1 | typ_1p50V | min_pulse_width | RESET_B at 2.5074 (worst of 2 states) | -0.0795 | -0.08696 | -8.6% | the switch lies beyond every width tried (one band each side): width below -0.08696 |
+| lm_c2r_1 | typ_1p50V | min_pulse_width | RESET_B at 2.5074 (worst of 2 states) | -0.07953 | -0.08887 | -10.5% | passes at -0.08887, past the band below the table |
 | lm_c2r_2 | fast | internal_power | RESET_B when !A&!B&!Y at 2.5074 | 0.0501 | 0.03775 | +32.7% | a rise and a fall, fJ |
-| lm_c2r_2 | fast | min_pulse_width | RESET_B at 2.5074 (worst of 2 states) | 0.01749 | 0.01322 | +32.3% | the switch lies beyond every width tried (one band each side): width below 0.01322 |
+| lm_c2r_2 | fast | min_pulse_width | RESET_B at 2.5074 (worst of 2 states) | 0.01754 | 0.01189 | +47.5% | passes at 0.01189, past the band below the table |
 | lm_c2r_2 | fast_1p65V | internal_power | B when !A&RESET_B&!Y at 0.0966 | 0.0002998 | 0.009518 | -96.9% | a rise and a fall, fJ |
 | lm_c2r_2 | fast_1p65V | internal_power | RESET_B when A&!B&!Y at 2.5074 | 0.1206 | 0.06162 | +95.7% | a rise and a fall, fJ |
-| lm_c2r_2 | fast_1p65V | min_pulse_width | RESET_B at 2.5074 (worst of 2 states) | -0.2577 | -0.2822 | -8.7% | the switch lies beyond every width tried (one band each side): width below -0.2822 |
 | lm_c2r_2 | slow | internal_power | B when A&!RESET_B&!Y at 1.263 | 0.01855 | 0.001288 | +1340.2% | a rise and a fall, fJ |
 | lm_c2r_2 | slow_1p35V | internal_power | RESET_B when A&!B&!Y at 0.3294 | 0.02771 | 0.07814 | -64.5% | a rise and a fall, fJ |
 | lm_c2r_2 | slow_1p35V | internal_power | B when A&RESET_B&Y at 2.5074 | 0.09883 | 0.0254 | +289.1% | a rise and a fall, fJ |
 | lm_c2r_2 | typ | internal_power | B when A&RESET_B&Y at 1.263 | 0.01853 | 0.004529 | +309.1% | a rise and a fall, fJ |
 | lm_c2r_2 | typ_1p50V | internal_power | B when A&RESET_B&Y at 0.174 | 0.01811 | -0.02197 | -182.4% | a rise and a fall, fJ |
 | lm_c2r_2 | typ_1p50V | internal_power | B when !A&RESET_B&!Y at 2.5074 | 0.05897 | -0.001124 | -5346.9% | a rise and a fall, fJ |
-| lm_c2r_2 | typ_1p50V | min_pulse_width | RESET_B at 2.5074 (worst of 2 states) | -0.02304 | -0.02751 | -16.2% | the switch lies beyond every width tried (one band each side): width below -0.02751 |
+| lm_c2r_2 | typ_1p50V | min_pulse_width | RESET_B at 2.5074 (worst of 2 states) | -0.02274 | -0.0288 | -21.0% | passes at -0.0288, past the band below the table |
 | lm_c2s_1 | fast | fall_power | SET_B rise -> Y fall at (0.0186, 0.3) | 2.632 | 3.475 | -24.3% |  |
 | lm_c2s_1 | fast | fall_power | SET_B rise -> Y fall at (2.5074, 0.3) | 7.375 | 9.215 | -20.0% |  |
 | lm_c2s_1 | fast_1p65V | fall_power | SET_B rise -> Y fall at (0.0966, 0.3) | 4.389 | 6.256 | -29.8% |  |
@@ -336,27 +334,21 @@ Outside the band, timing_type: 0
 | lm_c2s_1 | slow | fall_power | SET_B rise -> Y fall at (2.5074, 0.3) | 1.873 | 2.386 | -21.5% |  |
 | lm_c2s_1 | slow | internal_power | SET_B when A&B&Y at 1.263 | 0.023 | 0.02803 | -17.9% | a rise and a fall, fJ |
 | lm_c2s_1 | slow | internal_power | A when B&!SET_B&Y at 2.5074 | 0.02236 | 0.005513 | +305.5% | a rise and a fall, fJ |
-| lm_c2s_1 | slow | removal_rising | SET_B_A_rise at (2.5074, 2.5074) | 0.2274 | 0.2381 | -4.5% | the switch lies beyond every offset tried (one band each side): removal above 0.2381 |
-| lm_c2s_1 | slow | removal_rising | SET_B_B_rise at (0.51636, 0.27) | 0.05634 | 0.04685 | +20.3% | the switch lies beyond every offset tried (one band each side): removal below 0.04685 |
 | lm_c2s_1 | slow_1p35V | fall_power | SET_B rise -> Y fall at (0.6408, 0.3) | 2.511 | 3.984 | -37.0% |  |
 | lm_c2s_1 | slow_1p35V | fall_power | SET_B rise -> Y fall at (2.5074, 0.3) | 6.011 | 7.189 | -16.4% |  |
 | lm_c2s_1 | slow_1p35V | internal_power | A when B&!SET_B&Y at 0.0966 | 0.011 | -0.002355 | -567.0% | a rise and a fall, fJ |
 | lm_c2s_1 | slow_1p35V | internal_power | A when B&SET_B&Y at 2.5074 | 0.04328 | 0.03403 | +27.2% | a rise and a fall, fJ |
-| lm_c2s_1 | slow_1p35V | removal_rising | SET_B_B_rise at (0.51636, 0.1) | 0.02605 | 0.02173 | +19.9% | the switch lies beyond every offset tried (one band each side): removal below 0.02173 |
 | lm_c2s_1 | typ | fall_power | SET_B rise -> Y fall at (0.174, 0.3) | 1.901 | 2.667 | -28.7% |  |
 | lm_c2s_1 | typ | fall_power | SET_B rise -> Y fall at (0.3294, 0.108) | 1.94 | 2.296 | -15.5% |  |
 | lm_c2s_1 | typ | fall_power | SET_B rise -> Y fall at (2.5074, 0.3) | 2.764 | 3.618 | -23.6% |  |
 | lm_c2s_1 | typ | internal_power | B when !A&SET_B&!Y at 0.6408 | 0.009814 | 0.005023 | +95.4% | a rise and a fall, fJ |
 | lm_c2s_1 | typ | internal_power | A when B&!SET_B&Y at 2.5074 | 0.01109 | 0.0007303 | +1418.0% | a rise and a fall, fJ |
-| lm_c2s_1 | typ | removal_rising | SET_B_B_rise at (1.263, 1.263) | 0.1379 | 0.1424 | -3.2% | the switch lies beyond every offset tried (one band each side): removal above 0.1424 |
 | lm_c2s_1 | typ_1p50V | fall_power | SET_B rise -> Y fall at (0.3294, 0.3) | 3.146 | 4.914 | -36.0% |  |
 | lm_c2s_1 | typ_1p50V | internal_power | SET_B when !A&B&Y at 0.6408 | 0.01824 | 0.02292 | -20.4% | a rise and a fall, fJ |
-| lm_c2s_1 | typ_1p50V | recovery_rising | SET_B_B_rise at (0.15, 0.51636) | 0.04236 | 0.04328 | -2.1% | the switch lies beyond every offset tried (one band each side): recovery above 0.04328 |
 | lm_c2s_2 | fast | fall_power | SET_B rise -> Y fall at (0.0966, 0.6) | 4.203 | 6.114 | -31.2% |  |
 | lm_c2s_2 | fast | fall_power | SET_B rise -> Y fall at (2.5074, 0.6) | 14.47 | 17.38 | -16.8% |  |
 | lm_c2s_2 | fast | internal_power | B when A&!SET_B&Y at 1.263 | 0.03642 | 0.00497 | +632.9% | a rise and a fall, fJ |
 | lm_c2s_2 | fast | internal_power | B when !A&SET_B&!Y at 2.5074 | 0.03406 | 0.001277 | +2567.6% | a rise and a fall, fJ |
-| lm_c2s_2 | fast | removal_rising | SET_B_B_rise at (0.51636, 0.1) | 0.01928 | 0.02064 | -6.6% | the switch lies beyond every offset tried (one band each side): removal above 0.02064 |
 | lm_c2s_2 | fast_1p65V | fall_power | SET_B rise -> Y fall at (0.174, 0.6) | 7.139 | 11.1 | -35.7% |  |
 | lm_c2s_2 | fast_1p65V | internal_power | B when !A&SET_B&!Y at 0.174 | 0.01149 | 0.03475 | -66.9% | a rise and a fall, fJ |
 | lm_c2s_2 | fast_1p65V | internal_power | A when B&SET_B&Y at 2.5074 | 0.04314 | 0.02218 | +94.5% | a rise and a fall, fJ |
@@ -372,7 +364,6 @@ Outside the band, timing_type: 0
 | lm_c2s_2 | typ | internal_power | B when A&!SET_B&Y at 2.5074 | 0.03575 | 0.01019 | +250.7% | a rise and a fall, fJ |
 | lm_c2s_2 | typ_1p50V | fall_power | SET_B rise -> Y fall at (0.3294, 0.6) | 5.351 | 8.738 | -38.8% |  |
 | lm_c2s_2 | typ_1p50V | internal_power | A when B&!SET_B&Y at 2.5074 | 0.02601 | -0.003357 | -874.8% | a rise and a fall, fJ |
-| lm_c2s_2 | typ_1p50V | removal_rising | SET_B_B_rise at (0.51636, 0.1) | 0.02808 | 0.02961 | -5.2% | the switch lies beyond every offset tried (one band each side): removal above 0.02961 |
 | lm_c3_1 | fast | internal_power | C when !A&B&Y at 0.0966 | 0.01786 | -0.001861 | -1059.6% | a rise and a fall, fJ |
 | lm_c3_1 | fast | internal_power | B when A&!C&Y at 2.5074 | 0.01783 | -0.000334 | -5439.0% | a rise and a fall, fJ |
 | lm_c3_1 | fast_1p65V | internal_power | A when !B&C&Y at 0.174 | -0.003476 | 0.02493 | -113.9% | a rise and a fall, fJ |
@@ -504,16 +495,17 @@ Typical corner, 96.6 ps and 10 fF: the report's figures against the audit's own,
 
 Library table figures outside their band: 0 of 68
 
-Audit cost: 562 core-s of ngspice (72 cell-corners, 18 kit cell-corners, the drivers' calibration included; the figure moves with the machine's load)
+Audit cost: 627 core-s of ngspice (72 cell-corners, 18 kit cell-corners, the drivers' calibration included; the figure moves with the machine's load)
 
 | decks | core-s |
 |---|---|
-| arcs | 192 |
-| races | 121 |
-| caps | 82 |
-| leakage | 78 |
-| passive | 31 |
-| kit arcs | 14 |
-| kit caps | 7 |
-| reference | 7 |
-| kit leakage | 6 |
+| arcs | 213 |
+| races | 129 |
+| caps | 90 |
+| leakage | 85 |
+| passive | 33 |
+| kit arcs | 17 |
+| races_again | 11 |
+| kit caps | 10 |
+| reference | 8 |
+| kit leakage | 7 |
