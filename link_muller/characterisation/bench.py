@@ -42,13 +42,6 @@ TSTEP_PER_SLEW = 0.1             # tran print step per input slew
 # off by up to 1.6%, 4.6% and 10.2%, and took 1.7x as long.
 TMAX = 1.0
 SOLVER = "method=gear trtol=1"
-# Arcs step by the trapezoidal rule, whose steps keep charge: at 0.3 pF the
-# supply energy of an edge is some 440 fJ, of which the cell's own is 15-20,
-# and gear's 0.17% short on the total (lm_c2s_1 A rise, typ, 2.5 ns: 445.87
-# fJ against 446.62 from 1 ps fixed steps; trap 446.76) was 5% of the
-# internal energy and, through the split of the cycle's energy, 25-40% of
-# the smallest tables (SET_B's release), as the independent audit found.
-ARC_SOLVER = "method=trap trtol=1"
 STEP = 0.2                       # ns between the steps of an input sequence
 EDGE = 0.02                      # ns, the edges of an input sequence
 T0 = 0.05                        # ns from the DC start to the measured edge
@@ -398,7 +391,7 @@ def characterise_arc(bench, inputs, arc, slews, loads, shape):
     vdd = bench.corner.vdd
     seq, pre = bench.start(arc.steps)
     t0 = pre + T0
-    lines = bench.header(inputs, y0=arc.y_before, solver=ARC_SOLVER) + CONTROL
+    lines = bench.header(inputs, y0=arc.y_before) + CONTROL
     p = arc.pin.lower()
     final = dict(arc.others, **{arc.pin: 1 if arc.in_edge == "rise" else 0})
     lo, mid, hi = SLEW_LO * vdd, DELAY_TH * vdd, SLEW_HI * vdd

@@ -428,10 +428,7 @@ characteriser handles a C-element. On the Magic-extracted netlist, with
   Input edges have the shape of a kit inverter's output (measured at run
   time), scaled to each slew; linear ramps missed the kit by up to 19%. The
   time step is left to ngspice's error control (gear, trtol=1): within 0.5%
-  on delay and 1.2% on energy of a 1 ps fixed-step reference; arcs step by
-  the trapezoidal rule (trtol=1), whose steps keep charge, so that the
-  supply energy at 0.3 pF, 440 fJ of which the cell's own is 15-20, is not
-  0.17% short as gear's was (a fifth of that error remains). A data arc is
+  on delay and 1.2% on energy of a 1 ps fixed-step reference. A data arc is
   run in the first state that reaches it; the forcing edge of RESET_B/SET_B
   (`clear`/`preset`) in every state of the data inputs from which it moves
   Y, each table point the worst of them (delay, transition and VDD energy).
@@ -490,7 +487,7 @@ run in parallel, longest first. The Liberty models the C-element with a
 `statetable` and an internal node `IQ`, `Y` carrying `state_function : "IQ"`,
 as the kit does for `sg13g2_lgcp_1`; control arcs carry `when` and
 `sdf_cond`. `make bench` measures the cost in core-seconds per table point
-(`reports/bench.md`: 0.11 now, where issue 11 found about 0.2; the
+(`reports/bench.md`: 0.12 now, where issue 11 found about 0.2; the
 four-fold cut it aimed for is in the unmet list). Between runs of `make bench`
 the figure moves by about 10% with the machine's load.
 

@@ -120,24 +120,24 @@ Kit cells outside the band, rise_transition: 0
 | capacitance | typ_1p50V | 32 | 1.5% | +5.1% | 0 |
 | capacitance | slow_1p35V | 32 | 2.9% | -4.2% | 0 |
 | capacitance | fast_1p65V | 32 | 0.2% | +5.4% | 0 |
-| cell_fall | typ | 88 | 2.3% | -4.8% | 0 |
-| cell_fall | slow | 88 | 2.0% | -5.0% | 0 |
-| cell_fall | fast | 88 | 2.6% | -5.7% | 0 |
-| cell_fall | typ_1p50V | 90 | 2.6% | -6.8% | 0 |
-| cell_fall | slow_1p35V | 88 | 2.0% | -4.6% | 0 |
-| cell_fall | fast_1p65V | 87 | 2.7% | -7.0% | 0 |
+| cell_fall | typ | 88 | 2.2% | -4.9% | 0 |
+| cell_fall | slow | 88 | 2.2% | -5.1% | 0 |
+| cell_fall | fast | 88 | 2.6% | -5.8% | 0 |
+| cell_fall | typ_1p50V | 90 | 2.4% | -7.0% | 0 |
+| cell_fall | slow_1p35V | 88 | 1.9% | -4.6% | 0 |
+| cell_fall | fast_1p65V | 88 | 2.7% | -7.2% | 0 |
 | cell_leakage_power | typ | 12 | 0.0% | +0.0% | 0 |
 | cell_leakage_power | slow | 12 | 0.0% | +0.0% | 0 |
 | cell_leakage_power | fast | 12 | 0.0% | -0.0% | 0 |
 | cell_leakage_power | typ_1p50V | 12 | 0.0% | +0.0% | 0 |
 | cell_leakage_power | slow_1p35V | 12 | 0.0% | +0.0% | 0 |
 | cell_leakage_power | fast_1p65V | 12 | 0.0% | +0.0% | 0 |
-| cell_rise | typ | 88 | 1.8% | -8.2% | 0 |
-| cell_rise | slow | 88 | 1.7% | -7.7% | 0 |
-| cell_rise | fast | 88 | 2.0% | -9.6% | 0 |
-| cell_rise | typ_1p50V | 90 | 1.6% | -9.8% | 0 |
-| cell_rise | slow_1p35V | 88 | 1.6% | -8.5% | 0 |
-| cell_rise | fast_1p65V | 86 | 1.6% | -9.4% | 0 |
+| cell_rise | typ | 88 | 1.8% | -8.3% | 0 |
+| cell_rise | slow | 88 | 1.8% | -7.4% | 0 |
+| cell_rise | fast | 88 | 2.0% | -9.4% | 0 |
+| cell_rise | typ_1p50V | 90 | 1.6% | -9.7% | 0 |
+| cell_rise | slow_1p35V | 88 | 1.5% | -8.3% | 0 |
+| cell_rise | fast_1p65V | 88 | 1.6% | -9.3% | 0 |
 | fall_capacitance | typ | 31 | 3.6% | -6.2% | 0 |
 | fall_capacitance | slow | 32 | 5.1% | -6.9% | 0 |
 | fall_capacitance | fast | 32 | 0.4% | +5.4% | 0 |
@@ -150,18 +150,18 @@ Kit cells outside the band, rise_transition: 0
 | fall_capacitance_range | typ_1p50V | 65 | 4.0% | +12.0% | 0 |
 | fall_capacitance_range | slow_1p35V | 65 | 1.9% | +8.9% | 0 |
 | fall_capacitance_range | fast_1p65V | 65 | 4.6% | +12.0% | 0 |
-| fall_power | typ | 88 | 0.8% | -7.5% | 0 |
-| fall_power | slow | 88 | 0.6% | +20.3% | 3 |
-| fall_power | fast | 88 | 1.3% | -12.5% | 0 |
-| fall_power | typ_1p50V | 90 | 1.8% | -7.9% | 0 |
-| fall_power | slow_1p35V | 88 | 1.0% | -7.2% | 0 |
-| fall_power | fast_1p65V | 87 | 1.5% | -7.6% | 0 |
-| fall_transition | typ | 88 | 0.2% | +5.1% | 0 |
-| fall_transition | slow | 88 | 0.2% | +2.9% | 0 |
-| fall_transition | fast | 88 | 0.3% | -2.7% | 0 |
-| fall_transition | typ_1p50V | 90 | 0.4% | -4.2% | 0 |
-| fall_transition | slow_1p35V | 88 | 0.2% | -4.3% | 0 |
-| fall_transition | fast_1p65V | 87 | 0.6% | -3.2% | 0 |
+| fall_power | typ | 88 | 3.1% | -43.4% | 5 |
+| fall_power | slow | 88 | 2.2% | -28.0% | 7 |
+| fall_power | fast | 88 | 3.5% | -31.2% | 4 |
+| fall_power | typ_1p50V | 90 | 4.0% | -38.8% | 2 |
+| fall_power | slow_1p35V | 88 | 3.6% | -39.0% | 4 |
+| fall_power | fast_1p65V | 88 | 3.3% | -35.7% | 3 |
+| fall_transition | typ | 88 | 0.2% | -4.5% | 0 |
+| fall_transition | slow | 88 | 0.2% | -2.9% | 0 |
+| fall_transition | fast | 88 | 0.3% | -2.8% | 0 |
+| fall_transition | typ_1p50V | 90 | 0.3% | -4.6% | 0 |
+| fall_transition | slow_1p35V | 88 | 0.1% | -4.2% | 0 |
+| fall_transition | fast_1p65V | 88 | 0.5% | -3.7% | 0 |
 | internal_power | typ | 24 | 115.5% | +1418.0% | 22 |
 | internal_power | slow | 24 | 57.6% | +1340.2% | 21 |
 | internal_power | fast | 24 | 153.5% | +39941.7% | 20 |
@@ -204,18 +204,18 @@ Kit cells outside the band, rise_transition: 0
 | rise_capacitance_range | typ_1p50V | 57 | 3.2% | -7.8% | 0 |
 | rise_capacitance_range | slow_1p35V | 57 | 1.3% | -8.6% | 0 |
 | rise_capacitance_range | fast_1p65V | 57 | 4.9% | +9.6% | 0 |
-| rise_power | typ | 88 | 0.6% | -4.6% | 0 |
-| rise_power | slow | 88 | 0.5% | +19.9% | 3 |
-| rise_power | fast | 88 | 1.2% | -4.7% | 0 |
-| rise_power | typ_1p50V | 90 | 1.6% | -4.7% | 0 |
-| rise_power | slow_1p35V | 88 | 1.1% | -4.5% | 0 |
-| rise_power | fast_1p65V | 86 | 1.4% | -5.8% | 0 |
-| rise_transition | typ | 88 | 0.3% | -5.9% | 0 |
-| rise_transition | slow | 88 | 0.6% | -5.8% | 0 |
-| rise_transition | fast | 88 | 0.7% | -6.7% | 0 |
-| rise_transition | typ_1p50V | 90 | 0.7% | -6.8% | 0 |
-| rise_transition | slow_1p35V | 88 | 0.6% | -7.2% | 0 |
-| rise_transition | fast_1p65V | 86 | 0.6% | -6.2% | 0 |
+| rise_power | typ | 88 | 3.1% | -10.5% | 0 |
+| rise_power | slow | 88 | 2.1% | +18.4% | 3 |
+| rise_power | fast | 88 | 3.4% | -9.2% | 0 |
+| rise_power | typ_1p50V | 90 | 3.8% | -12.0% | 0 |
+| rise_power | slow_1p35V | 88 | 3.4% | -11.0% | 0 |
+| rise_power | fast_1p65V | 88 | 3.3% | -11.1% | 0 |
+| rise_transition | typ | 88 | 0.4% | -6.0% | 0 |
+| rise_transition | slow | 88 | 0.4% | -6.0% | 0 |
+| rise_transition | fast | 88 | 0.5% | -6.7% | 0 |
+| rise_transition | typ_1p50V | 90 | 0.5% | -6.6% | 0 |
+| rise_transition | slow_1p35V | 88 | 0.5% | -7.0% | 0 |
+| rise_transition | fast_1p65V | 88 | 0.5% | -6.4% | 0 |
 | timing_sense | typ | 36 | - | - | 0 |
 | timing_sense | slow | 36 | - | - | 0 |
 | timing_sense | fast | 36 | - | - | 0 |
@@ -229,14 +229,14 @@ Kit cells outside the band, rise_transition: 0
 | timing_type | slow_1p35V | 40 | - | - | 0 |
 | timing_type | fast_1p65V | 40 | - | - | 0 |
 
-Liberty entries outside their band: 140 of 5987
+Liberty entries outside their band: 162 of 5996
 
 Outside the band, cell_rise: 0
 Outside the band, cell_fall: 0
 Outside the band, rise_transition: 0
 Outside the band, fall_transition: 0
 Outside the band, rise_power: 3
-Outside the band, fall_power: 3
+Outside the band, fall_power: 25
 Outside the band, internal_power: 129
 Outside the band, capacitance: 0
 Outside the band, rise_capacitance: 0
@@ -325,22 +325,44 @@ Outside the band, timing_type: 0
 | lm_c2r_2 | typ_1p50V | internal_power | B when A&RESET_B&Y at 0.174 | 0.01811 | -0.02197 | -182.4% | a rise and a fall, fJ |
 | lm_c2r_2 | typ_1p50V | internal_power | B when !A&RESET_B&!Y at 2.5074 | 0.05897 | -0.001124 | -5346.9% | a rise and a fall, fJ |
 | lm_c2r_2 | typ_1p50V | min_pulse_width | RESET_B at 2.5074 (worst of 2 states) | -0.02274 | -0.0288 | -21.0% | passes at -0.0288, past the band below the table |
+| lm_c2s_1 | fast | fall_power | SET_B rise -> Y fall at (0.0186, 0.3) | 2.632 | 3.475 | -24.3% |  |
+| lm_c2s_1 | fast | fall_power | SET_B rise -> Y fall at (2.5074, 0.3) | 7.375 | 9.215 | -20.0% |  |
+| lm_c2s_1 | fast_1p65V | fall_power | SET_B rise -> Y fall at (0.0966, 0.3) | 4.389 | 6.256 | -29.8% |  |
+| lm_c2s_1 | fast_1p65V | fall_power | SET_B rise -> Y fall at (0.174, 0.18) | 4.102 | 5.585 | -26.6% |  |
 | lm_c2s_1 | fast_1p65V | internal_power | A when B&!SET_B&Y at 2.5074 | 0.03604 | -0.01705 | -311.4% | a rise and a fall, fJ |
+| lm_c2s_1 | slow | fall_power | SET_B rise -> Y fall at (0.3294, 0.3) | 1.589 | 2.142 | -25.8% |  |
+| lm_c2s_1 | slow | fall_power | SET_B rise -> Y fall at (2.5074, 0.3) | 1.873 | 2.386 | -21.5% |  |
 | lm_c2s_1 | slow | internal_power | SET_B when A&B&Y at 1.263 | 0.023 | 0.02803 | -17.9% | a rise and a fall, fJ |
 | lm_c2s_1 | slow | internal_power | A when B&!SET_B&Y at 2.5074 | 0.02236 | 0.005513 | +305.5% | a rise and a fall, fJ |
+| lm_c2s_1 | slow_1p35V | fall_power | SET_B rise -> Y fall at (0.6408, 0.3) | 2.511 | 3.984 | -37.0% |  |
+| lm_c2s_1 | slow_1p35V | fall_power | SET_B rise -> Y fall at (2.5074, 0.3) | 6.011 | 7.189 | -16.4% |  |
 | lm_c2s_1 | slow_1p35V | internal_power | A when B&!SET_B&Y at 0.0966 | 0.011 | -0.002355 | -567.0% | a rise and a fall, fJ |
 | lm_c2s_1 | slow_1p35V | internal_power | A when B&SET_B&Y at 2.5074 | 0.04328 | 0.03403 | +27.2% | a rise and a fall, fJ |
+| lm_c2s_1 | typ | fall_power | SET_B rise -> Y fall at (0.174, 0.3) | 1.901 | 2.667 | -28.7% |  |
+| lm_c2s_1 | typ | fall_power | SET_B rise -> Y fall at (0.3294, 0.108) | 1.94 | 2.296 | -15.5% |  |
+| lm_c2s_1 | typ | fall_power | SET_B rise -> Y fall at (2.5074, 0.3) | 2.764 | 3.618 | -23.6% |  |
 | lm_c2s_1 | typ | internal_power | B when !A&SET_B&!Y at 0.6408 | 0.009814 | 0.005023 | +95.4% | a rise and a fall, fJ |
 | lm_c2s_1 | typ | internal_power | A when B&!SET_B&Y at 2.5074 | 0.01109 | 0.0007303 | +1418.0% | a rise and a fall, fJ |
+| lm_c2s_1 | typ_1p50V | fall_power | SET_B rise -> Y fall at (0.3294, 0.3) | 3.146 | 4.914 | -36.0% |  |
 | lm_c2s_1 | typ_1p50V | internal_power | SET_B when !A&B&Y at 0.6408 | 0.01824 | 0.02292 | -20.4% | a rise and a fall, fJ |
+| lm_c2s_2 | fast | fall_power | SET_B rise -> Y fall at (0.0966, 0.6) | 4.203 | 6.114 | -31.2% |  |
+| lm_c2s_2 | fast | fall_power | SET_B rise -> Y fall at (2.5074, 0.6) | 14.47 | 17.38 | -16.8% |  |
 | lm_c2s_2 | fast | internal_power | B when A&!SET_B&Y at 1.263 | 0.03642 | 0.00497 | +632.9% | a rise and a fall, fJ |
 | lm_c2s_2 | fast | internal_power | B when !A&SET_B&!Y at 2.5074 | 0.03406 | 0.001277 | +2567.6% | a rise and a fall, fJ |
+| lm_c2s_2 | fast_1p65V | fall_power | SET_B rise -> Y fall at (0.174, 0.6) | 7.139 | 11.1 | -35.7% |  |
 | lm_c2s_2 | fast_1p65V | internal_power | B when !A&SET_B&!Y at 0.174 | 0.01149 | 0.03475 | -66.9% | a rise and a fall, fJ |
 | lm_c2s_2 | fast_1p65V | internal_power | A when B&SET_B&Y at 2.5074 | 0.04314 | 0.02218 | +94.5% | a rise and a fall, fJ |
+| lm_c2s_2 | slow | fall_power | SET_B rise -> Y fall at (0.3294, 0.6) | 2.868 | 3.984 | -28.0% |  |
+| lm_c2s_2 | slow | fall_power | SET_B rise -> Y fall at (2.5074, 0.6) | 3.491 | 4.375 | -20.2% |  |
 | lm_c2s_2 | slow | internal_power | A when B&SET_B&Y at 2.5074 | 0.03681 | 0.05057 | -27.2% | a rise and a fall, fJ |
+| lm_c2s_2 | slow_1p35V | fall_power | SET_B rise -> Y fall at (0.6408, 0.6) | 4.325 | 7.095 | -39.0% |  |
+| lm_c2s_2 | slow_1p35V | fall_power | SET_B rise -> Y fall at (2.5074, 0.6) | 11.43 | 13.5 | -15.3% |  |
 | lm_c2s_2 | slow_1p35V | internal_power | A when !B&SET_B&!Y at 2.5074 | 0.09631 | 0.04088 | +135.6% | a rise and a fall, fJ |
+| lm_c2s_2 | typ | fall_power | SET_B rise -> Y fall at (0.6408, 0.6) | 2.721 | 4.81 | -43.4% |  |
+| lm_c2s_2 | typ | fall_power | SET_B rise -> Y fall at (2.5074, 0.6) | 5.285 | 6.835 | -22.7% |  |
 | lm_c2s_2 | typ | internal_power | A when B&!SET_B&Y at 0.174 | -0.01073 | -0.01516 | -29.2% | a rise and a fall, fJ |
 | lm_c2s_2 | typ | internal_power | B when A&!SET_B&Y at 2.5074 | 0.03575 | 0.01019 | +250.7% | a rise and a fall, fJ |
+| lm_c2s_2 | typ_1p50V | fall_power | SET_B rise -> Y fall at (0.3294, 0.6) | 5.351 | 8.738 | -38.8% |  |
 | lm_c2s_2 | typ_1p50V | internal_power | A when B&!SET_B&Y at 2.5074 | 0.02601 | -0.003357 | -874.8% | a rise and a fall, fJ |
 | lm_c3_1 | fast | internal_power | C when !A&B&Y at 0.0966 | 0.01786 | -0.001861 | -1059.6% | a rise and a fall, fJ |
 | lm_c3_1 | fast | internal_power | B when A&!C&Y at 2.5074 | 0.01783 | -0.000334 | -5439.0% | a rise and a fall, fJ |
@@ -358,12 +380,12 @@ Outside the band, timing_type: 0
 | lm_c3_2 | fast | internal_power | B when !A&C&!Y at 2.5074 | 0.009794 | 0.001018 | +862.0% | a rise and a fall, fJ |
 | lm_c3_2 | fast_1p65V | internal_power | C when !A&!B&!Y at 0.0966 | 0.01043 | 0.01795 | -41.9% | a rise and a fall, fJ |
 | lm_c3_2 | fast_1p65V | internal_power | A when B&!C&!Y at 2.5074 | 0.08269 | 0.05067 | +63.2% | a rise and a fall, fJ |
-| lm_c3_2 | slow | fall_power | A fall -> Y fall at (0.0186, 0.001) | 16.6 | 13.8 | +20.3% |  |
-| lm_c3_2 | slow | rise_power | A rise -> Y rise at (0.0186, 0.001) | 17.35 | 14.66 | +18.4% |  |
-| lm_c3_2 | slow | fall_power | B fall -> Y fall at (0.0186, 0.001) | 16.82 | 14.29 | +17.7% |  |
-| lm_c3_2 | slow | rise_power | B rise -> Y rise at (0.0186, 0.001) | 17.05 | 14.3 | +19.3% |  |
-| lm_c3_2 | slow | fall_power | C fall -> Y fall at (0.0186, 0.001) | 17.58 | 14.71 | +19.5% |  |
-| lm_c3_2 | slow | rise_power | C rise -> Y rise at (0.0186, 0.001) | 16.59 | 13.83 | +19.9% |  |
+| lm_c3_2 | slow | fall_power | A fall -> Y fall at (0.0186, 0.001) | 16.45 | 13.8 | +19.2% |  |
+| lm_c3_2 | slow | rise_power | A rise -> Y rise at (0.0186, 0.001) | 17.17 | 14.66 | +17.1% |  |
+| lm_c3_2 | slow | fall_power | B fall -> Y fall at (0.0186, 0.001) | 16.52 | 14.29 | +15.6% |  |
+| lm_c3_2 | slow | rise_power | B rise -> Y rise at (0.0186, 0.001) | 16.87 | 14.3 | +18.0% |  |
+| lm_c3_2 | slow | fall_power | C fall -> Y fall at (0.0186, 0.001) | 17.45 | 14.71 | +18.6% |  |
+| lm_c3_2 | slow | rise_power | C rise -> Y rise at (0.0186, 0.001) | 16.38 | 13.83 | +18.4% |  |
 | lm_c3_2 | slow | internal_power | A when !B&!C&!Y at 0.6408 | 0.02089 | 0.02587 | -19.2% | a rise and a fall, fJ |
 | lm_c3_2 | slow | internal_power | A when B&!C&!Y at 2.5074 | 0.05419 | 0.03913 | +38.5% | a rise and a fall, fJ |
 | lm_c3_2 | slow_1p35V | internal_power | A when B&C&Y at 0.174 | -0.0004987 | -0.003149 | -84.2% | a rise and a fall, fJ |
@@ -402,70 +424,70 @@ Typical corner, 96.6 ps and 10 fF: the report's figures against the audit's own,
 
 | cell | figure | report | audit | error |
 |---|---|---|---|---|
-| lm_c2_1 | report delay (mean of rise and fall, ps) | 204.6 | 212.1 | -3.6% |
-| lm_c2_1 | report energy (per output edge, fJ) | 20.09 | 20.03 | +0.3% |
+| lm_c2_1 | report delay (mean of rise and fall, ps) | 204.7 | 212.1 | -3.5% |
+| lm_c2_1 | report energy (per output edge, fJ) | 20.06 | 20.03 | +0.1% |
 | lm_c2_1 | report leakage (mean over the states, pW) | 166 | 166.1 | -0.1% |
 | lm_c2_1 | report input cap (A, fF) | 4.53 | 4.702 | -3.7% |
 | lm_c2_1 | report input cap (B, fF) | 5.03 | 5.235 | -3.9% |
 | lm_c2_2 | report delay (mean of rise and fall, ps) | 193 | 202.4 | -4.7% |
-| lm_c2_2 | report energy (per output edge, fJ) | 25.01 | 24.94 | +0.3% |
+| lm_c2_2 | report energy (per output edge, fJ) | 24.96 | 24.94 | +0.1% |
 | lm_c2_2 | report leakage (mean over the states, pW) | 256 | 255.7 | +0.1% |
 | lm_c2_2 | report input cap (A, fF) | 5.46 | 5.672 | -3.7% |
 | lm_c2_2 | report input cap (B, fF) | 5.98 | 6.252 | -4.4% |
-| lm_c2m_1 | report delay (mean of rise and fall, ps) | 163.6 | 169.1 | -3.3% |
-| lm_c2m_1 | report energy (per output edge, fJ) | 16.4 | 17.69 | -7.3% |
+| lm_c2m_1 | report delay (mean of rise and fall, ps) | 163.7 | 169.1 | -3.2% |
+| lm_c2m_1 | report energy (per output edge, fJ) | 16.37 | 17.69 | -7.5% |
 | lm_c2m_1 | report leakage (mean over the states, pW) | 124 | 123.8 | +0.1% |
 | lm_c2m_1 | report input cap (A, fF) | 2.53 | 2.6 | -2.7% |
 | lm_c2m_1 | report input cap (M, fF) | 2.49 | 2.56 | -2.7% |
 | lm_c2p_1 | report delay (mean of rise and fall, ps) | 162.9 | 163 | -0.0% |
-| lm_c2p_1 | report energy (per output edge, fJ) | 19.37 | 17.6 | +10.0% |
+| lm_c2p_1 | report energy (per output edge, fJ) | 19.34 | 17.6 | +9.9% |
 | lm_c2p_1 | report leakage (mean over the states, pW) | 132 | 131.8 | +0.2% |
 | lm_c2p_1 | report input cap (A, fF) | 2.56 | 2.626 | -2.5% |
 | lm_c2p_1 | report input cap (P, fF) | 2.47 | 2.53 | -2.4% |
 | lm_c2r_1 | report delay (mean of rise and fall, ps) | 274.9 | 283.6 | -3.1% |
-| lm_c2r_1 | report energy (per output edge, fJ) | 24.1 | 24.06 | +0.2% |
+| lm_c2r_1 | report energy (per output edge, fJ) | 24.03 | 24.06 | -0.1% |
 | lm_c2r_1 | report leakage (mean over the states, pW) | 229 | 229.1 | -0.1% |
 | lm_c2r_1 | report input cap (A, fF) | 4.53 | 4.681 | -3.2% |
 | lm_c2r_1 | report input cap (B, fF) | 5.15 | 5.321 | -3.2% |
 | lm_c2r_1 | report input cap (RESET_B, fF) | 3.74 | 3.827 | -2.3% |
 | lm_c2r_2 | report delay (mean of rise and fall, ps) | 294.8 | 303.3 | -2.8% |
-| lm_c2r_2 | report energy (per output edge, fJ) | 27.85 | 27.83 | +0.1% |
+| lm_c2r_2 | report energy (per output edge, fJ) | 27.74 | 27.83 | -0.3% |
 | lm_c2r_2 | report leakage (mean over the states, pW) | 279 | 279.1 | -0.0% |
 | lm_c2r_2 | report input cap (A, fF) | 4.56 | 4.714 | -3.3% |
 | lm_c2r_2 | report input cap (B, fF) | 5.16 | 5.333 | -3.2% |
 | lm_c2r_2 | report input cap (RESET_B, fF) | 3.8 | 3.895 | -2.4% |
-| lm_c2s_1 | report delay (mean of rise and fall, ps) | 228.3 | 235.9 | -3.2% |
-| lm_c2s_1 | report energy (per output edge, fJ) | 21.46 | 21.38 | +0.4% |
+| lm_c2s_1 | report delay (mean of rise and fall, ps) | 228.4 | 235.9 | -3.2% |
+| lm_c2s_1 | report energy (per output edge, fJ) | 21.41 | 21.38 | +0.1% |
 | lm_c2s_1 | report leakage (mean over the states, pW) | 188 | 188.5 | -0.2% |
 | lm_c2s_1 | report input cap (A, fF) | 4.53 | 4.668 | -3.0% |
 | lm_c2s_1 | report input cap (B, fF) | 5.03 | 5.234 | -3.9% |
 | lm_c2s_1 | report input cap (SET_B, fF) | 2.81 | 2.714 | +3.5% |
 | lm_c2s_2 | report delay (mean of rise and fall, ps) | 217.4 | 226.8 | -4.2% |
-| lm_c2s_2 | report energy (per output edge, fJ) | 28.72 | 28.57 | +0.5% |
+| lm_c2s_2 | report energy (per output edge, fJ) | 28.66 | 28.57 | +0.3% |
 | lm_c2s_2 | report leakage (mean over the states, pW) | 297 | 297.1 | -0.0% |
 | lm_c2s_2 | report input cap (A, fF) | 5.47 | 5.664 | -3.4% |
 | lm_c2s_2 | report input cap (B, fF) | 5.98 | 6.241 | -4.2% |
 | lm_c2s_2 | report input cap (SET_B, fF) | 5.27 | 5.099 | +3.4% |
 | lm_c3_1 | report delay (mean of rise and fall, ps) | 272 | 280.3 | -3.0% |
-| lm_c3_1 | report energy (per output edge, fJ) | 22.9 | 22.9 | +0.0% |
+| lm_c3_1 | report energy (per output edge, fJ) | 22.83 | 22.9 | -0.3% |
 | lm_c3_1 | report leakage (mean over the states, pW) | 232 | 232.3 | -0.1% |
 | lm_c3_1 | report input cap (A, fF) | 4.92 | 5.074 | -3.0% |
 | lm_c3_1 | report input cap (B, fF) | 4.88 | 5.005 | -2.5% |
 | lm_c3_1 | report input cap (C, fF) | 5.34 | 5.487 | -2.7% |
 | lm_c3_2 | report delay (mean of rise and fall, ps) | 301.5 | 308.7 | -2.3% |
-| lm_c3_2 | report energy (per output edge, fJ) | 28.57 | 28.57 | +0.0% |
+| lm_c3_2 | report energy (per output edge, fJ) | 28.4 | 28.57 | -0.6% |
 | lm_c3_2 | report leakage (mean over the states, pW) | 276 | 276 | +0.0% |
 | lm_c3_2 | report input cap (A, fF) | 4.22 | 4.356 | -3.1% |
 | lm_c3_2 | report input cap (B, fF) | 4.11 | 4.203 | -2.2% |
 | lm_c3_2 | report input cap (C, fF) | 4.57 | 4.708 | -2.9% |
 | lm_c3m_1 | report delay (mean of rise and fall, ps) | 255.8 | 262.6 | -2.6% |
-| lm_c3m_1 | report energy (per output edge, fJ) | 22.48 | 23.38 | -3.9% |
+| lm_c3m_1 | report energy (per output edge, fJ) | 22.4 | 23.38 | -4.2% |
 | lm_c3m_1 | report leakage (mean over the states, pW) | 218 | 217.9 | +0.0% |
 | lm_c3m_1 | report input cap (A, fF) | 4.66 | 4.761 | -2.1% |
 | lm_c3m_1 | report input cap (B, fF) | 5.07 | 5.14 | -1.4% |
 | lm_c3m_1 | report input cap (M, fF) | 2.41 | 2.48 | -2.8% |
 | lm_c3p_1 | report delay (mean of rise and fall, ps) | 235.2 | 242.3 | -2.9% |
-| lm_c3p_1 | report energy (per output edge, fJ) | 23.75 | 22.82 | +4.1% |
+| lm_c3p_1 | report energy (per output edge, fJ) | 23.7 | 22.82 | +3.8% |
 | lm_c3p_1 | report leakage (mean over the states, pW) | 221 | 221.2 | -0.1% |
 | lm_c3p_1 | report input cap (A, fF) | 4.67 | 4.809 | -2.9% |
 | lm_c3p_1 | report input cap (B, fF) | 4.97 | 5.21 | -4.6% |
@@ -477,13 +499,13 @@ Audit cost: 627 core-s of ngspice (72 cell-corners, 18 kit cell-corners, the dri
 
 | decks | core-s |
 |---|---|
-| arcs | 211 |
-| races | 138 |
-| caps | 89 |
-| leakage | 83 |
+| arcs | 213 |
+| races | 129 |
+| caps | 90 |
+| leakage | 85 |
 | passive | 33 |
-| kit arcs | 14 |
-| races_again | 12 |
+| kit arcs | 17 |
+| races_again | 11 |
+| kit caps | 10 |
 | reference | 8 |
-| kit caps | 8 |
 | kit leakage | 7 |
