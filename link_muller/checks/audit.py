@@ -317,17 +317,6 @@ def _when(v, y, output):
         (output if y else f"!{output}")
 
 
-def _edge_states(subj, pin, edge):
-    """[(vector before, y, 'arc'|'passive')]: every state in which the pin
-    makes that edge."""
-    out = [(v, y, "arc") for (p, e, _), states in arc_instances(subj).items() if p == pin and e == edge
-           for v, y in states]
-    for p, v, y in passive_instances(subj):
-        if p == pin:
-            out.append((v if edge == "rise" else dict(v, **{pin: 1}), y, "passive"))
-    return out
-
-
 def constraint_table(lib, control, data, check, dedge):
     """The rise_constraint table of the control's `check` against the data edge, or None."""
     ing = {"rise": "rising", "fall": "falling"}[dedge]

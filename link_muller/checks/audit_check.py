@@ -4,7 +4,7 @@ and structure of every timing group against the cell's simulated
 behaviour; the kit's own cells against the kit's Liberty; the figures of
 reports/characterisation.md; and reports/audit.md."""
 import os
-from dataclasses import asdict, dataclass
+from dataclasses import dataclass
 
 from . import audit_lib as AL
 from .audit import (BANDS, CONTROLS, KIT_CELLS, after_state, band, constraint_table, mpw_table, parse_when,
@@ -436,14 +436,6 @@ def family(entry):
         if entry.startswith(f):
             return f
     return entry
-
-
-def rows_to_json(rows):
-    return [asdict(r) for r in rows]
-
-
-def rows_from_json(data):
-    return [Row(**d) for d in data]
 
 
 def compare_kit(ms, kit_text):
