@@ -30,6 +30,8 @@ Bands (the larger of relative and absolute): BANDS."""
 import json
 import os
 import random
+import re
+import resource
 from dataclasses import dataclass
 
 from .. import corners as C
@@ -155,7 +157,6 @@ def vec_name(v, y=None):
 
 def state_of(name):
     """'A0B1_Y1' -> ({'A': 0, 'B': 1}, 1)."""
-    import re
     vec, y = name.rsplit("_Y", 1)
     return {m.group(1): int(m.group(2)) for m in re.finditer(r"([A-Z_]+?)([01])", vec)}, int(y)
 
@@ -234,7 +235,6 @@ COST = {}
 
 def _run(subj, corner, drivers, plans, run_dir, title, tmax=None, method="trap", chunk=CHUNK, loose=False):
     """Simulate the plans, `chunk` side by side in a deck; [(plan, Waves)]."""
-    import resource
     out = []
     for k in range(0, len(plans), chunk):
         part = plans[k:k + chunk]
@@ -794,7 +794,6 @@ def audit_kit_cell(name, corner, extracted, kit_text, work):
 # --- the whole library ------------------------------------------------------------------
 
 def _cell_task(args):
-    import resource
     name, corner, netlist, lib_path, work, reference = args
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     COST.clear()
@@ -805,7 +804,6 @@ def _cell_task(args):
 
 
 def _kit_task(args):
-    import resource
     name, corner, extracted, work = args
     from ..characterisation.bench import kit_liberty
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -4,6 +4,7 @@ and structure of every timing group against the cell's simulated
 behaviour; the kit's own cells against the kit's Liberty; the figures of
 reports/characterisation.md; and reports/audit.md."""
 import os
+import re
 from dataclasses import dataclass
 
 from . import audit_lib as AL
@@ -391,7 +392,6 @@ def report_rows(m, ref_arcs, report_text):
     data arcs, energy the mean supply energy of a data arc's output edge,
     leakage the mean over the stable states, each data pin's capacitance
     the mean of its rise and fall)."""
-    import re
     cell = m["cell"]
     line = re.search(rf"^\| {cell} \| (\d+) \| [\d.]+ \| \d+ \| ([^|]*) \| ([\d.]+) \| ([\d.]+) \| ([\d.]+) \|",
                      report_text, re.M)
@@ -582,7 +582,6 @@ def write_report(res, rows, path, corners):
 def reported_failures(text, part="ours"):
     """{(cell, corner, entry, where)} of the report's list of entries outside
     their band: our cells' ('ours') or the kit's ('kit')."""
-    import re
     head = "### Outside the band" if part == "ours" else "### Kit cell entries outside the band"
     parts = text.split(head, 1)
     if len(parts) < 2:
