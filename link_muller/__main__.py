@@ -45,7 +45,7 @@ def main(argv=None):
     au.add_argument("--work", default="build/audit")
     au.add_argument("--out", default="reports/audit.md")
     au.add_argument("--jobs", type=int, default=None)
-    sub.add_parser("unmet", help="print the list of figures not yet met (unmet.toml)")
+    sub.add_parser("unmet", help="print unmet.toml: figures not met, cells and flows not built, faults not caught")
     rl = sub.add_parser("release", help="link_muller-<version>.tar.gz, refused while unmet.toml holds a row")
     rl.add_argument("--out", default="build/release")
     v = sub.add_parser("vectors", help="write the extracted-vs-model input sequences to tests/cases/")

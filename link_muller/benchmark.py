@@ -2,7 +2,8 @@
 
 bench: core-seconds per characterisation table point (reports/bench.md):
   every kind of table (arcs, capacitances, passive power, races, pulse
-  widths, leakage) of a plain cell and one with a reset, at one corner.
+  widths, leakage) of a plain cell and one with a reset, at one corner;
+  and the wall time of every cell's layout and CDL (no characterisation).
 times: wall time of `make` and `make test` in a clean clone of HEAD on a
   given number of cores (taskset), as CI runs them (reports/times.md).
 """
@@ -25,6 +26,9 @@ def bench(names, corner, work, out, jobs=None, log=print):
     for n in names:
         cells.get(n)
     shutil.rmtree(work, ignore_errors=True)
+    t0 = time.time()
+    library.build(os.path.join(work, "layout"), log=lambda *_: None, characterise=False)
+    layout_wall = time.time() - t0
     subs = []
     for n in names:
         cell, _, _ = library.build_cell(n, work)
@@ -43,7 +47,9 @@ def bench(names, corner, work, out, jobs=None, log=print):
          "| kind | core-s | points | core-s per point |", "|---|---|---|---|"]
     for k, (c, n) in sorted(run.characterise.cost.items()):
         L.append(f"| {k} | {c:.1f} | {n} | {c / max(n, 1):.4f} |")
-    L += ["", f"All kinds: {per_point:.4f} core-s per table point", ""]
+    L += ["", f"All kinds: {per_point:.4f} core-s per table point", "",
+          f"Layout and CDL of every cell ({len(cells.names())} cells, the library's GDS, CDL, LEF and Verilog, "
+          f"no characterisation): {layout_wall:.2f} s wall", ""]
     atomic_write(out, "\n".join(L))
     for ln in lines:
         log(f"{'bench':14s} {ln}")

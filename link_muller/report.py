@@ -1,6 +1,7 @@
 """reports/characterisation.md: our cells beside the C-element a kit-only user
 gets from Yosys, at one reference point, through the same bench; and the
 bench's calibration against the kit's own inverter."""
+import math
 import os
 import re
 import time
@@ -28,11 +29,11 @@ def _figures(r):
         e.append(energy)
     caps = [c for p in {a.pin for a, _ in r.arcs.values()} - set(CONTROL_ARCS) for edge in ("rise", "fall")
             for c in [r.capacitance(p, edge)] if c is not None]
-    avg = lambda xs: sum(xs) / len(xs)
+    avg = lambda xs: math.fsum(xs) / len(xs)
     return {"d_rise": avg(d["rise"]) * 1e3, "d_fall": avg(d["fall"]) * 1e3,
             "t_rise": avg(tr["rise"]) * 1e3, "t_fall": avg(tr["fall"]) * 1e3,
             "energy": avg(e) * 1e3, "cap": avg(caps) * 1e3,
-            "leak": sum(r.leakage.values()) / len(r.leakage)}
+            "leak": math.fsum(r.leakage.values()) / len(r.leakage)}
 
 
 def _delay(f):
@@ -109,7 +110,7 @@ def make(path, work, jobs=None, log=print):
         caps = []
         for pin in cell.inputs:
             cs = [c for c in (r.capacitance(pin, e) for e in ("rise", "fall")) if c is not None]
-            caps.append(f"{pin} {sum(cs) / len(cs) * 1e3:.2f}")
+            caps.append(f"{pin} {math.fsum(cs) / len(cs) * 1e3:.2f}")
         d, kd = (f["d_rise"] + f["d_fall"]) / 2, (kf["d_rise"] + kf["d_fall"]) / 2
         L.append(f"| {s.name} | {sites[s.name]} | {areas[s.name]:.2f} | {len(cell.devices)} | {', '.join(caps)} "
                  f"| {d:.1f} | {f['energy']:.2f} | {f['leak']:.0f} "
@@ -191,7 +192,7 @@ def make(path, work, jobs=None, log=print):
         at = f" at {v[3]}" if len(v) > 3 else ""
         lim = calibrate.LIMITS.get((nl, q))
         L.append(f"| {nl} | {corner} | {cell} | {q} | {pin} | {ours} | {kit} | {v[2]:+.1f}%{at} | "
-                 f"{f'{lim}%' if lim else '-'} |")
+                 f"{f'{lim.limit:g}%' if lim else '-'} |")
     axes = [", ".join(f"{v:g}" for v in a) for a in R.constraint_indices()]
     L += ["", "## Constraint tables between their points", "",
           f"Recovery and removal on their constraint axes (control slew {axes[0]} ns; data slew {axes[1]} ns: "

@@ -10,6 +10,7 @@ import shutil
 import pytest
 
 from conftest import shared, work_dir
+from link_muller.checks.gates import ADDER_LOOPS, GLS_MARGIN, KIT_LOOP_CUTS, ROUTE
 from link_muller.flows import adder as A
 
 
@@ -65,7 +66,7 @@ def test_adder8_routes_with_no_violation(add, variant, record_property):
     v = add[variant]
     record_property("detail", f"{v['route_violations']} violations, {v['area'][0]:.0f} um2, "
                               f"{sum(v['cells'].values())} cells")
-    assert v["route_violations"] == 0
+    assert ROUTE.ok(v["route_violations"])
 
 
 def test_ours_holds_our_c_elements_and_the_kit_only_none(add):
@@ -78,7 +79,7 @@ def test_routed_adder8_passes_the_test_bench_with_sdf(add, variant, record_prope
     g = add[variant]["gls"]
     record_property("detail", f"forward worst {g.get('fwd_worst')} ns, spacer worst {g.get('sp_worst')} ns")
     assert g["passed"], g["first_fail"] or g["lines"]
-    assert g["words"] == A.WORDS and g["fwd_worst"] > 0
+    assert g["words"] == A.WORDS and GLS_MARGIN.ok(g["fwd_worst"])
 
 
 def test_routed_netlist_with_a_c_element_made_an_and_fails_with_sdf(add):
@@ -99,14 +100,14 @@ def test_routed_netlist_with_a_c_element_made_an_and_fails_with_sdf(add):
 def test_opensta_times_ours_without_loops_through_a_c_element(add, record_property):
     s = add["ours"]["sta"]
     record_property("detail", f"{s['start']} -> {s['end']} {s['worst_ns']:.3f} ns")
-    assert s["loops"] == 0 and s["disabled"] == []
+    assert ADDER_LOOPS.ok(s["loops"]) and s["disabled"] == []
     assert "lm_c2_1" in s["path_cells"]
 
 
 def test_opensta_breaks_the_kit_only_loops_itself(add, record_property):
     s = add["kit"]["sta"]
     record_property("detail", f"{s['loops']} loops, {len(s['disabled'])} arcs disabled, {s['worst_ns']:.3f} ns")
-    assert s["loops"] >= 32 and len(s["disabled"]) >= 32     # at least one cut per gate-built C-element
+    assert KIT_LOOP_CUTS.ok(s["loops"]) and KIT_LOOP_CUTS.ok(len(s["disabled"]))   # one per gate-built C-element
 
 
 def test_report_is_regenerated_with_both_rows(add):

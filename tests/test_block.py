@@ -11,11 +11,14 @@ import pytest
 
 from conftest import shared, work_dir
 from link_muller import cells, layout
-from link_muller.checks import access
+from link_muller.checks import access, lvs
+from link_muller.checks.gates import BLOCK_DRC, BLOCK_LVS, PIN_ACCESS, RESET_SLACK, ROUTE, UNCUT_LOOPS
 from link_muller.flows import block as B
+from link_muller.flows import orfs as O
+from link_muller.flows import rcx, spec
 from link_muller.pcells import layer_index
 from link_muller.views import lef
-from link_muller.technology import tech
+from link_muller.technology import GRID, tech
 
 LATCHES = ("lm_c2r_", "lm_c2s_")
 
@@ -39,7 +42,15 @@ def blk(layout_views):
 def test_block_reaches_6_final_with_no_routing_violation(blk, record_property):
     record_property("detail", f"{blk['route_violations']} violations, area {blk['area'][0]:.0f} um2")
     assert os.path.exists(os.path.join(B.results(blk["work"]), "6_final.gds"))
-    assert blk["route_violations"] == 0
+    assert ROUTE.ok(blk["route_violations"])
+
+
+def test_one_detailed_route_violation_is_caught(blk):
+    """The block's own route log with its last violation count made 1."""
+    text = open(os.path.join(B.logs(blk["work"]), "5_2_route.log")).read()
+    last = list(re.finditer(r"Number of violations\s*=\s*(\d+)", text))[-1]
+    one = text[:last.start(1)] + "1" + text[last.end(1):]
+    assert ROUTE.ok(O.violations_in(text)) and not ROUTE.ok(O.violations_in(one))
 
 
 def test_block_holds_every_cell_of_the_library(blk, record_property):
@@ -51,13 +62,39 @@ def test_block_holds_every_cell_of_the_library(blk, record_property):
 
 def test_merged_gds_is_clean_in_the_kit_drc(blk, record_property):
     record_property("detail", f"{sum(blk['drc'].values())} errors")
-    assert blk["drc"] == {}
+    assert BLOCK_DRC.ok(sum(blk["drc"].values()))
+
+
+def _metal1_free(ly, top, box):
+    return db.Region(top.begin_shapes_rec_touching(layer_index(ly, "Metal1"), box)).is_empty()
+
+
+def test_one_routed_drc_violation_is_caught_and_a_pair_at_the_rule_is_not(blk, record_property):
+    """Two pairs of 1 um Metal1 squares put in an empty corner of the routed
+    block's merged GDS: one exactly M1.b apart, one a grid step (5 nm)
+    closer.  The kit's DRC finds exactly one violation, M1.b."""
+    ly = db.Layout()
+    ly.read(os.path.join(B.results(blk["work"]), "6_final.gds"))
+    top = ly.cell(B.TOP)
+    rule = tech().r("M1_b")
+    shapes = top.shapes(layer_index(ly, "Metal1"))
+    for y, gap in ((2.0, rule), (5.0, rule - GRID)):
+        area = db.DBox(1.0, y, 3.0 + gap, y + 1.0)
+        assert _metal1_free(ly, top, db.DBox(area).enlarged(1.0, 1.0).to_itype(ly.dbu)), "corner not empty"
+        shapes.insert(db.DBox(1.0, y, 2.0, y + 1.0))
+        shapes.insert(db.DBox(2.0 + gap, y, 3.0 + gap, y + 1.0))
+    d = work_dir("block", "drc_one")
+    bad = os.path.join(d, "lm_block.gds")
+    ly.write(bad)
+    res = B.check_drc(bad, d)
+    record_property("detail", str(res))
+    assert not BLOCK_DRC.ok(sum(res.values())) and res == {"M1.b": 1}
 
 
 def test_merged_gds_matches_its_netlist_in_the_kit_lvs(blk, record_property):
     ok, problems = blk["lvs"]
     record_property("detail", "match" if ok else "; ".join(problems[:4]))
-    assert ok
+    assert BLOCK_LVS.ok(lvs.differences(ok, problems))
 
 
 def test_a_pin_label_moved_in_one_cell_fails_the_block_lvs(blk, record_property):
@@ -75,7 +112,7 @@ def test_a_pin_label_moved_in_one_cell_fails_the_block_lvs(blk, record_property)
     ly.write(bad)
     ok, problems = B.check_lvs(bad, blk["cdl"], d)
     record_property("detail", "; ".join(problems[:3]))
-    assert not ok
+    assert not BLOCK_LVS.ok(lvs.differences(ok, problems))
 
 
 @pytest.mark.parametrize("corner", B.CORNERS)
@@ -87,15 +124,44 @@ def test_opensta_times_a_path_through_every_c_element(blk, corner, record_proper
     assert all(v[1] is not None for v in through.values())
 
 
+def test_each_corner_reads_the_spef_of_the_rc_corner_the_spec_pairs_with_it(blk, record_property):
+    """The SPEF each corner's OpenSTA script read is the one extracted with the
+    kit's rules of its RC corner (flows/spec.toml), the three differ, and the
+    heavier RC corner carries more capacitance.  Slow and fast exchanged, and
+    the nom SPEF put where the min one should be (capacitance equal, not
+    less), are caught."""
+    reads = {c: spec.script_reads(open(os.path.join(blk["work"], "sta", f"sta_{c}.tcl")).read())["read_spef"][-1]
+             for c in B.CORNERS}
+    record_property("detail", ", ".join(f"{c} {os.path.basename(p)} {rcx.total_capacitance(p):.4f} pF"
+                                        for c, p in reads.items()))
+    assert rcx.pairing_problems(reads, B.TOP) == []
+    assert rcx.pairing_problems(dict(reads, slow=reads["fast"], fast=reads["slow"]), B.TOP)
+    same = os.path.join(work_dir("block", "rc_damaged"), os.path.basename(reads["fast"]))
+    shutil.copy(reads["typ"], same)
+    assert rcx.pairing_problems(dict(reads, fast=same), B.TOP)
+
+
 @pytest.mark.parametrize("corner", B.CORNERS)
 def test_every_loop_opensta_lists_is_a_handshake_ring_the_sdc_cuts(blk, corner, record_property):
     """No loop inside a C-element: each one OpenSTA's levelizer lists passes
     the enable input B of a pipeline latch, where the SDC disables B -> Y."""
     loops = blk["sta"][corner]["loops"]
-    latches = {inst for inst, (cell, _, _) in blk["sta"][corner]["through"].items() if cell.startswith(LATCHES)}
     record_property("detail", f"{len(loops)} loops")
-    for loop in loops:
-        assert any(p.endswith("/B") and p[:-2] in latches for p in loop), loop
+    assert UNCUT_LOOPS.ok(len(_uncut(blk, corner, loops))), _uncut(blk, corner, loops)
+
+
+def _uncut(blk, corner, loops):
+    """The loops that pass no pipeline latch's enable input B."""
+    latches = {inst for inst, (cell, _, _) in blk["sta"][corner]["through"].items() if cell.startswith(LATCHES)}
+    return [loop for loop in loops if not any(p.endswith("/B") and p[:-2] in latches for p in loop)]
+
+
+def test_one_loop_that_passes_no_latch_enable_is_caught(blk):
+    """The typical corner's loops and one of them with its latch enable pins taken out."""
+    loops = blk["sta"]["typ"]["loops"]
+    assert loops, "OpenSTA listed no loop to damage"
+    bad = loops + [[p for p in loops[0] if not p.endswith("/B")]]
+    assert UNCUT_LOOPS.ok(len(_uncut(blk, "typ", loops))) and not UNCUT_LOOPS.ok(len(_uncut(blk, "typ", bad)))
 
 
 def test_routed_netlist_passes_the_block_test_bench_with_sdf(blk, record_property):
@@ -142,7 +208,7 @@ def test_the_router_reaches_every_pin_of_every_cell(layout_views, record_propert
     missing = access.run(lef, pins, sites, work_dir("access", "ours"))
     record_property("detail", f"{len(sites)} cells x {len(access.placements(sites[:1]))} placements; "
                               f"unreachable: {sorted(missing)}")
-    assert missing == set()
+    assert PIN_ACCESS.ok(len(missing))
 
 
 def test_a_cell_drawn_without_via_pads_is_caught(monkeypatch):
@@ -156,7 +222,7 @@ def test_a_cell_drawn_without_via_pads_is_caught(monkeypatch):
     with open(path, "w") as f:
         f.write(lef.library([lef.macro(cell, ly, top)]))
     missing = access.run(path, {"lm_c2_1": (cell.inputs, cell.outputs)}, [("lm_c2_1", top.frame.sites)], d)
-    assert ("lm_c2_1", "A") in missing
+    assert not PIN_ACCESS.ok(len(missing)) and ("lm_c2_1", "A") in missing
 
 
 RESET_PINS = ("RESET_B", "SET_B")
@@ -174,25 +240,41 @@ def test_opensta_checks_recovery_and_removal_of_every_reset_in_the_block(blk, re
     got, _ = B.reset_checks(blk["work"], work_dir("block", "reset"))
     want = _reset_pins(blk)
     record_property("detail", f"{len(got)} pins; worst recovery slack "
-                              f"{min(v[0] for v in got.values()):.3f} ns, removal {min(v[1] for v in got.values()):.3f} ns")
+                              f"{min(v[0] for v in got.values()):.4f} ns, removal {min(v[1] for v in got.values()):.4f} ns")
     assert set(got) == want
-    assert all(v[0] is not None and v[1] is not None and v[0] > 0 and v[1] > 0 for v in got.values())
+    assert all(v[0] is not None and v[1] is not None and RESET_SLACK.ok(v[0]) and RESET_SLACK.ok(v[1])
+               for v in got.values())
 
 
-def test_a_late_reset_release_is_reported_as_a_recovery_violation(blk):
-    """The reset released 4.9 ns late, 0.1 ns before the first handshake edge:
-    OpenSTA reports the recovery of every reset as violated."""
-    got, text = B.reset_checks(blk["work"], work_dir("block", "reset_late"), rst_dly=4.9, tag="late")
-    assert "VIOLATED" in text
-    assert all(v[0] < 0 for v in got.values())
+@pytest.mark.parametrize("check", ("recovery", "removal"))
+def test_a_reset_released_just_past_its_slack_is_caught(blk, check, record_property):
+    """The reset released later (recovery) or earlier (removal) than at
+    RST_DLY 0 by the worst pin's slack and one RESET_SLACK step more: that
+    pin violates; by one step less, every pin is met."""
+    k = 0 if check == "recovery" else 1
+    base, _ = B.reset_checks(blk["work"], work_dir("block", f"{check}_base"))
+    worst = min(v[k] for v in base.values())
+    sign = 1 if check == "recovery" else -1
+    got = {}
+    for where, by in (("inside", worst - RESET_SLACK.step), ("past", worst + RESET_SLACK.step)):
+        res, _ = B.reset_checks(blk["work"], work_dir("block", f"{check}_{where}"), rst_dly=sign * by,
+                                tag=f"{check}_{where}")
+        got[where] = min(v[k] for v in res.values())
+    record_property("detail", f"worst {check} slack {worst:.4f} ns; moved by it -/+ one step: {got}")
+    assert RESET_SLACK.ok(got["inside"]) and not RESET_SLACK.ok(got["past"])
 
 
 def test_opensta_checks_the_reset_pulse_width_of_every_reset_in_the_block(blk, record_property):
-    """With flows/block/reset_pulse.sdc: a 10 ns low pulse on rst_n meets every
-    RESET_B/SET_B min_pulse_width; a 20 ps one violates them."""
+    """With flows/block/reset_pulse.sdc: a 10 ns low pulse on rst_n meets
+    every RESET_B/SET_B min_pulse_width; a pulse shorter by the worst slack
+    and one RESET_SLACK step more violates one, one step less meets all."""
     long_, _ = B.reset_pulse_checks(blk["work"], work_dir("block", "pulse"), low=10.0)
-    short, text = B.reset_pulse_checks(blk["work"], work_dir("block", "pulse_short"), low=0.02, tag="short")
-    record_property("detail", f"{len(long_)} pins; slack at 10 ns {min(long_.values()):.3f}, "
-                              f"at 20 ps {max(short.values()):.3f}")
-    assert set(long_) == _reset_pins(blk) and all(v > 0 for v in long_.values())
-    assert set(short) == _reset_pins(blk) and all(v < 0 for v in short.values())
+    worst = min(long_.values())
+    inside, _ = B.reset_pulse_checks(blk["work"], work_dir("block", "pulse_inside"),
+                                     low=10.0 - worst + RESET_SLACK.step, tag="inside")
+    past, _ = B.reset_pulse_checks(blk["work"], work_dir("block", "pulse_past"),
+                                   low=10.0 - worst - RESET_SLACK.step, tag="past")
+    record_property("detail", f"{len(long_)} pins; slack at 10 ns {worst:.4f}, just inside "
+                              f"{min(inside.values()):.4f}, just past {min(past.values()):.4f}")
+    assert set(long_) == _reset_pins(blk) and all(RESET_SLACK.ok(v) for v in long_.values())
+    assert all(RESET_SLACK.ok(v) for v in inside.values()) and not RESET_SLACK.ok(min(past.values()))

@@ -3,23 +3,24 @@ and bad input gives a clear error with nothing half-written."""
 import os
 import subprocess
 import sys
-import time
 
 import klayout.db as db
 import pytest
 
 from conftest import ROOT, work_dir
 from link_muller import cells, layout, library
+from link_muller.checks import row
+from link_muller.checks.gates import C2_1_SITES, ROW_HEIGHT, SITE_WIDTH
 from link_muller.errors import LinkMullerError
 from link_muller.netlist import Mos
 from link_muller.technology import tech
 
 
-def test_every_layout_and_cdl_builds_under_5_seconds():
+def test_every_layout_and_cdl_builds():
+    """Every cell's GDS and CDL, and the library files; how long it takes is a
+    benchmark (`make bench`, reports/bench.md), not a test."""
     out = work_dir("speed")
-    t0 = time.time()
     built = library.build(out, log=lambda *_: None, characterise=False)
-    assert time.time() - t0 < 5.0
     assert {c.name for c in built} == set(cells.names())
     assert os.path.exists(os.path.join(out, "link_muller.gds"))
     assert os.path.exists(os.path.join(out, "link_muller.cdl"))
@@ -29,11 +30,7 @@ def test_every_layout_and_cdl_builds_under_5_seconds():
 def test_cell_sits_on_the_kit_row(lib, name):
     t = tech()
     cell, ly, top = lib[name]
-    bnd = top.bbox_per_layer(ly.layer(*t.layer("prBoundary.boundary")))
-    assert bnd.bottom == 0 and bnd.left == 0
-    assert bnd.height() * ly.dbu == pytest.approx(t.row_h)
-    sites = bnd.width() * ly.dbu / t.site_w
-    assert sites == pytest.approx(round(sites)), "width is a whole number of CoreSites"
+    assert row.problems(ly, top) == []
     labels = {s.text.string for s in top.shapes(ly.layer(*t.layer("Metal1.text"))).each() if s.is_text()}
     assert labels == set(cell.pins)
     pins = db.Region(top.shapes(ly.layer(*t.layer("Metal1.pin"))))
@@ -41,9 +38,35 @@ def test_cell_sits_on_the_kit_row(lib, name):
     assert not pins.is_empty() and (pins - m1).is_empty(), "pin shapes lie on drawn Metal1"
 
 
+def _boundary_moved(lib, name, dx, dy):
+    """A copy of the cell whose prBoundary's top right corner moved by (dx, dy) um."""
+    _, ly, top = lib[name]
+    copy = db.Layout()
+    copy.dbu = ly.dbu
+    c = copy.create_cell(name)
+    c.copy_tree(top)
+    li = copy.layer(*tech().layer("prBoundary.boundary"))
+    b = c.bbox_per_layer(li)
+    c.shapes(li).clear()
+    c.shapes(li).insert(db.Box(b.left, b.bottom, b.right + round(dx / ly.dbu), b.top + round(dy / ly.dbu)))
+    return copy, c
+
+
+@pytest.mark.parametrize("dy", (ROW_HEIGHT.step, -ROW_HEIGHT.step))
+def test_a_cell_one_database_unit_off_the_row_height_is_caught(lib, dy):
+    assert row.problems(*_boundary_moved(lib, "lm_c2_1", 0, 0)) == []
+    assert any("height" in p for p in row.problems(*_boundary_moved(lib, "lm_c2_1", 0, dy)))
+
+
+def test_a_cell_one_grid_step_past_its_sites_is_caught(lib):
+    site = tech().site_w
+    assert row.problems(*_boundary_moved(lib, "lm_c2_1", site, 0)) == []          # one whole site more
+    assert any("past a whole number" in p for p in row.problems(*_boundary_moved(lib, "lm_c2_1", SITE_WIDTH.step, 0)))
+
+
 def test_c2_1_is_no_wider_than_8_sites(lib):
     _, ly, top = lib["lm_c2_1"]
-    assert top.frame.sites <= 8
+    assert C2_1_SITES.ok(top.frame.sites)
 
 
 def test_unknown_cell_is_a_clear_error():

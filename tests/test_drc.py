@@ -8,6 +8,7 @@ import pytest
 from conftest import gds_of, shared, work_dir
 from link_muller import cells
 from link_muller.checks import abut, drc
+from link_muller.checks.gates import DRC
 
 
 @pytest.fixture(scope="session")
@@ -26,7 +27,7 @@ def drc_alone(lib):
 def test_drc_clean_alone(drc_alone, name, record_property):
     res = drc_alone[name]
     record_property("detail", drc.describe(res))
-    assert res == {}, drc.describe(res)
+    assert DRC.ok(sum(res.values())), drc.describe(res)
 
 
 def test_drc_clean_in_abutment_array(lib, record_property):
@@ -40,4 +41,4 @@ def test_drc_clean_in_abutment_array(lib, record_property):
     top = abut.build(f"{out}/ours.gds", cells.names(), gds)
     res = drc.run(gds, top, work_dir("drc", "abut"))
     record_property("detail", drc.describe(res))
-    assert res == {}, drc.describe(res)
+    assert DRC.ok(sum(res.values())), drc.describe(res)

@@ -7,6 +7,7 @@ from conftest import work_dir
 from link_muller import cells
 from link_muller.characterisation import run
 from link_muller.checks import fights, mutate
+from link_muller.checks.gates import FIGHTS
 from link_muller.layout import Plan
 from test_damage import damaged
 
@@ -16,7 +17,7 @@ def test_no_state_pulls_a_node_to_both_rails(subjects, name, record_property):
     s = subjects[name]
     found = fights.fights(s.spice, name, s.inputs)
     record_property("detail", f"{len(found)} fights" + (f": {found[0]}" if found else ""))
-    assert found == []
+    assert FIGHTS.ok(len(found))
 
 
 @pytest.mark.parametrize("name", ["lm_c2r_1", "lm_c2r_2"])
@@ -34,4 +35,4 @@ def test_reset_that_leaves_the_feedback_branch_on_is_caught(lib, name, record_pr
     s = run.subject_from_gds(cell, gds, work_dir("damage", "fight_MN_RY", name, "extract"))
     found = fights.fights(s.spice, name, s.inputs)
     record_property("detail", f"{len(found)} fights, e.g. {found[0] if found else None}")
-    assert any(a["RESET_B"] == 0 for a, _ in found)
+    assert not FIGHTS.ok(len(found)) and any(a["RESET_B"] == 0 for a, _ in found)

@@ -5,6 +5,8 @@ import pytest
 
 from conftest import gds_of, lvs_cells
 from link_muller import cells
+from link_muller.checks import lvs
+from link_muller.checks.gates import LVS
 
 
 @pytest.fixture(scope="session")
@@ -16,4 +18,4 @@ def lvs_alone(lib):
 def test_lvs_matches_schematic(lvs_alone, name, record_property):
     ok, problems = lvs_alone[name]
     record_property("detail", "match" if ok else "; ".join(problems[:8]))
-    assert ok, problems
+    assert LVS.ok(lvs.differences(ok, problems)), problems

@@ -11,6 +11,7 @@ import pytest
 from conftest import gds_of, work_dir
 from link_muller import cells
 from link_muller.checks import mutate, pins
+from link_muller.checks.gates import ANTENNA, LABELS, MAGIC_PORTS
 from link_muller.technology import kit_file
 from link_muller.views import lef
 from test_damage import damaged
@@ -21,13 +22,13 @@ def test_plain_magic_extraction_has_every_pin_as_a_port(lib, name, record_proper
     cell, ly, top = lib[name]
     ports = pins.plain_magic_ports(gds_of(lib, name), name, work_dir("magic_plain", name))
     record_property("detail", " ".join(ports))
-    assert sorted(ports) == sorted(cell.pins)
+    assert MAGIC_PORTS.ok(len(set(ports) ^ set(cell.pins))) and sorted(ports) == sorted(cell.pins)
 
 
 @pytest.mark.parametrize("name", cells.names())
 def test_every_label_sits_on_plain_metal1_of_its_pin(lib, name):
     cell, ly, top = lib[name]
-    assert pins.label_problems(ly, top, cell.pins) == []
+    assert LABELS.ok(len(pins.label_problems(ly, top, cell.pins)))
 
 
 def test_pins_drawn_as_polygons_lose_ports_in_magic(lib, record_property):
@@ -37,7 +38,7 @@ def test_pins_drawn_as_polygons_lose_ports_in_magic(lib, record_property):
     gds = damaged(lib, "pin_polygons", lambda ly, c: mutate.merge_pin_shapes(ly, c), name)
     ports = pins.plain_magic_ports(gds, name, work_dir("magic_plain", "damaged"))
     record_property("detail", " ".join(ports))
-    assert sorted(ports) != sorted(cells.get(name).pins)
+    assert not MAGIC_PORTS.ok(len(set(ports) ^ set(cells.get(name).pins)))
 
 
 def test_label_moved_onto_a_contact_is_caught(lib):
@@ -48,7 +49,7 @@ def test_label_moved_onto_a_contact_is_caught(lib):
     dl = db.Layout()
     dl.read(gds)
     problems = pins.label_problems(dl, dl.cell(name), cell.pins)
-    assert problems and all("A: label" in p and "contact" in p for p in problems)
+    assert not LABELS.ok(len(problems)) and all("A: label" in p and "contact" in p for p in problems)
 
 
 def _lef_pins(text, macro):
@@ -66,7 +67,7 @@ def _antenna_problems(lef_text, lib, name):
     for out in cell.outputs:
         m = re.search(r"ANTENNADIFFAREA ([\d.]+) LAYER Metal1", pins_lef[out])
         want = lef.diff_areas(ly, top, {out: nets[out]})[out]
-        if not m or want <= 0 or abs(float(m.group(1)) - want) > 1e-4:
+        if not m or want <= 0 or not ANTENNA.ok(float(m.group(1)), want):
             bad.append(f"{name}.{out}: ANTENNADIFFAREA {m.group(1) if m else 'missing'}, layout {want:.4f} um2")
         seen.append(f"{out} {want:.4f} um2")
     return bad, seen
@@ -81,12 +82,17 @@ def test_output_antenna_diff_area_is_the_layouts(lib, layout_views, name, record
     assert bad == []
 
 
-def test_a_wrong_or_missing_antenna_diff_area_is_caught(lib, layout_views):
+@pytest.mark.parametrize("side", (1, -1), ids=("high", "low"))
+def test_an_antenna_diff_area_one_unit_off_or_missing_is_caught(lib, layout_views, side):
+    """lm_c2_1's ANTENNADIFFAREA one printed unit (ANTENNA.step) up or down."""
     text = open(os.path.join(layout_views, "link_muller.lef")).read()
     m = re.search(r"(MACRO lm_c2_1\b.*?ANTENNADIFFAREA )([\d.]+)( LAYER Metal1 ;\n)", text, re.S)
-    wrong = text[:m.start(2)] + f"{float(m.group(2)) + 0.1:.4f}" + text[m.end(2):]
+    digits = len(m.group(2).split(".")[1])
+    assert ANTENNA.step == 10 ** -digits, "the gate's step is the LEF's printed unit"
+    off = text[:m.start(2)] + f"{float(m.group(2)) + side * ANTENNA.step:.{digits}f}" + text[m.end(2):]
     missing = text[:m.start(1) + len(m.group(1)) - len("ANTENNADIFFAREA ")].rstrip(" ") + text[m.end(3):]
-    assert _antenna_problems(wrong, lib, "lm_c2_1")[0] and _antenna_problems(missing, lib, "lm_c2_1")[0]
+    assert _antenna_problems(text, lib, "lm_c2_1")[0] == []
+    assert _antenna_problems(off, lib, "lm_c2_1")[0] and _antenna_problems(missing, lib, "lm_c2_1")[0]
 
 
 def test_diff_area_method_reproduces_the_kits_lef():
@@ -103,6 +109,6 @@ def test_diff_area_method_reproduces_the_kits_lef():
             if not a or top is None:
                 continue
             nets, _ = lef.net_metal1(ly, top)
-            assert lef.diff_areas(ly, top, {pin: nets[pin]})[pin] == pytest.approx(float(a.group(1)), abs=1e-4)
+            assert ANTENNA.ok(float(a.group(1)), lef.diff_areas(ly, top, {pin: nets[pin]})[pin])
             compared += 1
     assert compared >= 70

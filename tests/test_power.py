@@ -5,10 +5,9 @@ README's recipe) gives each one the activity its inputs imply."""
 import os
 import re
 
-import pytest
-
 from conftest import ROOT, work_dir
 from link_muller.characterisation import bench as B
+from link_muller.checks.gates import ACTIVITY, IDLE_POWER
 from link_muller.flows import orfs as O
 from link_muller.views import liberty
 
@@ -45,7 +44,7 @@ def test_without_the_recipe_opensta_gives_c_elements_no_activity():
     # nothing switches at their outputs, and the inverters they drive show
     # leakage alone, a few hundred pW where switching gives ~100 nW
     assert all(power[i]["switching"] == 0 for i in ("u2", "u3"))
-    assert all(power[i]["total"] < 1e-9 for i in ("i2", "i3"))
+    assert all(IDLE_POWER.ok(power[i]["total"]) for i in ("i2", "i3"))
 
 
 def test_the_recipe_gives_each_c_element_the_activity_its_inputs_imply(record_property):
@@ -53,8 +52,8 @@ def test_the_recipe_gives_each_c_element_the_activity_its_inputs_imply(record_pr
     da, db = DENSITY["a"] * 1e9, DENSITY["b"] * 1e9        # per second, as OpenSTA reports them
     record_property("detail", f"u2/Y {acts['u2/Y']:.4g}/s (dA.dB/(dA+dB) = {da * db / (da + db):.4g}), "
                               f"u3/Y {acts['u3/Y']:.4g}/s; power u2 {power['u2']['total']:.3g} W, i2 {power['i2']['total']:.3g} W")
-    assert acts["u2/Y"] == pytest.approx(da * db / (da + db), rel=0.01)
-    assert acts["i2/Y"] == pytest.approx(acts["u2/Y"], rel=0.01)
+    assert ACTIVITY.ok(acts["u2/Y"], da * db / (da + db))
+    assert ACTIVITY.ok(acts["i2/Y"], acts["u2/Y"])
     assert acts["u3/Y"] > 0
     assert all(power[i]["switching"] > 0 for i in ("u2", "u3"))
-    assert all(power[i]["total"] > 1e-9 for i in ("i2", "i3"))
+    assert all(not IDLE_POWER.ok(power[i]["total"]) for i in ("i2", "i3"))

@@ -4,6 +4,7 @@ and is used by the tools a user brings, and that regenerates byte for byte."""
 import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tarfile
@@ -79,10 +80,16 @@ def test_kit_lvs_matches_the_released_gds_against_the_released_cdl(archive):
 
 
 def test_the_released_pcells_register_in_klayout(archive):
+    """From a copy of the released klayout/ folder: importing writes
+    __pycache__ beside the modules, which must not land in the unpacked
+    release that the checksum test reads."""
+    d = work_dir("release", "pcells")
+    shutil.rmtree(os.path.join(d, "klayout"), ignore_errors=True)
+    shutil.copytree(os.path.join(archive[1], "klayout"), os.path.join(d, "klayout"))
     code = ("import sys; sys.path.insert(0, sys.argv[1]); from link_muller import pcells; "
             "lib = pcells.register_library(); print(sorted(lib.layout().pcell_names()))")
-    r = subprocess.run([sys.executable, "-c", code, os.path.join(archive[1], "klayout")], capture_output=True,
-                       text=True, cwd=work_dir("release", "pcells"))
+    r = subprocess.run([sys.executable, "-c", code, os.path.join(d, "klayout")], capture_output=True,
+                       text=True, cwd=d)
     assert r.returncode == 0 and "lm_mos" in r.stdout, r.stderr
 
 

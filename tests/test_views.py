@@ -1,18 +1,22 @@
 """Every view of every cell: LEF, Verilog and Liberty, generated from the cell's
 one description and layout, read by the tools, and true to the extracted silicon."""
+import json
 import os
 import random
 import re
 
 import pytest
 
-from conftest import ROOT, work_dir
+from conftest import ROOT, shared, work_dir
 from link_muller import cells, corners, library, report, unmet
 from link_muller.characterisation import bench as B
 from link_muller.characterisation import calibrate, libread, run
 from link_muller.characterisation import race as R
-from link_muller.checks import sim_model, views as V
+from link_muller.checks import gates, sim_model, views as V
+from link_muller.checks.gates import (CAL_DELAY, CAL_ENERGY, CAP_RANGE, DRIVE_RATIO, LEF_PORT, MAX_CAP,
+                                      MODEL_MISMATCH, OFF_GRID, RESIM_DELAY, ROW_HEIGHT, SEQ_CHANGES)
 from link_muller.errors import LinkMullerError
+from link_muller.technology import tech
 from link_muller.views import liberty
 
 CORNERS = library.LIB_CORNERS
@@ -45,21 +49,25 @@ def test_lef_ports_are_the_layout_metal1(lib, layout_views, name):
     assert V.lef_vs_layout(text, ly, top, cell) == []
 
 
-def test_lef_pin_moved_off_its_shape_is_caught(lib, layout_views):
+@pytest.mark.parametrize("dx, dy", [(1, 0), (-1, 0), (0, 1), (0, -1)], ids=["right", "left", "up", "down"])
+def test_lef_pin_one_grid_step_off_its_shape_is_caught(lib, layout_views, dx, dy):
+    """The first RECT of lm_c2_1's pin A moved by one grid step (LEF_PORT.step)."""
     cell, ly, top = lib["lm_c2_1"]
     text = open(os.path.join(layout_views, "link_muller.lef")).read()
-    pin_a = re.search(r"PIN A\b.*?RECT ([-\d.]+) ", text, re.S)
-    x = float(pin_a.group(1))
-    damaged = text[:pin_a.start(1)] + f"{x + 0.1:g}" + text[pin_a.end(1):]
-    problems = V.lef_vs_layout(damaged, ly, top, cell)
-    assert any(p.startswith("lm_c2_1.A:") for p in problems)
+    rect = re.search(r"PIN A\b.*?RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", text, re.S)
+    x1, y1, x2, y2 = (float(rect.group(k)) for k in range(1, 5))
+    step = LEF_PORT.step
+    moved = f"{x1 + dx * step:.3f} {y1 + dy * step:.3f} {x2 + dx * step:.3f} {y2 + dy * step:.3f}"
+    damaged = text[:rect.start(1)] + moved + text[rect.end(4):]
+    assert V.lef_vs_layout(text, ly, top, cell) == []
+    assert any(p.startswith("lm_c2_1.A:") for p in V.lef_vs_layout(damaged, ly, top, cell))
 
 
 def test_openroad_reads_the_lef(layout_views):
     masters = V.openroad_masters(os.path.join(layout_views, "link_muller.lef"), work_dir("openroad"))
     assert set(masters) == set(cells.names())
     for name, (w, h, terms, site) in masters.items():
-        assert h == pytest.approx(3.78) and terms == len(cells.get(name).pins) and site == "CoreSite"
+        assert ROW_HEIGHT.ok(h, tech().row_h) and terms == len(cells.get(name).pins) and site == "CoreSite"
 
 
 def expected_arcs(cell):
@@ -93,7 +101,7 @@ def test_sequence_has_200_changes_and_every_row_of_the_truth_table(name):
     case and every forced case (RESET_B/SET_B low from either state)."""
     cell = cells.get(name)
     seq = sim_model.read_sequence(cell, os.path.join(ROOT, "tests", "cases", f"{name}.vec"))
-    assert len(seq) - 1 >= 200
+    assert SEQ_CHANGES.ok(len(seq) - 1)
     assert all(sum(a[p] != b[p] for p in cell.inputs) == 1 for a, b in zip(seq, seq[1:]))
     covered = sim_model.coverage(cell, seq)
     assert sim_model.truth_table(cell) <= covered
@@ -113,10 +121,19 @@ def test_extracted_cell_behaves_as_its_verilog_model_at_every_corner(subjects, n
     """Every kit MOS corner (tt ss ff sf fs) at 1.20 V 25 C and at the
     voltage/temperature extremes (corners.CHECK): zero mismatches."""
     bad = {c: _compare(subjects, name, c, MODEL, "model") for c in corners.CHECK}
-    failing = {c: b for c, b in bad.items() if b}
+    failing = {c: b for c, b in bad.items() if not MODEL_MISMATCH.ok(len(b))}
     record_property("detail", f"{len(corners.CHECK)} corners, " + (
         "; ".join(f"{c}: {len(b)} mismatches ({b[0]})" for c, b in failing.items()) if failing else "0 mismatches"))
     assert failing == {}
+
+
+@pytest.mark.parametrize("vdd", (1.08, 1.2, 1.65))
+def test_a_settled_y_just_inside_and_just_outside_its_logic_thresholds(vdd):
+    """A settled Y a millivolt inside Y_HIGH or Y_LOW of VDD reads 1 or 0;
+    at the threshold it reads neither (a mismatch whatever the model says)."""
+    hi, lo = gates.Y_HIGH.limit * vdd, gates.Y_LOW.limit * vdd
+    assert sim_model.logic(hi + 0.001, vdd) == 1 and sim_model.logic(hi, vdd) is None
+    assert sim_model.logic(lo - 0.001, vdd) == 0 and sim_model.logic(lo, vdd) is None
 
 
 def test_model_without_its_hold_state_is_caught(subjects):
@@ -127,7 +144,7 @@ def test_model_without_its_hold_state_is_caught(subjects):
     with open(path, "w") as f:
         f.write(damaged)
     bad = _compare(subjects, "lm_c2_1", "typ", path, "nohold")
-    assert bad
+    assert not MODEL_MISMATCH.ok(len(bad))
 
 
 def _picked(name):
@@ -138,10 +155,14 @@ def _picked(name):
     return arc, rng.randrange(1, len(slews)), rng.randrange(1, len(loads))
 
 
-def _resim_error(subjects, lib_text, name, tag):
-    arc, i, j = _picked(name)
+def _resim(subjects, name, arc, i, j, tag):
     slews, loads = B.kit_indices(run.drive_of(name))
-    d, t = V.resimulate(subjects[name], "typ", arc, slews[i], loads[j], work_dir("resim", name, tag))
+    return V.resimulate(subjects[name], "typ", arc, slews[i], loads[j], work_dir("resim", name, tag))[0]
+
+
+def _resim_error(lib_text, name, arc, i, j, d):
+    """The Liberty's delay against the simulated one d, in % (RESIM_DELAY judges it)."""
+    slews, loads = B.kit_indices(run.drive_of(name))
     table = V.liberty_value(lib_text, name, arc.pin, f"cell_{arc.out_edge}", i, j)
     return (table / d - 1) * 100, f"{arc.pin} {arc.in_edge} at ({slews[i]} ns, {loads[j]} pF): " \
                                   f"Liberty {table:.4f} ns, simulated {d:.4f} ns"
@@ -150,88 +171,185 @@ def _resim_error(subjects, lib_text, name, tag):
 @pytest.mark.parametrize("name", cells.names())
 def test_liberty_arc_resimulated_from_scratch(subjects, name, record_property):
     text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
-    err, what = _resim_error(subjects, text, name, "committed")
-    record_property("detail", f"{what}, {err:+.1f}%")
-    assert abs(err) <= 10
-
-
-def test_halved_liberty_delay_is_caught(subjects):
-    name = "lm_c2_1"
     arc, i, j = _picked(name)
+    err, what = _resim_error(text, name, arc, i, j, _resim(subjects, name, arc, i, j, "committed"))
+    record_property("detail", f"{what}, {err:+.1f}%")
+    assert RESIM_DELAY.ok(err)
+
+
+def _set_entry(text, name, group, i, j, value):
+    """The Liberty with entry [i][j] of the first table after the group
+    header `group` (a regex) in cell `name` set to value."""
+    start = text.index(f"cell ({name})")
+    g = re.compile(group, re.S).search(text, start)
+    m = re.compile(r"values \((.*?)\);", re.S).search(text, g.end())
+    assert "timing ()" not in text[g.end():m.start()], f"{group}: no table of its own"
+    row = list(re.finditer(r'"([^"]*)"', m.group(1)))[i]
+    vals = [float(v) for v in row.group(1).split(",")]
+    vals[j] = value
+    a, b = m.start(1) + row.start(1), m.start(1) + row.end(1)
+    return text[:a] + ", ".join(liberty.fmt(v) for v in vals) + text[b:]
+
+
+def _arc_group(arc):
+    return rf'timing \(\) \{{\s*related_pin : "{arc.pin}";\s*timing_sense : \w+;\s*timing_type : \w+;' \
+           rf'(?:(?!timing \(\)).)*?\bcell_{arc.out_edge} \('
+
+
+@pytest.mark.parametrize("edge", ("rise", "fall"))
+def test_a_liberty_delay_just_past_its_band_is_caught(subjects, edge, record_property):
+    """lm_c2_1's cell_<edge> at a seeded arc and point set to the simulated
+    delay times 1 +/- (band - step), which passes, and 1 +/- (band + step),
+    which fails, on both sides (RESIM_DELAY)."""
+    name = "lm_c2_1"
+    arc = random.Random(f"{name} {edge}").choice([a for a in B.arcs(cells.get(name)) if a.out_edge == edge])
+    i, j = _picked(name)[1:]
     text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
-    value = V.liberty_value(text, name, arc.pin, f"cell_{arc.out_edge}", i, j)
-    damaged = text.replace(liberty.fmt(value), liberty.fmt(value / 2))
-    assert damaged != text
-    err, _ = _resim_error(subjects, damaged, name, "halved")
-    assert abs(err) > 10
+    d = _resim(subjects, name, arc, i, j, f"band_{edge}")
+    band, step = RESIM_DELAY.limit, RESIM_DELAY.step
+    got = {}
+    for side in (1, -1):
+        for where, pct in (("inside", band - step), ("past", band + step)):
+            damaged = _set_entry(text, name, _arc_group(arc), i, j, d * (1 + side * pct / 100))
+            err, _ = _resim_error(damaged, name, arc, i, j, d)
+            got[(side, where)] = (round(err, 2), RESIM_DELAY.ok(err))
+    record_property("detail", f"{arc.pin} {arc.in_edge} -> Y {edge}: {got}")
+    assert all(ok == (where == "inside") for (_, where), (_, ok) in got.items())
 
 
 RACING = [n for n in cells.names() if R.races(cells.get(n), liberty.CONTROL_ARCS)]
 
 
+def _race_of(name):
+    return random.Random(name).choice(R.races(cells.get(name), liberty.CONTROL_ARCS))
+
+
+def _constraint_group(race, check):
+    return (rf'pin \({race.control}\).*?related_pin : "{race.data}";\s*'
+            rf'timing_type : {check}_{liberty.EDGE_ING[race.data_edge]};')
+
+
+def _race_point(subjects, lib_text, name, race, i, j, tag):
+    """At table point (i, j): (recovery as the table says, removal as the
+    table says), each judged on both sides of the Liberty value by the
+    margin gates.race_margin gives: a data edge the margin after the
+    recovery value lets Y complete its move (within 10% push-out), one the
+    margin before it does not; a data edge the margin before minus the
+    removal value leaves Y (moves it less than 10% of VDD), one the margin
+    after it does not."""
+    c_slews, d_slews = R.constraint_indices()
+    rec = V.liberty_constraint(lib_text, name, race.control, race.data,
+                               f"recovery_{liberty.EDGE_ING[race.data_edge]}", i, j)
+    rem = V.liberty_constraint(lib_text, name, race.control, race.data,
+                               f"removal_{liberty.EDGE_ING[race.data_edge]}", i, j)
+    m = gates.race_margin(c_slews[i], d_slews[j])
+    out = V.race_outcomes(subjects[name], "typ", race, i, j, [rec + m, rec - m, -rem - m, -rem + m],
+                          work_dir("race", name, tag, f"{i}{j}"))
+    return (out[0][0] and not out[1][0], out[2][1] and not out[3][1]), rec, rem
+
+
 def _race_check(subjects, lib_text, name, tag):
-    """Re-simulate one race (seeded pick) at every point of its table, on both
-    sides of its Liberty recovery and removal values; per point, True where
-    each side behaves as the table says."""
-    race = random.Random(name).choice(R.races(cells.get(name), liberty.CONTROL_ARCS))
-    edge = liberty.EDGE_ING[race.data_edge]
+    """Re-simulate one race (seeded pick) at every point of its table; per
+    point, True where both checks behave as the table says."""
+    race = _race_of(name)
     c_slews, d_slews = R.constraint_indices()
     sides, seen = [], []
     for i, sc in enumerate(c_slews):
         for j, sd in enumerate(d_slews):
-            rec = V.liberty_constraint(lib_text, name, race.control, race.data, f"recovery_{edge}", i, j)
-            rem = V.liberty_constraint(lib_text, name, race.control, race.data, f"removal_{edge}", i, j)
-            m = 0.005 + 0.01 * (sc + sd)     # above the bisection's resolution at every table point
-            out = V.race_outcomes(subjects[name], "typ", race, i, j, [rec + m, rec - m, -rem - m, -rem + m],
-                                  work_dir("race", name, tag, f"{i}{j}"))
-            sides.append(out[0][0] and not out[1][0] and out[2][1] and not out[3][1])
+            (a, b), rec, rem = _race_point(subjects, lib_text, name, race, i, j, tag)
+            sides.append(a and b)
             seen.append(f"({sc}, {sd}) ns: recovery {rec:.4f} removal {rem:.4f}")
     return sides, f"{race.key}: " + "; ".join(seen)
 
 
 @pytest.mark.parametrize("name", RACING)
 def test_recovery_and_removal_resimulated_from_scratch(subjects, name, record_property):
-    """Just past the recovery value Y completes its move (within 10% push-out);
-    just short of it, it does not; the same on either side of removal (Y moves
-    less than 10% of VDD)."""
     text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
     sides, seen = _race_check(subjects, text, name, "committed")
     record_property("detail", f"{seen}; sides {sides}")
     assert all(sides)
 
 
-def _shorten_recovery(text, name, by):
-    """Every recovery table of one cell, `by` ns shorter."""
-    start = text.index(f"cell ({name})")
-    end = text.find("\n  cell (", start + 1)
-    end = len(text) if end < 0 else end
-
-    def shorter(m):
-        rows = re.sub(r"-?\d[\d.]*(?:e-?\d+)?", lambda v: liberty.fmt(float(v.group(0)) - by), m.group(2))
-        return m.group(1) + rows + m.group(3)
-    body = re.sub(r"(timing_type : recovery_\w+;\s*rise_constraint \(\w+\) \{[^}]*?values \( \\)"
-                  r"([^)]*)(\);)", shorter, text[start:end])
-    return text[:start] + body + text[end:]
+# Where a criterion switches, scanned in SCAN steps twice over (the second
+# scan inside the first's bracket): brackets below 1% of the smallest margin.
+SCAN = 20
 
 
-OFF_GRID = "recovery/removal between table points"      # its row in unmet.toml, while not met
+def _switch(outcome, lo, hi):
+    """(a, b): the two closest points, a < b, on either side of the one
+    place where outcome(x) (a list of booleans for a list of x) changes."""
+    for _ in range(2):
+        xs = [lo + (hi - lo) * k / SCAN for k in range(SCAN + 1)]
+        got = outcome(xs)
+        flips = [k for k in range(SCAN) if got[k] != got[k + 1]]
+        assert len(flips) == 1, f"the criterion is not monotone over {xs[0]:.5f}..{xs[-1]:.5f} ns: {got}"
+        lo, hi = xs[flips[0]], xs[flips[0] + 1]
+    return lo, hi
+
+
+def test_recovery_and_removal_just_past_their_margin_are_caught(subjects, record_property):
+    """One race of lm_c2r_1 at its first table point, where the margin is
+    smallest: the boundary of each criterion scanned to a bracket r, then the
+    Liberty value set r inside the margin on either side (the check passes)
+    and r past it (the check fails)."""
+    name = RACING[0]
+    race, i, j = _race_of(name), 0, 0
+    text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
+    m = gates.race_margin(*(s[0] for s in R.constraint_indices()))
+
+    def outcome(k):
+        return lambda xs: [o[k] for o in V.race_outcomes(subjects[name], "typ", race, i, j, xs,
+                                                         work_dir("race", name, "scan"))]
+    rec = V.liberty_constraint(text, name, race.control, race.data,
+                               f"recovery_{liberty.EDGE_ING[race.data_edge]}", i, j)
+    rem = V.liberty_constraint(text, name, race.control, race.data,
+                               f"removal_{liberty.EDGE_ING[race.data_edge]}", i, j)
+    b_lo, b_hi = _switch(outcome(0), rec - m, rec + m)        # recovery met from b_hi on
+    c_lo, c_hi = _switch(outcome(1), -rem - m, -rem + m)      # removal met up to c_lo
+    r = max(b_hi - b_lo, c_hi - c_lo)
+    cases = {("recovery", "low", "past"): b_lo - m - r, ("recovery", "low", "inside"): b_hi - m + r,
+             ("recovery", "high", "past"): b_hi + m + r, ("recovery", "high", "inside"): b_lo + m - r,
+             ("removal", "high", "past"): m + r - c_lo, ("removal", "high", "inside"): m - r - c_hi,
+             ("removal", "low", "past"): -m - r - c_hi, ("removal", "low", "inside"): -m + r - c_lo}
+    got = {}
+    for (check, side, where), value in cases.items():
+        damaged = _set_entry(text, name, _constraint_group(race, check), i, j, value)
+        (a, b), _, _ = _race_point(subjects, damaged, name, race, i, j, f"margin_{check}_{side}_{where}")
+        got[(check, side, where)] = a if check == "recovery" else b
+    record_property("detail", f"{race.key}: margin {m * 1e3:.2f} ps, bracket {r * 1e3:.3f} ps; {got}")
+    assert r < 0.01 * m
+    assert all(ok == (where == "inside") for (_, _, where), ok in got.items())
+
+
+OFF_GRID_ROW = "recovery/removal between table points"      # its row in unmet.toml, while not met
 RACES = [(n, r) for n in RACING for r in R.races(cells.get(n), liberty.CONTROL_ARCS)]
 
 
+def _off_grid_sim(subjects, name, race):
+    """The race's recovery and removal at its off-grid point, searched
+    afresh once for all workers."""
+    def make(d):
+        got, _ = V.off_grid(subjects[name], cells.get(name), race,
+                            open(os.path.join(COMMITTED, liberty.file_name("typ"))).read(), d)
+        with open(os.path.join(d, "sim.json"), "w") as f:
+            json.dump([got["recovery"][1], got["removal"][1]], f)
+    with open(os.path.join(shared(f"off_grid_{name}_{race.key}", make), "sim.json")) as f:
+        return json.load(f)
+
+
 def _off_grid(subjects, name, race, text, ends_only=False):
-    tag = "ends" if ends_only else "full"
-    return V.off_grid(subjects[name], cells.get(name), race, text,
-                      work_dir("race_off_grid", name, race.key, tag), ends_only)
+    return V.off_grid(subjects[name], cells.get(name), race, text, None, ends_only,
+                      sim=_off_grid_sim(subjects, name, race))
 
 
 @pytest.mark.parametrize("name,race", RACES, ids=[f"{n}-{r.key}" for n, r in RACES])
 def test_recovery_and_removal_between_table_points_within_10_percent_or_5_ps(subjects, name, race,
                                                                               record_property):
     """Every race's tables: a point between their points (seeded pick),
-    searched afresh, lands within 10% or 5 ps (the larger) of what a tool
-    interpolates; the report holds the same figures, and while one misses
-    the unmet list holds the row (its value, the report's worst, is checked
-    in test_unmet)."""
+    searched afresh, lands within 10% or 5 ps (the larger: gates.OFF_GRID)
+    of what a tool interpolates; the report holds the same figures, and
+    while one misses the unmet list holds the row (its value, the report's
+    worst, is checked in test_unmet)."""
     text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
     got, (sc, sd) = _off_grid(subjects, name, race, text)
     record_property("detail", f"{race.key} at ({sc:.4f}, {sd:.4f}) ns: " + "; ".join(
@@ -239,38 +357,48 @@ def test_recovery_and_removal_between_table_points_within_10_percent_or_5_ps(sub
         for k, (lib, sim, e, _) in got.items()))
     reported = report.off_grid_rows(open(os.path.join(ROOT, "reports", "characterisation.md")).read())
     assert reported[(name, race.key)] == report.off_grid_figures(got), "reports/ stale: `make report`"
-    worst = max(V.band_share(lib, sim) for lib, sim, _, _ in got.values())
-    assert worst <= 1 or unmet.row_for(OFF_GRID) is not None
+    assert all(OFF_GRID.ok(lib, sim) for lib, sim, _, _ in got.values()) or unmet.row_for(OFF_GRID_ROW) is not None
 
 
-def test_constraint_tables_reduced_to_their_corners_miss_between_them(subjects):
-    """Tables of only the axis ends (as the library had: 2x2, linear in between)
-    miss the same off-grid points by more than the band in at least one race."""
+def test_constraint_tables_reduced_to_their_corners_miss_between_them(subjects, record_property):
+    """At the same off-grid points, searched once: the shipped tables land
+    within gates.OFF_GRID everywhere, while tables of only the axis ends (as
+    the library had: 2x2, linear in between) miss in at least one race."""
     text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
-    worst = max(V.band_share(lib, sim) for n, r in RACES
-                for lib, sim, _, _ in _off_grid(subjects, n, r, text, ends_only=True)[0].values())
-    assert worst > 1
+    full = [OFF_GRID.ok(lib, sim) for n, r in RACES for lib, sim, _, _ in _off_grid(subjects, n, r, text)[0].values()]
+    ends = [OFF_GRID.ok(lib, sim) for n, r in RACES
+            for lib, sim, _, _ in _off_grid(subjects, n, r, text, ends_only=True)[0].values()]
+    record_property("detail", f"outside the band: shipped {full.count(False)}, ends only {ends.count(False)} "
+                              f"of {len(full)}")
+    assert all(full) and not all(ends)
 
 
 PULSED = [n for n in cells.names() if R.pulses(cells.get(n), liberty.CONTROL_ARCS)]
 
 
+def _mpw_margin(sc):
+    return gates.MPW_MARGIN.limit * R.tolerance(sc, 0)
+
+
+def _mpw_point(subjects, lib_text, name, control, i, tag):
+    """At control slew i: a low pulse the margin over the Liberty's
+    min_pulse_width leaves Y at the forced value in every pulse case, one
+    the margin under it fails in at least one."""
+    w = V.liberty_mpw(lib_text, name, control)[i]
+    m = _mpw_margin(R.constraint_indices()[0][i])
+    outs = [V.pulse_outcomes(subjects[name], "typ", p, i, [w + m, w - m], work_dir("mpw", name, tag, f"{p.key}{i}"))
+            for p in R.pulses(cells.get(name), liberty.CONTROL_ARCS) if p.control == control]
+    return all(o[0] for o in outs) and not all(o[1] for o in outs), w
+
+
 def _mpw_check(subjects, lib_text, name, tag):
-    """At each control slew, a low pulse just over the Liberty's min_pulse_width
-    leaves Y at the forced value in every pulse case, one just under it fails
-    in at least one."""
-    cell = cells.get(name)
-    pulses = R.pulses(cell, liberty.CONTROL_ARCS)
-    sl = R.constraint_indices()[0]
+    pulses = R.pulses(cells.get(name), liberty.CONTROL_ARCS)
     ok, seen = [], []
     for control in sorted({p.control for p in pulses}):
-        widths = V.liberty_mpw(lib_text, name, control)
-        for i, sc in enumerate(sl):
-            m = R.tolerance(sc, 0) * 2
-            outs = [V.pulse_outcomes(subjects[name], "typ", p, i, [widths[i] + m, widths[i] - m],
-                                     work_dir("mpw", name, tag, f"{p.key}{i}")) for p in pulses if p.control == control]
-            ok.append(all(o[0] for o in outs) and not all(o[1] for o in outs))
-            seen.append(f"{control} at {sc} ns: {widths[i]:.4f} ns")
+        for i, sc in enumerate(R.constraint_indices()[0]):
+            good, w = _mpw_point(subjects, lib_text, name, control, i, tag)
+            ok.append(good)
+            seen.append(f"{control} at {sc} ns: {w:.4f} ns")
     return ok, "; ".join(seen)
 
 
@@ -282,25 +410,34 @@ def test_min_pulse_width_resimulated_from_scratch(subjects, name, record_propert
     assert all(ok)
 
 
-def test_min_pulse_width_too_short_in_the_liberty_is_caught(subjects):
+def test_min_pulse_width_just_past_its_margin_is_caught(subjects, record_property):
+    """The first control of the first pulsed cell at its smallest slew: the
+    shortest pulse that forces Y in every case scanned to a bracket r, then
+    the Liberty's min_pulse_width set r inside the margin on either side
+    (passes) and r past it (fails)."""
     name = PULSED[0]
+    control = sorted({p.control for p in R.pulses(cells.get(name), liberty.CONTROL_ARCS)})[0]
     text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
-    start = text.index(f"cell ({name})")
-    m = re.search(r"timing_type : min_pulse_width;.*?values \(\"([^\"]*)\"\);", text[start:], re.S)
-    vals = [float(v) for v in m.group(1).split(",")]
-    shorter = ", ".join(liberty.fmt(v * 0.7) for v in vals)
-    damaged = text[:start + m.start(1)] + shorter + text[start + m.end(1):]
-    ok, _ = _mpw_check(subjects, damaged, name, "damaged")
-    assert not all(ok)
+    w = V.liberty_mpw(text, name, control)[0]
+    m = _mpw_margin(R.constraint_indices()[0][0])
+    pulses = [p for p in R.pulses(cells.get(name), liberty.CONTROL_ARCS) if p.control == control]
 
-
-def test_recovery_too_short_in_the_liberty_is_caught(subjects):
-    name = RACING[0]
-    text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
-    damaged = _shorten_recovery(text, name, 0.1)
-    assert damaged != text
-    sides, _ = _race_check(subjects, damaged, name, "damaged")
-    assert not all(sides)
+    def forced_everywhere(xs):
+        outs = [V.pulse_outcomes(subjects[name], "typ", p, 0, xs, work_dir("mpw", name, "scan", p.key))
+                for p in pulses]
+        return [all(o[k] for o in outs) for k in range(len(xs))]
+    lo, hi = _switch(forced_everywhere, w - m, w + m)
+    r = hi - lo
+    cases = {("low", "past"): lo - m - r, ("low", "inside"): hi - m + r,
+             ("high", "past"): hi + m + r, ("high", "inside"): lo + m - r}
+    group = rf'pin \({control}\).*?related_pin : "{control}";\s*timing_type : min_pulse_width;'
+    got = {}
+    for (side, where), value in cases.items():
+        damaged = _set_entry(text, name, group, 0, 0, value)
+        got[(side, where)] = _mpw_point(subjects, damaged, name, control, 0, f"margin_{side}_{where}")[0]
+    record_property("detail", f"{control}: margin {m * 1e3:.2f} ps, bracket {r * 1e3:.3f} ps; {got}")
+    assert r < 0.01 * m
+    assert all(ok == (where == "inside") for (_, where), ok in got.items())
 
 
 def test_bench_lands_within_10_percent_of_the_kit_on_sg13g2_inv_1(record_property):
@@ -308,7 +445,7 @@ def test_bench_lands_within_10_percent_of_the_kit_on_sg13g2_inv_1(record_propert
     record_property("detail", "; ".join(f"{c} {t} {e:+.1f}%" for (c, t), (e, _) in sorted(worst.items())))
     assert set(worst) == {(c, t) for c in ("typ", "slow")
                           for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    assert all(abs(e) <= 10 for e, _ in worst.values())
+    assert all(CAL_DELAY.ok(e) for e, _ in worst.values())
 
 
 @pytest.fixture(scope="session")
@@ -338,7 +475,7 @@ def test_energy_check_fails_on_magics_extraction(power_calibration, record_prope
     kit's energies leave out the output wiring that Magic adds (so the check
     can fail, and the extraction's share is known)."""
     over = [(k, v) for k, v in power_calibration.items() if k[0] == "extracted" and k[3] == "energy_mean_error"
-            and abs(v[2]) > 15]
+            and not CAL_ENERGY.ok(v[2])]
     record_property("detail", _rows(power_calibration, "energy_mean_error"))
     assert over
 
@@ -358,7 +495,7 @@ def test_a_bench_with_linear_ramps_misses_the_kit(record_property):
     worst = calibrate.compare(work_dir("calibrate_linear"), corners=("typ",), log=lambda *_: None,
                               shape=B.linear_shape())
     record_property("detail", "; ".join(f"{c} {t} {e:+.1f}%" for (c, t), (e, _) in sorted(worst.items())))
-    assert any(abs(e) > 10 for e, _ in worst.values())
+    assert any(not CAL_DELAY.ok(e) for e, _ in worst.values())
 
 
 def test_liberty_missing_an_arc_is_caught():
@@ -398,7 +535,7 @@ def _drive_problems(text):
         axes = {tuple(libread.index(tg, f"cell_{e}")) for _, tg in libread.groups(pins["Y"], "timing")
                 for e in ("rise", "fall") if libread.table(tg, f"cell_{e}")}
         if axes != {tuple(B.kit_indices(k)[1])} or \
-                abs(float(libread.attr(pins["Y"], "max_capacitance")) - B.kit_max_capacitance(k)) > 1e-9:
+                not MAX_CAP.ok(float(libread.attr(pins["Y"], "max_capacitance")), B.kit_max_capacitance(k)):
             bad.append(name)
     return bad
 
@@ -431,21 +568,34 @@ def test_every_input_capacitance_lies_in_its_range(corner):
     """The value is the arc state's mean, the range spans that state and every
     state where the pin's edge leaves Y alone: min <= value <= max."""
     text = open(os.path.join(COMMITTED, liberty.file_name(corner))).read()
-    assert _capacitance_problems(text) == []
+    assert CAP_RANGE.ok(len(_capacitance_problems(text)))
 
 
-def test_a_capacitance_outside_its_range_is_caught():
+@pytest.mark.parametrize("edge", ("rise", "fall"))
+@pytest.mark.parametrize("side", ("high", "low"))
+def test_a_capacitance_one_step_outside_its_range_is_caught(side, edge):
+    """lm_c2_1 A's <edge>_capacitance set to its range's end (passes) and one
+    printed step beyond it (CAP_RANGE.step of the value: fails)."""
     text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
-    m = re.search(r"cell \(lm_c2_1\) \{.*?rise_capacitance_range \(([^,]+),", text, re.S)
-    damaged = text[:m.start(1)] + liberty.fmt(float(m.group(1)) * 2) + text[m.end(1):]
-    assert _capacitance_problems(damaged) == ["lm_c2_1.A rise"]
+    block = re.search(r"cell \(lm_c2_1\) \{.*?pin \(A\) \{", text, re.S).end()
+    rng = re.compile(rf"{edge}_capacitance_range \(([^,]+), ([^)]+)\);").search(text, block)
+    val = re.compile(rf"\b{edge}_capacitance : ([^;]+);").search(text, block)
+    end = float(rng.group(1 if side == "low" else 2))
+    past = end * (1 + (CAP_RANGE.step if side == "high" else -CAP_RANGE.step))
+    at, beyond = (text[:val.start(1)] + liberty.fmt(v) + text[val.end(1):] for v in (end, past))
+    assert CAP_RANGE.ok(len(_capacitance_problems(at)))
+    assert _capacitance_problems(beyond) == [f"lm_c2_1.A {edge}"]
 
 
-def test_a_drive_2_with_drive_1s_max_capacitance_is_caught():
+@pytest.mark.parametrize("side", (1, -1), ids=("high", "low"))
+def test_a_max_capacitance_one_step_off_its_drive_is_caught(side):
+    """lm_c2_2's max_capacitance one MAX_CAP.step above or below sg13g2_inv_2's."""
     text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
     m = re.search(r"cell \(lm_c2_2\) \{.*?max_capacitance : ([\d.]+);", text, re.S)
-    damaged = text[:m.start(1)] + f"{B.kit_max_capacitance(1):g}" + text[m.end(1):]
-    assert _drive_problems(damaged) == ["lm_c2_2"]
+    off = B.kit_max_capacitance(2) + side * MAX_CAP.step
+    same = text[:m.start(1)] + f"{B.kit_max_capacitance(2):g}" + text[m.end(1):]
+    damaged = text[:m.start(1)] + f"{off:.6f}" + text[m.end(1):]
+    assert _drive_problems(same) == [] and _drive_problems(damaged) == ["lm_c2_2"]
 
 
 def _delay_at(text, name, pin, edge, slew_i, load):
@@ -473,7 +623,7 @@ def _drive_2_slower(text, family):
                     continue
                 d2 = _delay_at(text, f"{family}_2", pin, edge, i, load)
                 seen.append(d2 / d1)
-                if not d2 < d1:
+                if not DRIVE_RATIO.ok(d2 / d1):
                     slow.append((pin, edge, i))
     return slow, seen
 
@@ -490,6 +640,31 @@ def test_drive_2_is_faster_than_drive_1_at_drive_1s_largest_load(family, record_
             slow[corner] = s
     record_property("detail", f"_2/_1 delay at 0.3 pF: {min(seen):.2f}-{max(seen):.2f}")
     assert slow == {}
+
+
+def _as_copy_of(text, src, dst, scale):
+    """The Liberty with cell dst replaced by src's, its delay tables times scale."""
+    def span(name):
+        a = text.index(f"cell ({name})")
+        b = text.find("\n  cell (", a + 1)
+        return a, len(text) if b < 0 else b
+    (a, b), (c, d) = span(src), span(dst)
+
+    def scaled(m):
+        return m.group(1) + re.sub(r"-?\d[\d.]*(?:e-?\d+)?", lambda v: liberty.fmt(float(v.group(0)) * scale),
+                                   m.group(2)) + m.group(3)
+    body = re.sub(r"(cell_(?:rise|fall) \(\w+\) \{[^}]*?values \()([^)]*)(\))", scaled, text[a:b])
+    return text[:c] + body.replace(f"cell ({src})", f"cell ({dst})", 1) + text[d:]
+
+
+@pytest.mark.parametrize("scale, faster", [(1.0, False), (1 - DRIVE_RATIO.step, True)],
+                         ids=["exactly as fast", "one step faster"])
+def test_a_drive_2_exactly_as_fast_as_its_drive_1_is_caught(scale, faster):
+    """lm_c2_2 written as lm_c2_1's copy: caught; with every delay one
+    printed step (DRIVE_RATIO.step) shorter: passes."""
+    text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
+    damaged = _as_copy_of(text, "lm_c2_1", "lm_c2_2", scale)
+    assert (_drive_2_slower(damaged, "lm_c2")[0] == []) == faster
 
 
 def test_a_drive_2_slower_than_its_drive_1_is_caught():

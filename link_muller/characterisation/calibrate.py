@@ -14,9 +14,11 @@ on the schematic netlist and sit below the extracted one by about the C*V^2
 of Magic's wiring on the output (0.46 fF on sg13g2_inv_1's Y); the bench's
 method is judged on the schematic netlist, the extraction's share is shown
 beside it."""
+import math
 import os
 import re
 
+from ..checks.gates import CAL_CAPACITANCE, CAL_ENERGY, CAL_LEAKAGE
 from ..technology import kit_file
 from . import bench as B
 from . import extract
@@ -154,13 +156,13 @@ def compare_power(work, corners=("typ",), jobs=None, log=print, netlists=("schem
                     for (i, j) in sorted(by_edge["rise"]):
                         e = by_edge["rise"][(i, j)][2] + by_edge["fall"][(i, j)][2] - r.loads[j] * vdd * vdd
                         errs.append((e, kit_e[i][j], (e / kit_e[i][j] - 1) * 100, (r.slews[i], r.loads[j])))
-                    mean = sum(abs(x[2]) for x in errs) / len(errs)
+                    mean = math.fsum(abs(x[2]) for x in errs) / len(errs)
                     rows[(nl, corner, s.name, "energy_mean_error", pin)] = (mean, None, mean)
                     near = [x for x in errs if x[3][1] <= ENERGY_POINT_MAX_LOAD + 1e-9]
                     rows[(nl, corner, s.name, "energy_worst", pin)] = max(near, key=lambda x: abs(x[2]))
                     rows[(nl, corner, s.name, "energy_worst_all", pin)] = max(errs, key=lambda x: abs(x[2]))
                 if r.leakage:
-                    mean = sum(r.leakage.values()) / len(r.leakage)
+                    mean = math.fsum(r.leakage.values()) / len(r.leakage)
                     kit_leak = float(libread.attr(body, "cell_leakage_power"))
                     rows[(nl, corner, s.name, "leakage", "-")] = (mean, kit_leak, (mean / kit_leak - 1) * 100)
     return rows
@@ -171,12 +173,12 @@ def compare_power(work, corners=("typ",), jobs=None, log=print, netlists=("schem
 # sit 10-20% above the bare devices and within 5% of Magic's extraction), its
 # energies leave out the output's (they match the bare devices and sit below
 # the extraction by about the C*V^2 of Magic's wiring on the output).
-LIMITS = {("extracted", "rise_capacitance"): 10, ("extracted", "fall_capacitance"): 10,
-          ("schematic", "energy_mean_error"): 15, ("schematic", "energy_worst"): 15,
-          ("extracted", "leakage"): 15, ("schematic", "leakage"): 15}
+LIMITS = {("extracted", "rise_capacitance"): CAL_CAPACITANCE, ("extracted", "fall_capacitance"): CAL_CAPACITANCE,
+          ("schematic", "energy_mean_error"): CAL_ENERGY, ("schematic", "energy_worst"): CAL_ENERGY,
+          ("extracted", "leakage"): CAL_LEAKAGE, ("schematic", "leakage"): CAL_LEAKAGE}
 
 
 def failures(rows):
-    """[row] outside LIMITS."""
+    """[row] outside LIMITS (each a gate on the error in %)."""
     return [(k, v) for k, v in sorted(rows.items())
-            if (k[0], k[3]) in LIMITS and abs(v[2]) > LIMITS[(k[0], k[3])]]
+            if (k[0], k[3]) in LIMITS and not LIMITS[(k[0], k[3])].ok(v[2])]

@@ -1,4 +1,5 @@
 """Just enough of a Liberty reader to compare tables: cells, pins, timing groups."""
+import math
 import re
 from functools import lru_cache
 
@@ -90,4 +91,4 @@ def output_resistance(lib_text, name, skip=()):
                 if t:
                     ld = index(tb, f"cell_{edge}")
                     slopes.setdefault(edge, []).append((t[1][-1] - t[1][-3]) / (ld[-1] - ld[-3]))
-    return {e: sum(v) / len(v) for e, v in slopes.items()}
+    return {e: math.fsum(v) / len(v) for e, v in slopes.items()}

@@ -1,6 +1,7 @@
 """Characterise cells (ours, or kit cells for calibration) at the corners:
 arcs, capacitances, passive edges, races, pulses and leakage as parallel
 tasks, longest first; one progress line per cell and corner."""
+import math
 import os
 import resource
 import time
@@ -54,7 +55,7 @@ class Result:
         resistances and loads of the delay-matched values, in the state of
         its arc; for an edge that never moves Y, over its passive states."""
         vals = self.caps.get((pin, edge)) or self._passive_caps(pin, edge)
-        return sum(vals) / len(vals) if vals else None
+        return math.fsum(vals) / len(vals) if vals else None
 
     def capacitance_range(self, pin, edge):
         """(min, max) pF over the arc's state and every passive state."""
@@ -240,5 +241,5 @@ def _points(kind, data):
 def cost_summary(cost):
     """'kind: core-s / points = core-s per point' lines, and the total per point."""
     lines = [f"{k:8s} {c:8.1f} core-s / {n:6d} points = {c / max(n, 1):.4f}" for k, (c, n) in sorted(cost.items())]
-    total_c, total_n = sum(c for c, _ in cost.values()), sum(n for _, n in cost.values())
+    total_c, total_n = math.fsum(c for c, _ in cost.values()), sum(n for _, n in cost.values())
     return lines, total_c / max(total_n, 1)

@@ -39,14 +39,13 @@ from ..characterisation import extract
 from ..errors import LinkMullerError
 from . import audit_lib as AL
 from . import audit_sim as S
+from .gates import AUDIT, AUDIT_GLITCH, AUDIT_PUSHOUT
 
 # entry kind -> (relative, absolute): a value passes within the larger
-BANDS = {"delay": (0.10, 0.003), "transition": (0.10, 0.003), "energy": (0.15, 0.0),
-         "capacitance": (0.10, 0.0), "leakage": (0.20, 0.0), "constraint": (0.10, 0.005)}
+BANDS = {kind: (g.limit, g.floor) for kind, g in AUDIT.items()}
 # The library's active-low controls: the role (timing_type) of the arc their
 # fall makes, and the value it forces (README: reset and set).
 CONTROLS = {"RESET_B": ("clear", 0), "SET_B": ("preset", 1)}
-PUSHOUT, GLITCH = 1.10, 0.10          # recovery: 10% push-out; removal: Y moves < 10% of VDD
 WALK_SLEW = 0.05                      # ns: the edges that walk a cell into a state
 CAP_DRIVES = (1,)                     # the kit inverters that measure a pin's capacitance
 # constraint copies: the table value, and 1.25 bands either side (a copy's
@@ -446,7 +445,7 @@ def measure(subj, corner, lib_text, work, drivers=None, cal=None, kinds=ALL, sep
             t1, t2 = p.info["ts"][0] - 0.5, p.info["end"]
             dev = (S.extreme(w.t, w.y, t1, t2) if not p.info["forced"] else
                    vdd - S.extreme(w.t, w.y, t1, t2, False))
-            m["holds"].append(dict(c=p.info["c"], held=dev < GLITCH * vdd, deviation=dev))
+            m["holds"].append(dict(c=p.info["c"], held=AUDIT_GLITCH.ok(dev / vdd), deviation=dev))
         else:
             m["caps"] += _measure_cap(w, vdd, p, cal)
 
@@ -594,7 +593,7 @@ def _measure_passive(w, vdd, p):
     e_fall = _energy(w, vdd, starts[3], info["end"])
     r, f = S.edges(w, vdd, pin, starts[2] - 0.01), S.edges(w, vdd, pin, starts[3] - 0.01)
     lo, hi = S.extreme(w.t, w.y, starts[0], info["end"], False), S.extreme(w.t, w.y, starts[0], info["end"])
-    held = (lo > (1 - GLITCH) * vdd) if info["y"] else (hi < GLITCH * vdd)
+    held = AUDIT_GLITCH.ok((vdd - lo) / vdd if info["y"] else hi / vdd)
     info.update(e_rise=e_rise, e_fall=e_fall, win_rise=starts[3] - starts[2], win_fall=info["end"] - starts[3],
                 slew_rise=r[1], slew_fall=f[1], held=held)
     return info
@@ -633,14 +632,14 @@ def _measure_race(w, vdd, p, ref):
     ec, ed = S.edges(w, vdd, c, first), S.edges(w, vdd, d, first)
     forced = info["forced"]
     up = not forced
-    deadline = ec[0] + PUSHOUT * ref["dref"]
     t_cross = S.crossing(w.t, w.y, 0.5 * vdd, up, first)
     y_end = S.value_at(w.t, w.y, info["end"])
     moved_away = (S.extreme(w.t, w.y, first, info["end"]) if up else
                   vdd - S.extreme(w.t, w.y, first, info["end"], False))
     info.update(delta=ed[0] - ec[0], slew_c=ec[1], slew_d=ed[1], dref=ref["dref"],
-                recovery_ok=t_cross is not None and t_cross <= deadline and ((y_end > vdd / 2) == up),
-                removal_ok=moved_away < GLITCH * vdd)
+                recovery_ok=t_cross is not None and AUDIT_PUSHOUT.ok((t_cross - ec[0]) / ref["dref"])
+                and ((y_end > vdd / 2) == up),
+                removal_ok=AUDIT_GLITCH.ok(moved_away / vdd))
     return info
 
 
@@ -654,7 +653,7 @@ def _measure_pulse(w, vdd, p):
     ef = S.edges(Waves1(w.t, w.v[c + ".fall"]), vdd, "x", first)
     er = S.edges(Waves1(w.t, w.v[c + ".rise"]), vdd, "x", first)
     y_end = S.value_at(w.t, w.y, info["end"])
-    ok = y_end > (1 - GLITCH) * vdd if info["forced"] else y_end < GLITCH * vdd
+    ok = AUDIT_GLITCH.ok((vdd - y_end) / vdd if info["forced"] else y_end / vdd)
     info.update(width=er[0] - ef[0], slew=(ef[1] + er[1]) / 2, ok=ok)
     return info
 

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from . import audit_lib as AL
 from .audit import (BANDS, CONTROLS, KIT_CELLS, after_state, band, constraint_table, mpw_table, parse_when,
                     state_of, vec_name)
+from .gates import AUDIT
 
 
 KIND = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition",
@@ -59,7 +60,8 @@ def _groups_for(y_pin, pin, table_kind, state, output):
 
 
 def within(kind, lib, sim):
-    return abs(lib - sim) <= band(kind, sim)
+    """The Liberty's value against the simulated one, by the kind's gate."""
+    return AUDIT[kind].ok(lib, sim)
 
 
 def compare(m, lib_text, output="Y"):

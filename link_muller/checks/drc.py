@@ -45,8 +45,19 @@ def run(gds, top, run_dir, mp=1):
     return dict(total)
 
 
+def _to_top(rep, cell):
+    """Every transformation from a report cell's coordinates to the top's (a
+    hierarchical deck reports a marker in the cell where it lies, once for
+    all its instances)."""
+    refs = list(cell.each_reference())
+    if not refs:
+        return [db.DCplxTrans()]
+    return [up * r.trans for r in refs for up in _to_top(rep, rep.cell_by_id(r.parent_cell_id))]
+
+
 def _marker_boxes(lyrdb):
-    """[(rule, DBox)] of every violation marker in a report."""
+    """[(rule, DBox)] of every violation marker in a report, in the top
+    cell's coordinates (a marker in a cell placed n times gives n boxes)."""
     rep = rdb.ReportDatabase("")
     rep.load(lyrdb)
     out = []
@@ -57,7 +68,7 @@ def _marker_boxes(lyrdb):
             for kind in ("box", "polygon", "path", "edge", "edge_pair", "text"):
                 if getattr(v, f"is_{kind}")():
                     box += getattr(v, kind)().bbox()
-        out.append((rule, box))
+        out += [(rule, t * box) for t in _to_top(rep, rep.cell_by_id(item.cell_id()))]
     return out
 
 

@@ -30,6 +30,12 @@ def _deck(gds, cdl, top, run_dir, deep=False):
     return dbs[0]
 
 
+def differences(match, problems):
+    """The count gate LVS judges by: 0 for a match, else the differences
+    the deck listed (at least one)."""
+    return 0 if match and not problems else max(1, len(problems))
+
+
 def run(gds, cdl, top, run_dir, deep=False):
     """Return (match, [mismatch descriptions])."""
     return read(_deck(gds, cdl, top, run_dir, deep))

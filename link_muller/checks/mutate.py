@@ -18,26 +18,28 @@ def _replace(cell, layer, region):
 
 
 def cut_spacing(layout, cell, layer_name, rule_id, short_by=0.01):
-    """Bring two shapes on layer_name closer than rule rule_id by short_by um,
-    at a pair that sits at (or near) the minimum spacing.  Returns the spot."""
+    """Bring two shapes on layer_name to short_by um under rule rule_id's
+    spacing (short_by 0: exactly the rule), at the first pair a little wider
+    than the rule (the same pair whatever short_by is).  Returns the spot."""
     rule = tech().r(rule_id)
     li = layer_index(layout, layer_name)
     reg = _flat_region(cell, li)
     target = nm(rule - short_by)
+    wider = nm(rule)
     for ep in reg.space_check(nm(rule + 0.06), False, db.Metrics.Projection).each():
         e1, e2 = ep.first, ep.second
         if e1.dx() == 0 and e2.dx() == 0:             # facing vertical edges
             y1 = max(min(e1.p1.y, e1.p2.y), min(e2.p1.y, e2.p2.y))
             y2 = min(max(e1.p1.y, e1.p2.y), max(e2.p1.y, e2.p2.y))
             xa, xb = sorted((e1.p1.x, e2.p1.x))
-            if y2 - y1 < nm(0.05) or xb - xa <= target:
+            if y2 - y1 < nm(0.05) or xb - xa <= wider:
                 continue
             grow = db.Box(xa, y1, xb - target, y2)
         elif e1.dy() == 0 and e2.dy() == 0:
             x1 = max(min(e1.p1.x, e1.p2.x), min(e2.p1.x, e2.p2.x))
             x2 = min(max(e1.p1.x, e1.p2.x), max(e2.p1.x, e2.p2.x))
             ya, yb = sorted((e1.p1.y, e2.p1.y))
-            if x2 - x1 < nm(0.05) or yb - ya <= target:
+            if x2 - x1 < nm(0.05) or yb - ya <= wider:
                 continue
             grow = db.Box(x1, ya, x2, yb - target)
         else:

@@ -7,6 +7,7 @@ import subprocess
 
 from ..characterisation import bench as B
 from ..errors import LinkMullerError
+from .gates import Y_HIGH, Y_LOW
 
 PERIOD = 2.0      # ns per step: long enough to settle at the slow corner with LOAD
 EDGE = 0.05       # ns input edges
@@ -116,8 +117,14 @@ def spice_run(subject, corner, seq, run_dir):
     ys = [None] * len(seq)
     for k, val in rows:
         v = float(val)
-        ys[int(k)] = 1 if v > 0.8 * vdd else (0 if v < 0.2 * vdd else None)
+        ys[int(k)] = logic(v, vdd)
     return ys
+
+
+def logic(v, vdd):
+    """A settled Y as the model's value: 1 above Y_HIGH of VDD, 0 below
+    Y_LOW, else None (neither: a mismatch whatever the model says)."""
+    return 1 if Y_HIGH.ok(v / vdd) else (0 if Y_LOW.ok(v / vdd) else None)
 
 
 def icarus_run(cell, verilog_model, seq, run_dir):

@@ -13,6 +13,7 @@ from ..characterisation import race as R
 from ..errors import LinkMullerError
 from ..technology import kit_file
 from ..views import lef
+from .gates import LEF_PORT, OFF_GRID
 
 
 def lef_vs_layout(lef_text, layout, top, cell):
@@ -29,7 +30,7 @@ def lef_vs_layout(lef_text, layout, top, cell):
         for x1, y1, x2, y2 in rects:
             reg.insert(db.Box(round(x1 / dbu), round(y1 / dbu), round(x2 / dbu), round(y2 / dbu)))
         diff = reg.merged() ^ nets.get(pin, db.Region())
-        if not rects or not diff.is_empty():
+        if not rects or not LEF_PORT.ok(diff.area()):
             bad.append(f"{cell.name}.{pin}: LEF port differs from the layout by {diff.area() * dbu * dbu:.4f} um2")
     return bad
 
@@ -179,12 +180,13 @@ def interpolate(table, xs, ys, x, y):
 
 # An interpolated constraint lands where it is within OFF_GRID_PCT % or
 # OFF_GRID_NS of the value searched afresh, the larger (issue 18: near zero a
-# percentage asks for less than the search's resolution).
-OFF_GRID_PCT, OFF_GRID_NS = 10.0, 0.005
+# percentage asks for less than the search's resolution): gates.OFF_GRID.
+OFF_GRID_PCT, OFF_GRID_NS = OFF_GRID.limit * 100, OFF_GRID.floor
 
 
 def band_share(lib, sim):
-    """|lib - sim| as a share of its band: at most 1 where lib lands."""
+    """|lib - sim| as a share of its band: at most 1 where lib lands
+    (OFF_GRID.ok); the report's figure."""
     return abs(lib - sim) / max(OFF_GRID_PCT / 100 * abs(sim), OFF_GRID_NS)
 
 
@@ -200,22 +202,28 @@ def off_grid_point(cell, race):
             ds[j] + rng.uniform(0.25, 0.75) * (ds[j + 1] - ds[j]))
 
 
-def off_grid(subject, cell, race, lib_text, run_dir, ends_only=False):
-    """The race's recovery and removal at its off_grid_point, searched
-    afresh, and what a tool interpolates there from the Liberty's table (of
-    only its four corner points where ends_only): {check: (liberty ns,
-    simulated ns, error %, error ns)}, and the point."""
+def interpolated(lib_text, cell, race, check, sc, sd, ends_only=False):
+    """What a tool interpolates at (sc, sd) from the race's `check` table
+    (of only its four corner points where ends_only)."""
     from ..views.liberty import EDGE_ING
-    sc, sd = off_grid_point(cell, race)
     cs, ds = R.constraint_indices()
     ci = [0, len(cs) - 1] if ends_only else list(range(len(cs)))
     di = [0, len(ds) - 1] if ends_only else list(range(len(ds)))
-    sim = race_values(subject, "typ", race, sc, sd, run_dir)
+    table = [[liberty_constraint(lib_text, cell.name, race.control, race.data,
+                                 f"{check}_{EDGE_ING[race.data_edge]}", i, j) for j in di] for i in ci]
+    return interpolate(table, [cs[i] for i in ci], [ds[j] for j in di], sc, sd)
+
+
+def off_grid(subject, cell, race, lib_text, run_dir, ends_only=False, sim=None):
+    """The race's recovery and removal at its off_grid_point, searched
+    afresh (or as `sim` gives them), and what a tool interpolates there from
+    the Liberty's table (of only its four corner points where ends_only):
+    {check: (liberty ns, simulated ns, error %, error ns)}, and the point."""
+    sc, sd = off_grid_point(cell, race)
+    sim = sim or race_values(subject, "typ", race, sc, sd, run_dir)
     out = {}
     for k, check in enumerate(("recovery", "removal")):
-        table = [[liberty_constraint(lib_text, cell.name, race.control, race.data,
-                                     f"{check}_{EDGE_ING[race.data_edge]}", i, j) for j in di] for i in ci]
-        lib = interpolate(table, [cs[i] for i in ci], [ds[j] for j in di], sc, sd)
+        lib = interpolated(lib_text, cell, race, check, sc, sd, ends_only)
         out[check] = (lib, sim[k], (lib / sim[k] - 1) * 100 if sim[k] else float("inf"), lib - sim[k])
     return out, (sc, sd)
 

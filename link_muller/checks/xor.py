@@ -1,10 +1,12 @@
 """No cell of ours is a kit cell: XOR of Activ, GatPoly and Metal1 against every
 cell of the kit's sg13g2_stdcell.gds, aligned at the origin, as drawn and
-mirrored left to right.  A cell equals a kit cell when all three XORs are empty."""
+mirrored left to right.  A cell is a copy of a kit cell (traced, or lightly
+edited) when the XOR area is not above gates.KIT_XOR."""
 import klayout.db as db
 
 from ..pcells import layer_index
 from ..technology import kit_file
+from .gates import KIT_XOR
 
 LAYERS = ("Activ", "GatPoly", "Metal1")
 
@@ -20,7 +22,8 @@ def kit_layout():
 
 
 def compare(our_layout, our_cell, kit=None):
-    """Return (equal_kit_cells, closest) where closest = (kit cell, orientation, xor area um2)."""
+    """Return (copied kit cells as 'name/orientation', closest) where closest
+    = (kit cell, orientation, xor area um2)."""
     kit = kit or kit_layout()
     ours = _regions(our_layout, our_cell)
     w = our_cell.bbox_per_layer(layer_index(our_layout, "prBoundary.boundary")).width()
@@ -33,7 +36,7 @@ def compare(our_layout, our_cell, kit=None):
         theirs = _regions(kit, kc)
         for orient, mine in (("R0", ours), ("MY", flipped)):
             area = sum((mine[k] ^ theirs[k]).area() for k in LAYERS) * dbu2
-            if area == 0:
+            if not KIT_XOR.ok(area):
                 equal.append(f"{kc.name}/{orient}")
             if closest is None or area < closest[2]:
                 closest = (kc.name, orient, area)

@@ -9,6 +9,7 @@ import threading
 import time
 
 from . import orfs as O
+from . import spec
 from .orfs import ROOT
 from ..errors import LinkMullerError
 
@@ -22,6 +23,7 @@ OUR_MODELS = os.path.join(ROOT, "library", "link_muller.v")
 VARIANTS = ("ours", "kit")
 SIZES = {8: "lm_adder8", 32: "lm_adder32"}
 WORDS = 1000
+(CORNER,) = spec.load()["sta"]["adder"]["corners"]     # OpenSTA, SDF and power at one corner
 
 
 def top(bits):
@@ -108,20 +110,25 @@ def flow(work, lib_dir, variant, bits=8, log=print, cores=None):
 
 
 def _load(netlist, spef, bits, variant):
-    """OpenSTA commands that load a routed adder at the typical corner."""
-    reads = "".join(f"read_liberty {p}\n" for p in O.lib_files("typ", variant == "ours"))
+    """OpenSTA commands that load a routed adder at CORNER (spef: its
+    parasitics at the RC corner the spec pairs with CORNER)."""
+    reads = "".join(f"read_liberty {p}\n" for p in O.lib_files(CORNER, variant == "ours"))
     return f"{reads}read_verilog {netlist}\nlink_design {top(bits)}\nread_spef {spef}\nread_sdc {SDC}\n"
 
 
+def sta_script(netlist, spef, bits, variant):
+    """The OpenSTA script of sta()."""
+    return (_load(netlist, spef, bits, variant) +
+            "check_setup -verbose -loops\nputs DISABLED\nreport_disabled_edges\nputs WORST\n"
+            "report_checks -path_delay max -format full -digits 4\nputs END\n")
+
+
 def sta(netlist, spef, bits, run_dir, variant):
-    """OpenSTA at the typical corner on the routed netlist with its
-    parasitics: the worst input-to-output path, the loops its levelizer
-    found, and the arcs it disabled to break them (default loop breaking:
-    OpenSTA cuts where it likes)."""
-    script = (_load(netlist, spef, bits, variant) +
-              "check_setup -verbose -loops\nputs DISABLED\nreport_disabled_edges\nputs WORST\n"
-              "report_checks -path_delay max -format full -digits 4\nputs END\n")
-    text = O.sta(script, run_dir, f"sta_{variant}")
+    """OpenSTA at CORNER on the routed netlist with its parasitics: the
+    worst input-to-output path, the loops its levelizer found, and the arcs
+    it disabled to break them (default loop breaking: OpenSTA cuts where it
+    likes)."""
+    text = O.sta(sta_script(netlist, spef, bits, variant), run_dir, f"sta_{variant}")
     m = re.search(r"There are (\d+) combinational loops", text)
     loops = int(m.group(1)) if m else 0
     dis = text[text.index("DISABLED\n") + 9:text.index("WORST\n")]
@@ -139,12 +146,16 @@ def sta(netlist, spef, bits, run_dir, variant):
             "start": start.group(1), "end": end.group(1), "path_cells": cells, "path": worst}
 
 
+def power_script(netlist, spef, bits, vcd, variant):
+    """The OpenSTA script of power()."""
+    return (_load(netlist, spef, bits, variant) +
+            f"read_vcd -scope lm_adder_tb/dut {vcd}\nreport_activity_annotation\nreport_power -digits 6\n")
+
+
 def power(netlist, spef, bits, vcd, run_dir, variant):
-    """Total power (W) at the typical corner from the gate-level
-    simulation's activity (OpenSTA read_vcd, every pin annotated)."""
-    script = (_load(netlist, spef, bits, variant) +
-              f"read_vcd -scope lm_adder_tb/dut {vcd}\nreport_activity_annotation\nreport_power -digits 6\n")
-    text = O.sta(script, run_dir, f"power_{variant}")
+    """Total power (W) at CORNER from the gate-level simulation's activity
+    (OpenSTA read_vcd, every pin annotated)."""
+    text = O.sta(power_script(netlist, spef, bits, vcd, variant), run_dir, f"power_{variant}")
     m = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", text, re.M)
     un = re.search(r"^unannotated\s+(\d+)", text, re.M)
     if not m or not un:
@@ -169,11 +180,11 @@ def run_variant(work, lib_dir, variant, bits=8, log=print, cores=None):
         f"{out['area'][0]:.0f} um2  {time.time() - t_all:.1f} s")
     t0 = time.time()
     gdir = os.path.join(w, "gls")
-    sdf, netlist, spef = O.sdf(w, top(bits), SDC, gdir, "typ", ours=variant == "ours", rename=True)
+    sdf, netlist, spef = O.sdf(w, top(bits), SDC, gdir, CORNER, ours=variant == "ours", rename=True)
     vcd = os.path.join(gdir, f"{top(bits)}.vcd")
     design = [netlist] + ([OUR_MODELS] if variant == "ours" else [])
     out["gls"] = simulate(gdir, design, "gls", bits, sdf=sdf, vcd=vcd, gls=True)
-    log(f"{name:18s} gls        {'PASS' if out['gls']['passed'] else 'FAIL'} (routed netlist, typical SDF)"
+    log(f"{name:18s} gls        {'PASS' if out['gls']['passed'] else 'FAIL'} (routed netlist, {CORNER} SDF)"
         f"  {time.time() - t0:.1f} s")
     t0 = time.time()
     out["sta"] = sta(netlist, spef, bits, gdir, variant)
@@ -256,7 +267,9 @@ def report(out, path):
           f"- Test bench `tests/cases/lm_adder_tb.v`, {WORDS} random words with a spacer between every two, "
           "input rails in a random order with random gaps; on the RTL with our models (and with the "
           "kit-only loop) first, with the SBFA and DBFA checked against equations (1)-(10), then on each "
-          "routed netlist with SDF (typical, parasitics from the routed layout). Results: "
+          f"routed netlist with SDF ({CORNER}, parasitics extracted from the routed layout with the kit's "
+          f"`{os.path.basename(spec.rules(spec.rc_of(CORNER)))}`, the RC corner `flows/spec.toml` pairs "
+          "with it). Results: "
           + "; ".join(f"RTL {v} {'pass' if out['rtl'][v]['passed'] else 'FAIL'}" for v in VARIANTS) + "; "
           + "; ".join(f"routed {v} {'pass' if out[v]['gls']['passed'] else 'FAIL'}" for v in VARIANTS) + ".",
           "- Forward latency (simulation): from the last input rail of a word to the last output rail "

@@ -1,13 +1,15 @@
 """lm_block (flows/block/) through OpenROAD-flow-scripts, out of tree, and
 every check of what comes out: the router's own DRC count, the kit's DRC and
-LVS on the merged GDS, OpenSTA at the three corners, and the block's test
-bench on the routed netlist with SDF.  One progress line per step."""
+LVS on the merged GDS, OpenSTA at the three corners (each with the
+parasitics of the RC corner flows/spec.toml pairs with it), and the block's
+test bench on the routed netlist with SDF.  One progress line per step."""
 import os
 import re
 import shutil
 import time
 
 from . import orfs as O
+from . import rcx, spec
 from .orfs import ROOT, jobs, lib_files
 from ..checks import drc, lvs
 from ..errors import LinkMullerError
@@ -20,7 +22,8 @@ PULSE_SDC = os.path.join(ROOT, "flows", "block", "reset_pulse.sdc")
 RTL = os.path.join(ROOT, "flows", "block", "lm_block.v")
 TB = os.path.join(ROOT, "tests", "cases", "lm_block_tb.v")
 TOP = "lm_block"
-CORNERS = ("typ", "slow", "fast")
+CORNERS = tuple(spec.load()["sta"]["block"]["corners"])
+SDF_CORNER = spec.load()["sta"]["block"]["sdf_corner"]
 
 
 def results(work):
@@ -71,31 +74,51 @@ def check_lvs(gds, cdl, run_dir):
     return lvs.run(gds, cdl, TOP, run_dir, deep=True)
 
 
-def sdf(work, run_dir, corner="typ"):
+def spef(work, corner):
+    """The block's parasitics at the RC corner the spec pairs with corner."""
+    return os.path.join(work, "rcx", rcx.spef_name(TOP, spec.rc_of(corner)))
+
+
+def extract(work):
+    """One SPEF per RC corner that CORNERS pair with, from 6_final.odb with
+    the kit's rules of that corner; {rc: path}."""
+    out = {}
+    for corner in CORNERS:
+        rc, path = spec.rc_of(corner), spef(work, corner)
+        O.openroad(f"read_db {results(work)}/6_final.odb\n" + rcx.script(rc, path),
+                   os.path.dirname(path), f"rcx_{rc}")
+        out[rc] = path
+    return out
+
+
+def sdf(work, run_dir, corner=SDF_CORNER):
     """SDF of the routed block from its extracted parasitics."""
-    return O.sdf(work, TOP, SDC, run_dir, corner)[0]
+    return O.sdf(work, TOP, SDC, run_dir, corner, spef=spef(work, corner))[0]
+
+
+def sta_script(work, corner):
+    """The OpenSTA script of sta()."""
+    return ("set sta_dynamic_loop_breaking 1\n" + _load(work, corner) +
+            "check_setup -verbose -loops\n"
+            "puts WORST\n"
+            "report_checks -path_delay max -format full -digits 4\n"
+            "puts END_WORST\n"
+            "foreach c [get_cells -filter \"ref_name =~ lm_*\"] {\n"
+            "  set pin [get_pins -of_objects $c -filter \"direction == output\"]\n"
+            "  puts \"THROUGH [get_full_name $c] [get_property $c ref_name]\"\n"
+            "  report_checks -path_delay max -through $pin -format end -digits 4 -unconstrained\n"
+            "}\nexit\n")
 
 
 def sta(work, run_dir, corner):
-    """OpenSTA on the routed netlist with its parasitics at one corner.
-    Returns {'loops': [[pin, ...] per loop OpenSTA's levelizer found],
-    'through': {instance: (cell, arrival ns or None, endpoint)}, 'worst': text}.
+    """OpenSTA on the routed netlist with its parasitics at one corner (the
+    SPEF of the RC corner the spec pairs with it).  Returns {'loops': [[pin,
+    ...] per loop OpenSTA's levelizer found], 'through': {instance: (cell,
+    arrival ns or None, endpoint)}, 'worst': text, 'spef': the SPEF read}.
     OpenSTA levelizes before it looks at set_disable_timing, so it still lists
     the handshake rings that the SDC cuts; dynamic loop breaking keeps its own
     cuts from hiding paths, and the SDC's cuts are what the search obeys."""
-    reads = "".join(f"read_liberty {p}\n" for p in lib_files(corner))
-    script = (f"set sta_dynamic_loop_breaking 1\n{reads}read_verilog {results(work)}/6_final.v\n"
-              f"link_design {TOP}\nread_spef {results(work)}/6_final.spef\nread_sdc {SDC}\n"
-              "check_setup -verbose -loops\n"
-              "puts WORST\n"
-              "report_checks -path_delay max -format full -digits 4\n"
-              "puts END_WORST\n"
-              "foreach c [get_cells -filter \"ref_name =~ lm_*\"] {\n"
-              "  set pin [get_pins -of_objects $c -filter \"direction == output\"]\n"
-              "  puts \"THROUGH [get_full_name $c] [get_property $c ref_name]\"\n"
-              "  report_checks -path_delay max -through $pin -format end -digits 4 -unconstrained\n"
-              "}\nexit\n")
-    text = O.sta(script, run_dir, f"sta_{corner}")
+    text = O.sta(sta_script(work, corner), run_dir, f"sta_{corner}")
     log = os.path.join(run_dir, f"sta_{corner}.log")
     if "THROUGH" not in text:
         raise LinkMullerError(f"OpenSTA failed at {corner}; see {log}")
@@ -114,29 +137,39 @@ def sta(work, run_dir, corner):
         row = re.search(r"^(\S+) \((?:output|\w+)\)\s+(\S+)\s+([\d.]+)\s", blk, re.M)
         through[inst] = (cell, float(row.group(3)) if row else None, row.group(1) if row else None)
     worst = text[text.index("WORST") + 6:text.index("END_WORST")]
-    return {"loops": loops, "through": through, "worst": worst}
+    return {"loops": loops, "through": through, "worst": worst, "spef": spef(work, corner)}
 
 
 def _load(work, corner):
     reads = "".join(f"read_liberty {p}\n" for p in lib_files(corner))
     return (f"{reads}read_verilog {results(work)}/6_final.v\nlink_design {TOP}\n"
-            f"read_spef {results(work)}/6_final.spef\nread_sdc {SDC}\n")
+            f"read_spef {spef(work, corner)}\nread_sdc {SDC}\n")
 
 
-def reset_checks(work, run_dir, corner="typ", rst_dly=0.0, tag="reset"):
-    """OpenSTA's recovery and removal checks of every reset/set pin, with
-    flows/block/reset_checks.sdc after the block's SDC: {pin: (recovery
-    slack, removal slack)} ns, and the report text."""
+def _given(**values):
+    """Variables set before sourcing an SDC of ours; None keeps its default."""
+    return "".join(f"set {k} {v}\n" for k, v in values.items() if v is not None)
+
+
+def reset_script(work, corner="typ", rst_dly=None):
+    """The OpenSTA script of reset_checks()."""
     pins = ('[get_pins -of_objects [get_cells -filter "ref_name =~ lm_c2r_*"] -filter "name == RESET_B"] '
             '[get_pins -of_objects [get_cells -filter "ref_name =~ lm_c2s_*"] -filter "name == SET_B"]')
-    script = (_load(work, corner) + f"set RST_DLY {rst_dly}\nsource {RESET_SDC}\n"
-              f"set ends [concat {pins}]\n"
-              "puts RECOVERY\nreport_checks -to $ends -path_delay max -group_path_count 1000 "
-              "-endpoint_path_count 1 -format end -digits 4\n"
-              "puts REMOVAL\nreport_checks -to $ends -path_delay min -group_path_count 1000 "
-              "-endpoint_path_count 1 -format end -digits 4\n"
-              "puts END\nreport_check_types -recovery -removal -violators\nexit\n")
-    text = O.sta(script, run_dir, f"{tag}_{corner}")
+    return (_load(work, corner) + _given(RST_DLY=rst_dly) + f"source {RESET_SDC}\n"
+            f"set ends [concat {pins}]\n"
+            "puts RECOVERY\nreport_checks -to $ends -path_delay max -group_path_count 1000 "
+            "-endpoint_path_count 1 -format end -digits 4\n"
+            "puts REMOVAL\nreport_checks -to $ends -path_delay min -group_path_count 1000 "
+            "-endpoint_path_count 1 -format end -digits 4\n"
+            "puts END\nreport_check_types -recovery -removal -violators\nexit\n")
+
+
+def reset_checks(work, run_dir, corner="typ", rst_dly=None, tag="reset"):
+    """OpenSTA's recovery and removal checks of every reset/set pin, with
+    flows/block/reset_checks.sdc after the block's SDC (rst_dly: its RST_DLY,
+    None for the file's default): {pin: (recovery slack, removal slack)} ns,
+    and the report text."""
+    text = O.sta(reset_script(work, corner, rst_dly), run_dir, f"{tag}_{corner}")
     if "END" not in text:
         raise LinkMullerError(f"OpenSTA's reset checks failed; see {run_dir}/{tag}_{corner}.log")
     out = {}
@@ -147,12 +180,17 @@ def reset_checks(work, run_dir, corner="typ", rst_dly=0.0, tag="reset"):
     return {p: tuple(v) for p, v in out.items()}, text
 
 
-def reset_pulse_checks(work, run_dir, corner="typ", low=10.0, tag="pulse"):
+def pulse_script(work, corner="typ", low=None):
+    """The OpenSTA script of reset_pulse_checks()."""
+    return (_load(work, corner) + _given(RESET_LOW=low) + f"source {PULSE_SDC}\n"
+            "puts PULSE\nreport_check_types -min_pulse_width -verbose -max_count 1000 -digits 4\nputs END\nexit\n")
+
+
+def reset_pulse_checks(work, run_dir, corner="typ", low=None, tag="pulse"):
     """OpenSTA's min_pulse_width checks of every reset/set pin for a low pulse
-    of `low` ns (flows/block/reset_pulse.sdc): {pin: slack ns}, and the text."""
-    script = (_load(work, corner) + f"set RESET_LOW {low}\nsource {PULSE_SDC}\n"
-              "puts PULSE\nreport_check_types -min_pulse_width -verbose -max_count 1000\nputs END\nexit\n")
-    text = O.sta(script, run_dir, f"{tag}_{corner}")
+    of `low` ns (flows/block/reset_pulse.sdc; None: its RESET_LOW): {pin:
+    slack ns}, and the text."""
+    text = O.sta(pulse_script(work, corner, low), run_dir, f"{tag}_{corner}")
     if "END" not in text:
         raise LinkMullerError(f"OpenSTA's pulse checks failed; see {run_dir}/{tag}_{corner}.log")
     out = {}
@@ -205,6 +243,10 @@ def run(work, lib_dir, log=print):
     out["lvs"] = check_lvs(gds, cdl, os.path.join(work, "lvs"))
     out["cdl"] = cdl
     log(f"{TOP:14s} lvs          {'match' if out['lvs'][0] else 'MISMATCH'}  {time.time() - t0:.1f} s")
+    t0 = time.time()
+    out["spef"] = extract(work)
+    log(f"{TOP:14s} rcx          " + ", ".join(f"{rc} {rcx.total_capacitance(p):.4f} pF"
+                                               for rc, p in out["spef"].items()) + f"  {time.time() - t0:.1f} s")
     out["sta"] = {}
     for c in CORNERS:
         t0 = time.time()
@@ -214,7 +256,7 @@ def run(work, lib_dir, log=print):
     t0 = time.time()
     sdf_file = sdf(work, os.path.join(work, "gls"))
     out["gls"] = simulate(os.path.join(results(work), "6_final.v"), os.path.join(work, "gls"), sdf_file)
-    log(f"{TOP:14s} gls          {'PASS' if out['gls'][0] else 'FAIL'} (routed netlist, typical SDF)"
+    log(f"{TOP:14s} gls          {'PASS' if out['gls'][0] else 'FAIL'} (routed netlist, {SDF_CORNER} SDF)"
         f"  {time.time() - t0:.1f} s")
     out["seconds"] = time.time() - t_all
     return out
@@ -235,17 +277,24 @@ def report(out, path):
          f"| detailed-route violations | {out['route_violations']} |",
          f"| kit DRC on 6_final.gds (full, --no_density) | {drc.describe(out['drc'])} |",
          f"| kit LVS (deep) on 6_final.gds vs write_cdl | {'match' if out['lvs'][0] else 'mismatch'} |",
-         f"| gate-level test bench, routed netlist + SDF (typ) | {'pass' if out['gls'][0] else 'FAIL'}: "
+         f"| gate-level test bench, routed netlist + SDF ({SDF_CORNER}) | {'pass' if out['gls'][0] else 'FAIL'}: "
          f"{out['gls'][1][0] if out['gls'][1] else ''} |", "",
          "Our cells: " + ", ".join(f"{k} x{v}" for k, v in ours.items()) + ".",
          "Kit cells: " + ", ".join(f"{k} x{v}" for k, v in kit.items()) + " (fill cells not counted).", "",
          "## Timing (OpenSTA, routed netlist with SPEF)", "",
-         "The SDC cuts each handshake ring at the enable input (B -> Y) of the pipeline latches. "
-         "OpenSTA's levelizer does not read set_disable_timing, so `check_setup -loops` still lists "
-         "the rings (all of them through a latch enable, none inside a C-element); with dynamic loop "
-         "breaking its own cuts hide no path. Worst path through each C-element (ns):", "",
-         "| instance | cell | " + " | ".join(CORNERS) + " | endpoint |",
-         "|---|---|" + "---|" * len(CORNERS) + "---|"]
+         "Each corner reads the parasitics of the RC corner `flows/spec.toml` pairs with it, extracted "
+         "by OpenRCX from 6_final.odb with the kit's rules of that RC corner (`docs/spec.md`):", "",
+         "| corner | RC corner | rules | total net capacitance pF |", "|---|---|---|---|"]
+    for c in CORNERS:
+        rc = spec.rc_of(c)
+        L.append(f"| {c} | {rc} | `{os.path.basename(spec.rules(rc))}` | "
+                 f"{rcx.total_capacitance(out['spef'][rc]):.4f} |")
+    L += ["", "The SDC cuts each handshake ring at the enable input (B -> Y) of the pipeline latches. "
+          "OpenSTA's levelizer does not read set_disable_timing, so `check_setup -loops` still lists "
+          "the rings (all of them through a latch enable, none inside a C-element); with dynamic loop "
+          "breaking its own cuts hide no path. Worst path through each C-element (ns):", "",
+          "| instance | cell | " + " | ".join(CORNERS) + " | endpoint |",
+          "|---|---|" + "---|" * len(CORNERS) + "---|"]
     for inst in sorted(out["sta"]["typ"]["through"]):
         cell, _, end = out["sta"]["typ"]["through"][inst]
         vals = [out["sta"][c]["through"][inst][1] for c in CORNERS]

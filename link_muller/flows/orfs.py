@@ -7,6 +7,7 @@ import re
 import subprocess
 import time
 
+from . import rcx, spec
 from ..characterisation.bench import kit_liberty
 from ..errors import LinkMullerError
 from ..technology import kit_file
@@ -62,7 +63,11 @@ def flow(config, top, work, lib_dir, make_vars=(), log=print, cores=None):
 
 def route_violations(work, top):
     """The detailed router's violation count at the end of routing."""
-    text = open(os.path.join(logs(work, top), "5_2_route.log")).read()
+    return violations_in(open(os.path.join(logs(work, top), "5_2_route.log")).read())
+
+
+def violations_in(text):
+    """The last violation count a detailed router's log gives."""
     counts = re.findall(r"Number of violations\s*=\s*(\d+)", text)
     if not counts:
         raise LinkMullerError("the detailed router's log holds no violation count")
@@ -123,33 +128,38 @@ def lib_files(corner, ours=True):
     return [kit_liberty(corner)] + ([os.path.join(ROOT, "library", liberty.file_name(corner))] if ours else [])
 
 
-def sdf(work, top, sdc, run_dir, corner="typ", ours=True, rename=False):
-    """SDF of the routed design from its parasitics; returns (sdf, netlist,
-    spef), the netlist and SPEF that go with it.  rename: flattened
-    hierarchical instance names (escaped, with dots) become plain identifiers,
-    since Icarus's $sdf_annotate cannot find escaped names and OpenSTA's
-    read_vcd finds pins by the simulation's instance names; the parasitics are
-    then extracted again from the renamed design with the platform's own
-    rules (as ORFS's final report does), so that the SPEF carries the same
-    names.  The routed result is untouched."""
+def sdf_script(work, top, sdc, run_dir, corner="typ", ours=True, rename=False, spef=None):
+    """The OpenROAD script of sdf(); returns (script, sdf, netlist, spef)."""
     out = os.path.join(run_dir, f"{top}_{corner}.sdf")
     netlist = os.path.join(results(work, top), "6_final.v")
-    spef = os.path.join(results(work, top), "6_final.spef")
     reads = "".join(f"read_liberty {p}\n" for p in lib_files(corner, ours))
     script = f"{reads}read_db {results(work, top)}/6_final.odb\n"
     if rename:
         netlist = os.path.join(run_dir, f"{top}_gls.v")
-        spef = os.path.join(run_dir, f"{top}_gls.spef")
-        rules = os.path.join(flow_home(), "platforms", PLATFORM, "rcx_patterns.rules")
+        spef = os.path.join(run_dir, rcx.spef_name(top, spec.rc_of(corner)))
         script += ("foreach i [[ord::get_db_block] getInsts] {\n"
                    "  set n [$i getName]\n"
                    "  if {[regexp {[^A-Za-z0-9_]} $n]} { $i rename [regsub -all {[^A-Za-z0-9_]} $n _] }\n"
                    "}\n"
-                   f"write_verilog {netlist}\n"
-                   f"define_process_corner -ext_model_index 0 X\nextract_parasitics -ext_model_file {rules}\n"
-                   f"write_spef {spef}\n")
+                   f"write_verilog {netlist}\n" + rcx.script(spec.rc_of(corner), spef))
+    elif spef is None:
+        raise LinkMullerError(f"SDF of {top}: no SPEF at {corner}'s RC corner given")
     script += (f"read_spef {spef}\nread_sdc {sdc}\n"
                f"write_sdf -divider . -include_typ {out}\n")
+    return script, out, netlist, spef
+
+
+def sdf(work, top, sdc, run_dir, corner="typ", ours=True, rename=False, spef=None):
+    """SDF of the routed design at corner from its parasitics at the RC
+    corner flows/spec.toml pairs with it (spef, extracted beforehand, or
+    extracted here when renaming); returns (sdf, netlist, spef), the netlist
+    and SPEF that go with it.  rename: flattened
+    hierarchical instance names (escaped, with dots) become plain identifiers,
+    since Icarus's $sdf_annotate cannot find escaped names and OpenSTA's
+    read_vcd finds pins by the simulation's instance names; the parasitics are
+    then extracted here from the renamed design, so that the SPEF carries the
+    same names.  The routed result is untouched."""
+    script, out, netlist, spef = sdf_script(work, top, sdc, run_dir, corner, ours, rename, spef)
     openroad(script, run_dir, f"sdf_{top}_{corner}")
     # -include_typ leaves the header's VOLTAGE/PROCESS/TEMPERATURE as min::max,
     # which Icarus refuses ("Chosen value not defined"): one value for all three.

@@ -3,8 +3,10 @@ templates, from our own ngspice characterisation.  A C-element keeps state,
 so each cell carries a statetable with an internal node (as the kit does for
 sg13g2_lgcp_1) and Y's state_function reads that node.
 
-Drive: a cell's load axis and max_capacitance are those the kit gives its
-inverter of the same drive (sg13g2_inv_<k>).
+Drive: a cell's load axis is the one the kit gives its inverter of the same
+drive (sg13g2_inv_<k>).  Limits (max_capacitance per drive, max_transition,
+the header's defaults) are read from flows/spec.toml, which states them as
+the kit's inverters carry them (tests/test_spec.py).
 
 Internal energy: the bench measures the energy each arc draws from VDD.  Over
 a cycle of Y (one rise, one fall) the cell dissipates the sum less C*V^2 of
@@ -14,10 +16,12 @@ negative where the supply gets charge back on a falling output).  Input
 edges that leave Y alone carry their own (passive) internal power on the
 input pin, under a `when` for the held state."""
 import itertools
+import math
 
 from ..characterisation import bench as B
 from ..characterisation.bench import CORNERS
 from ..characterisation.run import drive_of
+from ..flows import spec
 
 
 # Active-low controls that force Y, as the kit's flops model them.
@@ -46,8 +50,9 @@ def _grid(tab, k, ni, nj):
     return [[tab[(i, j)][k] for j in range(nj)] for i in range(ni)]
 
 
-def header(lib_name, corner, max_tran, max_cap):
+def header(lib_name, corner):
     c = CORNERS[corner]
+    lim = spec.load()["liberty"]["header"]
     return f"""library ({lib_name}) {{
   comment : "link-muller: asynchronous cells for IHP SG13G2, characterised with ngspice on Magic-extracted netlists";
   revision : "{version()}";
@@ -59,13 +64,13 @@ def header(lib_name, corner, max_tran, max_cap):
   time_unit : "1ns";
   voltage_unit : "1V";
   default_cell_leakage_power : 0;
-  default_fanout_load : 1;
+  default_fanout_load : {fmt(lim["default_fanout_load"])};
   default_inout_pin_cap : 0.006;
   default_input_pin_cap : 0.006;
   default_leakage_power_density : 0;
-  default_max_capacitance : {fmt(max_cap)};
-  default_max_fanout : 8;
-  default_max_transition : {fmt(max_tran)};
+  default_max_capacitance : {fmt(lim["default_max_capacitance"])};
+  default_max_fanout : {fmt(lim["default_max_fanout"])};
+  default_max_transition : {fmt(lim["default_max_transition"])};
   default_output_pin_cap : 0;
   in_place_swap_mode : match_footprint;
   input_threshold_pct_fall : 50;
@@ -205,7 +210,7 @@ def internal_energies(result, vdd):
         cv2 = result.loads[j] * vdd * vdd
         rise = [t[(i, j)][2] for a, t in arcs if a.out_edge == "rise"]
         fall = [t[(i, j)][2] for a, t in arcs if a.out_edge == "fall"]
-        d = sum(rise) / len(rise) - sum(fall) / len(fall)
+        d = math.fsum(rise) / len(rise) - math.fsum(fall) / len(fall)
         for a, t in arcs:
             e = t[(i, j)][2]
             out.setdefault(a.key, {})[(i, j)] = e - (cv2 + d) / 2 if a.out_edge == "rise" else e + (d - cv2) / 2
@@ -234,11 +239,12 @@ def cell_group(cell, area, result):
     ni, nj = len(result.slews), len(result.loads)
     leak = result.leakage
     vdd = CORNERS[result.corner].vdd
+    lim = spec.load()["liberty"]
     energy = internal_energies(result, vdd)
     L = [f"  cell ({cell.name}) {{",
          f"    area : {fmt(area)};",
          f'    cell_footprint : "{cell.name.rsplit("_", 1)[0]}";',
-         f"    cell_leakage_power : {fmt(sum(leak.values()) / len(leak))};"]
+         f"    cell_leakage_power : {fmt(math.fsum(leak.values()) / len(leak))};"]
     for (vec, y), pw in sorted(leak.items()):
         L += ["    leakage_power () {", f"      value : {fmt(pw)};", f'      when : "{_when(vec, y, out)}";', "    }"]
     rows = statetable(cell)
@@ -246,7 +252,8 @@ def cell_group(cell, area, result):
     L.append('      table : "' + ",\\\n               ".join(rows) + '";')
     L += ["    }", "    pin (IQ) {", '      direction : "internal";', '      internal_node : "IQ";', "    }"]
     L += [f"    pin ({out}) {{", '      direction : "output";', f"      min_capacitance : {fmt(result.loads[0])};",
-          f"      max_capacitance : {fmt(B.kit_max_capacitance(drive_of(cell.name)))};", '      state_function : "IQ";']
+          f"      max_capacitance : {fmt(lim['output']['max_capacitance'][str(drive_of(cell.name))])};",
+          '      state_function : "IQ";']
     for pin in cell.inputs:
         arcs = [(a, t) for a, t in result.arcs.values() if a.pin == pin]
         if not arcs:
@@ -280,8 +287,9 @@ def cell_group(cell, area, result):
     for pin in cell.inputs:
         cr, cf = result.capacitance(pin, "rise"), result.capacitance(pin, "fall")
         vals = [v for v in (cr, cf) if v is not None]
-        L += [f"    pin ({pin}) {{", '      direction : "input";', f"      max_transition : {fmt(result.slews[-1])};",
-              f"      capacitance : {fmt(sum(vals) / len(vals))};"]
+        L += [f"    pin ({pin}) {{", '      direction : "input";',
+              f"      max_transition : {fmt(lim['input']['max_transition'])};",
+              f"      capacitance : {fmt(math.fsum(vals) / len(vals))};"]
         for edge, c in (("rise", cr), ("fall", cf)):
             if c is not None:
                 lo, hi = result.capacitance_range(pin, edge)
@@ -298,7 +306,7 @@ def library(lib_name, corner, cells_areas_results):
     """cells_areas_results: [(cell, area_um2, Result)] all at `corner`."""
     slews, loads = B.kit_indices(1)
     first = cells_areas_results[0][2]
-    parts = [header(lib_name, corner, slews[-1], B.kit_max_capacitance(1)),
+    parts = [header(lib_name, corner),
              templates(slews, loads, first.race_slews, first.race_data_slews)]
     parts += [cell_group(c, a, r) for c, a, r in cells_areas_results]
     return "\n".join(parts) + "\n}\n"

@@ -12,11 +12,23 @@ make test   # run every check (DRC, LVS, XOR against the kit, abutment, damaged 
 ```
 
 CI runs `.ci/run`: `make test`, then (pass or fail) `make unmet`, the list of
-figures not yet met (see [Figures not yet met](#figures-not-yet-met)).
+figures not yet met (see [Figures not yet met](#figures-not-yet-met)). It
+needs nothing from your environment and runs as well with an empty one and an
+empty `HOME` (`env -i HOME=$(mktemp -d) .ci/run`): first `.ci/env` (which you
+can source yourself) sets `PATH` to the tools (`/usr/local/bin` on a `chip`
+machine), `PDK_ROOT` (`/opt/pdk`), `FLOW_HOME` (`/opt/orfs/flow`),
+`PYTHON_EXE`, `LANG` and `TMPDIR` where they are unset, installs with
+`apt-get` only those of Debian's `make`, `git`, `util-linux`, `tar`,
+`python3` and `python3-venv` that are missing, and stops, naming them, if
+KLayout, Magic, Netgen, ngspice, Yosys, OpenROAD, OpenSTA, Icarus or the kit
+are not there (the machine brings those; Debian's versions would give other
+figures).
 
 The kit is taken from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). `make`
 creates a virtual environment in `build/venv` from `requirements.txt`
-(KLayout's Python module, pytest, pytest-xdist); nothing else is installed.
+(KLayout's Python module, pytest, pytest-xdist) with the first `python3` on
+`PATH` (3.11 or 3.13 alike: the views come out byte for byte the same); nothing
+else is installed.
 
 ## Targets
 
@@ -32,7 +44,7 @@ creates a virtual environment in `build/venv` from `requirements.txt`
 | `make unmet` | prints `unmet.toml`, the figures not yet met, as a table | |
 | `make release` | `build/release/link_muller-<version>.tar.gz`: GDS, CDL, LEF, Liberty at every corner, Verilog models and blackboxes, the KLayout PCell library (`klayout/link_muller`, `pcells.register_library()`), the usage section of this README, the reports and `SHA256SUMS`; regenerates byte for byte from the same commit. Refused, with one line naming the rows, while `unmet.toml` holds a row | 10 s |
 | `make vectors` | `tests/cases/<cell>.vec`, the input sequences of the extracted-vs-model check | 1 s |
-| `make block` | `reports/block.md`: `lm_block` (every cell, `flows/block/`) through ORFS in `build/block/`, then the kit's DRC and LVS on the merged GDS, OpenSTA at three corners, the block's test bench on the routed netlist with SDF | 3.2 min / 5.5 min after `make` |
+| `make block` | `reports/block.md`: `lm_block` (every cell, `flows/block/`) through ORFS in `build/block/`, then the kit's DRC and LVS on the merged GDS, OpenSTA at three corners (each with the SPEF of the RC corner `flows/spec.toml` pairs with it), the block's test bench on the routed netlist with SDF | 3.2 min / 5.5 min after `make` |
 | `make adder` | `reports/adder.md`: the dual-rail adder proof (`flows/adder/`): the SBFA and DBFA against the paper's equations and `lm_adder8` on 1000 words in Icarus, then `lm_adder8` through ORFS twice (ours, kit only) in `build/adder8/`, each routed netlist on the same test bench with SDF, OpenSTA, power from the simulation's activity | 2.4 min / 4.5 min after `make` |
 | `make adder32` | `reports/adder32.md`: the same for `lm_adder32` (2 SBFAs + 15 DBFAs, the paper's Adder15); not part of `make test` (two 32-bit flows would take CI's 2-core budget) | 4.5 min on 8 cores after `make` |
 | `make png` | `build/lib/png/<cell>.png`, a picture of each cell's layout (KLayout `LayoutView`, the kit's colours) | 2 s after `make` |
@@ -77,6 +89,21 @@ loop for STA: cut it where you mean to, as `flows/block/constraint.sdc` does
 at the latches' enable inputs, and run OpenSTA with
 `set sta_dynamic_loop_breaking 1` (its levelizer lists the rings whatever the
 SDC says; dynamic loop breaking keeps its own cuts from hiding paths).
+
+ORFS writes one `6_final.spef`, extracted with the platform's nominal rules.
+To time each Liberty corner with its own wire, extract once per RC corner
+with the kit's OpenRCX rules where they lie and give each OpenSTA corner its
+SPEF, paired as `flows/spec.toml` pairs them (typ with nom, slow with max,
+fast with min, all three of the kit's Magic-derived family: `docs/spec.md`
+says why), as `make block` does:
+
+```tcl
+# in openroad, once per RC corner (here max, for the slow Liberty corner)
+read_db results/ihp-sg13g2/<design>/base/6_final.odb
+define_process_corner -ext_model_index 0 max
+extract_parasitics -ext_model_file $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/librelane/openrcx/ihp-sg13g2.max.magic.rules
+write_spef <design>_max.spef
+```
 
 The Liberty comes at the kit's six corners, named as the kit names its own
 (`link_muller_typ_1p20V_25C.lib` beside `sg13g2_stdcell_typ_1p20V_25C.lib`);
@@ -272,14 +299,18 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
 
 ## What `make test` checks
 
-1. Every cell rebuilds from source; the whole library in under 5 s; bad input
+0. Every limit a check judges by is a named gate (`link_muller/checks/gates.py`,
+   [docs/gates.md](docs/gates.md)) with a case just inside it that passes and
+   one just past it that fails, on each side and for each kind it judges; no
+   test compares against a number of its own.
+1. Every cell rebuilds from source (how long: `make bench`); bad input
    (unknown cell, impossible transistor size, missing kit, net names that
    differ only in case) is a one-line error
    and leaves no view behind.
 2. The kit's DRC (full rules, `--no_density`) reports 0 errors on each cell alone
-   (all cells in one run of the deck, 20 um apart, each marker counted against
-   the cell it lies by; a damaged cell checked beside a clean one gets the
-   errors, its neighbour none) and on an abutment array: each cell beside `sg13g2_inv_1`, itself, its
+   (all cells in one run of the deck, 20 um apart, each marker carried to the
+   top cell's coordinates and counted against the cell it lies by; a damaged
+   cell checked beside a clean one gets the errors, its neighbour none) and on an abutment array: each cell beside `sg13g2_inv_1`, itself, its
    left-right mirror and `sg13g2_nand2_1`, in two rows, the second mirrored in Y
    sharing the VSS rail.
 3. The kit's LVS matches each cell against its CDL, and every schematic pin
@@ -290,27 +321,33 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    by its own circuit pair); the keeper cuts and the swapped inputs below go
    through it the same way and are caught.
 4. XOR of Activ, GatPoly and Metal1 against every cell of `sg13g2_stdcell.gds`,
-   as drawn and mirrored, finds no cell equal to a kit cell.
-5. Damaged copies, each caught: a Metal1 spacing cut below M1.b and a GatPoly
-   spacing cut below Gat.b (DRC); the only contact of node X removed and the
+   as drawn and mirrored, exceeds 1 um2 for every cell (a kit cell with an
+   edit of up to 1 um2 is still a copy, and caught; ours are 7.5 um2 or more
+   from the closest).
+5. Damaged copies, each caught: a Metal1 pair one grid step (5 nm) under M1.b
+   and a GatPoly pair one step under Gat.b (DRC; the same pairs at exactly the
+   rule are clean); the only contact of node X removed and the
    strap of the feedback stack's inner node cut, in every cell; the reset and
    set transistors removed (both drives), and the reset's feedback-branch nmos
    (LVS, and the switch-level check finds the fight it leaves); two inputs of each asymmetric cell
-   swapped (A and P or M; B and P in `lm_c3p_1`) (LVS); Activ stretched to the
-   cell edge, clean alone but caught in the abutment array; a kit cell renamed
+   swapped (A and P or M; B and P in `lm_c3p_1`) (LVS); Activ stretched to
+   one grid step nearer the cell edge than half of Act.b, clean alone but
+   caught in the abutment array (at half of Act.b it is clean there too); a kit cell renamed
    (and mirrored) caught by the XOR.
 6. Views: the committed LEF and Liberty equal the regenerated ones; every LEF
-   pin port is exactly the layout's Metal1 of its net (a pin moved in the LEF is
-   caught); OpenROAD reads the LEF beside the kit's (a wrong SITE is caught);
+   pin port is exactly the layout's Metal1 of its net (a pin moved one grid
+   step in the LEF, each way, is caught); OpenROAD reads the LEF beside the kit's (a wrong SITE is caught);
    OpenSTA reads each corner's Liberty and reports exactly the arcs the cell's
    behaviour allows, the recovery/removal checks and the reset/set pulse
    widths (a missing arc is caught); Yosys reads each Liberty. Each `_k` has
    the load axis and `max_capacitance` of `sg13g2_inv_k`, and every arc of a
-   `_2` beats its `_1` at 0.3 pF at every slew and corner (a `_2` given
-   `_1`'s `max_capacitance`, and `lm_c2r_1`/`_2` exchanged, are caught).
-   Every input's `rise/fall_capacitance` lies within its range (a range
-   moved past it is caught). Every output has the layout's `ANTENNADIFFAREA` (the method reproduces the
-   kit's own LEF on every kit cell; a value changed or removed is caught).
+   `_2` beats its `_1` at 0.3 pF at every slew and corner (a `max_capacitance`
+   one step off its drive's, a `_2` exactly as fast as its `_1`, and
+   `lm_c2r_1`/`_2` exchanged, are caught; one printed step faster passes).
+   Every input's `rise/fall_capacitance` lies within its range (one printed
+   step past either end is caught). Every output has the layout's
+   `ANTENNADIFFAREA` (the method reproduces the kit's own LEF on every kit
+   cell; a value one printed unit off either way, or removed, is caught).
    OpenROAD's resizer finds exactly each family's drives as in-place
    equivalents (`cell_footprint`; a changed footprint is caught).
 7. Silicon against model, at every corner: the extracted netlist (Magic, with
@@ -331,13 +368,15 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    A and Y of `lm_c2_1`) and a label moved onto a contact are caught.
 8. One arc per cell, picked by a seeded draw, re-simulated from scratch at a
    table point off the first index (a clear/preset arc in each of its states,
-   the worst), lands within 10% of the committed Liberty;
-   the same with the Liberty delay halved is caught. For each cell with
+   the worst), lands within 10% of the committed Liberty; a `cell_rise` and a
+   `cell_fall` of `lm_c2_1` set 9.5% above or below the simulated delay pass,
+   10.5% are caught. For each cell with
    RESET_B or SET_B, one race (seeded pick) is re-simulated at every point of
    its recovery/removal table, just past and just short of each value: past
    recovery Y completes its move, short of it it does not; past removal Y stays
-   put, short of it it moves. The same check with every recovery value 0.1 ns
-   shorter is caught. For every race, at a seeded point between the
+   put, short of it it moves. With the silicon's boundary scanned to under
+   0.03 ps, a recovery or removal value set just inside the check's margin
+   on either side passes and one just past it is caught. For every race, at a seeded point between the
    tables' points, the re-searched recovery and removal are compared with
    what a tool interpolates: each lands within 10% or 5 ps, the larger (the
    report holds the same figures; where one misses, the unmet list holds
@@ -345,7 +384,8 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    that band. The
    `min_pulse_width` of each control, re-simulated at every control slew: a
    low pulse just over it leaves Y forced, one just under it does not in at
-   least one case; a Liberty with shorter widths is caught.
+   least one case; a width just past the margin either way is caught, one
+   just inside passes.
 8a. Verilog: every control has `$recrem` against each data edge it races and
    `$width`, as the Liberty has them, and `if` paths whose conditions are the
    Liberty's `sdf_cond` (a model missing a `$recrem` is caught); a notifier
@@ -360,7 +400,10 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    kit's DRC (full, `--no_density`) on the merged GDS reports 0 errors and its
    LVS (`--run_mode=deep`, against OpenROAD's `write_cdl` with the kit's and
    our CDL) matches; OpenSTA times a path through every C-element at all
-   three corners, and every loop its levelizer lists passes a latch enable
+   three corners, each reading the SPEF extracted with the kit's rules of
+   the RC corner `flows/spec.toml` pairs with it (three different SPEFs,
+   capacitance rising min < nom < max; slow and fast exchanged, and the nom
+   SPEF in the min one's place, are caught), and every loop its levelizer lists passes a latch enable
    that the SDC cuts; the routed netlist with typical SDF passes the block's
    test bench (Icarus, our models and the kit's). With the README's recipe
    (`flows/block/reset_checks.sdc`, `reset_pulse.sdc`) OpenSTA reports a met
@@ -394,9 +437,11 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    no activity (no switching power, and the inverters they drive leakage
    only); with `flows/power/lm_activity.tcl` the 2-input C-element's output
    gets dA.dB/(dA+dB) and everything downstream switches.
-14. The list of figures not yet met (`unmet.toml`): every row's value is its
-   source report's and still misses its target (a row that disagrees, one
-   whose source meets its target and one whose source is gone are caught);
+14. The list of figures not yet met (`unmet.toml`, `docs/unmet.md`): every
+   row's value is its source report's and still misses its target (a row that
+   disagrees, one whose source meets its target and one whose source is gone
+   are caught); every cell, flow and fault an issue asks for that is not built
+   is a row, and a row whose cell, flow or catching test exists is caught;
    nothing in the suite is skipped, expected to fail or deselected (a skip is
    found).
 15. The Liberty audit (`docs/audit.md`, `tests/test_audit.py`): every cell at
@@ -413,6 +458,16 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    the clear arc made combinational are each caught and named. An entry
    outside its band is listed in `reports/audit.md` and its family is a row of
    the list of figures not yet met.
+16. One spec (`flows/spec.toml`, `docs/spec.md`, `tests/test_spec.py`): every
+   SDC and recipe under `flows/` (clocks, waveforms, I/O delays, disabled
+   arcs, every other command, the defaults a user may override), every
+   `config.mk` in each of its cases, the OpenSTA and OpenROAD scripts of
+   `link_muller/flows/` at each corner (Liberty, SPEF of the paired RC
+   corner, SDC, extraction rules, no constraint or derate of their own) and
+   every committed Liberty's header and pin limits say what the spec says;
+   the spec's limits are the kit's own (header, `sg13g2_inv_k`) at all six
+   corners and its RC rules are the kit's files where they lie. A copy of
+   each with one value changed by its smallest step is caught.
 
 ## Characterisation
 
@@ -554,7 +609,7 @@ its C-elements wait for it). It prints the forward and spacer latencies.
 
 For gate-level simulation the routed design's flattened instance names
 (`rca.d[0].fa.sum0.c_d0`) are renamed to plain identifiers in OpenROAD and its
-parasitics extracted again with the platform's rules, in `build/` only:
+parasitics extracted again at typ's RC corner (`flows/spec.toml`), in `build/` only:
 Icarus's `$sdf_annotate` cannot find escaped names, and OpenSTA's `read_vcd`
 must find the simulation's instances in the netlist it times.
 
@@ -563,13 +618,22 @@ must find the simulation's instances in the netlist it times.
 `unmet.toml` is the one list of every figure that a target sets and the
 library does not yet reach: its name, the target, the value now, the command
 that measures it, the report that command writes (the row's source, and the
-pattern that finds the figure there) and where the target comes from. The
-value is read, not typed: `make test` fails when a row disagrees with its
-source, or when the source meets the target and the row is still there. A
-figure that is met leaves the list in the change that meets it; a new target
-that is not met enters it. `.ci/run` prints the list after every test run
-(`make unmet`).
+pattern that finds the figure there) and where the target comes from. It also
+holds every cell, flow and fault an issue asks for that is not built or caught
+yet, so it is empty only when all are: a cell row is measured by the library's
+own cell list, a flow row by its `flows/<flow>/config.mk`, a fault row by the
+test that will catch it, and a figure of a cell not built yet waits (value
+`-`) until the cell exists (`docs/unmet.md`). The value is read, not typed:
+`make test` fails when a row disagrees with its source, when the source meets
+the target or the cell, flow or test exists and the row is still there, and
+when a row names none of these. A figure that is met leaves the list in the
+change that meets it; a new target that is not met enters it. `.ci/run` prints
+the list after every test run (`make unmet`).
 
 ## Not in the library yet
 
-Mutexes and 4-phase handshake controllers (later issues).
+The mutex `lm_mutex_1`, the 4-phase latch controllers `lm_lctl_s_1`,
+`lm_lctl_sd_1` and `lm_lctl_fd_1` with a routed FIFO each, and the drive
+ladder (`_4` of `lm_c2`, `lm_c2r`, `lm_c2s`, `lm_c3`; `_2` of `lm_c2p`,
+`lm_c2m`, `lm_c3p`, `lm_c3m`). Each is a row of `make unmet` until it is
+built.

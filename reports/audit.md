@@ -495,17 +495,17 @@ Typical corner, 96.6 ps and 10 fF: the report's figures against the audit's own,
 
 Library table figures outside their band: 0 of 68
 
-Audit cost: 627 core-s of ngspice (72 cell-corners, 18 kit cell-corners, the drivers' calibration included; the figure moves with the machine's load)
+Audit cost: 575 core-s of ngspice (72 cell-corners, 18 kit cell-corners, the drivers' calibration included; the figure moves with the machine's load)
 
 | decks | core-s |
 |---|---|
-| arcs | 213 |
-| races | 129 |
-| caps | 90 |
-| leakage | 85 |
-| passive | 33 |
-| kit arcs | 17 |
-| races_again | 11 |
-| kit caps | 10 |
-| reference | 8 |
-| kit leakage | 7 |
+| arcs | 193 |
+| races | 122 |
+| caps | 82 |
+| leakage | 79 |
+| passive | 30 |
+| kit arcs | 14 |
+| races_again | 10 |
+| kit caps | 7 |
+| reference | 7 |
+| kit leakage | 6 |

@@ -303,7 +303,7 @@ The kit's sg13g2_inv_1, sg13g2_nand2_1 and the latch sg13g2_dlhq_1 through the s
 | schematic | typ | sg13g2_dlhq_1 | energy_worst | D | 35.255 fJ | 37.807 fJ | -6.8% at (0.174, 0.0648) | 15% |
 | schematic | typ | sg13g2_dlhq_1 | energy_worst_all | D | 35.650 fJ | 38.900 fJ | -8.4% at (0.6408, 0.3) | - |
 | schematic | typ | sg13g2_dlhq_1 | fall_capacitance | D | 1.830 fF | 2.253 fF | -18.8% | - |
-| schematic | typ | sg13g2_dlhq_1 | leakage | - | 347.324 pW | 368.537 pW | -5.8% | 15% |
+| schematic | typ | sg13g2_dlhq_1 | leakage | - | 347.323 pW | 368.537 pW | -5.8% | 15% |
 | schematic | typ | sg13g2_dlhq_1 | rise_capacitance | D | 1.852 fF | 2.312 fF | -19.9% | - |
 | schematic | typ | sg13g2_dlhq_1 | rise_capacitance | GATE | 2.125 fF | 2.581 fF | -17.7% | - |
 | schematic | typ | sg13g2_inv_1 | energy_mean_error | A |  |  | +6.8% | 15% |
