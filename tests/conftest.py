@@ -41,10 +41,16 @@ def cdl_of(lib, name):
     return os.path.join(lib["_dir"], "cdl", f"{name}.cdl")
 
 
+SETUP_SHOWN = 5.0     # s: a setup this long (a fixture built for the test) gets a line of its own
+
+
 def pytest_runtest_logreport(report):
+    name = report.nodeid.split("::")[-1]
+    if report.when == "setup" and report.passed and report.duration >= SETUP_SHOWN:
+        sys.stdout.write(f"\n{name:60s} setup {report.duration:6.1f} s")
+        return
     if report.when != "call" and not (report.when == "setup" and report.failed):
         return
-    name = report.nodeid.split("::")[-1]
     verdict = "PASS" if report.passed else ("SKIP" if report.skipped else "FAIL")
     line = f"{name:60s} {verdict}  {report.duration:6.1f} s"
     for key, val in report.user_properties:

@@ -293,7 +293,7 @@ STRUCTURAL_FAULTS = {
          "timing_sense"),
     "a capacitance range with its min and max exchanged":
         (lambda t: _in_cell(t, lambda c: re.sub(r"(pin \(A\) \{[^}]*?rise_capacitance_range \()([\d.e-]+), "
-                                                r"([\d.e-]+)\)", r"\g<1>\g<3>, \g<2>)", c, 1)),
+                                                r"([\d.e-]+)\)", r"\g<1>\g<3>, \g<2>)", c, count=1)),
          "rise_capacitance_range"),
     "a removal group deleted":
         (lambda t: _damage_group(t, _constraint("removal"), lambda g: ""), "removal"),

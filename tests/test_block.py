@@ -239,8 +239,8 @@ def test_opensta_checks_recovery_and_removal_of_every_reset_in_the_block(blk, re
     and SET_B of the routed block, all met."""
     got, _ = B.reset_checks(blk["work"], work_dir("block", "reset"))
     want = _reset_pins(blk)
-    record_property("detail", f"{len(got)} pins; worst recovery slack "
-                              f"{min(v[0] for v in got.values()):.4f} ns, removal {min(v[1] for v in got.values()):.4f} ns")
+    record_property("detail", f"{len(got)} pins; worst recovery slack {min(v[0] for v in got.values()):.4f} "
+                              f"ns, removal {min(v[1] for v in got.values()):.4f} ns")
     assert set(got) == want
     assert all(v[0] is not None and v[1] is not None and RESET_SLACK.ok(v[0]) and RESET_SLACK.ok(v[1])
                for v in got.values())

@@ -20,7 +20,8 @@ def test_every_row_agrees_with_its_source_and_misses_its_target(record_property)
 
 # Targets met today, read the same way: each must stay met, or enter the list.
 MET = [{"name": "layout and CDL of every cell", "target": "< 5", "source": "reports/bench.md",
-        "command": "make bench", "origin": "issue 5: every layout and CDL builds in under 5 s (a benchmark since issue 19)",
+        "command": "make bench",
+        "origin": "issue 5: every layout and CDL builds in under 5 s (a benchmark since issue 19)",
         "pattern": r"Layout and CDL of every cell \(.*?\): ([\d.]+) s wall"},
        {"name": "make test on 2 cores", "target": "< 40", "source": "reports/times.md", "command": "make times",
         "pattern": r"make test on 2 cores: ([\d.]+) min", "origin": "issue 11, Performance"},

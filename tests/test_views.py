@@ -500,7 +500,8 @@ def test_a_bench_with_linear_ramps_misses_the_kit(record_property):
 
 def test_liberty_missing_an_arc_is_caught():
     text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
-    damaged = re.sub(r'timing \(\) \{\s*related_pin : "B";', 'timing () {\n        related_pin : "A";', text, 1)
+    damaged = re.sub(r'timing \(\) \{\s*related_pin : "B";', 'timing () {\n        related_pin : "A";', text,
+                     count=1)
     path = os.path.join(work_dir("sta", "damaged"), liberty.file_name("typ"))
     with open(path, "w") as f:
         f.write(damaged)
