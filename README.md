@@ -19,7 +19,8 @@ can source yourself) sets `PATH` to the tools (`/usr/local/bin` on a `chip`
 machine), `PDK_ROOT` (`/opt/pdk`), `FLOW_HOME` (`/opt/orfs/flow`),
 `PYTHON_EXE`, `LANG` and `TMPDIR` where they are unset, installs with
 `apt-get` only those of Debian's `make`, `git`, `util-linux`, `tar`,
-`python3` and `python3-venv` that are missing, and stops, naming them, if
+`python3`, `python3-venv` and `python3-tk` (the spec test's Tcl) that are
+missing, and stops, naming them, if
 KLayout, Magic, Netgen, ngspice, Yosys, OpenROAD, OpenSTA, Icarus or the kit
 are not there (the machine brings those; Debian's versions would give other
 figures).
