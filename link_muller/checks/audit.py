@@ -26,7 +26,7 @@ here from the cell's behaviour alone:
     release-after-data offset at which Y moves less than 10% of VDD;
   min_pulse_width: the narrowest low pulse (50%-50% of its edges) after which
     Y holds the forced value, the worst of the held states.
-Bands (the larger of relative and absolute): BANDS."""
+Bands (the larger of relative and absolute): gates.AUDIT, one gate per kind."""
 import json
 import os
 import random
@@ -41,8 +41,6 @@ from . import audit_lib as AL
 from . import audit_sim as S
 from .gates import AUDIT, AUDIT_GLITCH, AUDIT_PUSHOUT
 
-# entry kind -> (relative, absolute): a value passes within the larger
-BANDS = {kind: (g.limit, g.floor) for kind, g in AUDIT.items()}
 # The library's active-low controls: the role (timing_type) of the arc their
 # fall makes, and the value it forces (README: reset and set).
 CONTROLS = {"RESET_B": ("clear", 0), "SET_B": ("preset", 1)}
@@ -60,8 +58,7 @@ LEAK_HOLD = 200000.0
 
 
 def band(kind, value):
-    rel, ab = BANDS[kind]
-    return max(rel * abs(value), ab)
+    return AUDIT[kind].width(value)
 
 
 @dataclass

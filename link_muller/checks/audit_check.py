@@ -8,7 +8,7 @@ import re
 from dataclasses import dataclass
 
 from . import audit_lib as AL
-from .audit import (BANDS, CONTROLS, KIT_CELLS, after_state, band, constraint_table, mpw_table, parse_when,
+from .audit import (CONTROLS, KIT_CELLS, after_state, band, constraint_table, mpw_table, parse_when,
                     state_of, vec_name)
 from .gates import AUDIT
 
@@ -220,7 +220,7 @@ def _cap_rows(m, lib, arc_values_only=False):
             row(f"{entry}_range", f"{pname} ({lo:g}, {hi:g})", lv, None, False,
                 f"{entry} {lv:g} outside its own range")
         for c in cs:
-            b = BANDS["capacitance"][0]
+            b = AUDIT["capacitance"].limit
             inside = lo <= c["cap"] * (1 + b) and c["cap"] <= hi * (1 + b)
             near = lo if abs(c["cap"] - lo) < abs(c["cap"] - hi) else hi
             row(f"{entry}_range", f"{pname} ({lo:g}, {hi:g}) in {c['state']} ({c['kind']})", near, c["cap"],

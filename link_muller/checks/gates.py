@@ -49,15 +49,16 @@ class Gate:
         if r == "pct":
             return abs(value) <= self.limit
         if r == "band":
-            return abs(value - ref) <= max(self.limit * abs(ref), self.floor)
+            return abs(value - ref) <= self.width(ref)
         if r == "equal":
             n = max(0, round(-math.log10(self.step)))
             return f"{value:.{n}f}" == f"{ref:.{n}f}"
         raise ValueError(f"{self.key}: unknown rule {r}")
 
-    def faults(self, values):
-        """The values of a list that fail the gate (rules without a reference)."""
-        return [v for v in values if not self.ok(v)]
+    def width(self, ref):
+        """A band gate's half-width about its reference: the larger of the
+        relative limit and the floor."""
+        return max(self.limit * abs(ref), self.floor)
 
 
 def gate(key, what, rule, limit, step, unit, **kw):

@@ -187,7 +187,7 @@ OFF_GRID_PCT, OFF_GRID_NS = OFF_GRID.limit * 100, OFF_GRID.floor
 def band_share(lib, sim):
     """|lib - sim| as a share of its band: at most 1 where lib lands
     (OFF_GRID.ok); the report's figure."""
-    return abs(lib - sim) / max(OFF_GRID_PCT / 100 * abs(sim), OFF_GRID_NS)
+    return abs(lib - sim) / OFF_GRID.width(sim)
 
 
 def off_grid_point(cell, race):
