@@ -9,6 +9,7 @@ import os
 import pytest
 
 from conftest import ROOT
+from link_muller import unmet
 from link_muller.checks import gates
 from link_muller.checks.gates import GATES
 
@@ -156,16 +157,11 @@ def test_a_gate_without_cases_is_caught():
     assert uncovered(made_up, dict(SPEC, NOKIT_BAND=("pct", 20, 0))) == ["NOKIT_BAND: no side or kind to judge"]
 
 
-def _tests_in(path):
-    return {n.name for n in ast.walk(ast.parse(open(path).read())) if isinstance(n, ast.FunctionDef)}
-
-
 def test_every_pipeline_case_exists():
     for key, ids in PIPELINE.items():
         assert key in GATES
         for tid in ids:
-            f, name = tid.split("::")
-            assert name in _tests_in(os.path.join(ROOT, "tests", f)), tid
+            assert unmet.has_test(f"tests/{tid}", ROOT), tid
 
 
 def _sources():

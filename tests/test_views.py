@@ -8,6 +8,7 @@ import re
 import pytest
 
 from conftest import ROOT, shared, work_dir
+from test_audit import _cell_span
 from link_muller import cells, corners, library, report, unmet
 from link_muller.characterisation import bench as B
 from link_muller.characterisation import calibrate, libread, run
@@ -645,11 +646,7 @@ def test_drive_2_is_faster_than_drive_1_at_drive_1s_largest_load(family, record_
 
 def _as_copy_of(text, src, dst, scale):
     """The Liberty with cell dst replaced by src's, its delay tables times scale."""
-    def span(name):
-        a = text.index(f"cell ({name})")
-        b = text.find("\n  cell (", a + 1)
-        return a, len(text) if b < 0 else b
-    (a, b), (c, d) = span(src), span(dst)
+    (a, b), (c, d) = _cell_span(text, src), _cell_span(text, dst)
 
     def scaled(m):
         return m.group(1) + re.sub(r"-?\d[\d.]*(?:e-?\d+)?", lambda v: liberty.fmt(float(v.group(0)) * scale),
