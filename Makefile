@@ -50,7 +50,7 @@ adder: all
 adder32: all
 	$(PY) -m link_muller adder --bits 32
 
-# reports/bench.md: characterisation cost, core-seconds per table point (lm_c2_1 and lm_c2r_1 at typ).
+# reports/bench.md: the whole build's characterisation (every cell, every corner), core-seconds per table point.
 bench: $(VENV)/.installed
 	$(PY) -m link_muller bench
 

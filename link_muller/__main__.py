@@ -30,9 +30,9 @@ def main(argv=None):
     rp = sub.add_parser("report", help="write reports/characterisation.md")
     rp.add_argument("--out", default="reports/characterisation.md")
     rp.add_argument("--work", default="build/report")
-    bn = sub.add_parser("bench", help="characterisation cost: core-seconds per table point")
-    bn.add_argument("cells", nargs="*", help="default: lm_c2_1 lm_c2r_1 (a plain cell and one with races)")
-    bn.add_argument("--corner", default="typ")
+    bn = sub.add_parser("bench", help="characterisation cost of the whole build: core-seconds per table point")
+    bn.add_argument("cells", nargs="*", help="default: every cell")
+    bn.add_argument("--corners", nargs="+", default=None, help="default: every corner the library ships")
     bn.add_argument("--work", default="build/bench")
     bn.add_argument("--jobs", type=int, default=None)
     bn.add_argument("--out", default="reports/bench.md")
@@ -107,7 +107,13 @@ def main(argv=None):
                 return 1
         elif args.cmd == "bench":
             from . import benchmark
-            benchmark.bench(args.cells or ["lm_c2_1", "lm_c2r_1"], args.corner, args.work, args.out, args.jobs)
+            from .views import liberty
+            corners = args.corners or list(liberty.CORNERS)
+            for c in corners:
+                if c not in liberty.CORNERS:
+                    raise LinkMullerError(f"unknown corner {c!r}; the library's: {', '.join(liberty.CORNERS)}")
+            from . import cells
+            benchmark.bench(args.cells or cells.names(), corners, args.work, args.out, args.jobs)
         elif args.cmd == "times":
             from . import benchmark
             benchmark.times(args.cores, args.work, args.out)

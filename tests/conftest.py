@@ -1,6 +1,11 @@
 """Shared fixtures: the library rebuilt from source once per test worker, and
 one progress line per check with its result and time."""
+import json
 import os
+import resource
+import shutil
+import signal
+import subprocess
 import sys
 import time
 
@@ -39,6 +44,70 @@ def gds_of(lib, name):
 
 def cdl_of(lib, name):
     return os.path.join(lib["_dir"], "cdl", f"{name}.cdl")
+
+
+def _cpu():
+    """Core-seconds of this process and of every child it has waited for
+    (ngspice, KLayout, the flows; a process pool's once it shuts down)."""
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
+
+
+CPU_DIR = os.path.join(ROOT, "build", "test", "cpu")
+
+
+def pytest_sessionstart(session):
+    # a run that only collects leaves the last run's record alone
+    if "PYTEST_XDIST_WORKER" not in os.environ and not session.config.option.collectonly:
+        shutil.rmtree(CPU_DIR, ignore_errors=True)
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    """One line per test in build/test/cpu/<worker>.jsonl: its core-seconds,
+    setup (shared fixtures) included, and when it ran; `make times` adds
+    them up per cell."""
+    t0, w0 = _cpu(), time.time()
+    yield
+    os.makedirs(CPU_DIR, exist_ok=True)
+    worker = os.environ.get("PYTEST_XDIST_WORKER", "main")
+    with open(os.path.join(CPU_DIR, f"{worker}.jsonl"), "a") as f:
+        f.write(json.dumps({"test": item.nodeid, "cpu": round(_cpu() - t0, 2), "start": round(w0, 1),
+                            "end": round(time.time(), 1)}) + "\n")
+
+
+def pytest_collection_modifyitems(config, items):
+    """Where a test needs the characterised library, its build starts now, in
+    the background (one for all workers): it is the longest single piece of
+    work, and started by the first test that needs it (pytest-xdist hands
+    each worker a run of consecutive tests, test_views.py's come late) it
+    would end the run alone."""
+    if config.option.collectonly or not any("views" in getattr(item, "fixturenames", ()) for item in items):
+        return
+    os.makedirs(_views_dir(), exist_ok=True)
+    try:
+        fd = os.open(os.path.join(_views_dir(), f".started-{_session_start()}"), os.O_CREAT | os.O_EXCL)
+    except FileExistsError:
+        return                   # another worker started it
+    os.close(fd)
+    log = open(os.path.join(_views_dir(), "build.log"), "w")
+    _BACKGROUND.append(subprocess.Popen([sys.executable, os.path.abspath(__file__), "views"], cwd=ROOT,
+                                        stdout=log, stderr=subprocess.STDOUT, start_new_session=True))
+
+
+_BACKGROUND = []
+
+
+def pytest_sessionfinish(session, exitstatus):
+    """The background build is waited for; a run cut short (-x, ^C) stops it
+    and its ngspice runs."""
+    for proc in _BACKGROUND:
+        if session.shouldstop or session.shouldfail or exitstatus == pytest.ExitCode.INTERRUPTED:
+            try:
+                os.killpg(proc.pid, signal.SIGTERM)
+            except ProcessLookupError:
+                pass
+        proc.wait()
 
 
 SETUP_SHOWN = 5.0     # s: a setup this long (a fixture built for the test) gets a line of its own
@@ -89,12 +158,31 @@ def layout_views():
     return shared("layout_views", make)
 
 
+def _views_dir():
+    return os.path.join(ROOT, "build", "test", "shared", "views")
+
+
+def _build_views(d):
+    library.build(d, log=lambda *_: None)
+
+
 @pytest.fixture(scope="session")
 def views():
-    """The whole library with every view, rebuilt from source (characterisation included)."""
-    def make(d):
-        library.build(d, log=lambda *_: None)
-    return shared("views", make)
+    """The whole library with every view, rebuilt from source (characterisation
+    included); the build started in the background at collection, and a
+    test waits for it here (or builds it, if that build failed)."""
+    return shared("views", _build_views)
+
+
+if __name__ == "__main__" and sys.argv[1:] == ["views"]:
+    # the background build: its core-seconds go on record as a test's would
+    t0, w0 = _cpu(), time.time()
+    shared("views", _build_views)
+    os.makedirs(CPU_DIR, exist_ok=True)
+    with open(os.path.join(CPU_DIR, "views.jsonl"), "a") as f:
+        f.write(json.dumps({"test": "views (the library characterised, in the background)",
+                            "cpu": round(_cpu() - t0, 2), "start": round(w0, 1), "end": round(time.time(), 1)})
+                + "\n")
 
 
 @pytest.fixture(scope="session")
@@ -108,7 +196,6 @@ def lvs_cells(tag, lib, gds_by_name):
     """The kit's LVS of many cells in one run (checks.lvs.run_cells), once for
     all workers: gds_by_name() gives {cell: GDS} (called only by the worker
     that runs it); returns {cell: (match, [problems])}."""
-    import json
     from link_muller.checks import lvs
 
     def make(d):

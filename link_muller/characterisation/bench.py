@@ -286,14 +286,15 @@ class Bench:
         self.output = output
         install_spiceinit(run_dir)
 
-    def header(self, inputs, reltol=1e-4, series_r=None, envelope=None, y0=None, solver=SOLVER):
+    def header(self, inputs, reltol=1e-4, series_r=None, envelope=None, y0=None, solver=SOLVER, restartable=False):
         """The deck's netlist: supplies, one PWL source per input (a source
         `v<pin>`; where series_r names the pin, the source drives it through
         that many ohms), the cell and its load CL on y.  The pin `envelope`
         follows the higher of two PWL sources vf<pin> and vr<pin> instead: a
         falling edge and a later rising one make a low pulse of any width,
         down to pulses too short to reach the rail.  y0 (0 or 1) picks the
-        DC start with Y at that value."""
+        DC start with Y at that value; restartable lets restart() change it
+        between runs."""
         c = self.corner
         series_r = series_r or {}
         conn = " ".join("y" if p == self.output else p.lower() for p in self.ports)
@@ -318,8 +319,22 @@ class Bench:
             # an initial condition, not a nodeset: the operating point is
             # found with Y held there (a nodeset is a hint that high-ohmic
             # inputs let Newton ignore), and Y is released at t=0
-            lines.append(f".ic v(y)={c.vdd * y0:g}")
+            if restartable:
+                # the same held start, but from a source that restart() can
+                # move between runs: Bhold ties Y to v(ystart) through 1 mOhm
+                # for the DC start and lets go within the first picosecond
+                lines += [f"Vystart ystart 0 {c.vdd * y0:g}", "Vhold hold 0 PWL(0 1 1p 0)",
+                          "Bhold y 0 I = v(hold) * (v(y) - v(ystart)) * 1e3"]
+            else:
+                lines.append(f".ic v(y)={c.vdd * y0:g}")
         return lines
+
+    def restart(self, y0):
+        """Control lines that start the next runs from a DC start with Y at
+        y0, in a deck whose header has restartable=True: states change
+        without a new deck (a new ngspice, or `reset`, reads the models
+        again: 0.2 s, more than a short run)."""
+        return [f"alter vystart dc = {self.corner.vdd * y0:g}"] if self.ic_start else []
 
     def start(self, steps):
         """(input vectors, their duration ns) that bring the cell to the
@@ -422,7 +437,8 @@ def characterise_arc(bench, inputs, arc, slews, loads, shape):
 
 # Delay matching: the load indices (of the cell's load axis) at which each
 # pin's capacitance is measured, with each of the drive resistances below,
-# and averaged.
+# and averaged (the Liberty's *_capacitance_range spans them all: the middle
+# load alone moved a range's end by up to 13%, a mean by 3.5%).
 CAP_LOAD_INDEX = (0, 2, 4)
 CAP_DRIVES = (1, 2, 4, 8)
 
@@ -445,35 +461,50 @@ def cap_resistances():
 CAP_STEP = 1.0      # ns between sequence steps where the pin is behind a resistor
 
 
-def capacitance(bench, inputs, arc, loads, r_scale=1.0):
-    """[C pF] of arc.pin for its edge, one per (R, load): the pin, driven by
-    a step through R, crosses 50% at t50 after the step; a plain capacitor C
-    would do so at R C ln 2."""
+# Where a pin is not the one measured, its source drives it through this
+# (a short beside the cell's input resistance).
+R_SHORT = 1e-3
+
+
+def capacitances(bench, inputs, arcs, loads, r_scale=1.0):
+    """[[C pF] per (R, load)] of each arc's pin for its edge, every arc in one
+    deck (restart() between them): the pin, driven by a step through R,
+    crosses 50% at t50 after the step; a plain capacitor C would do so at
+    R C ln 2.  A run stops once the pin is well past its crossing (3 R x
+    10 fF after the step, a pin of 43 fF crosses 50% by then; a pin that
+    has not is an error): what Y does later cannot move t50."""
     vdd = bench.corner.vdd
-    seq, pre = bench.start(arc.steps)
-    seq_step = CAP_STEP
-    t0 = pre / STEP * seq_step + T0 if pre else T0
-    p = arc.pin.lower()
-    final = dict(arc.others, **{arc.pin: 1 if arc.in_edge == "rise" else 0})
     rs = [r * r_scale for r in cap_resistances()]
-    lines = bench.header(inputs, series_r={arc.pin: rs[0]}, y0=arc.y_before) + CONTROL
     points = [(r, loads[j]) for r in rs for j in CAP_LOAD_INDEX]
-    for k, (r, c) in enumerate(points):
-        pts, _, t_end = stimulus(inputs, seq, final, t0, None, vdd, None, step=seq_step)
-        tstop = t_end + 8 * r * 10e-15 * 1e9 + settle_time(c)
-        for q in inputs:
-            pts[q].append((tstop + 1.0, pts[q][-1][1]))
-            lines.append(f"alter @v{q.lower()}[pwl] = {pwl(pts[q])}")
-        lines += [f"alter R{p} {r:g}", f"alter CL {c}p", _tran(0.001, tstop),
-                  f"meas tran y0 find v(y) at={t0 - T0 / 2:.6g}n",
-                  f"meas tran t50 when v({p})={DELAY_TH * vdd} {arc.in_edge}=1 td={t0 - 0.01}n",
-                  f"echo \"RES {k} $&t50 $&y0\""]
+    lines = bench.header(inputs, series_r={p: R_SHORT for p in inputs}, y0=arcs[0].y_before,
+                         restartable=True) + CONTROL
+    for k, arc in enumerate(arcs):
+        seq, pre = bench.start(arc.steps)
+        t0 = pre / STEP * CAP_STEP + T0 if pre else T0
+        p = arc.pin.lower()
+        final = dict(arc.others, **{arc.pin: 1 if arc.in_edge == "rise" else 0})
+        lines += bench.restart(arc.y_before) if k else []
+        # the pin measured before this one is shorted again
+        lines += [f"alter R{q.lower()} {R_SHORT:g}" for q in inputs if q != arc.pin]
+        for n, (r, c) in enumerate(points):
+            pts, _, t_end = stimulus(inputs, seq, final, t0, None, vdd, None, step=CAP_STEP)
+            tstop = t_end + 3 * r * 10e-15 * 1e9
+            for q in inputs:
+                pts[q].append((tstop + 1.0, pts[q][-1][1]))
+                lines.append(f"alter @v{q.lower()}[pwl] = {pwl(pts[q])}")
+            lines += [f"alter R{p} {r:g}", f"alter CL {c}p", _tran(0.001, tstop),
+                      f"meas tran y0 find v(y) at={t0 - T0 / 2:.6g}n",
+                      f"meas tran t50 when v({p})={DELAY_TH * vdd} {arc.in_edge}=1 td={t0 - 0.01}n",
+                      f"echo \"RES {k} {n} $&t50 $&y0 {t0}\""]
     lines.append(".endc")
-    out = []
-    for k, t, y0 in bench.run(f"cap_{arc.state_key}", lines):
-        _start_check(bench, arc.y_before, y0, f"capacitance {arc.key}")
-        r, c = points[int(k)]
-        out.append((float(t) - (t0 + 0.0005) * 1e-9) / (r * math.log(2)) * 1e12)
+    out = [[None] * len(points) for _ in arcs]
+    for k, n, t, y0, t0 in bench.run("caps", lines):
+        k, n = int(k), int(n)
+        _start_check(bench, arcs[k].y_before, y0, f"capacitance {arcs[k].key}")
+        r, _ = points[n]
+        out[k][n] = (float(t) - (float(t0) + 0.0005) * 1e-9) / (r * math.log(2)) * 1e12
+    if any(v is None for vals in out for v in vals):
+        raise LinkMullerError(f"{bench.cell}: a capacitance run gave no value; see caps.log")
     return out
 
 
@@ -588,41 +619,46 @@ def passive_edges(cell, pas):
 PASSIVE_GAP = 1.0   # ns from one passive edge to the next
 
 
-def passive_energy(bench, inputs, pas, slews, shape):
-    """{i: (rise pJ, fall pJ)} drawn from VDD when pas.pin rises, then falls,
-    at input slew i, the output held: one run, the pairs of edges one slew
-    after the other (the state comes back after each pair).  A first pair,
-    not measured, charges the stack nodes that the DC start leaves floating
+def passive_energies(bench, inputs, passives, slews, shape):
+    """[{i: (rise pJ, fall pJ)}] drawn from VDD when each pas.pin rises, then
+    falls, at input slew i, the output held: one deck, one run per passive
+    state (restart() between them), the pairs of edges one slew after the
+    other (the state comes back after each pair).  A first pair, not
+    measured, charges the stack nodes that the DC start leaves floating
     (once only: at the first slew that charge was 5-50x a pair's energy)."""
     vdd = bench.corner.vdd
-    p = pas.pin
-    lines = bench.header(inputs, y0=pas.y) + CONTROL + ["alter CL 1f"]
-    seq, pre = bench.start(pas.steps)
-    pts, _, _ = stimulus(inputs, seq, seq[-1], pre, 0, vdd, None)
-    t, windows = pre + T0, []
-    for i, s in [(None, slews[0])] + list(enumerate(slews)):
-        up, _, t1 = edge_points(shape, "rise", t, s, 0.0, vdd)
-        t1 += PASSIVE_GAP
-        dn, _, t2 = edge_points(shape, "fall", t1, s, vdd, 0.0)
-        t2 += PASSIVE_GAP
-        pts[p] += up + dn
-        if i is not None:
-            windows.append((t, t1, t2))
-        t = t2
-    for q in inputs:
-        pts[q].append((t + 1.0, pts[q][-1][1]))
-        lines.append(f"alter @v{q.lower()}[pwl] = {pwl(pts[q])}")
-    lines += [_tran(TSTEP_PER_SLEW * min(slews), t),
-              f"meas tran ymin min v(y) from={pre + T0 / 2}n to={t}n",
-              f"meas tran ymax max v(y) from={pre + T0 / 2}n to={t}n"]
-    for i, (a, b, c) in enumerate(windows):
-        lines += [f"meas tran qr{i} integ i(vvdd) from={a}n to={b}n", f"meas tran qf{i} integ i(vvdd) from={b}n to={c}n",
-                  f"echo \"RES {i} $&qr{i} $&qf{i} $&ymin $&ymax\""]
+    lines = bench.header(inputs, y0=passives[0].y, restartable=True) + CONTROL
+    for k, pas in enumerate(passives):
+        p = pas.pin
+        lines += bench.restart(pas.y) if k else []
+        seq, pre = bench.start(pas.steps)
+        pts, _, _ = stimulus(inputs, seq, seq[-1], pre, 0, vdd, None)
+        t, windows = pre + T0, []
+        for i, s in [(None, slews[0])] + list(enumerate(slews)):
+            up, _, t1 = edge_points(shape, "rise", t, s, 0.0, vdd)
+            t1 += PASSIVE_GAP
+            dn, _, t2 = edge_points(shape, "fall", t1, s, vdd, 0.0)
+            t2 += PASSIVE_GAP
+            pts[p] += up + dn
+            if i is not None:
+                windows.append((t, t1, t2))
+            t = t2
+        for q in inputs:
+            pts[q].append((t + 1.0, pts[q][-1][1]))
+            lines.append(f"alter @v{q.lower()}[pwl] = {pwl(pts[q])}")
+        lines += [_tran(TSTEP_PER_SLEW * min(slews), t),
+                  f"meas tran ymin min v(y) from={pre + T0 / 2}n to={t}n",
+                  f"meas tran ymax max v(y) from={pre + T0 / 2}n to={t}n"]
+        for i, (a, b, c) in enumerate(windows):
+            lines += [f"meas tran qr{i} integ i(vvdd) from={a}n to={b}n",
+                      f"meas tran qf{i} integ i(vvdd) from={b}n to={c}n",
+                      f"echo \"RES {k} {i} $&qr{i} $&qf{i} $&ymin $&ymax\""]
     lines.append(".endc")
-    out = {}
-    for i, qr, qf, ymin, ymax in bench.run(f"passive_{pas.key}", lines):
+    out = [{} for _ in passives]
+    for k, i, qr, qf, ymin, ymax in bench.run("passive", lines):
+        pas = passives[int(k)]
         held = (float(ymin) > vdd / 2) if pas.y else (float(ymax) < vdd / 2)
         if not held:
             raise LinkMullerError(f"{bench.cell} {pas.key}: Y did not hold through the passive edges")
-        out[int(i)] = (-float(qr) * 1e12 * vdd, -float(qf) * 1e12 * vdd)
+        out[int(k)][int(i)] = (-float(qr) * 1e12 * vdd, -float(qf) * 1e12 * vdd)
     return out

@@ -117,70 +117,85 @@ def _max(a, b):
     return f"(({a}) + ({b}) + abs(({a}) - ({b}))) / 2"
 
 
-def _search(lines, var, test_lines, metric, tag, secant=True, tol=None):
+def _search(lines, var, test_lines, metric, tag, secant=True, tol=None, guess=None):
     """Append ngspice control lines that find the root of `metric` (an ngspice
-    expression, increasing in $var, evaluated after test_lines) between $lo
-    and $hi: a secant step inside the bracket (aimed just past the secant's
-    root, so that a good step closes the bracket), but the bracket's middle
-    whenever the last two steps moved the same end (so the bracket at least
-    halves every two runs even where the metric saturates), until the
-    bracket is under TOL ns or after ITERATIONS runs.  Afterwards ${tag}a
-    holds the largest value tried with metric < 0 and ${tag}b the smallest
-    with metric >= 0; bad{tag} is 1 where the ends do not bracket the root.
-    State lives in `set` variables: each tran opens a new plot, and vectors
-    made by `let` stay in the old one.  With secant=False every step takes
-    the middle (for a metric that only tells pass from fail)."""
+    expression, increasing in $var, evaluated after test_lines) inside the
+    full range [$flo, $fhi], whose ends bracket it by construction.
+
+    The search starts from a bracket of +-GUESS_W round `guess` (an ngspice
+    expression; the full range where None) and, where both its ends lie on
+    one side of the root, moves it that way, one run a move, each move
+    twice as far as the last, up to the full range.  Inside the bracket:
+    regula falsi, aimed just past the line's root towards the end that did
+    not move last (where the line is good, the bracket closes in one run),
+    with the Illinois rule (an end kept twice in a row has its value halved
+    in the next step: a metric that saturates away from its root still
+    converges faster than by halving), at least gap/32 from either end, and
+    the middle of a bracket under 2 tol (which closes it whatever the run
+    gives), until the bracket is under `tol` ns or after ITERATIONS runs.  With
+    secant=False every step takes the middle (for a metric that only tells
+    pass from fail).  Afterwards ${tag}a holds the largest value tried with
+    metric < 0 and ${tag}b the smallest with metric >= 0; bad{tag} is 1
+    where the ends do not bracket the root.  State lives in `set`
+    variables: each tran opens a new plot, and vectors made by `let` stay
+    in the old one."""
     def evaluate(dst):
         return [f"set {var} = ${dst}"] + test_lines + [f"let f = {metric}", f'set f{dst} = "$&f"', "destroy all"]
     t = tag
     tol = tol or TOL
-    lines += [f"set {t}a = $lo", f"set {t}b = $hi", f"set {t}s = {0 if secant else 1}", f"set {t}w = 0"]
+    if guess is None:
+        lines += [f"set {t}a = $flo", f"set {t}b = $fhi"]
+    else:
+        lines += [f"let g = {guess}", f"let w = {GUESS_W} * abs(g) + {GUESS_W0}e-9",
+                  f"let x = {_max('g - w', '$flo')}", f'set {t}a = "$&x"',
+                  f"let x = {_min('g + w', '$fhi')}", f'set {t}b = "$&x"']
     lines += evaluate(f"{t}a") + evaluate(f"{t}b")
+    # move the bracket towards the root while both ends lie on one side
+    lines += [f"let w = ${t}b - ${t}a", f'set {t}w = "$&w"', f"repeat {EXPANSIONS}",
+              f"let up = ($f{t}b lt 0) * (${t}b lt $fhi)", f"let dn = ($f{t}a ge 0) * (${t}a gt $flo)",
+              "if up gt 0",
+              f"set {t}a = ${t}b", f"set f{t}a = $f{t}b",
+              f"let x = {_min(f'${t}b + ${t}w', '$fhi')}", f'set {t}b = "$&x"'] + evaluate(f"{t}b") + [
+              f"let w = 2 * ${t}w", f'set {t}w = "$&w"',
+              "else", "if dn gt 0",
+              f"set {t}b = ${t}a", f"set f{t}b = $f{t}a",
+              f"let x = {_max(f'${t}a - ${t}w', '$flo')}", f'set {t}a = "$&x"'] + evaluate(f"{t}a") + [
+              f"let w = 2 * ${t}w", f'set {t}w = "$&w"',
+              "end", "end", "end"]
+    # {t}u, {t}v: the values regula falsi gives the ends a, b (halved when kept)
     lines += [f"let bad = ($f{t}a ge 0) + ($f{t}b lt 0)", f'set bad{t} = "$&bad"',
+              f"set {t}u = $f{t}a", f"set {t}v = $f{t}b", f"set {t}s = 0",
               f"if $bad{t} eq 0", f"repeat {ITERATIONS}",
-              f"let gap = ${t}b - ${t}a", f"if gap gt {tol:.6g}e-9",
-              f"let m = (${t}a * $f{t}b - ${t}b * $f{t}a) / ($f{t}b - $f{t}a)",
-              # just past the secant's root, towards the end that did not move
-              # last: where the secant is good, the bracket closes in one run
-              f"if ${t}w eq 1", f"let m = m - {0.45 * tol:.6g}e-9", "end",
-              f"if ${t}w eq -1", f"let m = m + {0.45 * tol:.6g}e-9", "end",
-              f"if ${t}s ne 0", f"let m = (${t}a + ${t}b) / 2", "end",
-              f"let hi = ${t}b - gap / 32", f"let lo = ${t}a + gap / 32",
-              f"let m = {_min('m', 'hi')}", f"let m = {_max('m', 'lo')}",
-              f'set {t}m = "$&m"'] + evaluate(f"{t}m") + [
-              # {t}w: the end the last run moved (1 = b, -1 = a); {t}s: it moved twice
+              f"let gap = ${t}b - ${t}a", f"if gap gt {tol:.6g}e-9"]
+    if secant:
+        lines += [f"let m = (${t}a * ${t}v - ${t}b * ${t}u) / (${t}v - ${t}u)",
+                  f"if ${t}s eq 1", f"let m = m - {0.45 * tol:.6g}e-9", "end",
+                  f"if ${t}s eq -1", f"let m = m + {0.45 * tol:.6g}e-9", "end",
+                  f"let hi = ${t}b - gap / 32", f"let lo = ${t}a + gap / 32",
+                  f"let m = {_min('m', 'hi')}", f"let m = {_max('m', 'lo')}",
+                  # a bracket under twice the tolerance closes at its middle
+                  f"if gap le {2 * tol:.6g}e-9", f"let m = (${t}a + ${t}b) / 2", "end"]
+    else:
+        lines += [f"let m = (${t}a + ${t}b) / 2"]
+    # {t}s: the end the last run moved (1 = b, -1 = a)
+    lines += [f'set {t}m = "$&m"'] + evaluate(f"{t}m") + [
               f"if $f{t}m ge 0",
-              f"if ${t}w eq 1", f"set {t}s = 1", "else", f"set {t}s = {0 if secant else 1}", "end",
-              f"set {t}w = 1", f"set {t}b = ${t}m", f"set f{t}b = $f{t}m",
+              f"if ${t}s eq 1", f"let x = ${t}u / 2", f'set {t}u = "$&x"', "end",
+              f"set {t}s = 1", f"set {t}b = ${t}m", f"set f{t}b = $f{t}m", f"set {t}v = $f{t}m",
               "else",
-              f"if ${t}w eq -1", f"set {t}s = 1", "else", f"set {t}s = {0 if secant else 1}", "end",
-              f"set {t}w = -1", f"set {t}a = ${t}m", f"set f{t}a = $f{t}m",
+              f"if ${t}s eq -1", f"let x = ${t}v / 2", f'set {t}v = "$&x"', "end",
+              f"set {t}s = -1", f"set {t}a = ${t}m", f"set f{t}a = $f{t}m", f"set {t}u = $f{t}m",
               "end",
               "end", "end", "end"]
 
 
 # A search starts in a bracket around the value that the neighbouring table
-# points predict (+-GUESS_W of it, at least GUESS_W0 ns), and falls back to
-# the full range where that bracket misses: table values move smoothly with
-# the slews, and a narrow bracket halves the runs a point costs.
-GUESS_W = 0.15
-GUESS_W0 = 0.02
-
-
-def _guided(lines, var, test_lines, metric, tag, guess, secant=True, tol=None):
-    """_search in a bracket round `guess` (an ngspice expression, or None),
-    falling back to the full range [$flo, $fhi]."""
-    lines += ["set lo = $flo", "set hi = $fhi"]
-    if guess is None:
-        _search(lines, var, test_lines, metric, tag, secant, tol)
-        return
-    lines += [f"let g = {guess}", f"let w = {GUESS_W} * abs(g) + {GUESS_W0}e-9",
-              f"let x = {_max('g - w', '$flo')}", 'set lo = "$&x"',
-              f"let x = {_min('g + w', '$fhi')}", 'set hi = "$&x"']
-    _search(lines, var, test_lines, metric, tag, secant, tol)
-    lines += [f"if $bad{tag} ne 0", "set lo = $flo", "set hi = $fhi"]
-    _search(lines, var, test_lines, metric, tag, secant, tol)
-    lines.append("end")
+# points predict (+-GUESS_W of it, at least GUESS_W0 ns) and moves it, up
+# to EXPANSIONS times, where it misses: table values move smoothly with the
+# slews, and a narrow bracket halves the runs a point costs.
+GUESS_W = 0.05
+GUESS_W0 = 0.005
+EXPANSIONS = 8
 
 
 def _predict(name, i, j, c_slews, d_slews):
@@ -204,10 +219,13 @@ def _predict(name, i, j, c_slews, d_slews):
     return None
 
 
-def _point(bench, inputs, race, sc, sd, shape):
+def _point(bench, inputs, race, sc, sd, shape, dref=None):
     """ngspice control lines for one (control slew, data slew) point: the
-    unraced run (sets $tdead, $lo, $hi, $tstop, $tend), then the raced run for
-    the offset in $delta; and the recovery / removal pass expressions."""
+    unraced run (sets $tdead, $lo, $hi, $tstop, $tend, and $drefv, the
+    unraced delay), then the raced run for the offset in $delta; and the
+    recovery / removal pass expressions.  With dref (an ngspice expression:
+    the unraced delay measured at another point of the same control slew;
+    the data edge's slew cannot change it) the unraced run is left out."""
     vdd = bench.corner.vdd
     mid = B.DELAY_TH * vdd
     c, d = race.control, race.data
@@ -227,10 +245,14 @@ def _point(bench, inputs, race, sc, sd, shape):
     # Unraced: the data edge never comes.  Its delay sets the push-out
     # deadline and the search range: a data edge done before the release
     # starts cannot lose, one starting after the deadline cannot win.
-    lines += [f"alter @v{d.lower()}[pwl] = [ {head} 1e4n {v0:.6g} ]",
-              f"set tstop = {t50c + 4 * sc + 3:.6g}n", tran,
-              f"meas tran dref trig v({c.lower()}) val={mid} rise=1 td={t0 - 0.001}n "
-              f"targ v(y) val={mid} {race.out_edge}=1 td={t0 - 0.001}n",
+    if dref is None:
+        lines += [f"alter @v{d.lower()}[pwl] = [ {head} 1e4n {v0:.6g} ]",
+                  f"set tstop = {t50c + 4 * sc + 3:.6g}n", tran,
+                  f"meas tran dref trig v({c.lower()}) val={mid} rise=1 td={t0 - 0.001}n "
+                  f"targ v(y) val={mid} {race.out_edge}=1 td={t0 - 0.001}n"]
+    else:
+        lines.append(f"let dref = {dref}")
+    lines += ['set drefv = "$&dref"',
               f"let x = {t50c:.6g}e-9 + {PUSHOUT} * dref", 'set tdead = "$&x"',
               f"let x = -{(lead + 0.5) * (sc + sd):.6g}e-9", 'set lo = "$&x"',
               f"let x = {PUSHOUT} * dref + {(lead + 0.5) * sd:.6g}e-9", 'set hi = "$&x"',
@@ -277,12 +299,14 @@ def characterise_race(bench, inputs, race, c_slews, d_slews, load, shape):
     lines = bench.header(inputs, y0=race.forced) + B.CONTROL + [f"alter CL {load}p"]
     for i, sc in enumerate(c_slews):
         for j, sd in enumerate(d_slews):
-            setup, test, (_, rec), (_, rem) = _point(bench, inputs, race, sc, sd, shape)
-            lines += setup + ["set flo = $lo", "set fhi = $hi"]
+            # the unraced delay once per control slew
+            setup, test, (_, rec), (_, rem) = _point(bench, inputs, race, sc, sd, shape,
+                                                     dref=f"$dref_{i}" if j else None)
+            lines += setup + ["set flo = $lo", "set fhi = $hi"] + ([] if j else [f"set dref_{i} = $drefv"])
             # to TOL alone: tables read between their points must land within
             # 5 ps, and 0.5% of slews up to 2.5 ns would take 15 ps of that
-            _guided(lines, "delta", test, rec, "r", _predict("rv", i, j, c_slews, d_slews), tol=TOL)
-            _guided(lines, "delta", test, rem, "m", _predict("mv", i, j, c_slews, d_slews), tol=TOL)
+            _search(lines, "delta", test, rec, "r", tol=TOL, guess=_predict("rv", i, j, c_slews, d_slews))
+            _search(lines, "delta", test, rem, "m", tol=TOL, guess=_predict("mv", i, j, c_slews, d_slews))
             # recovery: the earliest data edge found to pass; removal: the latest
             lines += [f"set rv_{i}_{j} = $rb", f"set mv_{i}_{j} = $ma",
                       f"echo \"RES {i} {j} $rb $ma $badr $badm\""]
@@ -379,8 +403,9 @@ def characterise_pulse(bench, inputs, pulse, slews, load, shape):
         # from a pulse that stops short of half swing to one of 2 ns beyond
         # its edges, which forces every cell here at every corner
         lines += setup + [f"set flo = {-1.5 * sc:.6g}e-9", f"set fhi = {2.0 + sc:.6g}e-9"]
-        guess = _predict("wv", 0, i, [0], slews) if i >= 2 else None
-        _guided(lines, "width", test, metric, "w", guess, secant=False, tol=tolerance(sc, 0))   # Y flips or not
+        # from the widths before: the last one, then a straight line through two
+        guess = _predict("wv", 0, i, [0], slews) if i >= 2 else ("$wv_0_0" if i else None)
+        _search(lines, "width", test, metric, "w", secant=False, tol=tolerance(sc, 0), guess=guess)  # Y flips or not
         lines += [f"set wv_0_{i} = $wb", f"echo \"RES {i} $wb $badw\""]
     out = {}
     for i, w, bad in _run(bench, f"pulse_{pulse.key}", lines):

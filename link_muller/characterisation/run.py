@@ -81,22 +81,18 @@ def _arc_task(args):
                                                               slews, loads, shape))
 
 
-def _cap_task(args):
-    subj, corner, arc, run_dir, loads, scale = args
-    return ("cap", subj.name, corner, arc, B.capacitance(subj.bench(corner, run_dir), subj.inputs, arc, loads,
-                                                         scale))
-
-
-def _passive_cap_task(args):
-    subj, corner, edge, run_dir, loads, scale = args
-    return ("passive_cap", subj.name, corner, edge, B.capacitance(subj.bench(corner, run_dir), subj.inputs, edge,
-                                                                  loads, scale))
+def _caps_task(args):
+    """Every capacitance of a cell at a corner, one deck: the arcs' pins
+    ('cap') and the passive edges' ('passive_cap')."""
+    subj, corner, items, run_dir, loads, scale = args
+    vals = B.capacitances(subj.bench(corner, run_dir), subj.inputs, [a for _, a in items], loads, scale)
+    return ("cap", subj.name, corner, items, vals)
 
 
 def _passive_task(args):
-    subj, corner, pas, run_dir, shape, slews = args
-    return ("passive", subj.name, corner, pas, B.passive_energy(subj.bench(corner, run_dir), subj.inputs, pas,
-                                                                  slews, shape))
+    subj, corner, passives, run_dir, shape, slews = args
+    return ("passive", subj.name, corner, passives, B.passive_energies(subj.bench(corner, run_dir), subj.inputs,
+                                                                       passives, slews, shape))
 
 
 def _race_task(args):
@@ -134,8 +130,7 @@ def _portable(s):
 RACE_LOAD_INDEX = 1
 
 # Relative cost of a task, for scheduling the longest first.
-_COST = {_race_task: 40, _pulse_task: 8, _arc_task: 4, _passive_task: 1, _cap_task: 1, _passive_cap_task: 1,
-         _leak_task: 1}
+_COST = {_race_task: 40, _pulse_task: 8, _arc_task: 4, _caps_task: 2, _passive_task: 1, _leak_task: 1}
 
 
 def _worst(a, b):
@@ -171,13 +166,13 @@ def characterise(subjects, corners, work, jobs=None, log=print, slews=None, load
                     forcing = arc.pin in controls and arc.in_edge == "fall"
                     tasks += [(_arc_task, (ps, c, a, run_dir, shape, sl, ld))
                               for a in (B.arc_states(s, arc.pin, arc.in_edge) if forcing else [arc])]
-                if "caps" in what:
-                    tasks.append((_cap_task, (ps, c, arc, run_dir, kl, cap_scale)))
+            caps = [("cap", a) for a in arcs] if "caps" in what else []
             if "passive" in what:
-                tasks += [(_passive_task, (ps, c, p, run_dir, shape, sl)) for p in passive]
-                if "caps" in what:
-                    tasks += [(_passive_cap_task, (ps, c, e, run_dir, kl, cap_scale))
-                              for p in passive for e in B.passive_edges(s, p)]
+                if passive:
+                    tasks.append((_passive_task, (ps, c, passive, run_dir, shape, sl)))
+                caps += [("passive_cap", e) for p in passive for e in B.passive_edges(s, p)] if caps else []
+            if caps:
+                tasks.append((_caps_task, (ps, c, caps, run_dir, kl, cap_scale)))
             tasks += [(_race_task, (ps, c, r, run_dir, shape, (race_slews, data_slews), kl[RACE_LOAD_INDEX]))
                       for r in races]
             tasks += [(_pulse_task, (ps, c, p, run_dir, shape, race_slews, kl[RACE_LOAD_INDEX])) for p in pulses]
@@ -202,11 +197,14 @@ def characterise(subjects, corners, work, jobs=None, log=print, slews=None, load
                 old = r.arcs.get(item.key)
                 r.arcs[item.key] = (reps[name][item.key], _worst(old[1], data) if old else data)
             elif kind == "cap":
-                r.caps[(item.pin, item.in_edge)] = data
-            elif kind == "passive_cap":
-                r.passive_caps[(item.pin, item.in_edge, item.state_key)] = data
+                for (what_, a), vals in zip(item, data):
+                    if what_ == "cap":
+                        r.caps[(a.pin, a.in_edge)] = vals
+                    else:
+                        r.passive_caps[(a.pin, a.in_edge, a.state_key)] = vals
             elif kind == "passive":
-                r.passive[item.key] = (item, data)
+                for pas, vals in zip(item, data):
+                    r.passive[pas.key] = (pas, vals)
             elif kind == "race":
                 r.races[item.key] = (item, data)
             elif kind == "pulse":
@@ -233,8 +231,10 @@ def _points(kind, data):
     passive power point, one capacitance value, one leakage state."""
     if kind == "race":
         return 2 * len(data)
-    if kind in ("cap", "passive_cap"):
-        return 1
+    if kind == "cap":
+        return len(data)
+    if kind == "passive":
+        return sum(len(d) for d in data)
     return len(data)
 
 

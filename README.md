@@ -40,8 +40,8 @@ else is installed.
 | `make library` | copies the built LEF, Liberty and Verilog into `library/` (committed; `make test` fails if they are stale) | as `make` |
 | `make report` | `reports/characterisation.md`: every cell beside its kit-only twin at all six corners, drive, constraint tables between their points, the bench's calibration (delay; capacitance, energy, leakage) | 4 min / - |
 | `make audit` | `reports/audit.md`: the committed Liberty against a bench that shares no code with the characteriser (`docs/audit.md`): a seeded sample of every entry type of every cell at the six corners, the same bench on the kit's own cells, and the report's library table | 3 min / - |
-| `make bench` | `reports/bench.md`: what characterisation costs, core-seconds per table point (`lm_c2_1` and `lm_c2r_1` at typ, every kind of table) | 20 s |
-| `make times` | `reports/times.md`: `make` and `make test` timed in a clean clone of HEAD under `taskset` on 8 and on 2 cores (`CORES="8 2"`) | the sum of those |
+| `make bench` | `reports/bench.md`: what characterisation costs, core-seconds per table point by kind of table, over the whole build (every cell at every corner) | as `make` |
+| `make times` | `reports/times.md`: `make` and `make test` timed in a clean clone of HEAD under `taskset` on 8 and on 2 cores (`CORES="8 2"`), make test's core-seconds (fixed, and per cell) and what a library of 24 cells would take on 2 cores | the sum of those |
 | `make unmet` | prints `unmet.toml`, the figures not yet met, as a table | |
 | `make release` | `build/release/link_muller-<version>.tar.gz`: GDS, CDL, LEF, Liberty at every corner, Verilog models and blackboxes, the KLayout PCell library (`klayout/link_muller`, `pcells.register_library()`), the usage section of this README, the reports and `SHA256SUMS`; regenerates byte for byte from the same commit. Refused, with one line naming the rows, while `unmet.toml` holds a row | 10 s |
 | `make vectors` | `tests/cases/<cell>.vec`, the input sequences of the extracted-vs-model check | 1 s |
@@ -500,7 +500,8 @@ characteriser handles a C-element. On the Magic-extracted netlist, with
   resistor R reaches 50% at t50; its capacitance is the capacitor that would
   do the same, t50 / (R ln 2), with R the effective resistance of the kit's
   inverters of drive 1, 2, 4 and 8 (from the kit's Liberty), at three loads,
-  averaged, in the state of the pin's arc for that edge. The pin is measured
+  averaged, in the state of the pin's arc for that edge. A run stops once the
+  pin is well past its crossing. The pin is measured
   the same way in every state where its edge leaves Y alone: the Liberty's
   `rise/fall_capacitance_range` spans the arc's state and all of these; an
   edge that never moves Y (P falling in `lm_c2p_1`) gets the mean over its
@@ -516,8 +517,9 @@ characteriser handles a C-element. On the Magic-extracted netlist, with
   move; a data edge that withdraws the request (A or B falling, resp.
   rising) races the release. The races come from the cell's next-state
   function; for each, the bench searches the offset between the two 50%
-  points inside one ngspice process (regula falsi, started in a bracket that
-  the table's earlier points predict, to 2 ps):
+  points inside one ngspice process (regula falsi with the Illinois rule, to
+  2 ps, started in a narrow bracket that the table's earlier points predict
+  and moved, twice as far each run, where it misses):
   recovery is the smallest offset at which Y crosses 50% no later than 1.1x
   its unraced delay and ends at the new value; removal is the largest at
   which Y moves less than 10% of VDD (negated, as Liberty's removal counts
@@ -538,14 +540,18 @@ characteriser handles a C-element. On the Magic-extracted netlist, with
   50%, shaped edges; the narrowest ones stop short of the rail) after which Y
   keeps the forced value.
 
-All points of a table run in one ngspice process; tables, cells and corners
-run in parallel, longest first. The Liberty models the C-element with a
+All points of a table run in one ngspice process, and so do all the
+capacitances of a cell at a corner, and all its passive edges (the held
+state moves between runs by a source that holds Y for the DC start, not by a
+new deck: loading the kit's models takes 0.2 s, more than a short run);
+tables, cells and corners run in parallel, longest first. The Liberty models the C-element with a
 `statetable` and an internal node `IQ`, `Y` carrying `state_function : "IQ"`,
 as the kit does for `sg13g2_lgcp_1`; control arcs carry `when` and
-`sdf_cond`. `make bench` measures the cost in core-seconds per table point
-(`reports/bench.md`: 0.12 now, where issue 11 found about 0.2; the
-four-fold cut it aimed for is in the unmet list). Between runs of `make bench`
-the figure moves by about 10% with the machine's load.
+`sdf_cond`. `make bench` measures the whole build's characterisation (every
+cell at every corner) in core-seconds per table point (`reports/bench.md`;
+the target of 0.05 is in the unmet list while it is not met). The machine's
+speed moves from day to day (the same build has taken 1.6x as long), so
+compare figures of one day.
 
 `reports/characterisation.md` (regenerated by `make report`) sets every cell
 beside its kit-only twin: the same behaviour written as `assign Y = ...` with Y

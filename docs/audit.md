@@ -12,7 +12,7 @@ writes `reports/audit.md`.
 |---|---|---|
 | netlist | Magic's extraction | its own call of the same extraction command |
 | input edges | a PWL copy of a kit inverter's output, scaled to the slew | a real, Magic-extracted kit inverter (`sg13g2_inv_1` ... `_16`) driven by a 20 ps ramp, its load capacitor sized per corner for the slew (`audit_sim.calibrate`), and the slew the pin actually got read back; low pulses as the higher of two such whole edges |
-| a state | the DC operating point with Y held by `.ic` | a walk of the inputs, one at a time, from a vector that forces Y |
+| a state | the DC operating point with Y held (by `.ic`; for capacitance and passive power, which change state within one deck, by a source `Bhold` that lets go at 1 ps) | a walk of the inputs, one at a time, from a vector that forces Y |
 | a deck | one cell, points one after another (`alter`) | many copies of the cell side by side, each with its own drivers, load and supply |
 | time steps | gear, trtol 1 | trapezoidal (steps that keep charge), trtol 1, reltol 1e-4 |
 | figures | ngspice `meas` | its own reader of ngspice's binary raw file (crossings, slews, integrals) |

@@ -174,24 +174,24 @@ Kit cells outside the band, rise_transition: 0
 | leakage_power | typ_1p50V | 116 | 0.0% | +0.0% | 0 |
 | leakage_power | slow_1p35V | 116 | 0.0% | -0.0% | 0 |
 | leakage_power | fast_1p65V | 116 | 0.0% | -0.0% | 0 |
-| min_pulse_width | typ | 8 | 5.9% | +6.8% | 0 |
-| min_pulse_width | slow | 8 | 5.9% | +6.8% | 0 |
-| min_pulse_width | fast | 8 | 7.1% | +47.5% | 2 |
-| min_pulse_width | typ_1p50V | 8 | 6.4% | -21.0% | 2 |
-| min_pulse_width | slow_1p35V | 8 | 6.0% | +14.1% | 1 |
-| min_pulse_width | fast_1p65V | 8 | 6.3% | +6.7% | 0 |
-| recovery | typ | 8 | 6.8% | -8.2% | 0 |
+| min_pulse_width | typ | 8 | 6.0% | +6.8% | 0 |
+| min_pulse_width | slow | 8 | 5.9% | +6.7% | 0 |
+| min_pulse_width | fast | 8 | 5.9% | +30.0% | 2 |
+| min_pulse_width | typ_1p50V | 8 | 6.2% | -20.2% | 2 |
+| min_pulse_width | slow_1p35V | 8 | 6.0% | +13.9% | 1 |
+| min_pulse_width | fast_1p65V | 8 | 5.8% | +6.7% | 0 |
+| recovery | typ | 8 | 6.8% | -8.1% | 0 |
 | recovery | slow | 8 | 6.7% | +7.5% | 0 |
-| recovery | fast | 8 | 6.9% | -7.9% | 0 |
-| recovery | typ_1p50V | 8 | 6.9% | -8.1% | 0 |
+| recovery | fast | 8 | 6.9% | -7.8% | 0 |
+| recovery | typ_1p50V | 8 | 6.8% | -8.1% | 0 |
 | recovery | slow_1p35V | 8 | 6.7% | -7.2% | 0 |
-| recovery | fast_1p65V | 8 | 6.9% | -7.4% | 0 |
-| removal | typ | 8 | 5.9% | +6.7% | 0 |
+| recovery | fast_1p65V | 8 | 6.9% | -7.5% | 0 |
+| removal | typ | 8 | 5.8% | +6.7% | 0 |
 | removal | slow | 8 | 5.4% | +6.7% | 0 |
 | removal | fast | 8 | 5.7% | -6.1% | 0 |
-| removal | typ_1p50V | 8 | 5.8% | -6.2% | 0 |
-| removal | slow_1p35V | 8 | 5.9% | +6.2% | 0 |
-| removal | fast_1p65V | 8 | 5.3% | -6.1% | 0 |
+| removal | typ_1p50V | 8 | 5.8% | -12.0% | 0 |
+| removal | slow_1p35V | 8 | 5.9% | +6.5% | 0 |
+| removal | fast_1p65V | 8 | 5.7% | +7.2% | 0 |
 | rise_capacitance | typ | 32 | 2.6% | -4.7% | 0 |
 | rise_capacitance | slow | 31 | 4.0% | -5.5% | 0 |
 | rise_capacitance | fast | 32 | 1.3% | -4.0% | 0 |
@@ -303,19 +303,19 @@ Outside the band, timing_type: 0
 | lm_c2p_1 | typ_1p50V | internal_power | A when !P&!Y at 2.5074 | 0.03934 | 0.05113 | -23.1% | a rise and a fall, fJ |
 | lm_c2r_1 | fast | internal_power | A when !B&!RESET_B&!Y at 0.6408 | 0.002957 | 0.01049 | -71.8% | a rise and a fall, fJ |
 | lm_c2r_1 | fast | internal_power | B when !A&RESET_B&!Y at 2.5074 | 0.03213 | 8.025e-05 | +39941.7% | a rise and a fall, fJ |
-| lm_c2r_1 | fast | min_pulse_width | RESET_B at 2.5074 (worst of 2 states) | -0.03933 | -0.04442 | -11.5% | passes at -0.04442, past the band below the table |
+| lm_c2r_1 | fast | min_pulse_width | RESET_B at 2.5074 (worst of 2 states) | -0.03844 | -0.04389 | -12.4% | passes at -0.04389, past the band below the table |
 | lm_c2r_1 | fast_1p65V | internal_power | B when !A&!RESET_B&!Y at 0.6408 | 0.01585 | 0.02276 | -30.4% | a rise and a fall, fJ |
 | lm_c2r_1 | fast_1p65V | internal_power | RESET_B when A&!B&!Y at 2.5074 | 0.1165 | 0.06194 | +88.1% | a rise and a fall, fJ |
 | lm_c2r_1 | slow | internal_power | A when B&RESET_B&Y at 0.6408 | 0.007786 | 0.003751 | +107.6% | a rise and a fall, fJ |
 | lm_c2r_1 | slow_1p35V | internal_power | RESET_B when !A&B&!Y at 0.3294 | 0.01803 | 0.05243 | -65.6% | a rise and a fall, fJ |
 | lm_c2r_1 | slow_1p35V | internal_power | A when B&!RESET_B&!Y at 2.5074 | 0.0405 | 0.01425 | +184.2% | a rise and a fall, fJ |
-| lm_c2r_1 | slow_1p35V | min_pulse_width | RESET_B at 2.5074 (worst of 2 states) | 0.0985 | 0.08633 | +14.1% | passes at 0.08633, past the band below the table |
+| lm_c2r_1 | slow_1p35V | min_pulse_width | RESET_B at 2.5074 (worst of 2 states) | 0.1019 | 0.08942 | +13.9% | passes at 0.08942, past the band below the table |
 | lm_c2r_1 | typ | internal_power | A when B&RESET_B&Y at 0.6408 | -0.003065 | 0.01224 | -125.0% | a rise and a fall, fJ |
 | lm_c2r_1 | typ | internal_power | A when B&!RESET_B&!Y at 2.5074 | 0.01145 | 0.004376 | +161.5% | a rise and a fall, fJ |
 | lm_c2r_1 | typ_1p50V | internal_power | RESET_B when !A&B&!Y at 1.263 | 0.04903 | 0.03427 | +43.1% | a rise and a fall, fJ |
-| lm_c2r_1 | typ_1p50V | min_pulse_width | RESET_B at 2.5074 (worst of 2 states) | -0.07953 | -0.08887 | -10.5% | passes at -0.08887, past the band below the table |
+| lm_c2r_1 | typ_1p50V | min_pulse_width | RESET_B at 2.5074 (worst of 2 states) | -0.07676 | -0.08578 | -10.5% | passes at -0.08578, past the band below the table |
 | lm_c2r_2 | fast | internal_power | RESET_B when !A&!B&!Y at 2.5074 | 0.0501 | 0.03775 | +32.7% | a rise and a fall, fJ |
-| lm_c2r_2 | fast | min_pulse_width | RESET_B at 2.5074 (worst of 2 states) | 0.01754 | 0.01189 | +47.5% | passes at 0.01189, past the band below the table |
+| lm_c2r_2 | fast | min_pulse_width | RESET_B at 2.5074 (worst of 2 states) | 0.02482 | 0.0191 | +30.0% | passes at 0.0191, past the band below the table |
 | lm_c2r_2 | fast_1p65V | internal_power | B when !A&RESET_B&!Y at 0.0966 | 0.0002998 | 0.009518 | -96.9% | a rise and a fall, fJ |
 | lm_c2r_2 | fast_1p65V | internal_power | RESET_B when A&!B&!Y at 2.5074 | 0.1206 | 0.06162 | +95.7% | a rise and a fall, fJ |
 | lm_c2r_2 | slow | internal_power | B when A&!RESET_B&!Y at 1.263 | 0.01855 | 0.001288 | +1340.2% | a rise and a fall, fJ |
@@ -324,7 +324,7 @@ Outside the band, timing_type: 0
 | lm_c2r_2 | typ | internal_power | B when A&RESET_B&Y at 1.263 | 0.01853 | 0.004529 | +309.1% | a rise and a fall, fJ |
 | lm_c2r_2 | typ_1p50V | internal_power | B when A&RESET_B&Y at 0.174 | 0.01811 | -0.02197 | -182.4% | a rise and a fall, fJ |
 | lm_c2r_2 | typ_1p50V | internal_power | B when !A&RESET_B&!Y at 2.5074 | 0.05897 | -0.001124 | -5346.9% | a rise and a fall, fJ |
-| lm_c2r_2 | typ_1p50V | min_pulse_width | RESET_B at 2.5074 (worst of 2 states) | -0.02274 | -0.0288 | -21.0% | passes at -0.0288, past the band below the table |
+| lm_c2r_2 | typ_1p50V | min_pulse_width | RESET_B at 2.5074 (worst of 2 states) | -0.02213 | -0.02773 | -20.2% | passes at -0.02773, past the band below the table |
 | lm_c2s_1 | fast | fall_power | SET_B rise -> Y fall at (0.0186, 0.3) | 2.632 | 3.475 | -24.3% |  |
 | lm_c2s_1 | fast | fall_power | SET_B rise -> Y fall at (2.5074, 0.3) | 7.375 | 9.215 | -20.0% |  |
 | lm_c2s_1 | fast_1p65V | fall_power | SET_B rise -> Y fall at (0.0966, 0.3) | 4.389 | 6.256 | -29.8% |  |
@@ -495,17 +495,17 @@ Typical corner, 96.6 ps and 10 fF: the report's figures against the audit's own,
 
 Library table figures outside their band: 0 of 68
 
-Audit cost: 575 core-s of ngspice (72 cell-corners, 18 kit cell-corners, the drivers' calibration included; the figure moves with the machine's load)
+Audit cost: 1002 core-s of ngspice (72 cell-corners, 18 kit cell-corners, the drivers' calibration included; the figure moves with the machine's load)
 
 | decks | core-s |
 |---|---|
-| arcs | 193 |
-| races | 122 |
-| caps | 82 |
-| leakage | 79 |
-| passive | 30 |
-| kit arcs | 14 |
-| races_again | 10 |
-| kit caps | 7 |
-| reference | 7 |
-| kit leakage | 6 |
+| arcs | 325 |
+| races | 221 |
+| caps | 148 |
+| leakage | 136 |
+| passive | 50 |
+| kit arcs | 23 |
+| races_again | 17 |
+| kit caps | 13 |
+| reference | 11 |
+| kit leakage | 10 |
