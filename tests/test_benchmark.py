@@ -1,6 +1,7 @@
 """What the library's runs cost is measured by benchmarks (`make bench`,
 `make times`), never by a timed test; these check how the figures are made."""
 import os
+import re
 import subprocess
 import sys
 
@@ -80,3 +81,13 @@ def test_bench_with_an_unknown_cell_gives_one_line():
     assert r.returncode != 0 and r.stderr.strip().count("\n") == 0
     assert "lm_nokit_1" in r.stderr
     assert "lm_nokit_1" not in cells.names()
+
+
+def test_the_readme_says_what_24_cells_would_take_as_the_report_does():
+    """The README's word on a library of 24 cells is reports/times.md's."""
+    def said(path):
+        m = re.search(r"A\s+library\s+of\s+24\s+cells:\s+make\s+test\s+on\s+2\s+cores\s+(\d+)\s+min",
+                      open(os.path.join(ROOT, path)).read())
+        return m and m.group(1)
+    assert benchmark.PREDICT_CELLS == 24
+    assert said("reports/times.md") and said("reports/times.md") == said("README.md")

@@ -125,7 +125,7 @@ def _search(lines, var, test_lines, metric, tag, secant=True, tol=None, guess=No
     The search starts from a bracket of +-GUESS_W round `guess` (an ngspice
     expression; the full range where None) and, where both its ends lie on
     one side of the root, moves it that way, one run a move, each move
-    twice as far as the last, up to the full range.  Inside the bracket:
+    twice as far as the last, then to the full range's end.  Inside the bracket:
     regula falsi, aimed just past the line's root towards the end that did
     not move last (where the line is good, the bracket closes in one run),
     with the Illinois rule (an end kept twice in a row has its value halved
@@ -150,18 +150,23 @@ def _search(lines, var, test_lines, metric, tag, secant=True, tol=None, guess=No
                   f"let x = {_max('g - w', '$flo')}", f'set {t}a = "$&x"',
                   f"let x = {_min('g + w', '$fhi')}", f'set {t}b = "$&x"']
     lines += evaluate(f"{t}a") + evaluate(f"{t}b")
-    # move the bracket towards the root while both ends lie on one side
-    lines += [f"let w = ${t}b - ${t}a", f'set {t}w = "$&w"', f"repeat {EXPANSIONS}",
-              f"let up = ($f{t}b lt 0) * (${t}b lt $fhi)", f"let dn = ($f{t}a ge 0) * (${t}a gt $flo)",
-              "if up gt 0",
-              f"set {t}a = ${t}b", f"set f{t}a = $f{t}b",
-              f"let x = {_min(f'${t}b + ${t}w', '$fhi')}", f'set {t}b = "$&x"'] + evaluate(f"{t}b") + [
-              f"let w = 2 * ${t}w", f'set {t}w = "$&w"',
-              "else", "if dn gt 0",
-              f"set {t}b = ${t}a", f"set f{t}b = $f{t}a",
-              f"let x = {_max(f'${t}a - ${t}w', '$flo')}", f'set {t}a = "$&x"'] + evaluate(f"{t}a") + [
-              f"let w = 2 * ${t}w", f'set {t}w = "$&w"',
-              "end", "end", "end"]
+
+    def move(up_to, down_to):
+        """While both ends lie on one side of the root: the end nearer the
+        root becomes the other end, and the new end is up_to (or down_to)."""
+        return [f"let up = ($f{t}b lt 0) * (${t}b lt $fhi)", f"let dn = ($f{t}a ge 0) * (${t}a gt $flo)",
+                "if up gt 0",
+                f"set {t}a = ${t}b", f"set f{t}a = $f{t}b",
+                f"let x = {up_to}", f'set {t}b = "$&x"'] + evaluate(f"{t}b") + [
+                "else", "if dn gt 0",
+                f"set {t}b = ${t}a", f"set f{t}b = $f{t}a",
+                f"let x = {down_to}", f'set {t}a = "$&x"'] + evaluate(f"{t}a") + [
+                "end", "end"]
+    # moves twice as far each time, then (still missing) to the full range's end
+    lines += [f"let w = ${t}b - ${t}a", f'set {t}w = "$&w"', f"repeat {EXPANSIONS}"]
+    lines += move(_min(f"${t}b + ${t}w", "$fhi"), _max(f"${t}a - ${t}w", "$flo"))
+    lines += [f"let w = 2 * ${t}w", f'set {t}w = "$&w"', "end"]
+    lines += move("$fhi", "$flo")
     # {t}u, {t}v: the values regula falsi gives the ends a, b (halved when kept)
     lines += [f"let bad = ($f{t}a ge 0) + ($f{t}b lt 0)", f'set bad{t} = "$&bad"',
               f"set {t}u = $f{t}a", f"set {t}v = $f{t}b", f"set {t}s = 0",

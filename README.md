@@ -56,6 +56,11 @@ else is installed.
 machine has them: KLayout (DRC, LVS, layout), Magic (extraction), ngspice 45,
 Icarus Verilog, Yosys, OpenSTA, OpenROAD.
 
+How long `make test` takes as the library grows: `reports/times.md` splits
+its core-seconds into a fixed part and a part per cell (`docs/cost.md`). A
+library of 24 cells: make test on 2 cores 107 min (`make times`), past CI's
+60 minutes: the list of figures not yet met holds it.
+
 ## Using the library
 
 The committed views in `library/` are what a design needs:
@@ -519,7 +524,8 @@ characteriser handles a C-element. On the Magic-extracted netlist, with
   function; for each, the bench searches the offset between the two 50%
   points inside one ngspice process (regula falsi with the Illinois rule, to
   2 ps, started in a narrow bracket that the table's earlier points predict
-  and moved, twice as far each run, where it misses):
+  and moved, twice as far each run and at last to the full range, where it
+  misses):
   recovery is the smallest offset at which Y crosses 50% no later than 1.1x
   its unraced delay and ends at the new value; removal is the largest at
   which Y moves less than 10% of VDD (negated, as Liberty's removal counts
