@@ -69,10 +69,14 @@ def pytest_runtest_protocol(item, nextitem):
     them up per cell."""
     t0, w0 = _cpu(), time.time()
     yield
+    _record(os.environ.get("PYTEST_XDIST_WORKER", "main"), item.nodeid, t0, w0)
+
+
+def _record(file, name, cpu0, wall0):
+    """A line of build/test/cpu/<file>.jsonl: core-seconds and wall span since cpu0, wall0."""
     os.makedirs(CPU_DIR, exist_ok=True)
-    worker = os.environ.get("PYTEST_XDIST_WORKER", "main")
-    with open(os.path.join(CPU_DIR, f"{worker}.jsonl"), "a") as f:
-        f.write(json.dumps({"test": item.nodeid, "cpu": round(_cpu() - t0, 2), "start": round(w0, 1),
+    with open(os.path.join(CPU_DIR, f"{file}.jsonl"), "a") as f:
+        f.write(json.dumps({"test": name, "cpu": round(_cpu() - cpu0, 2), "start": round(wall0, 1),
                             "end": round(time.time(), 1)}) + "\n")
 
 
@@ -84,13 +88,12 @@ def pytest_collection_modifyitems(config, items):
     would end the run alone."""
     if config.option.collectonly or not any("views" in getattr(item, "fixturenames", ()) for item in items):
         return
-    os.makedirs(_views_dir(), exist_ok=True)
     try:
-        fd = os.open(os.path.join(_views_dir(), f".started-{_session_start()}"), os.O_CREAT | os.O_EXCL)
+        fd = os.open(os.path.join(shared_dir("views"), f".started-{_session_start()}"), os.O_CREAT | os.O_EXCL)
     except FileExistsError:
         return                   # another worker started it
     os.close(fd)
-    log = open(os.path.join(_views_dir(), "build.log"), "w")
+    log = open(os.path.join(shared_dir("views"), "build.log"), "w")
     _BACKGROUND.append(subprocess.Popen([sys.executable, os.path.abspath(__file__), "views"], cwd=ROOT,
                                         stdout=log, stderr=subprocess.STDOUT, start_new_session=True))
 
@@ -129,11 +132,16 @@ def pytest_runtest_logreport(report):
     sys.stdout.flush()
 
 
+def shared_dir(name):
+    d = os.path.join(ROOT, "build", "test", "shared", name)
+    os.makedirs(d, exist_ok=True)
+    return d
+
+
 def shared(name, make):
     """Run make(dir) once for all test workers (file lock), return dir."""
     import fcntl
-    d = os.path.join(ROOT, "build", "test", "shared", name)
-    os.makedirs(d, exist_ok=True)
+    d = shared_dir(name)
     with open(os.path.join(d, ".lock"), "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         done = os.path.join(d, ".done")
@@ -158,10 +166,6 @@ def layout_views():
     return shared("layout_views", make)
 
 
-def _views_dir():
-    return os.path.join(ROOT, "build", "test", "shared", "views")
-
-
 def _build_views(d):
     library.build(d, log=lambda *_: None)
 
@@ -178,11 +182,7 @@ if __name__ == "__main__" and sys.argv[1:] == ["views"]:
     # the background build: its core-seconds go on record as a test's would
     t0, w0 = _cpu(), time.time()
     shared("views", _build_views)
-    os.makedirs(CPU_DIR, exist_ok=True)
-    with open(os.path.join(CPU_DIR, "views.jsonl"), "a") as f:
-        f.write(json.dumps({"test": "views (the library characterised, in the background)",
-                            "cpu": round(_cpu() - t0, 2), "start": round(w0, 1), "end": round(time.time(), 1)})
-                + "\n")
+    _record("views", "views (the library characterised, in the background)", t0, w0)
 
 
 @pytest.fixture(scope="session")
