@@ -40,7 +40,7 @@ def bench(names, corners, work, out, jobs=None, log=print):
     library.build(os.path.join(work, "lib"), names, log=log, jobs=jobs, corners=corners)
     wall = time.time() - t0
     cost = run.characterise.cost
-    lines, per_point = run.cost_summary(cost)
+    _, per_point = run.cost_summary(cost)
     total = math.fsum(c for c, _ in cost.values())
     what = ("every cell" if sorted(names) == sorted(cells.names()) else ", ".join(names)) + \
         (" at every corner" if sorted(corners) == sorted(liberty.CORNERS) else " at " + ", ".join(corners))
@@ -59,8 +59,7 @@ def bench(names, corners, work, out, jobs=None, log=print):
           f"Layout and CDL of every cell ({len(cells.names())} cells, the library's GDS, CDL, LEF and Verilog, "
           f"no characterisation): {layout_wall:.2f} s wall", ""]
     atomic_write(out, "\n".join(L))
-    for ln in lines:
-        log(f"{'bench':14s} {ln}")
+    # (the build has logged the cost of each kind)
     log(f"{'bench':14s} {what}: {per_point:.4f} core-s per table point, {wall:.1f} s -> {out}")
     return per_point
 

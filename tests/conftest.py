@@ -93,9 +93,9 @@ def pytest_collection_modifyitems(config, items):
     except FileExistsError:
         return                   # another worker started it
     os.close(fd)
-    log = open(os.path.join(shared_dir("views"), "build.log"), "w")
-    _BACKGROUND.append(subprocess.Popen([sys.executable, os.path.abspath(__file__), "views"], cwd=ROOT,
-                                        stdout=log, stderr=subprocess.STDOUT, start_new_session=True))
+    with open(os.path.join(shared_dir("views"), "build.log"), "w") as log:
+        _BACKGROUND.append(subprocess.Popen([sys.executable, os.path.abspath(__file__), "views"], cwd=ROOT,
+                                            stdout=log, stderr=subprocess.STDOUT, start_new_session=True))
 
 
 _BACKGROUND = []

@@ -478,9 +478,11 @@ def capacitances(bench, inputs, arcs, loads, r_scale=1.0):
     points = [(r, loads[j]) for r in rs for j in CAP_LOAD_INDEX]
     lines = bench.header(inputs, series_r={p: R_SHORT for p in inputs}, y0=arcs[0].y_before,
                          restartable=True) + CONTROL
+    starts = []      # each arc's step time, ns
     for k, arc in enumerate(arcs):
         seq, pre = bench.start(arc.steps)
         t0 = pre / STEP * CAP_STEP + T0 if pre else T0
+        starts.append(t0)
         p = arc.pin.lower()
         final = dict(arc.others, **{arc.pin: 1 if arc.in_edge == "rise" else 0})
         lines += bench.restart(arc.y_before) if k else []
@@ -495,14 +497,14 @@ def capacitances(bench, inputs, arcs, loads, r_scale=1.0):
             lines += [f"alter R{p} {r:g}", f"alter CL {c}p", _tran(0.001, tstop),
                       f"meas tran y0 find v(y) at={t0 - T0 / 2:.6g}n",
                       f"meas tran t50 when v({p})={DELAY_TH * vdd} {arc.in_edge}=1 td={t0 - 0.01}n",
-                      f"echo \"RES {k} {n} $&t50 $&y0 {t0}\""]
+                      f"echo \"RES {k} {n} $&t50 $&y0\""]
     lines.append(".endc")
     out = [[None] * len(points) for _ in arcs]
-    for k, n, t, y0, t0 in bench.run("caps", lines):
+    for k, n, t, y0 in bench.run("caps", lines):
         k, n = int(k), int(n)
         _start_check(bench, arcs[k].y_before, y0, f"capacitance {arcs[k].key}")
         r, _ = points[n]
-        out[k][n] = (float(t) - (float(t0) + 0.0005) * 1e-9) / (r * math.log(2)) * 1e12
+        out[k][n] = (float(t) - (starts[k] + 0.0005) * 1e-9) / (r * math.log(2)) * 1e12
     if any(v is None for vals in out for v in vals):
         raise LinkMullerError(f"{bench.cell}: a capacitance run gave no value; see caps.log")
     return out

@@ -167,10 +167,10 @@ def characterise(subjects, corners, work, jobs=None, log=print, slews=None, load
                     tasks += [(_arc_task, (ps, c, a, run_dir, shape, sl, ld))
                               for a in (B.arc_states(s, arc.pin, arc.in_edge) if forcing else [arc])]
             caps = [("cap", a) for a in arcs] if "caps" in what else []
-            if "passive" in what:
-                if passive:
-                    tasks.append((_passive_task, (ps, c, passive, run_dir, shape, sl)))
-                caps += [("passive_cap", e) for p in passive for e in B.passive_edges(s, p)] if caps else []
+            if "passive" in what and passive:
+                tasks.append((_passive_task, (ps, c, passive, run_dir, shape, sl)))
+                if "caps" in what:
+                    caps += [("passive_cap", e) for p in passive for e in B.passive_edges(s, p)]
             if caps:
                 tasks.append((_caps_task, (ps, c, caps, run_dir, kl, cap_scale)))
             tasks += [(_race_task, (ps, c, r, run_dir, shape, (race_slews, data_slews), kl[RACE_LOAD_INDEX]))
