@@ -38,6 +38,18 @@ def lib():
     return built
 
 
+def case_dir(case):
+    """An issue's case folder, c-<ID>, where the issues keep them: $LM_CASES,
+    else shared/cases beside this checkout, else the machine's
+    /work/shared/cases.  Missing, the test that reads it fails."""
+    roots = [os.environ.get("LM_CASES"), os.path.join(os.path.dirname(ROOT), "shared", "cases"),
+             "/work/shared/cases"]
+    for r in filter(None, roots):
+        if os.path.isdir(os.path.join(r, case)):
+            return os.path.join(r, case)
+    raise FileNotFoundError(f"case {case} is in none of {', '.join(filter(None, roots))}")
+
+
 def gds_of(lib, name):
     return os.path.join(lib["_dir"], "gds", f"{name}.gds")
 
@@ -192,15 +204,21 @@ def subjects(lib):
     return {n: run.subject_from_gds(lib[n][0], gds_of(lib, n), work_dir("extract")) for n in cells.names()}
 
 
-def lvs_cells(tag, lib, gds_by_name):
+def lvs_views(tag, make_views):
     """The kit's LVS of many cells in one run (checks.lvs.run_cells), once for
-    all workers: gds_by_name() gives {cell: GDS} (called only by the worker
-    that runs it); returns {cell: (match, [problems])}."""
+    all workers: make_views() gives {cell or copy: (GDS, CDL text, pins)}
+    (called only by the worker that runs it); returns {name: (match,
+    [problems])}."""
     from link_muller.checks import lvs
 
     def make(d):
-        views = {n: (g, open(cdl_of(lib, n)).read(), cells.get(n).pins) for n, g in gds_by_name().items()}
         with open(os.path.join(d, "res.json"), "w") as f:
-            json.dump(lvs.run_cells(views, os.path.join(d, "run")), f)
+            json.dump(lvs.run_cells(make_views(), os.path.join(d, "run")), f)
     with open(os.path.join(shared(tag, make), "res.json")) as f:
         return {n: tuple(v) for n, v in json.load(f).items()}
+
+
+def lvs_cells(tag, lib, gds_by_name):
+    """lvs_views of each cell's GDS from gds_by_name() against its own CDL."""
+    return lvs_views(tag, lambda: {n: (g, open(cdl_of(lib, n)).read(), cells.get(n).pins)
+                                   for n, g in gds_by_name().items()})

@@ -100,7 +100,8 @@ def test_only_contact_of_a_node_removed_fails_lvs(lib, record_property):
     _, _, top = lib[CELL]
     xy = _lone_contact(top, "X")  # X's n-side drain: its only contact
     gds = damaged(lib, "cont", lambda ly, c: mutate.remove_contact(ly, c, xy))
-    ok, problems = lvs.run(gds, cdl_of(lib, CELL), CELL, work_dir("damage", "cont", "lvs"))
+    ok, problems = lvs.run_cell(gds, cdl_of(lib, CELL), CELL, cells.get(CELL).pins,
+                                work_dir("damage", "cont", "lvs"))
     record_property("detail", "; ".join(problems[:4]))
     assert not LVS.ok(lvs.differences(ok, problems))
 
@@ -159,7 +160,8 @@ def test_set_or_reset_transistor_removed_fails_lvs(lib, name, device, record_pro
     cut = lambda ly, c: mutate.remove_transistor(ly, c, f.gate_x[i], f.lengths[i], plan.n_bottom - 0.2,
                                                  plan.n_bottom + w + 0.02)
     gds = damaged(lib, f"no_{device}", cut, name)
-    ok, problems = lvs.run(gds, cdl_of(lib, name), name, work_dir("damage", f"no_{device}", name, "lvs"))
+    ok, problems = lvs.run_cell(gds, cdl_of(lib, name), name, cell.pins,
+                                work_dir("damage", f"no_{device}", name, "lvs"))
     record_property("detail", "; ".join(problems[:4]))
     assert not LVS.ok(lvs.differences(ok, problems))
 

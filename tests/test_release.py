@@ -74,8 +74,9 @@ def test_opensta_reads_the_released_liberty(archive):
 
 
 def test_kit_lvs_matches_the_released_gds_against_the_released_cdl(archive):
-    ok, problems = lvs.run(os.path.join(archive[1], "gds", "link_muller.gds"),
-                           os.path.join(archive[1], "cdl", "link_muller.cdl"), "lm_c2r_1", work_dir("release", "lvs"))
+    ok, problems = lvs.run_cell(os.path.join(archive[1], "gds", "link_muller.gds"),
+                                os.path.join(archive[1], "cdl", "link_muller.cdl"), "lm_c2r_1",
+                                cells.get("lm_c2r_1").pins, work_dir("release", "lvs"))
     assert ok, problems
 
 

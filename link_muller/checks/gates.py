@@ -75,7 +75,7 @@ EDGES = ("rise", "fall")
 DRC = gate("DRC", "kit DRC violations of a cell, alone or abutted", "none", 0, 1, "violations",
            kinds=("M1.b", "Gat.b", "Act.b"))
 LVS = gate("LVS", "kit LVS differences against the CDL written from the description", "none", 0, 1,
-           "differences", kinds=("net", "device", "pin"))
+           "differences", kinds=("net", "device", "pin", "port order", "W/L"))
 ROW_HEIGHT = gate("ROW_HEIGHT", "cell height against the kit's CoreSite row", "equal", 0, 0.001, "um", sides=HL)
 SITE_WIDTH = gate("SITE_WIDTH", "cell width beyond a whole number of CoreSites", "none", 0, 0.005, "um")
 C2_1_SITES = gate("C2_1_SITES", "width of lm_c2_1", "at_most", 8, 1, "sites")

@@ -1,7 +1,10 @@
-"""Damaged copies of a cell's layout, each made to prove that a check fails.
+"""Damaged copies of a cell's layout or CDL, each made to prove that a check
+fails.
 
-Every damage works on the generated GDS (the thing the checks look at), not on
-the cell's description."""
+Every damage works on the generated GDS or CDL text (the things the checks
+look at), not on the cell's description."""
+import re
+
 import klayout.db as db
 
 from ..pcells import box, layer_index, nm
@@ -137,3 +140,55 @@ def contact_on_pin(layout, cell, net):
             c = s.box.center()
             return c.x / 1000, c.y / 1000
     raise RuntimeError(f"no contact under pin {net} of {cell.name}")
+
+
+# --- the CDL ---------------------------------------------------------------
+
+def _subckt_line(lines, name):
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].upper() == ".SUBCKT" and words[1].upper() == name.upper():
+            return i
+    raise RuntimeError(f"no .SUBCKT {name} in the CDL")
+
+
+def rename_subckt(text, old, new):
+    """The CDL with the subcircuit old called new (its ports untouched)."""
+    lines = text.split("\n")
+    i = _subckt_line(lines, old)
+    words = lines[i].split()
+    lines[i] = " ".join([words[0], new] + words[2:])
+    return "\n".join(lines)
+
+
+def swap_ports(text, name, a, b):
+    """Exchange ports a and b on the .SUBCKT line of name (the order a
+    positional instance binds to), nothing else."""
+    lines = text.split("\n")
+    i = _subckt_line(lines, name)
+    words = lines[i].split()
+    ia, ib = words.index(a, 2), words.index(b, 2)
+    words[ia], words[ib] = words[ib], words[ia]
+    lines[i] = " ".join(words)
+    return "\n".join(lines)
+
+
+_SCALE = {"n": 1e-9, "u": 1e-6, "": 1.0}
+
+
+def scale_device(text, device, param, factor):
+    """Device's param (w or l) multiplied by factor, written to 1e-9 of its
+    unit: (new text, old value, new value) in metres."""
+    lines = text.split("\n")
+    pat = re.compile(rf"(\b{param}=)([\d.]+)([nu]?)\b", re.IGNORECASE)
+    for i, line in enumerate(lines):
+        if line.split()[:1] == [device]:
+            m = pat.search(line)
+            if not m:
+                raise RuntimeError(f"device {device} has no {param}= in the CDL")
+            old = float(m.group(2))
+            new = f"{old * factor:.9f}"
+            lines[i] = line[:m.start(2)] + new + line[m.end(2):]
+            unit = _SCALE[m.group(3).lower()]
+            return "\n".join(lines), old * unit, float(new) * unit
+    raise RuntimeError(f"no device {device} in the CDL")

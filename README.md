@@ -25,6 +25,10 @@ KLayout, Magic, Netgen, ngspice, Yosys, OpenROAD, OpenSTA, Icarus or the kit
 are not there (the machine brings those; Debian's versions would give other
 figures).
 
+The tests that run an issue's case read it from `shared/cases/c-<name>/`
+beside this checkout, else from `/work/shared/cases` (`$LM_CASES` names
+another folder first); where it is missing, those tests fail.
+
 The kit is taken from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). `make`
 creates a virtual environment in `build/venv` from `requirements.txt`
 (KLayout's Python module, pytest, pytest-xdist) with the first `python3` on
@@ -68,12 +72,22 @@ The committed views in `library/` are what a design needs:
 `sg13g2_stdcell.lef`), `link_muller_<corner>.lib` (OpenSTA, OpenROAD, Yosys
 `read_liberty -lib`), `link_muller.v` (simulation models: UDPs with a hold
 state and `specify` paths, for Icarus) and `link_muller_blackbox.v` (for
-Yosys, which reads no UDPs: instantiate the cells by name). The GDS comes from
-`make` (`build/lib/link_muller.gds`). A release archive (`make release`)
-holds all of them: `gds/`, `cdl/`, `lef/`, `lib/`, `verilog/`, and
+Yosys, which reads no UDPs: instantiate the cells by name). The GDS and
+the CDL come from `make` (`build/lib/link_muller.gds`,
+`build/lib/link_muller.cdl`). A release archive (`make release`) holds all
+of them: `gds/`, `cdl/`, `lef/`, `lib/`, `verilog/`, and
 `klayout/link_muller/`, our PCells for the KLayout GUI (add `klayout/` to
 Python's path, then `from link_muller import pcells;
 pcells.register_library()`; the kit is read from `$PDK_ROOT`).
+
+Each `.SUBCKT` line of the CDL lists its ports as the Verilog module does,
+then the supplies (`lm_c2p_1 Y A P VDD VSS`): that order is what a
+positional instance binds to. The kit's `run_lvs.py` run on one cell does
+not check it (given a CDL with two ports exchanged, it says the netlists
+match); `make test` does, with each cell instantiated by position in a top
+cell (What `make test` checks, item 3). Check a CDL you edit the same way (in
+this repository, `link_muller.checks.lvs.run_cell`), not with the kit's
+deck on the cell alone.
 
 In OpenROAD-flow-scripts (platform ihp-sg13g2), add the library to your
 design's `config.mk` without copying the platform, as `flows/block/config.mk`
@@ -319,13 +333,21 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    cell checked beside a clean one gets the errors, its neighbour none) and on an abutment array: each cell beside `sg13g2_inv_1`, itself, its
    left-right mirror and `sg13g2_nand2_1`, in two rows, the second mirrored in Y
    sharing the VSS rail.
-3. The kit's LVS matches each cell against its CDL, and every schematic pin
+3. The kit's LVS matches each cell against its CDL, every schematic pin
    lands on the layout net of the same name (KLayout's comparer matches by
-   topology, so a label on the wrong net would otherwise pass). All cells go
-   through one run of the deck (`lvs.run_cells`: deep mode, each cell an
-   instance of a top cell whose schematic gives it its own nets, each judged
-   by its own circuit pair); the keeper cuts and the swapped inputs below go
-   through it the same way and are caught.
+   topology, so a label on the wrong net would otherwise pass), and the
+   ports on the CDL's `.SUBCKT` line lie in the cell's pin order. All cells
+   go through one run of the deck (`lvs.run_cells`: deep mode, each cell an
+   instance of a top cell whose schematic instantiates it by position in its
+   pin order, each judged by its own circuit pair and by the top's nets on
+   its pins; [docs/gates.md](docs/gates.md), LVS). Damaged CDL copies, each
+   beside its clean cell in one run, caught: every two ports exchanged on
+   the `.SUBCKT` line of every cell (160 copies, supplies included), and one
+   device's W and another's L multiplied by 1 +- 1.02e-6, just past the
+   comparer's relative 1e-6 (at 1 +- 0.98e-6 they match); the issues'
+   case `c-lvs-port-order` (its two port swaps and its W + 0.5 nm). The
+   keeper cuts and the swapped labels below go through the same run and are
+   caught.
 4. XOR of Activ, GatPoly and Metal1 against every cell of `sg13g2_stdcell.gds`,
    as drawn and mirrored, exceeds 1 um2 for every cell (a kit cell with an
    edit of up to 1 um2 is still a copy, and caught; ours are 7.5 um2 or more

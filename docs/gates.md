@@ -51,12 +51,46 @@ damaged cell anywhere but first in the row had its errors counted against
 the first. Markers are now carried to the top cell through the report's
 cell references.
 
+## LVS: what the comparer sees
+
+The kit's deck compares a cell given to it as the top circuit by its nets
+alone: it never sees the order of the ports on the `.SUBCKT` line, which is
+what a positional instance binds to (`X1 y a p vdd vss lm_c2p_1` wires the
+net meant for A to P if the CDL says `Y P A`). Run on one cell, it says
+"Netlists match" for such a CDL. So `lvs.run_cells` (and `lvs.run_cell`,
+one cell through it) never gives it a cell alone: each cell is an
+instance of a top cell whose layout joins each pin label to a top net named
+for it and whose schematic instantiates the cell by position in its pin
+order (Y, the inputs as the Verilog module lists them, VDD, VSS). A cell
+matches when its own circuit pair does and every top net on its pins pairs
+with the schematic net of the same name through the same pin of the same
+cell (`lvs._top_problems`); a top problem that names no cell fails every
+cell, and a circuit pair the comparer skipped fails. VSS is one top net on
+both sides, since the substrate joins every cell's VSS tie in the layout.
+`tests/test_lvs.py` exchanges every two ports on the `.SUBCKT` line of every
+cell (160 copies, supplies included), each beside its clean cell in one run:
+all fail, the clean cells match.
+
+Device sizes: the kit's deck gives MOS devices no tolerance of its own (only
+its inductors and diodes get one), so KLayout's comparer applies its own, a
+relative 1e-6 on W and L (`lvs.DEVICE_TOLERANCE`). `tests/test_lvs.py`
+multiplies one device's W and another's L of every cell by 1 +- 0.98e-6
+(match) and 1 +- 1.02e-6 (mismatch). Those devices have no twin in
+parallel: the comparer first adds parallel devices into one (W summed, the
+first one's L kept, if their L agree to 1e-3 nm), so a finger's W is
+compared as part of the sum, and a finger's L that differs from its twin's
+by under 1e-3 nm is not compared at all. Measured on 2026-12-17 with
+KLayout 0.30.8 by `lvs.run_cells` on copies of `lm_c2_2` (its output
+stage's second pmos: L + 0.0009 nm matched, + 0.0011 nm did not; its W
++ 0.002 nm matched, 1e-6 of the pair's 2080 nm being 0.0021 nm, and
++ 0.01 nm did not); that run is not in the suite.
+
 ## The gates
 
 | gate | judges | rule | limit | just past | sides | kinds | just past through the real check |
 |---|---|---|---|---|---|---|---|
 | `DRC` | kit DRC violations of a cell, alone or abutted | none | 0 | 1 violations | high | M1.b, Gat.b, Act.b | `test_damage::test_a_spacing_one_grid_step_under_its_rule_fails_drc_and_at_the_rule_passes`; `test_damage::test_activ_one_grid_step_too_close_to_the_edge_fails_only_in_the_array` |
-| `LVS` | kit LVS differences against the CDL written from the description | none | 0 | 1 differences | high | net, device, pin | `test_damage::test_only_contact_of_a_node_removed_fails_lvs`; `test_damage::test_set_or_reset_transistor_removed_fails_lvs`; `test_damage::test_asymmetric_inputs_swapped_fail_lvs` |
+| `LVS` | kit LVS differences against the CDL written from the description | none | 0 | 1 differences | high | net, device, pin, port order, W/L | `test_damage::test_only_contact_of_a_node_removed_fails_lvs`; `test_damage::test_set_or_reset_transistor_removed_fails_lvs`; `test_damage::test_asymmetric_inputs_swapped_fail_lvs`; `test_lvs::test_two_ports_exchanged_on_the_subckt_line_fail_lvs`; `test_lvs::test_a_device_size_just_past_the_comparers_tolerance_fails_lvs` |
 | `ROW_HEIGHT` | cell height against the kit's CoreSite row | equal | 0 | 0.001 um | high, low | - | `test_build::test_a_cell_one_database_unit_off_the_row_height_is_caught` |
 | `SITE_WIDTH` | cell width beyond a whole number of CoreSites | none | 0 | 0.005 um | high | - | `test_build::test_a_cell_one_grid_step_past_its_sites_is_caught` |
 | `C2_1_SITES` | width of lm_c2_1 | at_most | 8 | 1 sites | high | - | synthetic only |
