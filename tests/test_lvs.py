@@ -55,8 +55,8 @@ def _swaps(name):
     return list(itertools.combinations(cells.get(name).pins, 2))
 
 
-# Device sizes: W of the cell's first device and L of its last that has no
-# twin in parallel (the comparer adds parallel devices into one first: see
+# Device sizes: W of the cell's first device with no twin in parallel and L
+# of its last (the comparer adds parallel devices into one first: see
 # docs/gates.md), each multiplied by 1 +- (0.98 or 1.02) x the tolerance.
 SIDES = {"inside": 0.98, "past": 1.02}
 SIZES = [(param, sign, side) for param in ("w", "l") for sign in (1, -1) for side in SIDES]
@@ -114,9 +114,11 @@ def test_two_ports_exchanged_on_the_subckt_line_fail_lvs(damaged_cdl_lvs, name, 
 
 @pytest.mark.parametrize("name", cells.names())
 def test_a_device_size_just_past_the_comparers_tolerance_fails_lvs(damaged_cdl_lvs, name, record_property):
+    """Each way, on W and on L; the clean cell in the same run matches."""
     verdicts = {_size_tag(*c): LVS.ok(lvs.differences(*damaged_cdl_lvs[f"{name}__{_size_tag(*c)}"])) for c in SIZES}
     record_property("detail", f"{_size_device(name, 'w')} W, {_size_device(name, 'l')} L: " +
                     " ".join(f"{k} {'match' if v else 'mismatch'}" for k, v in verdicts.items()))
+    assert LVS.ok(lvs.differences(*damaged_cdl_lvs[name]))
     for key, match in verdicts.items():
         assert match == key.endswith("inside"), key
 
