@@ -63,7 +63,7 @@ def run(gds, cdl, top, run_dir, deep=False):
 
 def read(lvsdb):
     """(match, [mismatch descriptions]) over every circuit pair."""
-    pairs = read_pairs(lvsdb)
+    pairs = read_pairs(_load(lvsdb))
     if not pairs:
         return False, ["no circuit compared"]
     problems = [p for _, probs in pairs.values() for p in probs]
@@ -81,10 +81,9 @@ def _cp_name(cp):
     return (cp.second() or cp.first()).name
 
 
-def read_pairs(lvsdb, loaded=None):
-    """{circuit name: (match, [problems])} for each circuit pair.  A pair the
-    comparer skipped was not compared: it fails."""
-    loaded = loaded or _load(lvsdb)
+def read_pairs(loaded):
+    """{circuit name: (match, [problems])} for each circuit pair of a loaded
+    run (_load).  A pair the comparer skipped was not compared: it fails."""
     xref = loaded.xref()
     out = {}
     for cp in xref.each_circuit_pair():
@@ -214,7 +213,7 @@ def run_cells(cells_views, run_dir):
         f.write(f"\n.SUBCKT {TOP}\n" + "\n".join(sub) + "\n.ENDS\n")
     lvsdb = _deck(gds, cdl, TOP, run_dir, deep=True)
     loaded = _load(lvsdb)
-    pairs = {k.upper(): v for k, v in read_pairs(lvsdb, loaded).items()}
+    pairs = {k.upper(): v for k, v in read_pairs(loaded).items()}
     names = list(cells_views)
     per, loose = _top_problems(loaded.xref(), names)
     out = {}
