@@ -9,10 +9,11 @@ import shutil
 import klayout.db as db
 import pytest
 
-from conftest import shared, work_dir
+from conftest import ROOT, shared, work_dir
 from link_muller import cells, layout
 from link_muller.checks import access, lvs
 from link_muller.checks.gates import BLOCK_DRC, BLOCK_LVS, PIN_ACCESS, RESET_SLACK, ROUTE, UNCUT_LOOPS
+from link_muller.errors import LinkMullerError
 from link_muller.flows import block as B
 from link_muller.flows import orfs as O
 from link_muller.flows import rcx, spec
@@ -20,7 +21,7 @@ from link_muller.pcells import layer_index
 from link_muller.views import lef
 from link_muller.technology import GRID, tech
 
-LATCHES = ("lm_c2r_", "lm_c2s_")
+LATCHES = B.LATCHES
 
 
 @pytest.fixture(scope="session")
@@ -151,9 +152,7 @@ def test_every_loop_opensta_lists_is_a_handshake_ring_the_sdc_cuts(blk, corner, 
 
 
 def _uncut(blk, corner, loops):
-    """The loops that pass no pipeline latch's enable input B."""
-    latches = {inst for inst, (cell, _, _) in blk["sta"][corner]["through"].items() if cell.startswith(LATCHES)}
-    return [loop for loop in loops if not any(p.endswith("/B") and p[:-2] in latches for p in loop)]
+    return B.uncut_loops(loops, {inst: cell for inst, (cell, _, _) in blk["sta"][corner]["through"].items()})
 
 
 def test_one_loop_that_passes_no_latch_enable_is_caught(blk):
@@ -223,6 +222,79 @@ def test_a_cell_drawn_without_via_pads_is_caught(monkeypatch):
         f.write(lef.library([lef.macro(cell, ly, top)]))
     missing = access.run(path, {"lm_c2_1": (cell.inputs, cell.outputs)}, [("lm_c2_1", top.frame.sites)], d)
     assert not PIN_ACCESS.ok(len(missing)) and ("lm_c2_1", "A") in missing
+
+
+def _c2_places():
+    cell = cells.get("lm_c2_1")
+    pins, sites = {"lm_c2_1": (cell.inputs, cell.outputs)}, [("lm_c2_1", 8)]
+    return pins, sites, access.placements(sites)
+
+
+@pytest.fixture(scope="module")
+def c2_access():
+    """Pin access on lm_c2_1 from the committed LEF: (missing, log text, log path)."""
+    pins, sites, _ = _c2_places()
+    d = work_dir("access", "c2")
+    missing = access.run(os.path.join(ROOT, "library", "link_muller.lef"), pins, sites, d)
+    path = os.path.join(d, "access.log")
+    return missing, open(path).read(), path
+
+
+def test_pin_access_on_one_cell_reads_its_statistics(c2_access):
+    missing, text, path = c2_access
+    pins, _, places = _c2_places()
+    assert PIN_ACCESS.ok(len(missing)) and access.read(text, places, pins, path) == set()
+
+
+def test_an_openroad_whose_pin_access_raises_is_an_error(monkeypatch):
+    """The issues' input: pin_access replaced by a procedure that raises (a
+    wrapper of the real openroad, tests/cases/openroad_pin_access_raises.sh)."""
+    pins, sites, _ = _c2_places()
+    d = work_dir("access", "raises")
+    fake = os.path.join(d, "bin")
+    os.makedirs(fake, exist_ok=True)
+    shutil.copy(os.path.join(ROOT, "tests", "cases", "openroad_pin_access_raises.sh"), os.path.join(fake, "openroad"))
+    os.chmod(os.path.join(fake, "openroad"), 0o755)
+    monkeypatch.setenv("LM_REAL_OPENROAD", shutil.which("openroad"))
+    monkeypatch.setenv("PATH", fake + os.pathsep + os.environ["PATH"])
+    with pytest.raises(LinkMullerError, match="simulated failure of pin_access"):
+        access.run(os.path.join(ROOT, "library", "link_muller.lef"), pins, sites, d)
+    assert "simulated failure of pin_access" in open(os.path.join(d, "access.log")).read()
+
+
+def test_openroad_missing_is_an_error(monkeypatch):
+    pins, sites, _ = _c2_places()
+    monkeypatch.setenv("PATH", work_dir("access", "empty_path"))
+    with pytest.raises(LinkMullerError, match="not found"):
+        access.run(os.path.join(ROOT, "library", "link_muller.lef"), pins, sites, work_dir("access", "missing"))
+
+
+ACCESS_GARBLES = {
+    "no end line": lambda t: re.sub(r"^PIN_ACCESS_DONE.*\n", "", t, flags=re.M),
+    "end line twice": lambda t: re.sub(r"^(PIN_ACCESS_DONE.*\n)", r"\1\1", t, flags=re.M),
+    "another error raised": lambda t: t.replace("PIN_ACCESS_DONE 0 <>", "PIN_ACCESS_DONE 1 <simulated failure>"),
+    "DRT-0073 raised, no pin named": lambda t: t.replace("PIN_ACCESS_DONE 0 <>", "PIN_ACCESS_DONE 1 <DRT-0073>"),
+    "a pin named, nothing raised": lambda t: t.replace(
+        "PIN_ACCESS_DONE", "[ERROR DRT-0073] No access point for lm_c2_1_0_0/A (lm_c2_1).\nPIN_ACCESS_DONE"),
+    "another tool error": lambda t: t.replace("PIN_ACCESS_DONE", "[ERROR GRT-0001] nokit.\nPIN_ACCESS_DONE"),
+    "no pin count": lambda t: re.sub(r"^#stdCellPinCnt.*\n", "", t, flags=re.M),
+    "one pin fewer": lambda t: re.sub(r"^(#stdCellPinCnt\s*=\s*)(\d+)", lambda m: m.group(1) + str(int(m.group(2)) - 1),
+                                      t, flags=re.M),
+    "one instance fewer": lambda t: re.sub(r"^(#scanned instances\s*=\s*)(\d+)",
+                                           lambda m: m.group(1) + str(int(m.group(2)) - 1), t, flags=re.M),
+    "a pin without access counted": lambda t: re.sub(r"^(#stdCellPinNoAp\s*=\s*)0", r"\g<1>1", t, flags=re.M),
+    "no completion": lambda t: t.replace("Complete pin access.", "Pin access."),
+}
+
+
+@pytest.mark.parametrize("garble", ACCESS_GARBLES)
+def test_a_pin_access_log_garbled_is_an_error(c2_access, garble):
+    _, text, path = c2_access
+    pins, _, places = _c2_places()
+    bad = ACCESS_GARBLES[garble](text)
+    assert bad != text
+    with pytest.raises(LinkMullerError):
+        access.read(bad, places, pins, path)
 
 
 RESET_PINS = ("RESET_B", "SET_B")

@@ -87,21 +87,53 @@ def run(lef, cells_pins, cells_sites, run_dir):
                   "$i setOrient [$r getOrient]",
                   f"$i setLocation [expr [lindex $o 0] + {x} * [$r getSpacing]] [lindex $o 1]",
                   "$i setPlacementStatus PLACED"]
-    lines += ["set_routing_layers -signal Metal2-Metal5", "catch {pin_access} err",
-              "puts \"PIN_ACCESS_DONE $err\"", "exit"]
+    # pin_access raises DRT-0073 when a pin has no access point; its code and
+    # message are printed so that any other failure is seen
+    lines += ["set_routing_layers -signal Metal2-Metal5", "set rc [catch {pin_access} err]",
+              'puts "' + DONE + ' $rc <[string map {\\n { }} $err]>"', "exit"]
     script = os.path.join(run_dir, "access.tcl")
     with open(script, "w") as f:
         f.write("\n".join(lines) + "\n")
     r = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", script], cwd=run_dir,
                        capture_output=True, text=True, timeout=600)
     log = r.stdout + r.stderr
-    with open(os.path.join(run_dir, "access.log"), "w") as f:
+    path = os.path.join(run_dir, "access.log")
+    with open(path, "w") as f:
         f.write(log)
-    if "PIN_ACCESS_DONE" not in log:
-        raise LinkMullerError(f"openroad pin access did not run; see {run_dir}/access.log")
-    missing = set()
-    for m in re.finditer(r"No access point for (\S+)/(\w+) \((\w+)\)", log):
-        missing.add((m.group(3), m.group(2)))
+    if r.returncode != 0:
+        raise LinkMullerError(f"openroad pin access exited with {r.returncode}; see {path}")
+    return read(log, places, cells_pins, path)
+
+
+DONE = "PIN_ACCESS_DONE"
+
+
+def read(log, places, cells_pins, where):
+    """{(cell, pin)} without an access point, from the log of run().  Nothing
+    is taken for granted: pin_access must have returned, either cleanly with
+    its statistics counting every instance and pin placed and none without an
+    access point, or with DRT-0073 and the pins it names; any other outcome,
+    or a line missing, is an error."""
+    done = re.findall(rf"^{DONE} (\d+) <(.*)>$", log, re.M)
+    if len(done) != 1:
+        raise LinkMullerError(f"openroad pin access did not report its end once ({len(done)}); see {where}")
+    rc, err = int(done[0][0]), done[0][1].strip()
     if re.search(r"\[ERROR (?!DRT-0073)", log):
-        raise LinkMullerError(f"openroad pin access failed; see {run_dir}/access.log")
+        raise LinkMullerError(f"openroad pin access failed; see {where}")
+    missing = set()
+    for m in re.finditer(r"\[ERROR DRT-0073\] No access point for (\S+)/(\w+) \((\w+)\)", log):
+        missing.add((m.group(3), m.group(2)))
+    if rc != 0:
+        if err != "DRT-0073" or not missing:
+            raise LinkMullerError(f"openroad pin access failed ({err or 'no message'}); see {where}")
+        return missing
+    if err or missing:
+        raise LinkMullerError(f"openroad pin access returned cleanly but reported {err!r} and "
+                              f"{len(missing)} pins without access; see {where}")
+    stats = {" ".join(k.split()): int(v) for k, v in re.findall(r"^#(\w[\w ]*?)\s*=\s*(\d+)$", log, re.M)}
+    pins = sum(len(cells_pins[name][0]) + len(cells_pins[name][1]) for _, name, _, _ in places)
+    want = {"scanned instances": len(places), "stdCellPinCnt": pins, "stdCellPinNoAp": 0}
+    got = {k: stats.get(k) for k in want}
+    if got != want or "Complete pin access." not in log:
+        raise LinkMullerError(f"openroad pin access statistics {got}, expected {want}; see {where}")
     return missing

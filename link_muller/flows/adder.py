@@ -9,7 +9,7 @@ import threading
 import time
 
 from . import orfs as O
-from . import spec
+from . import spec, sta_loops
 from .orfs import ROOT
 from ..errors import LinkMullerError
 
@@ -116,11 +116,14 @@ def _load(netlist, spef, bits, variant):
     return f"{reads}read_verilog {netlist}\nlink_design {top(bits)}\nread_spef {spef}\nread_sdc {SDC}\n"
 
 
+# After the loops, the arcs OpenSTA disabled to break them and the worst path.
+REPORT = (sta_loops.script() + "puts DISABLED\nreport_disabled_edges\nputs WORST\n"
+          "report_checks -path_delay max -format full -digits 4\nputs END_WORST\n")
+
+
 def sta_script(netlist, spef, bits, variant):
     """The OpenSTA script of sta()."""
-    return (_load(netlist, spef, bits, variant) +
-            "check_setup -verbose -loops\nputs DISABLED\nreport_disabled_edges\nputs WORST\n"
-            "report_checks -path_delay max -format full -digits 4\nputs END\n")
+    return _load(netlist, spef, bits, variant) + REPORT
 
 
 def sta(netlist, spef, bits, run_dir, variant):
@@ -129,18 +132,28 @@ def sta(netlist, spef, bits, run_dir, variant):
     it disabled to break them (default loop breaking: OpenSTA cuts where it
     likes)."""
     text = O.sta(sta_script(netlist, spef, bits, variant), run_dir, f"sta_{variant}")
-    m = re.search(r"There are (\d+) combinational loops", text)
-    loops = int(m.group(1)) if m else 0
-    dis = text[text.index("DISABLED\n") + 9:text.index("WORST\n")]
-    disabled = [ln.split() for ln in dis.splitlines() if ln.strip().endswith(" loop")]
-    worst = text[text.index("WORST\n") + 6:text.index("END\n")]
+    return read_sta(text, f"{run_dir}/sta_{variant}.log", O.instances(netlist))
+
+
+def read_sta(text, log, master):
+    """sta()'s figures from OpenSTA's output of REPORT (master: {instance:
+    cell}); a section missing or a line not read is an error."""
+    loops = len(sta_loops.read(text, log))
+    marks = [f"\n{m}\n" for m in ("DISABLED", "WORST", "END_WORST")]
+    if [text.count(m) for m in marks] != [1, 1, 1] or sorted(marks, key=text.index) != marks:
+        raise LinkMullerError(f"OpenSTA's report lacks its DISABLED, WORST and END_WORST sections in order; see {log}")
+    dis = text[text.index(marks[0]) + len(marks[0]):text.index(marks[1])].splitlines()
+    unread = [ln for ln in dis if ln.strip() and len(ln.split()) != 4]
+    if unread:
+        raise LinkMullerError(f"OpenSTA's disabled edges: unread line {unread[0]!r}; see {log}")
+    disabled = [ln.split() for ln in dis if ln.strip().endswith(" loop")]
+    worst = text[text.index(marks[1]) + len(marks[1]):text.index(marks[2])]
     arr = re.search(r"^\s*([\d.]+)\s+data arrival time", worst, re.M)
     start = re.search(r"^Startpoint: (\S+)", worst, re.M)
     end = re.search(r"^Endpoint: (\S+)", worst, re.M)
     if not (arr and start and end):
-        raise LinkMullerError(f"OpenSTA reported no input-to-output path; see {run_dir}/sta_{variant}.log")
+        raise LinkMullerError(f"OpenSTA reported no input-to-output path; see {log}")
     cells = re.findall(r"^\s+[\d.]+\s+[\d.]+ [v^] \S+/\w+ \((\w+)\)", worst, re.M)
-    master = O.instances(netlist)
     disabled = [[d[0], master.get(d[0], "?"), d[1], d[2]] for d in disabled]
     return {"loops": loops, "disabled": disabled, "worst_ns": float(arr.group(1)),
             "start": start.group(1), "end": end.group(1), "path_cells": cells, "path": worst}

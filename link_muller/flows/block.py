@@ -9,7 +9,7 @@ import shutil
 import time
 
 from . import orfs as O
-from . import rcx, spec
+from . import rcx, spec, sta_loops
 from .orfs import ROOT, jobs, lib_files
 from ..checks import drc, lvs
 from ..errors import LinkMullerError
@@ -98,8 +98,7 @@ def sdf(work, run_dir, corner=SDF_CORNER):
 
 def sta_script(work, corner):
     """The OpenSTA script of sta()."""
-    return ("set sta_dynamic_loop_breaking 1\n" + _load(work, corner) +
-            "check_setup -verbose -loops\n"
+    return ("set sta_dynamic_loop_breaking 1\n" + _load(work, corner) + sta_loops.script() +
             "puts WORST\n"
             "report_checks -path_delay max -format full -digits 4\n"
             "puts END_WORST\n"
@@ -122,15 +121,7 @@ def sta(work, run_dir, corner):
     log = os.path.join(run_dir, f"sta_{corner}.log")
     if "THROUGH" not in text:
         raise LinkMullerError(f"OpenSTA failed at {corner}; see {log}")
-    loops = []
-    m = re.search(r"There are (\d+) combinational loops in the design\.\n(.*?)\nWORST", text, re.S)
-    if m:
-        for block in re.split(r"\n\s*-{5,}\s*\n", m.group(2)):
-            pins = [ln.strip() for ln in block.splitlines() if ln.strip() and "|" not in ln]
-            if pins:
-                loops.append(pins)
-        if len(loops) != int(m.group(1)):
-            raise LinkMullerError(f"OpenSTA at {corner}: read {len(loops)} loops of {m.group(1)}; see {log}")
+    loops = sta_loops.read(text, log)
     through = {}
     for blk in text.split("THROUGH ")[1:]:
         inst, cell = blk.split()[:2]
@@ -138,6 +129,18 @@ def sta(work, run_dir, corner):
         through[inst] = (cell, float(row.group(3)) if row else None, row.group(1) if row else None)
     worst = text[text.index("WORST") + 6:text.index("END_WORST")]
     return {"loops": loops, "through": through, "worst": worst, "spef": spef(work, corner)}
+
+
+# The pipeline latches: a loop through one's enable input B is a handshake
+# ring, which the SDC cuts (set_disable_timing B -> Y).
+LATCHES = ("lm_c2r_", "lm_c2s_")
+
+
+def uncut_loops(loops, cells):
+    """The loops (sta()'s lists of pins) that pass no pipeline latch's enable
+    input B; cells: {instance: cell name}."""
+    latches = {inst for inst, cell in cells.items() if cell.startswith(LATCHES)}
+    return [loop for loop in loops if not any(p.endswith("/B") and p[:-2] in latches for p in loop)]
 
 
 def _load(work, corner):

@@ -4,6 +4,7 @@ from its logs and results, OpenROAD and OpenSTA scripts, SDF for Icarus, and
 the kit's Verilog models in a form Icarus accepts."""
 import os
 import re
+import shutil
 import subprocess
 import time
 
@@ -99,6 +100,8 @@ def design_area(work, top):
 
 def _tcl(tool, script, run_dir, name):
     """Run a Tcl script in openroad or sta; (exit code, log text, log path)."""
+    if shutil.which(tool) is None:
+        raise LinkMullerError(f"{tool} not found on PATH")
     os.makedirs(run_dir, exist_ok=True)
     path = os.path.join(run_dir, name + ".tcl")
     with open(path, "w") as f:
@@ -116,10 +119,11 @@ def openroad(script, run_dir, name):
 
 
 def sta(script, run_dir, name):
-    """OpenSTA on a script; its log, or an error if it reported one."""
-    _, text, log = _tcl("sta", script, run_dir, name)
-    if re.search(r"^Error", text, re.M):
-        raise LinkMullerError(f"OpenSTA {name} failed; see {log}")
+    """OpenSTA on a script; its log, or an error if it reported one or did
+    not exit cleanly."""
+    rc, text, log = _tcl("sta", script, run_dir, name)
+    if rc != 0 or re.search(r"^Error", text, re.M):
+        raise LinkMullerError(f"OpenSTA {name} failed (exit {rc}); see {log}")
     return text
 
 

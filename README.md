@@ -421,8 +421,10 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    Icarus compiles every model with `-gspecify`.
 9. The router reaches every pin: OpenROAD's pin access on every cell in both
    row orientations at each of the 7 offsets of its origin against the Metal2
-   tracks finds an access point for every pin; a Metal1 obstruction laid over
-   pin A of `lm_c2_1` is caught.
+   tracks finds an access point for every pin, and OpenROAD's statistics
+   count every instance and pin placed; `lm_c2_1` drawn without its input
+   pins' via pads (pin A unreachable) is caught, and a `pin_access` that
+   raises any other error, or a log without its statistics, is an error.
 10. The block (`make block` in the test command): `lm_block` reaches
    `6_final` with 0 detailed-routing violations and holds every cell; the
    kit's DRC (full, `--no_density`) on the merged GDS reports 0 errors and its
@@ -431,9 +433,12 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    three corners, each reading the SPEF extracted with the kit's rules of
    the RC corner `flows/spec.toml` pairs with it (three different SPEFs,
    capacitance rising min < nom < max; slow and fast exchanged, and the nom
-   SPEF in the min one's place, are caught), and every loop its levelizer lists passes a latch enable
-   that the SDC cuts; the routed netlist with typical SDF passes the block's
-   test bench (Icarus, our models and the kit's). With the README's recipe
+   SPEF in the min one's place, are caught), and every loop its levelizer
+   lists passes a latch enable that the SDC cuts (the loop report is read
+   line by line between markers: one loop of kit gates, the issues' case
+   `c-sta-one-loop`, fails, and a line it cannot read is an error); the
+   routed netlist with typical SDF passes the block's test bench (Icarus,
+   our models and the kit's). With the README's recipe
    (`flows/block/reset_checks.sdc`, `reset_pulse.sdc`) OpenSTA reports a met
    recovery, removal and pulse-width check at every RESET_B and SET_B of the
    routed block; the reset released 4.9 ns late violates every recovery, a

@@ -85,6 +85,37 @@ stage's second pmos: L + 0.0009 nm matched, + 0.0011 nm did not; its W
 + 0.002 nm matched, 1e-6 of the pair's 2080 nm being 0.0021 nm, and
 + 0.01 nm did not); that run is not in the suite.
 
+## Tool output that cannot be read
+
+A gate of `none` passes on a count of 0, so a reader that finds nothing in
+a report it does not understand would pass it. Two did: the loop readers
+took OpenSTA's singular header ("There is 1 combinational loop") for no
+loop, and pin access ran `pin_access` under `catch` without looking at
+what it caught. Now:
+
+- OpenSTA's loop report (`flows/sta_loops.py`, read by the block's and the
+  adder's STA) is printed between two markers, and every line between them
+  must be its header (either number), a pin, a cut point or a separator;
+  a missing or doubled marker, a line of any other kind, or a count under
+  the header that differs from the loops listed is an error. OpenSTA
+  prints nothing when there is no loop, so the markers are what tell an
+  empty report from one that was not read. The adder's reader also asks
+  for its disabled-edge and worst-path sections, each line of the first
+  read as instance, from, to and reason. `tests/test_sta_loops.py` runs the
+  issues' case `c-sta-one-loop` (one loop of three kit cells: read as that
+  loop, and both `UNCUT_LOOPS` and `ADDER_LOOPS` fail on it) and garbles
+  its report fifteen ways, each an error.
+- OpenSTA that exits with a code other than 0, or is not on `PATH`, is an
+  error (`orfs.sta`), as OpenROAD already was.
+- Pin access (`checks/access.py`) prints the code and message that
+  `pin_access` returned. The only failure read as a result is DRT-0073 with
+  the pins it names; a clean return counts only with OpenROAD's statistics
+  after it, which must count every instance placed, every pin of them, and
+  no pin without an access point. `tests/test_block.py` runs an OpenROAD
+  whose `pin_access` raises (`tests/cases/openroad_pin_access_raises.sh`, a
+  wrapper of the real tool first on `PATH`), an empty `PATH`, and eleven
+  garbled copies of a clean log of `lm_c2_1`: each is an error.
+
 ## The gates
 
 | gate | judges | rule | limit | just past | sides | kinds | just past through the real check |
@@ -127,8 +158,8 @@ stage's second pmos: L + 0.0009 nm matched, + 0.0011 nm did not; its W
 | `ROUTE` | detailed-route violations of a routed block | none | 0 | 1 violations | high | - | `test_block::test_one_detailed_route_violation_is_caught` |
 | `BLOCK_DRC` | kit DRC violations of a routed block's merged GDS | none | 0 | 1 violations | high | - | `test_block::test_one_routed_drc_violation_is_caught_and_a_pair_at_the_rule_is_not` |
 | `BLOCK_LVS` | kit LVS differences of a routed block | none | 0 | 1 differences | high | - | `test_block::test_a_pin_label_moved_in_one_cell_fails_the_block_lvs` |
-| `UNCUT_LOOPS` | OpenSTA loops that the SDC does not cut at a latch enable | none | 0 | 1 loops | high | - | `test_block::test_one_loop_that_passes_no_latch_enable_is_caught` |
-| `ADDER_LOOPS` | OpenSTA loops through our C-elements in the adder | none | 0 | 1 loops | high | - | synthetic only |
+| `UNCUT_LOOPS` | OpenSTA loops that the SDC does not cut at a latch enable | none | 0 | 1 loops | high | - | `test_block::test_one_loop_that_passes_no_latch_enable_is_caught`; `test_sta_loops::test_the_case_of_one_loop_fails_the_blocks_and_the_adders_loop_gates` |
+| `ADDER_LOOPS` | OpenSTA loops through our C-elements in the adder | none | 0 | 1 loops | high | - | `test_sta_loops::test_the_case_of_one_loop_fails_the_blocks_and_the_adders_loop_gates` |
 | `KIT_LOOP_CUTS` | arcs OpenSTA cuts in the kit-only adder (one per gate-built C-element) | at_least | 32 | 1 arcs | low | - | synthetic only |
 | `RESET_SLACK` | slack of a reset's recovery, removal and pulse width in the block | above | 0 | 0.001 ns | low | recovery, removal, min_pulse_width | `test_block::test_a_reset_released_just_past_its_slack_is_caught`; `test_block::test_opensta_checks_the_reset_pulse_width_of_every_reset_in_the_block` |
 | `GLS_MARGIN` | the routed adder's worst forward margin in its test bench | above | 0 | 0.001 ns | low | - | synthetic only |
