@@ -1,15 +1,16 @@
 """The Verilog models: timing checks of the reset/set controls as the kit's
 sg13g2_dfrbp_1 models them ($recrem, $width into a notifier that the UDP
 turns into x), conditional paths that match the Liberty's sdf_cond, and a
-model that Icarus compiles with its specify blocks."""
+model that Icarus compiles with its specify blocks, dropping every timing
+check (so no violation reaches the notifier in Icarus: a listed miss)."""
 import os
 import re
 import subprocess
 
 import pytest
 
-from conftest import ROOT, work_dir
-from link_muller import cells
+from conftest import ROOT, case_dir, work_dir
+from link_muller import cells, unmet
 from link_muller.characterisation import libread
 from link_muller.characterisation import race as R
 from link_muller.views import liberty
@@ -127,3 +128,46 @@ def test_races_and_pulses_cover_every_control():
         controls = set(cell.inputs) & set(liberty.CONTROL_ARCS)
         assert {p.control for p in R.pulses(cell, controls)} == controls
         assert {r.data for r in R.races(cell, controls)} == set(cell.inputs) - controls
+
+
+# Icarus runs no specify timing check: its row in unmet.toml while it stays so.
+ICARUS_CHECKS_ROW = ("a recovery, removal or pulse-width violation leaving a held Y unchanged in Icarus, "
+                     "which runs no timing check")
+ICARUS_DROPS = "Timing checks are not supported"
+
+
+def test_icarus_drops_every_timing_check_of_the_models():
+    """What the README says of Icarus: one "Timing checks are not supported"
+    per $recrem and $width of link_muller.v, so no violation reaches a
+    notifier there; while it drops them the unmet list holds the row."""
+    text = open(MODEL).read()
+    checks = {i + 1 for i, ln in enumerate(text.splitlines()) if re.match(r"\s*\$(recrem|width) \(", ln)}
+    d = work_dir("verilog", "checks")
+    r = subprocess.run(["iverilog", "-gspecify", "-o", os.path.join(d, "all.vvp"), MODEL],
+                       capture_output=True, text=True)
+    dropped = {int(m) for m in re.findall(rf"link_muller\.v:(\d+): warning: {ICARUS_DROPS}", r.stderr)}
+    assert r.returncode == 0 and checks and dropped <= checks
+    assert (dropped == checks) == (unmet.row_for(ICARUS_CHECKS_ROW) is not None)
+
+
+def test_the_case_of_a_release_inside_recovery_in_icarus():
+    """The issues' case c-icarus-recrem, run from where the issues keep it on
+    the committed model: its expected Y (from its README) when Icarus runs
+    the check, else the Y the UDP computes, with Icarus's own warnings, and
+    the row in the unmet list."""
+    case = case_dir("c-icarus-recrem")
+    expected = re.search(r"Expected: the line `Y after a release 10 ps before A fell: (\S)`",
+                         open(os.path.join(case, "README.md")).read())
+    assert expected, "the case's README gives no expected line"
+    d = work_dir("verilog", "c-icarus-recrem")
+    exe = os.path.join(d, "tb.vvp")
+    r = subprocess.run(["iverilog", "-gspecify", "-o", exe, os.path.join(case, "tb_recrem.v"), MODEL],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    run = subprocess.run(["vvp", "-n", exe], cwd=case, capture_output=True, text=True)   # finds recrem.sdf there
+    got = re.findall(r"^Y after a release 10 ps before A fell: (\S)$", run.stdout, re.M)
+    assert run.returncode == 0 and len(got) == 1, run.stdout + run.stderr
+    missed = unmet.row_for(ICARUS_CHECKS_ROW) is not None
+    assert (got[0] == expected.group(1)) != missed
+    if missed:
+        assert got[0] == "1" and ICARUS_DROPS in r.stderr and "TIMINGCHECK not supported" in run.stdout + run.stderr

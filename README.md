@@ -67,13 +67,14 @@ library of 24 cells: make test on 2 cores 107 min (`make times`), past CI's
 
 ## Using the library
 
-The committed views in `library/` are what a design needs:
-`link_muller.lef` (read after the kit's `sg13g2_tech.lef` and
-`sg13g2_stdcell.lef`), `link_muller_<corner>.lib` (OpenSTA, OpenROAD, Yosys
-`read_liberty -lib`), `link_muller.v` (simulation models: UDPs with a hold
-state and `specify` paths, for Icarus) and `link_muller_blackbox.v` (for
-Yosys, which reads no UDPs: instantiate the cells by name). The GDS and
-the CDL come from `make` (`build/lib/link_muller.gds`,
+The committed views in `library/` are what a design needs: `link_muller.lef`
+(read after the kit's `sg13g2_tech.lef` and `sg13g2_stdcell.lef`),
+`link_muller_<corner>.lib` (OpenSTA, OpenROAD, Yosys `read_liberty -lib`),
+`link_muller.v` (simulation models: UDPs with a hold state and `specify`
+paths, for Icarus, which runs the paths with SDF delays but none of the
+timing checks: see "Simulation models") and `link_muller_blackbox.v` (for
+Yosys, which reads no UDPs: instantiate the cells by name). The GDS and the
+CDL come from `make` (`build/lib/link_muller.gds`,
 `build/lib/link_muller.cdl`). A release archive (`make release`) holds all
 of them: `gds/`, `cdl/`, `lef/`, `lib/`, `verilog/`, and
 `klayout/link_muller/`, our PCells for the KLayout GUI (add `klayout/` to
@@ -202,9 +203,27 @@ towards 0 (it says so): take the activity from simulation there
 `notifier` input, as the kit's flip-flops do: the `specify` block has a path
 per input (the release of a control as an `if` path matching the Liberty's
 `sdf_cond`), `$recrem` of each control's release against the data edges it
-races and `$width` of its low pulse; a violation makes a held Y `x` (an
-input that forces Y still wins). Delays and limits are 0.0, as in the kit's
-models: SDF carries the values.
+races and `$width` of its low pulse, all into the notifier, whose toggle
+makes a held Y `x` (an input that forces Y still wins). Delays and limits
+are 0.0, as in the kit's models: SDF carries the values.
+
+**No simulator on this machine runs those timing checks.** Icarus 13
+compiles them with "warning: Timing checks are not supported" at every
+`$recrem` and `$width`, and its SDF reader skips `TIMINGCHECK` ("TIMINGCHECK
+not supported"); Verilator 5 ignores the whole `specify` block. So in
+Icarus a reset or set released inside its recovery or removal window, or a
+pulse narrower than its `min_pulse_width`, never reaches the notifier: Y
+does what the UDP computes from the new inputs, and no warning says a check
+was missed. The issues' case `c-icarus-recrem` (`lm_c2r_1`, RESET_B released
+10 ps before A falls, a 0.2 ns recovery in its SDF) gives Y = 1 where a
+simulator that ran the check would give `x`; `tests/test_verilog.py` runs it
+and counts Icarus's warnings against the model's checks, and the list of
+what is not yet met holds the row. The checks are there for a simulator that
+runs them with an SDF's values; none of our runs has fired one. In Icarus a
+passing gate-level run says nothing of reset timing: check it with OpenSTA,
+as `flows/block/reset_checks.sdc` and `reset_pulse.sdc` do for the block
+(recovery, removal and pulse width of every RESET_B and SET_B from the
+Liberty; item 10 below).
 
 ### Other tools
 
@@ -417,8 +436,11 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
 8a. Verilog: every control has `$recrem` against each data edge it races and
    `$width`, as the Liberty has them, and `if` paths whose conditions are the
    Liberty's `sdf_cond` (a model missing a `$recrem` is caught); a notifier
-   toggle makes a held Y `x` (a model whose notifier row holds Y is caught);
-   Icarus compiles every model with `-gspecify`.
+   toggled by the bench itself makes a held Y `x` (a model whose notifier row
+   holds Y is caught); Icarus compiles every model with `-gspecify` and drops
+   every one of its timing checks (one warning each, counted), so no timing
+   violation reaches the notifier there (case `c-icarus-recrem`, a listed
+   miss).
 9. The router reaches every pin: OpenROAD's pin access on every cell in both
    row orientations at each of the 7 offsets of its origin against the Metal2
    tracks finds an access point for every pin, and OpenROAD's statistics
@@ -438,7 +460,9 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    line by line between markers: one loop of kit gates, the issues' case
    `c-sta-one-loop`, fails, and a line it cannot read is an error); the
    routed netlist with typical SDF passes the block's test bench (Icarus,
-   our models and the kit's). With the README's recipe
+   our models and the kit's; Icarus skips the SDF's 24 `TIMINGCHECK`
+   entries, the recovery, removal and width of each latch's control, which
+   OpenSTA's reset checks below cover). With the README's recipe
    (`flows/block/reset_checks.sdc`, `reset_pulse.sdc`) OpenSTA reports a met
    recovery, removal and pulse-width check at every RESET_B and SET_B of the
    routed block; the reset released 4.9 ns late violates every recovery, a
