@@ -87,9 +87,11 @@ MAGIC_PORTS = gate("MAGIC_PORTS", "pins that plain Magic extraction misses as po
 LABELS = gate("LABELS", "pin labels off plain Metal1 of their pin", "none", 0, 1, "labels")
 PIN_ACCESS = gate("PIN_ACCESS", "pins OpenROAD's pin access cannot reach", "none", 0, 1, "pins")
 FIGHTS = gate("FIGHTS", "states where conducting channels join VDD to VSS", "none", 0, 1, "states")
-# A traced or lightly edited kit cell is a copy: XOR (Activ, GatPoly, Metal1)
-# against every kit cell, both orientations, must exceed this.
-KIT_XOR = gate("KIT_XOR", "XOR area against the closest kit cell", "above", 1.0, 0.01, "um2", sides=("low",))
+# A traced, moved or lightly edited kit cell is a copy: XOR (Activ, GatPoly,
+# Metal1) against every kit cell, both orientations, every offset tried,
+# inside the kit cell's footprint, must exceed this.
+KIT_XOR = gate("KIT_XOR", "XOR area against the closest kit cell, inside its footprint at every offset tried",
+               "above", 1.0, 0.01, "um2", sides=("low",))
 
 # --- models and sequences ----------------------------------------------------
 SEQ_CHANGES = gate("SEQ_CHANGES", "input changes in a cell's extracted-vs-model sequence", "at_least", 200, 1,

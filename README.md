@@ -368,9 +368,16 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    keeper cuts and the swapped labels below go through the same run and are
    caught.
 4. XOR of Activ, GatPoly and Metal1 against every cell of `sg13g2_stdcell.gds`,
-   as drawn and mirrored, exceeds 1 um2 for every cell (a kit cell with an
-   edit of up to 1 um2 is still a copy, and caught; ours are 7.5 um2 or more
-   from the closest).
+   as drawn and mirrored, with the kit cell laid at every whole site inside
+   our boundary and at every shift that puts its first gate on one of ours,
+   taken inside the kit cell's footprint, exceeds 1 um2 for every cell. A
+   kit cell with an edit of up to 1 um2 inside its footprint is still a
+   copy, and caught; so is one moved inside a wider cell by whole sites or
+   off them, mirrored, with rails run across or beside another kit cell,
+   and the issues' case `c-xor-shifted`. Ours are 2.59 um2 or more from the
+   closest (`lm_c2m_1` and `lm_c2p_1` against `sg13g2_inv_1` 1.92 um in;
+   `tests/test_xor.py`, 2026-12-17, KLayout 0.30.8). Kit cells with no
+   transistor (fill, antenna diode) are compared whole, at the origin.
 5. Damaged copies, each caught: a Metal1 pair one grid step (5 nm) under M1.b
    and a GatPoly pair one step under Gat.b (DRC; the same pairs at exactly the
    rule are clean); the only contact of node X removed and the
@@ -380,7 +387,7 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    swapped (A and P or M; B and P in `lm_c3p_1`) (LVS); Activ stretched to
    one grid step nearer the cell edge than half of Act.b, clean alone but
    caught in the abutment array (at half of Act.b it is clean there too); a kit cell renamed
-   (and mirrored) caught by the XOR.
+   (and mirrored, or moved) caught by the XOR.
 6. Views: the committed LEF and Liberty equal the regenerated ones; every LEF
    pin port is exactly the layout's Metal1 of its net (a pin moved one grid
    step in the LEF, each way, is caught); OpenROAD reads the LEF beside the kit's (a wrong SITE is caught);
