@@ -11,6 +11,7 @@ from .characterisation import bench as B
 from .characterisation import calibrate, kitloop, libread, run
 from .characterisation import race as R
 from .checks import views as V
+from .extremes import greatest
 from .views.liberty import CONTROL_ARCS, file_name
 
 REF_SLEW, REF_LOAD = 0.0966, 0.010   # ns, pF: the kit's second slew index, 10 fF
@@ -119,13 +120,14 @@ def make(path, work, jobs=None, log=print):
                  f"{f['leak'] / kf['leak']:.2f} |")
     ratios = {s.name: _delay(_figures(res[(s.name, "typ")])) / _delay(_figures(res[(twin_of[s.name], "typ")]))
               for s in subjects_ours}
-    worst = max(ratios, key=ratios.get)
-    # how far the ratio moves from typ at the slow and fast corners
-    shift = max((_delay(_figures(res[(s.name, c)])) / _delay(_figures(res[(twin_of[s.name], c)])) - ratios[s.name],
-                 s.name, c) for s in subjects_ours for c in ("slow", "fast"))
-    L += ["", f"Worst delay ratio against the kit-only twin: {ratios[worst]:.2f} ({worst}); "
+    worst_ratio, worst = greatest(((v, n) for n, v in ratios.items()), "delay ratio")
+    # how far the ratio moves from typ at the slow and fast corners (a fall is no rise: at least 0)
+    shift = greatest([(_delay(_figures(res[(s.name, c)])) / _delay(_figures(res[(twin_of[s.name], c)]))
+                       - ratios[s.name], s.name, c) for s in subjects_ours for c in ("slow", "fast")], "ratio rise")
+    L += ["", f"Worst delay ratio against the kit-only twin: {worst_ratio:.2f} ({worst}); "
           f"lm_c2_1: {ratios['lm_c2_1']:.2f}",
-          "", f"Largest rise of a delay ratio from typ to slow or fast: {max(shift[0], 0):.2f} ({shift[1]} at {shift[2]})"]
+          "", f"Largest rise of a delay ratio from typ to slow or fast: {greatest([shift[0], 0]):.2f} "
+          f"({shift[1]} at {shift[2]})"]
     L += ["", "## Every corner", "",
          "| cell | corner | area um2 | input cap fF | delay rise/fall ps | slew rise/fall ps | energy fJ | leakage pW |",
          "|---|---|---|---|---|---|---|---|"]
@@ -156,14 +158,15 @@ def make(path, work, jobs=None, log=print):
           "kit's own Liberty.", "",
           "| cell | rise kOhm | fall kOhm | kit inverter: rise, fall kOhm | ratio rise, fall |",
           "|---|---|---|---|---|"]
-    worst_r = (0.0, "", "")
+    resistances = []
     for n in names:
         k = run.drive_of(n)
         r, kr = libread.output_resistance(lib_typ, n, CONTROL_ARCS), res_k[k]
         ratio = {e: r[e] / kr[e] for e in ("rise", "fall")}
         L.append(f"| {n} | {r['rise']:.2f} | {r['fall']:.2f} | sg13g2_inv_{k}: {kr['rise']:.2f}, {kr['fall']:.2f} "
                  f"| {ratio['rise']:.2f}, {ratio['fall']:.2f} |")
-        worst_r = max(worst_r, max((ratio[e], n, e) for e in ratio))
+        resistances += [(ratio[e], n, e) for e in ratio]
+    worst_r = greatest(resistances, "output resistance ratio")
     L += ["", f"Worst output resistance against the kit inverter of the same suffix: {worst_r[0]:.2f} "
           f"({worst_r[1]}, {worst_r[2]})"]
     L += ["", "## Bench calibration on the kit's sg13g2_inv_1", "",
@@ -203,7 +206,7 @@ def make(path, work, jobs=None, log=print):
           f"{V.OFF_GRID_NS * 1e3:g} ps, the larger. `make test` repeats this.", "",
           "| cell | race | control slew ns | data slew ns | recovery Liberty / simulated ns | error "
           "| removal Liberty / simulated ns | error |", "|---|---|---|---|---|---|---|---|"]
-    worst_og = (-1.0, "")
+    shares = []
     for s in subjects_ours:
         cell = cells.get(s.name)
         for race in R.races(cell, CONTROL_ARCS):
@@ -212,8 +215,9 @@ def make(path, work, jobs=None, log=print):
             L.append(f"| {s.name} | {race.key} | {sc:.4f} | {sd:.4f} | " + " | ".join(
                 f"{lib:.4f} / {sim:.4f} | {figs[k][0]:+.1f}% ({figs[k][1]:+.1f} ps)"
                 for k, (lib, sim, _, _) in got.items()) + " |")
-            worst_og = max([worst_og] + [(round(V.band_share(lib, sim), 2), f"{s.name} {race.key} {k}")
-                                         for k, (lib, sim, _, _) in got.items()])
+            shares += [(round(V.band_share(lib, sim), 2), f"{s.name} {race.key} {k}")
+                       for k, (lib, sim, _, _) in got.items()]
+    worst_og = greatest(shares, "error between table points")
     L += ["", f"Worst error between table points against its band ({V.OFF_GRID_PCT:g}% or "
           f"{V.OFF_GRID_NS * 1e3:g} ps, the larger): {worst_og[0]:.2f} ({worst_og[1]})", ""]
     os.makedirs(os.path.dirname(path), exist_ok=True)

@@ -19,6 +19,7 @@ import os
 import re
 
 from ..checks.gates import CAL_CAPACITANCE, CAL_ENERGY, CAL_LEAKAGE
+from ..extremes import farthest
 from ..technology import kit_file
 from . import bench as B
 from . import extract
@@ -74,13 +75,9 @@ def compare(work, corners=("typ", "slow"), jobs=None, log=print, shape=None):
         for arc, tab in r.arcs.values():
             for k, name in ((0, f"cell_{arc.out_edge}"), (1, f"{arc.out_edge}_transition")):
                 kit = libread.table(tg, name)
-                worst = (0.0, None)
-                for i in range(len(r.slews)):
-                    for j in range(FIRST_LOAD, len(r.loads)):
-                        e = (tab[(i, j)][k] / kit[i][j] - 1) * 100
-                        if abs(e) > abs(worst[0]):
-                            worst = (e, (r.slews[i], r.loads[j]))
-                out[(corner, name)] = worst
+                out[(corner, name)] = farthest([((tab[(i, j)][k] / kit[i][j] - 1) * 100, (r.slews[i], r.loads[j]))
+                                                for i in range(len(r.slews)) for j in range(FIRST_LOAD, len(r.loads))],
+                                               what=f"{name} error at {corner}")
     return out
 
 
@@ -159,8 +156,8 @@ def compare_power(work, corners=("typ",), jobs=None, log=print, netlists=("schem
                     mean = math.fsum(abs(x[2]) for x in errs) / len(errs)
                     rows[(nl, corner, s.name, "energy_mean_error", pin)] = (mean, None, mean)
                     near = [x for x in errs if x[3][1] <= ENERGY_POINT_MAX_LOAD + 1e-9]
-                    rows[(nl, corner, s.name, "energy_worst", pin)] = max(near, key=lambda x: abs(x[2]))
-                    rows[(nl, corner, s.name, "energy_worst_all", pin)] = max(errs, key=lambda x: abs(x[2]))
+                    rows[(nl, corner, s.name, "energy_worst", pin)] = farthest(near, key=lambda x: x[2])
+                    rows[(nl, corner, s.name, "energy_worst_all", pin)] = farthest(errs, key=lambda x: x[2])
                 if r.leakage:
                     mean = math.fsum(r.leakage.values()) / len(r.leakage)
                     kit_leak = float(libread.attr(body, "cell_leakage_power"))

@@ -440,8 +440,7 @@ def measure(subj, corner, lib_text, work, drivers=None, cal=None, kinds=ALL, sep
                      chunk=16):
         if p.kind == "hold":
             t1, t2 = p.info["ts"][0] - 0.5, p.info["end"]
-            dev = (S.extreme(w.t, w.y, t1, t2) if not p.info["forced"] else
-                   vdd - S.extreme(w.t, w.y, t1, t2, False))
+            dev = S.excursion(w.t, w.y, t1, t2, p.info["forced"], vdd)
             m["holds"].append(dict(c=p.info["c"], held=AUDIT_GLITCH.ok(dev / vdd), deviation=dev))
         else:
             m["caps"] += _measure_cap(w, vdd, p, cal)
@@ -589,8 +588,7 @@ def _measure_passive(w, vdd, p):
     e_rise = _energy(w, vdd, starts[2], starts[3])
     e_fall = _energy(w, vdd, starts[3], info["end"])
     r, f = S.edges(w, vdd, pin, starts[2] - 0.01), S.edges(w, vdd, pin, starts[3] - 0.01)
-    lo, hi = S.extreme(w.t, w.y, starts[0], info["end"], False), S.extreme(w.t, w.y, starts[0], info["end"])
-    held = AUDIT_GLITCH.ok((vdd - lo) / vdd if info["y"] else hi / vdd)
+    held = AUDIT_GLITCH.ok(S.excursion(w.t, w.y, starts[0], info["end"], info["y"], vdd) / vdd)
     info.update(e_rise=e_rise, e_fall=e_fall, win_rise=starts[3] - starts[2], win_fall=info["end"] - starts[3],
                 slew_rise=r[1], slew_fall=f[1], held=held)
     return info
@@ -631,8 +629,7 @@ def _measure_race(w, vdd, p, ref):
     up = not forced
     t_cross = S.crossing(w.t, w.y, 0.5 * vdd, up, first)
     y_end = S.value_at(w.t, w.y, info["end"])
-    moved_away = (S.extreme(w.t, w.y, first, info["end"]) if up else
-                  vdd - S.extreme(w.t, w.y, first, info["end"], False))
+    moved_away = S.excursion(w.t, w.y, first, info["end"], not up, vdd)
     info.update(delta=ed[0] - ec[0], slew_c=ec[1], slew_d=ed[1], dref=ref["dref"],
                 recovery_ok=t_cross is not None and AUDIT_PUSHOUT.ok((t_cross - ec[0]) / ref["dref"])
                 and ((y_end > vdd / 2) == up),

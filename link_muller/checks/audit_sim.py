@@ -130,6 +130,15 @@ def extreme(t, v, t1, t2, hi=True):
     return (max if hi else min)(vals) if vals else None
 
 
+def excursion(t, y, t1, t2, high, vdd):
+    """How far Y strays (V) between t1 and t2 from the rail it should hold:
+    VDD less its lowest sample when it holds high, its highest when low."""
+    v = extreme(t, y, t1, t2, hi=not high)
+    if v is None:
+        raise LinkMullerError(f"no sample of Y between {t1:g} and {t2:g} ns")
+    return vdd - v if high else v
+
+
 # --- walking into a state -------------------------------------------------
 
 def forcing_vectors(inputs, next_state):

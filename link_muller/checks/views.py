@@ -11,6 +11,7 @@ from ..characterisation import bench as B
 from ..characterisation import libread
 from ..characterisation import race as R
 from ..errors import LinkMullerError
+from ..extremes import greatest
 from ..technology import kit_file
 from ..views import lef
 from .gates import LEF_PORT, OFF_GRID
@@ -254,4 +255,4 @@ def resimulate(subject, corner, arc, slew, load, run_dir):
     states = B.arc_states(subject, arc.pin, arc.in_edge) if forcing else [arc]
     res = [B.characterise_arc(subject.bench(corner, run_dir), subject.inputs, a, [slew], [load], shape)[(0, 0)]
            for a in states]
-    return max(d for d, _, _ in res), max(t for _, t, _ in res)
+    return greatest([d for d, _, _ in res], "delay"), greatest([t for _, t, _ in res], "transition")

@@ -13,6 +13,7 @@ from . import rcx, spec, sta_loops
 from .orfs import ROOT, jobs, lib_files
 from ..checks import drc, lvs
 from ..errors import LinkMullerError
+from ..extremes import greatest
 from ..technology import kit_file
 
 CONFIG = os.path.join(ROOT, "flows", "block", "config.mk")
@@ -305,7 +306,8 @@ def report(out, path):
                  + f" | {end} |")
     L += ["", "| corner | loops listed | worst C-element path ns |", "|---|---|---|"]
     for c in CORNERS:
-        worst = max(v[1] for v in out["sta"][c]["through"].values())
+        worst = greatest([(v[1], inst) for inst, v in out["sta"][c]["through"].items()],
+                         f"path through a C-element at {c}")[0]
         L.append(f"| {c} | {len(out['sta'][c]['loops'])} | {worst:.3f} |")
     L.append("")
     os.makedirs(os.path.dirname(path), exist_ok=True)

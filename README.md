@@ -532,6 +532,12 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    the spec's limits are the kit's own (header, `sg13g2_inv_k`) at all six
    corners and its RC rules are the kit's files where they lie. A copy of
    each with one value changed by its smallest step is caught.
+17. Worst, least and greatest values (`docs/extremes.md`,
+   `tests/test_extremes.py`, `tests/test_audit_extremes.py`): every place
+   that takes one value from several for the Liberty (a clear arc's worst
+   state, `min_pulse_width`, `*_capacitance_range`), a report or a check is
+   called with two unequal inputs in both orders; min and max exchanged at
+   any of them fails.
 
 ## Characterisation
 
