@@ -9,8 +9,9 @@ import shutil
 import klayout.db as db
 import pytest
 
+import planted
 from conftest import ROOT, shared, work_dir
-from link_muller import cells, layout
+from link_muller import cells
 from link_muller.checks import access, lvs
 from link_muller.checks.gates import BLOCK_DRC, BLOCK_LVS, PIN_ACCESS, RESET_SLACK, ROUTE, UNCUT_LOOPS
 from link_muller.errors import LinkMullerError
@@ -18,7 +19,6 @@ from link_muller.flows import block as B
 from link_muller.flows import orfs as O
 from link_muller.flows import rcx, spec
 from link_muller.pcells import layer_index
-from link_muller.views import lef
 from link_muller.technology import GRID, tech
 
 LATCHES = B.LATCHES
@@ -210,17 +210,19 @@ def test_the_router_reaches_every_pin_of_every_cell(layout_views, record_propert
     assert PIN_ACCESS.ok(len(missing))
 
 
-def test_a_cell_drawn_without_via_pads_is_caught(monkeypatch):
-    """lm_c2_1 as the generator drew it before input pins got via pads: its
+def test_a_cell_drawn_without_via_pads_is_caught():
+    """lm_c2_1 as the generator drew it before input pins got via pads
+    (tests/faults/no_pin_pads.patch on a scratch copy draws its LEF): its
     pin A, a bare wire between busy tracks, has no access point."""
-    monkeypatch.setattr(layout, "_pin_pads", lambda *args: None)
     cell = cells.get("lm_c2_1")
-    ly, top = layout.build(cell)
     d = work_dir("access", "no_pads")
-    path = os.path.join(d, "link_muller.lef")
-    with open(path, "w") as f:
-        f.write(lef.library([lef.macro(cell, ly, top)]))
-    missing = access.run(path, {"lm_c2_1": (cell.inputs, cell.outputs)}, [("lm_c2_1", top.frame.sites)], d)
+    copy = planted.plant("no_pin_pads", os.path.join(d, "copy"))
+    sites = planted.run(copy, "import json\nfrom link_muller import cells, layout\nfrom link_muller.views import lef\n"
+                        "cell = cells.get('lm_c2_1')\nly, top = layout.build(cell)\n"
+                        "open('link_muller.lef', 'w').write(lef.library([lef.macro(cell, ly, top)]))\n"
+                        "print(json.dumps(top.frame.sites))", d)
+    missing = access.run(os.path.join(d, "link_muller.lef"), {"lm_c2_1": (cell.inputs, cell.outputs)},
+                         [("lm_c2_1", sites)], d)
     assert not PIN_ACCESS.ok(len(missing)) and ("lm_c2_1", "A") in missing
 
 

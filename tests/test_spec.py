@@ -7,9 +7,11 @@ and its RC corners are the kit's rules files, read where they lie."""
 import copy
 import glob
 import os
+import re
 
 import pytest
 
+import planted
 from conftest import ROOT, work_dir
 from link_muller import cells, library
 from link_muller.characterisation.run import drive_of
@@ -251,12 +253,21 @@ def test_a_spec_limit_off_the_kits_is_caught(section, key, value):
     assert _kit_problems(bad)
 
 
-def test_the_liberty_writer_takes_its_header_limits_from_the_spec(monkeypatch):
+def test_the_liberty_writer_takes_its_header_limits_from_the_spec():
+    """The writer on the spec, and a scratch copy of the product whose spec
+    says default_max_fanout = 9 writes 9."""
     assert S.liberty_limits(liberty.header("x", "typ"))["header"] == SPEC["liberty"]["header"]
-    bad = copy.deepcopy(SPEC)
-    bad["liberty"]["header"]["default_max_fanout"] = 9
-    monkeypatch.setattr(S, "load", lambda *a: bad)
-    assert "default_max_fanout : 9;" in liberty.header("x", "typ")
+    d = work_dir("spec", "fanout_9")
+    scratch = planted.copy(os.path.join(d, "copy"))
+    path = os.path.join(scratch, "flows", "spec.toml")
+    text = open(path).read()
+    changed = re.sub(r"(?m)^default_max_fanout = \d+$", "default_max_fanout = 9", text)
+    assert changed != text
+    with open(path, "w") as f:
+        f.write(changed)
+    header = planted.run(scratch, "import json\nfrom link_muller.views import liberty\n"
+                         "print(json.dumps(liberty.header('x', 'typ')))", d)
+    assert "default_max_fanout : 9;" in header
 
 
 # ------------------------------------------------------------ RC corners

@@ -7,6 +7,7 @@ import re
 
 import pytest
 
+import planted
 from conftest import ROOT, shared, work_dir
 from test_audit import _cell_span
 from link_muller import cells, corners, library, report, unmet
@@ -338,9 +339,8 @@ def _off_grid_sim(subjects, name, race):
         return json.load(f)
 
 
-def _off_grid(subjects, name, race, text, ends_only=False):
-    return V.off_grid(subjects[name], cells.get(name), race, text, None, ends_only,
-                      sim=_off_grid_sim(subjects, name, race))
+def _off_grid(subjects, name, race, text):
+    return V.off_grid(subjects[name], cells.get(name), race, text, None, sim=_off_grid_sim(subjects, name, race))
 
 
 @pytest.mark.parametrize("name,race", RACES, ids=[f"{n}-{r.key}" for n, r in RACES])
@@ -364,11 +364,27 @@ def test_recovery_and_removal_between_table_points_within_10_percent_or_5_ps(sub
 def test_constraint_tables_reduced_to_their_corners_miss_between_them(subjects, record_property):
     """At the same off-grid points, searched once: the shipped tables land
     within gates.OFF_GRID everywhere, while tables of only the axis ends (as
-    the library had: 2x2, linear in between) miss in at least one race."""
-    text = open(os.path.join(COMMITTED, liberty.file_name("typ"))).read()
-    full = [OFF_GRID.ok(lib, sim) for n, r in RACES for lib, sim, _, _ in _off_grid(subjects, n, r, text)[0].values()]
-    ends = [OFF_GRID.ok(lib, sim) for n, r in RACES
-            for lib, sim, _, _ in _off_grid(subjects, n, r, text, ends_only=True)[0].values()]
+    the library had: 2x2, linear in between; a patch on a scratch copy)
+    miss in at least one race."""
+    path = os.path.join(COMMITTED, liberty.file_name("typ"))
+    got = [(n, r.key, _off_grid(subjects, n, r, open(path).read())) for n, r in RACES]
+    full = [OFF_GRID.ok(lib, sim) for _, _, (g, _) in got for lib, sim, _, _ in g.values()]
+    # the same points read by a tool from each table's four corners (tests/faults/table_corners_only.patch)
+    d = work_dir("off_grid_corners_only")
+    copy = planted.plant("table_corners_only", os.path.join(d, "copy"))
+    with open(os.path.join(d, "points.json"), "w") as f:
+        json.dump([[n, k, sc, sd] for n, k, (_, (sc, sd)) in got], f)
+    libs = planted.run(copy, "import json\nfrom link_muller import cells\n"
+                       "from link_muller.characterisation import race as R\n"
+                       "from link_muller.checks import views as V\nfrom link_muller.views import liberty\n"
+                       f"text = open({path!r}).read()\nout = []\n"
+                       "for n, k, sc, sd in json.load(open('points.json')):\n"
+                       "    race = next(r for r in R.races(cells.get(n), liberty.CONTROL_ARCS) if r.key == k)\n"
+                       "    out.append([V.interpolated(text, cells.get(n), race, c, sc, sd) "
+                       "for c in ('recovery', 'removal')])\n"
+                       "print(json.dumps(out))", d)
+    ends = [OFF_GRID.ok(lib, g[c][1]) for (_, _, (g, _)), pair in zip(got, libs)
+            for lib, c in zip(pair, ("recovery", "removal"))]
     record_property("detail", f"outside the band: shipped {full.count(False)}, ends only {ends.count(False)} "
                               f"of {len(full)}")
     assert all(full) and not all(ends)
@@ -483,20 +499,30 @@ def test_energy_check_fails_on_magics_extraction(power_calibration, record_prope
 
 def test_capacitance_as_a_slow_driver_sees_it_misses_the_kit(record_property):
     """Capacitance seen through 20x the kit inverters' resistance (nearly the
-    pin's whole charge, Miller included, as the bench used to integrate it)
-    is more than 10% off the kit."""
-    rows = calibrate.compare_power(work_dir("calibrate_power_slow_driver"), corners=("typ",), log=lambda *_: None,
-                                   netlists=("extracted",), cap_scale=20.0, what=("caps",))
+    pin's whole charge, Miller included, as the bench used to integrate it;
+    tests/faults/slow_cap_driver.patch on a scratch copy) is more than 10%
+    off the kit."""
+    d = work_dir("calibrate_power_slow_driver")
+    copy = planted.plant("slow_cap_driver", os.path.join(d, "copy"))
+    rows = planted.run(copy, "import json\nfrom link_muller.characterisation import calibrate\n"
+                       "rows = calibrate.compare_power('work', corners=('typ',), log=lambda *_: None, "
+                       "netlists=('extracted',), what=('caps',))\n"
+                       "print(json.dumps([[list(k), list(v[:3])] for k, v in rows.items()]))", d)
+    rows = {tuple(k): tuple(v) for k, v in rows}
     record_property("detail", _rows(rows, "rise_capacitance"))
     assert any(k[3].endswith("capacitance") for k, _ in calibrate.failures(rows))
 
 
 def test_a_bench_with_linear_ramps_misses_the_kit(record_property):
-    """The calibration can fail: plain ramps miss the kit's own inverter by more than 10%."""
-    worst = calibrate.compare(work_dir("calibrate_linear"), corners=("typ",), log=lambda *_: None,
-                              shape=B.linear_shape())
-    record_property("detail", "; ".join(f"{c} {t} {e:+.1f}%" for (c, t), (e, _) in sorted(worst.items())))
-    assert any(not CAL_DELAY.ok(e) for e, _ in worst.values())
+    """The calibration can fail: plain ramps (tests/faults/linear_ramps.patch
+    on a scratch copy) miss the kit's own inverter by more than 10%."""
+    d = work_dir("calibrate_linear")
+    copy = planted.plant("linear_ramps", os.path.join(d, "copy"))
+    worst = planted.run(copy, "import json\nfrom link_muller.characterisation import calibrate\n"
+                        "w = calibrate.compare('work', corners=('typ',), log=lambda *_: None)\n"
+                        "print(json.dumps([[c, t, e] for (c, t), (e, _) in w.items()]))", d)
+    record_property("detail", "; ".join(f"{c} {t} {e:+.1f}%" for c, t, e in sorted(worst)))
+    assert any(not CAL_DELAY.ok(e) for _, _, e in worst)
 
 
 def test_liberty_missing_an_arc_is_caught():

@@ -252,12 +252,6 @@ def driver_shape(run_dir):
     return shape
 
 
-def linear_shape():
-    """A plain ramp with the same 20-80% time (what a naive bench uses)."""
-    half = 0.5 / (SLEW_HI - SLEW_LO)
-    return {"rise": [(-half, 0.0), (half, 1.0)], "fall": [(-half, 0.0), (half, 1.0)]}
-
-
 def edge_points(shape, edge, t_start, slew, v_from, v_to):
     """PWL points of one shaped edge starting at t_start; returns (points, t50, t_end)."""
     sh = shape[edge]
@@ -466,7 +460,7 @@ CAP_STEP = 1.0      # ns between sequence steps where the pin is behind a resist
 R_SHORT = 1e-3
 
 
-def capacitances(bench, inputs, arcs, loads, r_scale=1.0):
+def capacitances(bench, inputs, arcs, loads):
     """[[C pF] per (R, load)] of each arc's pin for its edge, every arc in one
     deck (restart() between them): the pin, driven by a step through R,
     crosses 50% at t50 after the step; a plain capacitor C would do so at
@@ -474,7 +468,7 @@ def capacitances(bench, inputs, arcs, loads, r_scale=1.0):
     10 fF after the step, a pin of 43 fF crosses 50% by then; a pin that
     has not is an error): what Y does later cannot move t50."""
     vdd = bench.corner.vdd
-    rs = [r * r_scale for r in cap_resistances()]
+    rs = cap_resistances()
     points = [(r, loads[j]) for r in rs for j in CAP_LOAD_INDEX]
     lines = bench.header(inputs, series_r={p: R_SHORT for p in inputs}, y0=arcs[0].y_before,
                          restartable=True) + CONTROL

@@ -64,9 +64,9 @@ def subject(work):
     return kit_subject(work, CELL)
 
 
-def compare(work, corners=("typ", "slow"), jobs=None, log=print, shape=None):
+def compare(work, corners=("typ", "slow"), jobs=None, log=print):
     """{(corner, table): (worst |error| %, at (slew, load))} over every compared point."""
-    res = characterise([subject(work)], corners, work, jobs=jobs, log=log, shape=shape, what=("arcs",))
+    res = characterise([subject(work)], corners, work, jobs=jobs, log=log, what=("arcs",))
     out = {}
     for corner in corners:
         r = res[(CELL, corner)]
@@ -118,21 +118,20 @@ ENERGY_POINT_MAX_LOAD = 0.108
 
 
 def compare_power(work, corners=("typ",), jobs=None, log=print, netlists=("schematic", "extracted"),
-                  cap_scale=1.0, what=("arcs", "caps", "leakage")):
+                  what=("arcs", "caps", "leakage")):
     """Rows {(netlist, corner, cell, quantity, pin): (ours, kit, error %[, at])}:
     rise/fall_capacitance of each pin; for each pin whose rise and fall both
     move the output, the internal energy per cycle: its mean |error| over the
     7x7 grid (energy_mean_error: (mean |error| %, None, same)), its worst point
     up to ENERGY_POINT_MAX_LOAD (energy_worst) and over the whole grid
     (energy_worst_all); the leakage (mean over the states, as the kit's
-    cell_leakage_power).  cap_scale multiplies the drive resistances of the
-    capacitance measurement (a check that the comparison can fail); `what`
-    limits the runs (and so the rows) to those kinds."""
+    cell_leakage_power).  `what` limits the runs (and so the rows) to those
+    kinds."""
     rows = {}
     for nl in netlists:
         subs = [kit_subject(os.path.join(work, nl), n, nl) for n in KIT_CELLS]
         res = characterise(subs, corners, os.path.join(work, nl), jobs=jobs, log=log,
-                           what=what, cap_scale=cap_scale)
+                           what=what)
         for corner in corners:
             text = open(B.kit_liberty(corner)).read()
             vdd = B.CORNERS[corner].vdd

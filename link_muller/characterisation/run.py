@@ -84,8 +84,8 @@ def _arc_task(args):
 def _caps_task(args):
     """Every capacitance of a cell at a corner, one deck: the arcs' pins
     ('cap') and the passive edges' ('passive_cap')."""
-    subj, corner, items, run_dir, loads, scale = args
-    vals = B.capacitances(subj.bench(corner, run_dir), subj.inputs, [a for _, a in items], loads, scale)
+    subj, corner, items, run_dir, loads = args
+    vals = B.capacitances(subj.bench(corner, run_dir), subj.inputs, [a for _, a in items], loads)
     return ("cap", subj.name, corner, items, vals)
 
 
@@ -139,17 +139,16 @@ def _worst(a, b):
     return {k: tuple(max(x, y) for x, y in zip(a[k], b[k])) for k in a}
 
 
-def characterise(subjects, corners, work, jobs=None, log=print, slews=None, loads=None, shape=None,
-                 controls=(), what=("arcs", "caps", "passive", "leakage"), cap_scale=1.0):
+def characterise(subjects, corners, work, jobs=None, log=print, slews=None, loads=None,
+                 controls=(), what=("arcs", "caps", "passive", "leakage")):
     """Return {(subject, corner): Result}; recovery/removal and pulse widths
     of the `controls` (active-low pins such as RESET_B), whose forcing
     (falling) arcs are characterised in every state they move Y from, the
     tables keeping the worst.  slews/loads override the kit's axes (for
-    reports at one point); cap_scale multiplies the drive resistances of
-    the capacitance measurement.  With both caps and passive, each pin's
+    reports at one point).  With both caps and passive, each pin's
     capacitance is measured in its passive states too."""
     jobs = jobs or len(os.sched_getaffinity(0))
-    shape = shape or B.driver_shape(os.path.join(work, "shape"))
+    shape = B.driver_shape(os.path.join(work, "shape"))
     race_slews, data_slews = R.constraint_indices()
     tasks, axes, reps = [], {}, {}
     for s in subjects:
@@ -172,7 +171,7 @@ def characterise(subjects, corners, work, jobs=None, log=print, slews=None, load
                 if "caps" in what:
                     caps += [("passive_cap", e) for p in passive for e in B.passive_edges(s, p)]
             if caps:
-                tasks.append((_caps_task, (ps, c, caps, run_dir, kl, cap_scale)))
+                tasks.append((_caps_task, (ps, c, caps, run_dir, kl)))
             tasks += [(_race_task, (ps, c, r, run_dir, shape, (race_slews, data_slews), kl[RACE_LOAD_INDEX]))
                       for r in races]
             tasks += [(_pulse_task, (ps, c, p, run_dir, shape, race_slews, kl[RACE_LOAD_INDEX])) for p in pulses]

@@ -203,28 +203,26 @@ def off_grid_point(cell, race):
             ds[j] + rng.uniform(0.25, 0.75) * (ds[j + 1] - ds[j]))
 
 
-def interpolated(lib_text, cell, race, check, sc, sd, ends_only=False):
-    """What a tool interpolates at (sc, sd) from the race's `check` table
-    (of only its four corner points where ends_only)."""
+def interpolated(lib_text, cell, race, check, sc, sd):
+    """What a tool interpolates at (sc, sd) from the race's `check` table."""
     from ..views.liberty import EDGE_ING
     cs, ds = R.constraint_indices()
-    ci = [0, len(cs) - 1] if ends_only else list(range(len(cs)))
-    di = [0, len(ds) - 1] if ends_only else list(range(len(ds)))
+    ci, di = list(range(len(cs))), list(range(len(ds)))
     table = [[liberty_constraint(lib_text, cell.name, race.control, race.data,
                                  f"{check}_{EDGE_ING[race.data_edge]}", i, j) for j in di] for i in ci]
     return interpolate(table, [cs[i] for i in ci], [ds[j] for j in di], sc, sd)
 
 
-def off_grid(subject, cell, race, lib_text, run_dir, ends_only=False, sim=None):
+def off_grid(subject, cell, race, lib_text, run_dir, sim=None):
     """The race's recovery and removal at its off_grid_point, searched
     afresh (or as `sim` gives them), and what a tool interpolates there from
-    the Liberty's table (of only its four corner points where ends_only):
-    {check: (liberty ns, simulated ns, error %, error ns)}, and the point."""
+    the Liberty's table: {check: (liberty ns, simulated ns, error %, error
+    ns)}, and the point."""
     sc, sd = off_grid_point(cell, race)
     sim = sim or race_values(subject, "typ", race, sc, sd, run_dir)
     out = {}
     for k, check in enumerate(("recovery", "removal")):
-        lib = interpolated(lib_text, cell, race, check, sc, sd, ends_only)
+        lib = interpolated(lib_text, cell, race, check, sc, sd)
         out[check] = (lib, sim[k], (lib / sim[k] - 1) * 100 if sim[k] else float("inf"), lib - sim[k])
     return out, (sc, sd)
 

@@ -538,6 +538,15 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    state, `min_pulse_width`, `*_capacitance_range`), a report or a check is
    called with two unequal inputs in both orders; min and max exchanged at
    any of them fails.
+18. Planted faults (`tests/faults/`, `tests/planted.py`,
+   `tests/test_planted.py`): where a test shows that a check can fail by
+   planting a bug (plain linear ramps and a 20x weaker capacitance driver in
+   the bench, item 12; constraint tables read at their four corners, item 8;
+   cells drawn without input via pads, item 9), the bug is a patch whose
+   first line says it is a deliberate test bug, applied to a scratch copy of
+   `link_muller/` and run there in a fresh Python. The product carries no
+   switch for any of them; a patch that no longer applies exactly, or
+   lacks its header, fails.
 
 ## Characterisation
 
