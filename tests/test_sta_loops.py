@@ -98,17 +98,6 @@ GARBLES = {
 }
 
 
-@pytest.mark.parametrize("garble", GARBLES)
-def test_a_loop_report_garbled_is_an_error(one, garble):
-    text, log = one
-    bad = GARBLES[garble](text)
-    assert bad != text
-    with pytest.raises(LinkMullerError):
-        sta_loops.read(bad, log)
-    with pytest.raises(LinkMullerError):
-        A.read_sta(bad, log, CELLS)
-
-
 ADDER_GARBLES = {
     "no DISABLED section": lambda t: t.replace("\nDISABLED\n", "\n"),
     "no WORST section": lambda t: t.replace("\nWORST\n", "\n"),
@@ -118,13 +107,23 @@ ADDER_GARBLES = {
 }
 
 
-@pytest.mark.parametrize("garble", ADDER_GARBLES)
-def test_the_adders_report_garbled_is_an_error(one, garble):
+def _adders(text, log):
+    return A.read_sta(text, log, CELLS)
+
+
+# A garbled loop report fails both readers; the adder's other sections, its own.
+READERS = [(k, f, (sta_loops.read, _adders)) for k, f in GARBLES.items()] + \
+          [(k, f, (_adders,)) for k, f in ADDER_GARBLES.items()]
+
+
+@pytest.mark.parametrize("garble, readers", [(f, r) for _, f, r in READERS], ids=[k for k, _, _ in READERS])
+def test_a_report_garbled_is_an_error_in_each_reader_of_it(one, garble, readers):
     text, log = one
-    bad = ADDER_GARBLES[garble](text)
+    bad = garble(text)
     assert bad != text
-    with pytest.raises(LinkMullerError):
-        A.read_sta(bad, log, CELLS)
+    for read in readers:
+        with pytest.raises(LinkMullerError):
+            read(bad, log)
 
 
 def test_opensta_that_exits_with_an_error_code_is_an_error():

@@ -10,6 +10,8 @@ import subprocess
 from ..errors import LinkMullerError
 from ..technology import tech
 
+DONE = "PIN_ACCESS_DONE"       # the line the script prints when pin_access returns
+
 
 def platform_file(*parts):
     """A file of ORFS's ihp-sg13g2 platform: the router reads its tech LEF."""
@@ -104,8 +106,6 @@ def run(lef, cells_pins, cells_sites, run_dir):
         raise LinkMullerError(f"openroad pin access exited with {r.returncode}; see {path}")
     return read(log, places, cells_pins, path)
 
-
-DONE = "PIN_ACCESS_DONE"
 
 
 def read(log, places, cells_pins, where):
