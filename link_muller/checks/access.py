@@ -107,7 +107,6 @@ def run(lef, cells_pins, cells_sites, run_dir):
     return read(log, places, cells_pins, path)
 
 
-
 def read(log, places, cells_pins, where):
     """{(cell, pin)} without an access point, from the log of run().  Nothing
     is taken for granted: pin_access must have returned, either cleanly with
