@@ -88,9 +88,10 @@ LABELS = gate("LABELS", "pin labels off plain Metal1 of their pin", "none", 0, 1
 PIN_ACCESS = gate("PIN_ACCESS", "pins OpenROAD's pin access cannot reach", "none", 0, 1, "pins")
 FIGHTS = gate("FIGHTS", "states where conducting channels join VDD to VSS", "none", 0, 1, "states")
 # A traced, moved or lightly edited kit cell is a copy: XOR (Activ, GatPoly,
-# Metal1) against every kit cell, both orientations, every offset tried,
-# inside the kit cell's footprint, must exceed this.
-KIT_XOR = gate("KIT_XOR", "XOR area against the closest kit cell, inside its footprint at every offset tried",
+# Metal1) against every kit cell, both orientations, every shift of one
+# database unit across our boundary, inside the kit cell's footprint, must
+# exceed this.
+KIT_XOR = gate("KIT_XOR", "XOR area against the closest kit cell, inside its footprint at every shift",
                "above", 1.0, 0.01, "um2", sides=("low",))
 
 # --- models and sequences ----------------------------------------------------

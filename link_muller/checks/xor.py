@@ -1,22 +1,27 @@
 """No cell of ours is a kit cell: XOR of Activ, GatPoly and Metal1 against every
 cell of the kit's sg13g2_stdcell.gds, as drawn and mirrored left to right.
 A cell is a copy of a kit cell (traced, moved, or lightly edited) when, with
-the kit cell laid over ours at some offset, the XOR inside the kit cell's
+the kit cell laid over ours at some shift, the XOR inside the kit cell's
 footprint is not above gates.KIT_XOR.
 
-The offsets tried: every whole site that keeps the kit cell's footprint
-inside our boundary (a kit cell moved by sites inside a wider cell), and
-every shift that lays the kit cell's leftmost gate on one of ours (moved by
-any amount).  The XOR is taken inside the footprint so that what our cell
-has beside the kit cell (rails run on, other gates) does not hide it.  A
-kit cell with no transistor (fill, antenna diode) holds little in its
+Every shift of whole database units is tried, from the kit cell's footprint
+touching our boundary on the left to touching it on the right.  No shift
+is picked by a feature (a gate, a site), so an edit to any one shape cannot
+hide the shift that matters.  For rectangles, the XOR inside the footprint
+is piecewise linear in the shift, with a kink only where a vertical edge of
+ours meets one of the kit cell's or its footprint; its least value lies at
+a kink or an end of the range, which `least_xor` walks exactly in integer
+arithmetic.  KLayout's XOR at the shift found must give the same area, or
+the check fails.  The XOR is taken inside the footprint so that what our
+cell has beside the kit cell (rails run on, other gates) does not hide it.
+A kit cell with no transistor (fill, antenna diode) holds little in its
 footprint beyond the rails every cell has, so it is compared whole, at the
 origin."""
 import klayout.db as db
 
 from ..errors import LinkMullerError
 from ..pcells import layer_index
-from ..technology import kit_file, tech
+from ..technology import kit_file
 from .gates import KIT_XOR
 
 LAYERS = ("Activ", "GatPoly", "Metal1")
@@ -37,18 +42,69 @@ def _has_transistor(regions):
     return not (regions["Activ"] & regions["GatPoly"]).is_empty()
 
 
-def offsets(ours, theirs, our_w, their_w, site):
-    """The shifts (dbu, sorted) at which the kit cell is laid over ours."""
-    out = {k * site for k in range(max(0, (our_w - their_w) // site) + 1)}
-    gates = [p.bbox().left for p in theirs["GatPoly"].each()]
-    if gates:
-        out |= {p.bbox().left - min(gates) for p in ours["GatPoly"].each()}
-    return sorted(out)
+def _footprint(layout, cell):
+    box = cell.bbox_per_layer(layer_index(layout, BOUNDARY))
+    if box.empty():
+        raise LinkMullerError(f"XOR: cell {cell.name} has no {BOUNDARY}")
+    return box
+
+
+def _boxes(region, what):
+    """A merged region as disjoint rectangles (left, right, bottom, top); a
+    shape that is not rectilinear is refused, as the walk below needs boxes."""
+    out = []
+    for p in region.merged().decompose_trapezoids_to_region().each():
+        if not p.is_box():
+            raise LinkMullerError(f"XOR: {what} has a shape that is not rectilinear: {p}")
+        b = p.bbox()
+        out.append((b.left, b.right, b.bottom, b.top))
+    return out
+
+
+def _kinks(mine, theirs, weight, out):
+    """Append the kinks (shift, change of slope) of weight x the area where
+    `mine` overlaps `theirs` moved right by the shift.  For two rectangles
+    sharing a height h that overlap is 0 until their edges meet, grows at
+    slope h, stays flat, then falls at -h back to 0."""
+    for a, b, y0, y1 in mine:
+        for c, d, v0, v1 in theirs:
+            h = min(y1, v1) - max(y0, v0)
+            if h > 0:
+                h *= weight
+                out += ((a - d, h), (a - c, -h), (b - d, -h), (b - c, h))
+
+
+def least_xor(mine, theirs, foot, lo, hi):
+    """(area, shift): the least XOR area (database units squared) of the
+    three layers inside the kit cell's footprint `foot` over every whole
+    shift lo..hi of the kit cell, and the shift nearest 0 that gives it.
+    XOR = |ours in foot| + |theirs in foot| - 2 |ours and theirs in foot|,
+    each term a sum of the ramps of `_kinks`."""
+    if lo > hi:
+        raise LinkMullerError(f"XOR: no shift from {lo} to {hi}")
+    area0, kinks = 0, []
+    for k in LAYERS:
+        t = _boxes(theirs[k] & foot, f"the kit's {k}")
+        m = _boxes(mine[k], f"our {k}")
+        area0 += sum((b - a) * (y1 - y0) for a, b, y0, y1 in t)
+        _kinks(m, [(foot.left, foot.right, foot.bottom, foot.top)], 1, kinks)
+        _kinks(m, t, -2, kinks)
+    kinks.sort()
+    best, i, slope, offset = None, 0, 0, 0
+    for x in sorted({lo, hi} | {p for p, _ in kinks if lo < p < hi}):
+        while i < len(kinks) and kinks[i][0] <= x:      # f(x) = area0 + sum over kinks p <= x of w (x - p)
+            slope += kinks[i][1]
+            offset += kinks[i][1] * kinks[i][0]
+            i += 1
+        f = area0 + slope * x - offset
+        if best is None or (f, abs(x)) < (best[0], abs(best[1])):
+            best = (f, x)
+    return best
 
 
 def _xor(mine, theirs, dx, box):
     """The XOR area of the three layers (database units squared) with the kit
-    cell moved by dx, inside box (everywhere if None)."""
+    cell moved by dx, inside box (everywhere if None), by KLayout."""
     area = 0
     for k in LAYERS:
         t = theirs[k].moved(dx, 0)
@@ -65,22 +121,25 @@ def compare(our_layout, our_cell, kit=None):
     if kit.dbu != our_layout.dbu:
         raise LinkMullerError(f"XOR: database unit {our_layout.dbu} against the kit's {kit.dbu}")
     ours = _regions(our_layout, our_cell)
-    w = our_cell.bbox_per_layer(layer_index(our_layout, BOUNDARY)).width()
-    flipped = {k: r.transformed(db.Trans(db.Trans.M90, w, 0)) for k, r in ours.items()}
-    site = round(tech().site_w / our_layout.dbu)
+    edge = _footprint(our_layout, our_cell)
+    flipped = {k: r.transformed(db.Trans(db.Trans.M90, edge.left + edge.right, 0)) for k, r in ours.items()}
     dbu2 = our_layout.dbu ** 2
     equal, closest = [], None
     for kc in kit.each_cell():
         if not kc.name.startswith("sg13g2_"):
             continue
         theirs = _regions(kit, kc)
-        foot = kc.bbox_per_layer(layer_index(kit, BOUNDARY))
         for orient, mine in (("R0", ours), ("MY", flipped)):
             if _has_transistor(theirs):
-                tries = [(dx, db.Region(foot.moved(dx, 0))) for dx in offsets(mine, theirs, w, foot.width(), site)]
+                foot = _footprint(kit, kc)
+                area, dx = least_xor(mine, theirs, foot, edge.left - foot.right, edge.right - foot.left)
+                box = db.Region(foot.moved(dx, 0))
             else:
-                tries = [(0, None)]
-            area, dx = min((_xor(mine, theirs, dx, box) * dbu2, dx) for dx, box in tries)
+                area, dx, box = None, 0, None
+            drawn = _xor(mine, theirs, dx, box)
+            if area is not None and drawn != area:
+                raise LinkMullerError(f"XOR: {kc.name}/{orient} at {dx}: the walk gives {area}, KLayout {drawn}")
+            area = drawn * dbu2
             if not KIT_XOR.ok(area):
                 equal.append(f"{kc.name}/{orient}" + (f" {dx * our_layout.dbu:+.3f} um" if dx else ""))
             if closest is None or area < closest[2]:

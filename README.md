@@ -367,16 +367,23 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    case `c-lvs-port-order` (its two port swaps and its W + 0.5 nm). The
    keeper cuts and the swapped labels below go through the same run and are
    caught.
-4. XOR of Activ, GatPoly and Metal1 against every cell of `sg13g2_stdcell.gds`,
-   as drawn and mirrored, with the kit cell laid at every whole site inside
-   our boundary and at every shift that puts its first gate on one of ours,
-   taken inside the kit cell's footprint, exceeds 1 um2 for every cell. A
-   kit cell with an edit of up to 1 um2 inside its footprint is still a
-   copy, and caught; so is one moved inside a wider cell by whole sites or
-   off them, mirrored, with rails run across or beside another kit cell,
-   and the issues' case `c-xor-shifted`. Ours are 2.59 um2 or more from the
-   closest (`lm_c2m_1` and `lm_c2p_1` against `sg13g2_inv_1` 1.92 um in;
-   `tests/test_xor.py`, 2026-12-17, KLayout 0.30.8). Kit cells with no
+4. XOR of Activ, GatPoly and Metal1 against every cell of
+   `sg13g2_stdcell.gds`, as drawn and mirrored, with the kit cell laid at
+   every shift of one database unit across our boundary, taken inside the
+   kit cell's footprint, exceeds 1 um2 for every cell. The least XOR over
+   the shifts is found exactly, at the kinks of a piecewise-linear area,
+   and KLayout's XOR at that shift must agree; it equals the least of
+   KLayout's XOR taken at every shift on the issues' case
+   `c-xor-offsite-edit` (against `sg13g2_nand2_1`, as drawn and mirrored),
+   `lm_c2m_1` against `sg13g2_inv_1` and `lm_c3p_1` against
+   `sg13g2_nand2_1` mirrored. A kit cell with an edit of up to 1 um2 inside
+   its footprint is still a copy, and caught; so is one moved inside a
+   wider cell by whole sites or off them, mirrored, with rails run across
+   or beside another kit cell, or moved off the sites with its first gate,
+   every gate or its first Metal1 shape edited, and the issues' cases
+   `c-xor-shifted` and `c-xor-offsite-edit`. Ours are 1.95 um2 or more from
+   the closest (`lm_c2m_1` and `lm_c2p_1` against `sg13g2_inv_1` 1.975 um
+   in; `tests/test_xor.py`, 2026-12-18, KLayout 0.30.12). Kit cells with no
    transistor (fill, antenna diode) are compared whole, at the origin.
 5. Damaged copies, each caught: a Metal1 pair one grid step (5 nm) under M1.b
    and a GatPoly pair one step under Gat.b (DRC; the same pairs at exactly the

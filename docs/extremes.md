@@ -32,7 +32,7 @@ was made; those mutants are not in the suite). The sites that call
 | `checks/audit_check.py::_cap_rows` | the end of a range nearer the simulated value | audit `*_capacitance_range` rows | `test_audit_extremes.py::test_a_capacitance_is_set_against_the_nearer_end_of_its_range` |
 | `checks/audit_check.py::_switch`, `_judge` | the latest failing copy; the largest failing x; the latest case's smallest passing x; the latest switch of all cases | audit recovery, removal and pulse-width rows | `test_audit_extremes.py::test_the_switch_is_after_the_latest_failing_copy_in_any_order`, `test_audit_extremes.py::test_judge_reports_the_largest_failing_x_past_the_band`, `test_audit_extremes.py::test_judge_reports_the_latest_case_of_the_smallest_passing_x_below_the_band`, `test_audit_extremes.py::test_judge_estimates_the_latest_switch_of_all_cases` |
 | `checks/audit_check.py::summary` | the largest error in magnitude, its sign kept | `reports/audit.md` worst error column | `test_audit_extremes.py::test_summary_worst_error_is_the_largest_in_magnitude_with_its_sign` |
-| `checks/xor.py::compare` | the kit cell of least XOR | KIT_XOR | `test_the_closest_kit_cell_is_the_one_of_least_xor`; the least over offsets by `test_xor.py::test_a_kit_cell_moved_inside_a_wider_cell_is_caught` (real geometry, offsets in one order) |
+| `checks/xor.py::compare` | the kit cell of least XOR | KIT_XOR | `test_the_closest_kit_cell_is_the_one_of_least_xor`; the least over shifts by `test_xor.py::test_of_two_copies_the_unedited_one_is_the_least` (the edited copy right, then left) and `test_xor.py::test_the_walk_finds_the_least_xor_over_every_shift_of_one_database_unit` (KLayout's XOR at every shift) |
 
 Not covered by such a test, with the reason:
 

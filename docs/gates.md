@@ -131,7 +131,7 @@ what it caught. Now:
 | `LABELS` | pin labels off plain Metal1 of their pin | none | 0 | 1 labels | high | - | `test_pins::test_label_moved_onto_a_contact_is_caught` |
 | `PIN_ACCESS` | pins OpenROAD's pin access cannot reach | none | 0 | 1 pins | high | - | `test_block::test_a_cell_drawn_without_via_pads_is_caught` |
 | `FIGHTS` | states where conducting channels join VDD to VSS | none | 0 | 1 states | high | - | `test_fights::test_reset_that_leaves_the_feedback_branch_on_is_caught` |
-| `KIT_XOR` | XOR area against the closest kit cell, inside its footprint at every offset tried | above | 1 | 0.01 um2 | low | - | `test_xor::test_a_kit_cell_with_an_edit_up_to_the_limit_is_caught` |
+| `KIT_XOR` | XOR area against the closest kit cell, inside its footprint at every shift | above | 1 | 0.01 um2 | low | - | `test_xor::test_a_kit_cell_with_an_edit_up_to_the_limit_is_caught` |
 | `SEQ_CHANGES` | input changes in a cell's extracted-vs-model sequence | at_least | 200 | 1 changes | low | - | synthetic only |
 | `Y_HIGH` | settled Y read as 1 (share of VDD) | above | 0.8 | 0.001 VDD | low | - | `test_views::test_a_settled_y_just_inside_and_just_outside_its_logic_thresholds` |
 | `Y_LOW` | settled Y read as 0 (share of VDD) | below | 0.2 | 0.001 VDD | high | - | `test_views::test_a_settled_y_just_inside_and_just_outside_its_logic_thresholds` |
