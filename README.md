@@ -383,8 +383,9 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    every gate or its first Metal1 shape edited, and the issues' cases
    `c-xor-shifted` and `c-xor-offsite-edit`. Ours are 1.95 um2 or more from
    the closest (`lm_c2m_1` and `lm_c2p_1` against `sg13g2_inv_1` 1.975 um
-   in; `tests/test_xor.py`, 2026-12-18, KLayout 0.30.12). Kit cells with no
-   transistor (fill, antenna diode) are compared whole, at the origin.
+   in; `make test`, `tests/test_xor.py`, at 863ec40, 2026-12-18, KLayout
+   0.30.12). Kit cells with no transistor (fill, antenna diode) are
+   compared whole, at the origin.
 5. Damaged copies, each caught: a Metal1 pair one grid step (5 nm) under M1.b
    and a GatPoly pair one step under Gat.b (DRC; the same pairs at exactly the
    rule are clean); the only contact of node X removed and the
