@@ -188,15 +188,6 @@ def test_the_case_of_a_kit_cell_moved_off_the_sites_and_edited_is_a_copy(kit):
     assert (round(closest[2] / ly.dbu ** 2), round(closest[3] / ly.dbu)) == (30000, 240)     # 0.03 um2 at 0.240 um
 
 
-def _ours(ly, top, orient):
-    """Our three layers, as drawn or mirrored about the boundary, and the boundary."""
-    mine = xor._regions(ly, top)
-    edge = top.bbox_per_layer(layer_index(ly, xor.BOUNDARY))
-    if orient == "MY":
-        mine = {k: r.transformed(db.Trans(db.Trans.M90, edge.left + edge.right, 0)) for k, r in mine.items()}
-    return mine, edge
-
-
 @pytest.mark.parametrize("source, name, orient", [("c-xor-offsite-edit", "sg13g2_nand2_1", "R0"),
                                                   ("c-xor-offsite-edit", "sg13g2_nand2_1", "MY"),
                                                   ("lm_c2m_1", "sg13g2_inv_1", "R0"),
@@ -206,10 +197,11 @@ def test_the_walk_finds_the_least_xor_over_every_shift_of_one_database_unit(lib,
     kit cell's footprint at every shift of one database unit across our
     boundary finds the same least area at the same shift (nearest 0)."""
     _, ly, top = _case(source, "lm_fake_2.gds") if source.startswith("c-") else lib[source]
-    mine, edge = _ours(ly, top, orient)
+    edge, laid = xor.ours(ly, top)
+    mine = laid[orient]
     kc = kit.cell(name)
     theirs = xor._regions(kit, kc)
-    foot = kc.bbox_per_layer(layer_index(kit, xor.BOUNDARY))
+    foot = xor._footprint(kit, kc)
     lo, hi = edge.left - foot.right, edge.right - foot.left
     every = min((xor._xor(mine, theirs, dx, db.Region(foot.moved(dx, 0))), abs(dx), dx) for dx in range(lo, hi + 1))
     assert xor.least_xor(mine, theirs, foot, lo, hi) == (every[0], every[2])

@@ -112,6 +112,15 @@ def _xor(mine, theirs, dx, box):
     return area
 
 
+def ours(layout, cell):
+    """(boundary, {"R0": regions, "MY": regions}): our three layers as drawn
+    and mirrored about the boundary's centre line."""
+    edge = _footprint(layout, cell)
+    drawn = _regions(layout, cell)
+    mirrored = {k: r.transformed(db.Trans(db.Trans.M90, edge.left + edge.right, 0)) for k, r in drawn.items()}
+    return edge, {"R0": drawn, "MY": mirrored}
+
+
 def compare(our_layout, our_cell, kit=None):
     """(copies, closest): copies as 'kit cell/orientation', with ' +<dx> um'
     when the kit cell lies moved by dx; closest = (kit cell, orientation, XOR
@@ -120,18 +129,16 @@ def compare(our_layout, our_cell, kit=None):
     kit = kit or kit_layout()
     if kit.dbu != our_layout.dbu:
         raise LinkMullerError(f"XOR: database unit {our_layout.dbu} against the kit's {kit.dbu}")
-    ours = _regions(our_layout, our_cell)
-    edge = _footprint(our_layout, our_cell)
-    flipped = {k: r.transformed(db.Trans(db.Trans.M90, edge.left + edge.right, 0)) for k, r in ours.items()}
+    edge, laid = ours(our_layout, our_cell)
     dbu2 = our_layout.dbu ** 2
     equal, closest = [], None
     for kc in kit.each_cell():
         if not kc.name.startswith("sg13g2_"):
             continue
         theirs = _regions(kit, kc)
-        for orient, mine in (("R0", ours), ("MY", flipped)):
-            if _has_transistor(theirs):
-                foot = _footprint(kit, kc)
+        foot = _footprint(kit, kc) if _has_transistor(theirs) else None
+        for orient, mine in laid.items():
+            if foot is not None:
                 area, dx = least_xor(mine, theirs, foot, edge.left - foot.right, edge.right - foot.left)
                 box = db.Region(foot.moved(dx, 0))
             else:
