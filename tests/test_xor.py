@@ -204,7 +204,8 @@ def test_the_walk_finds_the_least_xor_over_every_shift_of_one_database_unit(lib,
     foot = xor._footprint(kit, kc)
     lo, hi = edge.left - foot.right, edge.right - foot.left
     every = min((xor._xor(mine, theirs, dx, db.Region(foot.moved(dx, 0))), abs(dx), dx) for dx in range(lo, hi + 1))
-    assert xor.least_xor(mine, theirs, foot, lo, hi) == (every[0], every[2])
+    walked = xor.least_xor(xor.boxes(mine, "our"), xor.boxes(theirs, "the kit's", foot), foot, lo, hi)
+    assert walked == (every[0], every[2])
 
 
 @pytest.mark.parametrize("edited", ["right", "left"])

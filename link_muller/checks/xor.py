@@ -49,15 +49,19 @@ def _footprint(layout, cell):
     return box
 
 
-def _boxes(region, what):
-    """A merged region as disjoint rectangles (left, right, bottom, top); a
-    shape that is not rectilinear is refused, as the walk below needs boxes."""
-    out = []
-    for p in region.merged().decompose_trapezoids_to_region().each():
-        if not p.is_box():
-            raise LinkMullerError(f"XOR: {what} has a shape that is not rectilinear: {p}")
-        b = p.bbox()
-        out.append((b.left, b.right, b.bottom, b.top))
+def boxes(regions, whose, clip=None):
+    """{layer: disjoint rectangles (left, right, bottom, top)} of the three
+    layers, inside `clip` if given; a shape that is not rectilinear is
+    refused, as the walk below needs boxes."""
+    out = {}
+    for k in LAYERS:
+        region = regions[k] & clip if clip is not None else regions[k]
+        out[k] = []
+        for p in region.merged().decompose_trapezoids_to_region().each():
+            if not p.is_box():
+                raise LinkMullerError(f"XOR: {whose} {k} has a shape that is not rectilinear: {p}")
+            b = p.bbox()
+            out[k].append((b.left, b.right, b.bottom, b.top))
     return out
 
 
@@ -78,17 +82,16 @@ def least_xor(mine, theirs, foot, lo, hi):
     """(area, shift): the least XOR area (database units squared) of the
     three layers inside the kit cell's footprint `foot` over every whole
     shift lo..hi of the kit cell, and the shift nearest 0 that gives it.
+    `mine` and `theirs` are `boxes`, the kit cell's inside its footprint.
     XOR = |ours in foot| + |theirs in foot| - 2 |ours and theirs in foot|,
     each term a sum of the ramps of `_kinks`."""
     if lo > hi:
         raise LinkMullerError(f"XOR: no shift from {lo} to {hi}")
     area0, kinks = 0, []
     for k in LAYERS:
-        t = _boxes(theirs[k] & foot, f"the kit's {k}")
-        m = _boxes(mine[k], f"our {k}")
-        area0 += sum((b - a) * (y1 - y0) for a, b, y0, y1 in t)
-        _kinks(m, [(foot.left, foot.right, foot.bottom, foot.top)], 1, kinks)
-        _kinks(m, t, -2, kinks)
+        area0 += sum((b - a) * (y1 - y0) for a, b, y0, y1 in theirs[k])
+        _kinks(mine[k], [(foot.left, foot.right, foot.bottom, foot.top)], 1, kinks)
+        _kinks(mine[k], theirs[k], -2, kinks)
     kinks.sort()
     best, i, slope, offset = None, 0, 0, 0
     for x in sorted({lo, hi} | {p for p, _ in kinks if lo < p < hi}):
@@ -130,6 +133,7 @@ def compare(our_layout, our_cell, kit=None):
     if kit.dbu != our_layout.dbu:
         raise LinkMullerError(f"XOR: database unit {our_layout.dbu} against the kit's {kit.dbu}")
     edge, laid = ours(our_layout, our_cell)
+    our_boxes = {orient: boxes(regions, "our") for orient, regions in laid.items()}
     dbu2 = our_layout.dbu ** 2
     equal, closest = [], None
     for kc in kit.each_cell():
@@ -137,9 +141,11 @@ def compare(our_layout, our_cell, kit=None):
             continue
         theirs = _regions(kit, kc)
         foot = _footprint(kit, kc) if _has_transistor(theirs) else None
+        their_boxes = boxes(theirs, f"the kit's {kc.name}", foot) if foot is not None else None
         for orient, mine in laid.items():
             if foot is not None:
-                area, dx = least_xor(mine, theirs, foot, edge.left - foot.right, edge.right - foot.left)
+                area, dx = least_xor(our_boxes[orient], their_boxes, foot, edge.left - foot.right,
+                                     edge.right - foot.left)
                 box = db.Region(foot.moved(dx, 0))
             else:
                 area, dx, box = None, 0, None
