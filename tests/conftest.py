@@ -2,6 +2,7 @@
 one progress line per check with its result and time."""
 import json
 import os
+import re
 import resource
 import shutil
 import signal
@@ -48,6 +49,38 @@ def case_dir(case):
         if os.path.isdir(os.path.join(r, case)):
             return os.path.join(r, case)
     raise FileNotFoundError(f"case {case} is in none of {', '.join(filter(None, roots))}")
+
+
+def tcl_blocks(path, heading=None):
+    """The ```tcl blocks of a Markdown file as printed, those under the
+    heading (its text, up to the next heading of any level) if one is given."""
+    blocks, fence, under = [], None, heading is None
+    for ln in open(path).read().splitlines(keepends=True):
+        if fence is not None:
+            if ln.rstrip() == "```":
+                if under and fence[0] == "tcl":
+                    blocks.append("".join(fence[1:]))
+                fence = None
+            else:
+                fence.append(ln)
+        elif ln.startswith("```"):
+            fence = [ln[3:].strip()]
+        elif ln.startswith("#") and heading is not None:
+            under = ln.lstrip("#").strip() == heading
+    return blocks
+
+
+def sta_recipe(reads, recipe, tag):
+    """OpenSTA on a recipe as printed, after `reads` (a design's Liberty,
+    netlist, parasitics, SDC) and with the Tcl variable LM_ROOT set to this
+    checkout, as the README's recipes take it: its output up to the marker
+    printed after the recipe (none: an error)."""
+    from link_muller.flows import orfs
+    text = orfs.sta(f"{reads}set LM_ROOT {ROOT}\n{recipe}\nputs LM_RECIPE_END\nexit\n",
+                    work_dir("recipes", tag), tag)
+    ends = [m.start() for m in re.finditer(r"^LM_RECIPE_END$", text, re.M)]
+    assert len(ends) == 1, f"OpenSTA did not finish the recipe {tag}"
+    return text[:ends[0]]
 
 
 def gds_of(lib, name):

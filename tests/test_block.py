@@ -10,16 +10,18 @@ import klayout.db as db
 import pytest
 
 import planted
-from conftest import ROOT, shared, work_dir
+from conftest import ROOT, case_dir, shared, sta_recipe, tcl_blocks, work_dir
 from link_muller import cells
 from link_muller.checks import access, lvs
-from link_muller.checks.gates import BLOCK_DRC, BLOCK_LVS, PIN_ACCESS, RESET_SLACK, ROUTE, UNCUT_LOOPS
+from link_muller.checks.gates import (BLOCK_DRC, BLOCK_LVS, PIN_ACCESS, RESET_SLACK, ROUTE, UNCUT_LOOPS,
+                                      UNREPORTED_RESETS)
 from link_muller.errors import LinkMullerError
 from link_muller.flows import block as B
 from link_muller.flows import orfs as O
-from link_muller.flows import rcx, spec
+from link_muller.flows import rcx, spec, sta_checks
 from link_muller.pcells import layer_index
 from link_muller.technology import GRID, tech
+from test_sta_checks import KINDS, PULSE, readme_recipes
 
 LATCHES = B.LATCHES
 
@@ -318,6 +320,48 @@ def test_opensta_checks_recovery_and_removal_of_every_reset_in_the_block(blk, re
     assert set(got) == want
     assert all(v[0] is not None and v[1] is not None and RESET_SLACK.ok(v[0]) and RESET_SLACK.ok(v[1])
                for v in got.values())
+
+
+def test_the_readmes_reset_recipes_as_printed_report_every_reset_and_set_pin_of_the_block(blk, record_property):
+    """The README's two recipes as it prints them, on the routed block read
+    as the suite reads it (typ, the nom SPEF, the block's SDC): a recovery, a
+    removal and a min_pulse_width check at each RESET_B and SET_B, all met."""
+    reset, pulse = readme_recipes()
+    load = B.load_script(blk["work"], "typ")
+    paths = sta_checks.read_paths(sta_recipe(load, reset, "block_reset"), "block_reset")
+    pulses = sta_checks.read_pulses(sta_recipe(load, pulse, "block_pulse"), "block_pulse")
+    want = _reset_pins(blk)
+    record_property("detail", f"{len(want)} reset and set pins; {len(paths)} with recovery or removal, "
+                              f"{len(pulses)} with a pulse width")
+    assert set(paths) == set(pulses) == want
+    missing = sta_checks.unreported(paths, want, KINDS) + sta_checks.unreported(pulses, want, PULSE)
+    assert UNREPORTED_RESETS.ok(len(missing)), missing
+    assert all(RESET_SLACK.ok(s) for found in (paths, pulses) for v in found.values() for s in v.values())
+
+
+RECIPE_CASE = "c-reset-recipe"
+
+
+def test_the_case_of_a_reset_recipe_that_reported_one_pin_of_the_block(blk, record_property):
+    """c-reset-recipe: the README's reset recipe as printed reports a
+    recovery and a removal check at each of the block's RESET_B pins (as
+    many as the case counts); the recipe as the case gives it (the README's
+    when the issue was filed) reports one of each, and the same verdict
+    names the other pins."""
+    readme = os.path.join(case_dir(RECIPE_CASE), "README.md")
+    count = re.search(r"block's\s+(\d+)\s+`RESET_B`\s+pins", open(readme).read())
+    filed = tcl_blocks(readme)
+    assert count and len(filed) == 1, f"{readme}: no count of RESET_B pins, or not one recipe"
+    reset_b = {p for p in _reset_pins(blk) if p.endswith("/RESET_B")}
+    load = B.load_script(blk["work"], "typ")
+    ours = sta_checks.read_paths(sta_recipe(load, readme_recipes()[0], "case_readme"), "case_readme")
+    theirs = sta_checks.read_paths(sta_recipe(load, filed[0], "case_as_filed"), "case_as_filed")
+    missed = sta_checks.unreported(theirs, reset_b, KINDS)
+    record_property("detail", f"{len(reset_b)} RESET_B pins; the README's recipe leaves out "
+                              f"{len(sta_checks.unreported(ours, reset_b, KINDS))} checks, the filed one {len(missed)}")
+    assert len(reset_b) == int(count.group(1))
+    assert UNREPORTED_RESETS.ok(len(sta_checks.unreported(ours, reset_b, KINDS)))
+    assert len(missed) == 2 * len(reset_b) - 2 and not UNREPORTED_RESETS.ok(len(missed))
 
 
 @pytest.mark.parametrize("check", ("recovery", "removal"))

@@ -32,7 +32,8 @@ SPEC = {
     "AUDIT_PUSHOUT": ("at_most", 1.10, 0), "AUDIT_GLITCH": ("below", 0.10, 0),
     "ROUTE": ("none", 0, 0), "BLOCK_DRC": ("none", 0, 0), "BLOCK_LVS": ("none", 0, 0),
     "UNCUT_LOOPS": ("none", 0, 0), "ADDER_LOOPS": ("none", 0, 0), "KIT_LOOP_CUTS": ("at_least", 32, 0),
-    "RESET_SLACK": ("above", 0.0, 0), "GLS_MARGIN": ("above", 0.0, 0), "ACTIVITY": ("band", 0.01, 0),
+    "RESET_SLACK": ("above", 0.0, 0), "UNREPORTED_RESETS": ("none", 0, 0), "GLS_MARGIN": ("above", 0.0, 0),
+    "ACTIVITY": ("band", 0.01, 0),
     "IDLE_POWER": ("below", 1e-9, 0), "SPEC_DIFFS": ("none", 0, 0), "RC_ORDER": ("below", 1.0, 0),
 }
 
@@ -81,6 +82,10 @@ PIPELINE = {
     "ADDER_LOOPS": ["test_sta_loops.py::test_the_case_of_one_loop_fails_the_blocks_and_the_adders_loop_gates"],
     "RESET_SLACK": ["test_block.py::test_a_reset_released_just_past_its_slack_is_caught",
                     "test_block.py::test_opensta_checks_the_reset_pulse_width_of_every_reset_in_the_block"],
+    "UNREPORTED_RESETS": ["test_sta_checks.py::test_one_pin_without_one_check_is_named_alone",
+                          "test_sta_checks.py::test_one_pin_without_its_pulse_width_is_named_alone",
+                          "test_sta_checks.py::test_a_reset_recipe_that_reports_one_pin_fewer_is_caught",
+                          "test_block.py::test_the_case_of_a_reset_recipe_that_reported_one_pin_of_the_block"],
     "AUDIT_DELAY": ["test_audit.py::test_a_table_off_by_a_factor_of_2_is_caught",
                     "test_audit.py::test_rise_and_fall_exchanged_are_caught_in_every_cell"],
 }

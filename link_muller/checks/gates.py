@@ -165,6 +165,8 @@ KIT_LOOP_CUTS = gate("KIT_LOOP_CUTS", "arcs OpenSTA cuts in the kit-only adder (
                      "at_least", 32, 1, "arcs", sides=("low",))
 RESET_SLACK = gate("RESET_SLACK", "slack of a reset's recovery, removal and pulse width in the block", "above",
                    0.0, 0.001, "ns", sides=("low",), kinds=("recovery", "removal", "min_pulse_width"))
+UNREPORTED_RESETS = gate("UNREPORTED_RESETS", "reset and set pins' checks an OpenSTA report leaves out", "none", 0,
+                         1, "checks", kinds=("recovery", "removal", "min_pulse_width"))
 GLS_MARGIN = gate("GLS_MARGIN", "the routed adder's worst forward margin in its test bench", "above", 0.0, 0.001,
                   "ns", sides=("low",))
 ACTIVITY = gate("ACTIVITY", "a C-element's activity against dA.dB/(dA+dB) of its inputs", "band", 0.01, 0.0001,

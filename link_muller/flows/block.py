@@ -9,11 +9,11 @@ import shutil
 import time
 
 from . import orfs as O
-from . import rcx, spec, sta_loops
+from . import rcx, spec, sta_checks, sta_loops
 from .orfs import ROOT, jobs, lib_files
 from ..checks import drc, lvs
 from ..errors import LinkMullerError
-from ..extremes import greatest
+from ..extremes import greatest, least
 from ..technology import kit_file
 
 CONFIG = os.path.join(ROOT, "flows", "block", "config.mk")
@@ -99,7 +99,7 @@ def sdf(work, run_dir, corner=SDF_CORNER):
 
 def sta_script(work, corner):
     """The OpenSTA script of sta()."""
-    return ("set sta_dynamic_loop_breaking 1\n" + _load(work, corner) + sta_loops.script() +
+    return ("set sta_dynamic_loop_breaking 1\n" + load_script(work, corner) + sta_loops.script() +
             "puts WORST\n"
             "report_checks -path_delay max -format full -digits 4\n"
             "puts END_WORST\n"
@@ -144,7 +144,9 @@ def uncut_loops(loops, cells):
     return [loop for loop in loops if not any(p.endswith("/B") and p[:-2] in latches for p in loop)]
 
 
-def _load(work, corner):
+def load_script(work, corner):
+    """The routed block read for OpenSTA at a corner: Liberty, netlist, the
+    SPEF of the RC corner paired with it, the block's SDC."""
     reads = "".join(f"read_liberty {p}\n" for p in lib_files(corner))
     return (f"{reads}read_verilog {results(work)}/6_final.v\nlink_design {TOP}\n"
             f"read_spef {spef(work, corner)}\nread_sdc {SDC}\n")
@@ -156,38 +158,43 @@ def _given(**values):
 
 
 def reset_script(work, corner="typ", rst_dly=None):
-    """The OpenSTA script of reset_checks()."""
-    pins = ('[get_pins -of_objects [get_cells -filter "ref_name =~ lm_c2r_*"] -filter "name == RESET_B"] '
-            '[get_pins -of_objects [get_cells -filter "ref_name =~ lm_c2s_*"] -filter "name == SET_B"]')
-    return (_load(work, corner) + _given(RST_DLY=rst_dly) + f"source {RESET_SDC}\n"
+    """The OpenSTA script of reset_checks(): the README's recipe, with four
+    digits.  One path for each pin (-endpoint_path_count 1) and as many per
+    group as there are pins, so that none is left out whatever the design."""
+    pins = ('[get_pins -of_objects [get_cells -hierarchical -filter "ref_name =~ lm_c2r_*"] -filter "name == RESET_B"] '
+            '[get_pins -of_objects [get_cells -hierarchical -filter "ref_name =~ lm_c2s_*"] -filter "name == SET_B"]')
+    return (load_script(work, corner) + _given(RST_DLY=rst_dly) + f"source {RESET_SDC}\n"
             f"set ends [concat {pins}]\n"
-            "puts RECOVERY\nreport_checks -to $ends -path_delay max -group_path_count 1000 "
-            "-endpoint_path_count 1 -format end -digits 4\n"
-            "puts REMOVAL\nreport_checks -to $ends -path_delay min -group_path_count 1000 "
-            "-endpoint_path_count 1 -format end -digits 4\n"
-            "puts END\nreport_check_types -recovery -removal -violators\nexit\n")
+            "puts RECOVERY\nreport_checks -to $ends -path_delay max -group_path_count [llength $ends] "
+            "-endpoint_path_count 1 -digits 4\n"
+            "puts REMOVAL\nreport_checks -to $ends -path_delay min -group_path_count [llength $ends] "
+            "-endpoint_path_count 1 -digits 4\n"
+            "puts END\nexit\n")
 
 
 def reset_checks(work, run_dir, corner="typ", rst_dly=None, tag="reset"):
     """OpenSTA's recovery and removal checks of every reset/set pin, with
     flows/block/reset_checks.sdc after the block's SDC (rst_dly: its RST_DLY,
-    None for the file's default): {pin: (recovery slack, removal slack)} ns,
-    and the report text."""
+    None for the file's default): {pin: (recovery slack, removal slack)} ns
+    (None where OpenSTA reported no such check), and the report text."""
     text = O.sta(reset_script(work, corner, rst_dly), run_dir, f"{tag}_{corner}")
+    log = f"{run_dir}/{tag}_{corner}.log"
     if "END" not in text:
-        raise LinkMullerError(f"OpenSTA's reset checks failed; see {run_dir}/{tag}_{corner}.log")
-    out = {}
-    for k, part in enumerate(text.split("REMOVAL")[:2]):
-        for pin, slack in re.findall(r"^(\S+/(?:RESET_B|SET_B)) \(\w+\)\s+\S+\s+\S+\s+(-?[\d.]+) \((?:MET|VIOLATED)\)",
-                                     part.split("RECOVERY")[-1], re.M):
-            out.setdefault(pin, [None, None])[k] = float(slack)
-    return {p: tuple(v) for p, v in out.items()}, text
+        raise LinkMullerError(f"OpenSTA's reset checks failed; see {log}")
+    found = sta_checks.read_paths(text[:text.rindex("END")], log)
+    return {p: (k.get("recovery"), k.get("removal")) for p, k in found.items()}, text
+
+
+# Every pin of the design: a -max_count that cuts no report short.
+ALL_PINS = "[llength [get_pins -hierarchical *]]"
 
 
 def pulse_script(work, corner="typ", low=None):
-    """The OpenSTA script of reset_pulse_checks()."""
-    return (_load(work, corner) + _given(RESET_LOW=low) + f"source {PULSE_SDC}\n"
-            "puts PULSE\nreport_check_types -min_pulse_width -verbose -max_count 1000 -digits 4\nputs END\nexit\n")
+    """The OpenSTA script of reset_pulse_checks(): the README's recipe, with
+    four digits."""
+    return (load_script(work, corner) + _given(RESET_LOW=low) + f"source {PULSE_SDC}\n"
+            f"puts PULSE\nreport_check_types -min_pulse_width -verbose -max_count {ALL_PINS} -digits 4\n"
+            "puts END\nexit\n")
 
 
 def reset_pulse_checks(work, run_dir, corner="typ", low=None, tag="pulse"):
@@ -195,15 +202,11 @@ def reset_pulse_checks(work, run_dir, corner="typ", low=None, tag="pulse"):
     of `low` ns (flows/block/reset_pulse.sdc; None: its RESET_LOW): {pin:
     slack ns}, and the text."""
     text = O.sta(pulse_script(work, corner, low), run_dir, f"{tag}_{corner}")
+    log = f"{run_dir}/{tag}_{corner}.log"
     if "END" not in text:
-        raise LinkMullerError(f"OpenSTA's pulse checks failed; see {run_dir}/{tag}_{corner}.log")
-    out = {}
-    for blk in text.split("Pin: ")[1:]:
-        pin = blk.split()[0]
-        m = re.search(r"^\s*(-?[\d.]+)\s+slack \((?:MET|VIOLATED)\)", blk, re.M)
-        if m and re.search(r"/(RESET_B|SET_B)$", pin):
-            out[pin] = float(m.group(1))
-    return out, text
+        raise LinkMullerError(f"OpenSTA's pulse checks failed; see {log}")
+    found = sta_checks.read_pulses(text[:text.rindex("END")], log)
+    return {p: least(k.values(), p) for p, k in found.items() if re.search(r"/(RESET_B|SET_B)$", p)}, text
 
 
 def simulate(netlist, run_dir, sdf_file=None, models=None, tag="gls", ntok=200):

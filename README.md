@@ -157,21 +157,37 @@ in a separate OpenSTA session, after the design's own SDC, with
 `lm_c2r_*`/`lm_c2s_*` the sources of an ideal clock whose edges stand for the
 handshake's first and last data edges around the release (`T_SEP` ns after
 it, `PERIOD - T_SEP` before it), with the reset port's input delay
-`RST_DLY`. Then
+`RST_DLY`. Then, with the Tcl variable `LM_ROOT` set to where this library
+lies,
 
 ```tcl
 set RESET_PORT rst_n; set T_SEP 5.0; set PERIOD 10.0; set RST_DLY 0.0
 source $LM_ROOT/flows/block/reset_checks.sdc
-report_checks -to [get_pins -of_objects [get_cells -filter "ref_name =~ lm_c2r_*"] -filter "name == RESET_B"] -path_delay max   ;# recovery
-report_checks -to ... -path_delay min                                                                                     ;# removal
+set ends [concat \
+  [get_pins -of_objects [get_cells -hierarchical -filter "ref_name =~ lm_c2r_*"] -filter "name == RESET_B"] \
+  [get_pins -of_objects [get_cells -hierarchical -filter "ref_name =~ lm_c2s_*"] -filter "name == SET_B"]]
+report_checks -to $ends -path_delay max -group_path_count [llength $ends] -endpoint_path_count 1   ;# recovery
+report_checks -to $ends -path_delay min -group_path_count [llength $ends] -endpoint_path_count 1   ;# removal
 ```
 
-reports a recovery and a removal check at every reset pin (slack = `T_SEP`
-less the recovery and the reset net's delay; the test suite releases the reset
-4.9 ns late and sees every recovery violated). `flows/block/reset_pulse.sdc`
-checks the `min_pulse_width` of every reset/set pin against the low pulse
-the design gives (`RESET_LOW` ns) with `report_check_types -min_pulse_width
--verbose -max_count 1000` (without `-max_count` OpenSTA shows one pin).
+reports a recovery and a removal check at every reset and set pin (slack =
+`T_SEP` less the recovery and the reset net's delay; the test suite releases
+the reset 4.9 ns late and sees every recovery violated). Keep
+`-group_path_count`: `report_checks` shows one path per path group unless
+told otherwise, and these checks all fall in one group (`asynchronous`), so
+without it each command reports one pin of the whole design. In a session
+of its own, `flows/block/reset_pulse.sdc` checks the `min_pulse_width` of
+every reset/set pin against the low pulse the design gives (`RESET_LOW`
+ns):
+
+```tcl
+set RESET_PORT rst_n; set RESET_LOW 10.0
+source $LM_ROOT/flows/block/reset_pulse.sdc
+report_check_types -min_pulse_width -verbose -max_count [llength [get_pins -hierarchical *]]
+```
+
+(without `-max_count` OpenSTA shows one pin; with a fixed count, no more
+than that many).
 
 ### Vectorless power
 
@@ -477,13 +493,19 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    routed netlist with typical SDF passes the block's test bench (Icarus,
    our models and the kit's; Icarus skips the SDF's 24 `TIMINGCHECK`
    entries, the recovery, removal and width of each latch's control, which
-   OpenSTA's reset checks below cover). With the README's recipe
-   (`flows/block/reset_checks.sdc`, `reset_pulse.sdc`) OpenSTA reports a met
-   recovery, removal and pulse-width check at every RESET_B and SET_B of the
-   routed block; the reset released 4.9 ns late violates every recovery, a
-   20 ps reset pulse every pulse width. Damaged copies caught: a
-   pin label moved inside `lm_c2r_1` in the merged GDS (LVS), the A and P nets
-   of the routed `lm_c2p_1` exchanged (test bench).
+   OpenSTA's reset checks below cover). The README's two reset recipes,
+   run as printed (`flows/block/reset_checks.sdc`, `reset_pulse.sdc`),
+   report a met recovery, removal and pulse-width check at every RESET_B and
+   SET_B of the routed block, of a small design with one reset in a
+   submodule, and of a design of 1001 reset pins; each pin is read from
+   OpenSTA's report path by path, and a path it cannot read is an error.
+   The recipe with its count one short leaves out one pin of each check,
+   and the recipe as it once was printed (the issues' case `c-reset-recipe`)
+   reports one recovery and one removal for the block's 21 RESET_B pins;
+   both are caught. The reset released 4.9 ns late violates every recovery,
+   a 20 ps reset pulse every pulse width. Damaged copies caught: a pin label
+   moved inside `lm_c2r_1` in the merged GDS (LVS), the A and P nets of the
+   routed `lm_c2p_1` exchanged (test bench).
 11. The adders (issue 6, `tests/test_adder.py`): `lm_sbfa` and `lm_dbfa`
    match the paper's equations (1)-(10) on every valid input and keep their
    sums until the carry-in returns to the spacer; `lm_adder8` passes the

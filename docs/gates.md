@@ -105,6 +105,17 @@ what it caught. Now:
   issues' case `c-sta-one-loop` (one loop of three kit cells: read as that
   loop, and both `UNCUT_LOOPS` and `ADDER_LOOPS` fail on it) and garbles
   its report fifteen ways, each an error.
+- OpenSTA's reports of the reset checks (`flows/sta_checks.py`, read by the
+  block's reset checks and by the tests of the README's reset recipes) are
+  read path by path: each path must name a check endpoint, arrive at a pin
+  of that instance on the line above its first of two arrival lines, and
+  end in a slack line; each pulse-width block a pin, a check and a slack.
+  A block short of any of these is an error, so a report cut short or
+  garbled never passes as a pin left out. What is judged is the pins named:
+  `unreported` lists each reset and set pin without a recovery, a removal
+  (or a pulse-width) check, and must be empty. `tests/test_sta_checks.py`
+  garbles the two reports eight ways, each an error, and takes one pin's
+  one check out of a real report at a time, which the verdict names alone.
 - OpenSTA that exits with a code other than 0, or is not on `PATH`, is an
   error (`orfs.sta`), as OpenROAD already was.
 - Pin access (`checks/access.py`) prints the code and message that
@@ -162,6 +173,7 @@ what it caught. Now:
 | `ADDER_LOOPS` | OpenSTA loops through our C-elements in the adder | none | 0 | 1 loops | high | - | `test_sta_loops::test_the_case_of_one_loop_fails_the_blocks_and_the_adders_loop_gates` |
 | `KIT_LOOP_CUTS` | arcs OpenSTA cuts in the kit-only adder (one per gate-built C-element) | at_least | 32 | 1 arcs | low | - | synthetic only |
 | `RESET_SLACK` | slack of a reset's recovery, removal and pulse width in the block | above | 0 | 0.001 ns | low | recovery, removal, min_pulse_width | `test_block::test_a_reset_released_just_past_its_slack_is_caught`; `test_block::test_opensta_checks_the_reset_pulse_width_of_every_reset_in_the_block` |
+| `UNREPORTED_RESETS` | reset and set pins' checks an OpenSTA report leaves out | none | 0 | 1 checks | high | recovery, removal, min_pulse_width | `test_sta_checks::test_one_pin_without_one_check_is_named_alone`; `test_sta_checks::test_one_pin_without_its_pulse_width_is_named_alone`; `test_sta_checks::test_a_reset_recipe_that_reports_one_pin_fewer_is_caught`; `test_block::test_the_case_of_a_reset_recipe_that_reported_one_pin_of_the_block` |
 | `GLS_MARGIN` | the routed adder's worst forward margin in its test bench | above | 0 | 0.001 ns | low | - | synthetic only |
 | `ACTIVITY` | a C-element's activity against dA.dB/(dA+dB) of its inputs | band | 0.01 | 0.0001 | high, low | - | synthetic only |
 | `SPEC_DIFFS` | values of an SDC, config.mk, STA script or Liberty limit not the spec's | none | 0 | 1 values | high | sdc, config.mk, sta script, liberty | `test_spec::test_an_sdc_with_one_value_changed_is_caught`; `test_spec::test_a_config_mk_with_one_value_changed_is_caught`; `test_spec::test_an_sta_script_with_one_value_changed_is_caught`; `test_spec::test_a_liberty_with_one_limit_changed_is_caught` |
