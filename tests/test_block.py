@@ -322,14 +322,22 @@ def test_opensta_checks_recovery_and_removal_of_every_reset_in_the_block(blk, re
                for v in got.values())
 
 
-def test_the_readmes_reset_recipes_as_printed_report_every_reset_and_set_pin_of_the_block(blk, record_property):
+@pytest.fixture(scope="module")
+def readme_on_block(blk):
     """The README's two recipes as it prints them, on the routed block read
-    as the suite reads it (typ, the nom SPEF, the block's SDC): a recovery, a
-    removal and a min_pulse_width check at each RESET_B and SET_B, all met."""
+    as the suite reads it (typ, the nom SPEF, the block's SDC): OpenSTA's
+    {pin: {check: slack}} of each."""
     reset, pulse = readme_recipes()
     load = B.load_script(blk["work"], "typ")
-    paths = sta_checks.read_paths(sta_recipe(load, reset, "block_reset"), "block_reset")
-    pulses = sta_checks.read_pulses(sta_recipe(load, pulse, "block_pulse"), "block_pulse")
+    return (sta_checks.read_paths(sta_recipe(load, reset, "block_reset"), "block_reset"),
+            sta_checks.read_pulses(sta_recipe(load, pulse, "block_pulse"), "block_pulse"))
+
+
+def test_the_readmes_reset_recipes_as_printed_report_every_reset_and_set_pin_of_the_block(blk, readme_on_block,
+                                                                                           record_property):
+    """A recovery, a removal and a min_pulse_width check at each RESET_B and
+    SET_B, all met."""
+    paths, pulses = readme_on_block
     want = _reset_pins(blk)
     record_property("detail", f"{len(want)} reset and set pins; {len(paths)} with recovery or removal, "
                               f"{len(pulses)} with a pulse width")
@@ -342,7 +350,7 @@ def test_the_readmes_reset_recipes_as_printed_report_every_reset_and_set_pin_of_
 RECIPE_CASE = "c-reset-recipe"
 
 
-def test_the_case_of_a_reset_recipe_that_reported_one_pin_of_the_block(blk, record_property):
+def test_the_case_of_a_reset_recipe_that_reported_one_pin_of_the_block(blk, readme_on_block, record_property):
     """c-reset-recipe: the README's reset recipe as printed reports a
     recovery and a removal check at each of the block's RESET_B pins (as
     many as the case counts); the recipe as the case gives it (the README's
@@ -353,14 +361,14 @@ def test_the_case_of_a_reset_recipe_that_reported_one_pin_of_the_block(blk, reco
     filed = tcl_blocks(readme)
     assert count and len(filed) == 1, f"{readme}: no count of RESET_B pins, or not one recipe"
     reset_b = {p for p in _reset_pins(blk) if p.endswith("/RESET_B")}
-    load = B.load_script(blk["work"], "typ")
-    ours = sta_checks.read_paths(sta_recipe(load, readme_recipes()[0], "case_readme"), "case_readme")
-    theirs = sta_checks.read_paths(sta_recipe(load, filed[0], "case_as_filed"), "case_as_filed")
+    ours = sta_checks.unreported(readme_on_block[0], reset_b, KINDS)
+    theirs = sta_checks.read_paths(sta_recipe(B.load_script(blk["work"], "typ"), filed[0], "case_as_filed"),
+                                   "case_as_filed")
     missed = sta_checks.unreported(theirs, reset_b, KINDS)
-    record_property("detail", f"{len(reset_b)} RESET_B pins; the README's recipe leaves out "
-                              f"{len(sta_checks.unreported(ours, reset_b, KINDS))} checks, the filed one {len(missed)}")
+    record_property("detail", f"{len(reset_b)} RESET_B pins; the README's recipe leaves out {len(ours)} checks, "
+                              f"the filed one {len(missed)}")
     assert len(reset_b) == int(count.group(1))
-    assert UNREPORTED_RESETS.ok(len(sta_checks.unreported(ours, reset_b, KINDS)))
+    assert UNREPORTED_RESETS.ok(len(ours)), ours
     assert len(missed) == 2 * len(reset_b) - 2 and not UNREPORTED_RESETS.ok(len(missed))
 
 

@@ -122,13 +122,10 @@ def test_one_pin_without_its_pulse_width_is_named_alone(trio):
         assert missing == [f"{pin} {PULSE[0]}"] and not UNREPORTED_RESETS.ok(len(missing))
 
 
-def _slack_of(text, n, by):
-    """The report with the n-th slack line's value moved by `by` ns."""
-    lines = text.splitlines(keepends=True)
-    at = [i for i, ln in enumerate(lines) if re.search(r"slack \((?:MET|VIOLATED)\)$", ln)][n]
-    value = float(lines[at].split()[0])
-    lines[at] = lines[at].replace(f"{value:.2f}", f"{value + by:.2f}", 1)
-    return "".join(lines)
+def _slack_moved(text, by):
+    """The report with its first slack line's value moved by `by` ns."""
+    m = re.search(r"(?m)^(\s+)(-?[\d.]+)(\s+slack \((?:MET|VIOLATED)\))$", text)
+    return text[:m.start()] + f"{m.group(1)}{float(m.group(2)) + by:.2f}{m.group(3)}" + text[m.end():]
 
 
 @pytest.mark.parametrize("order", ("less first", "less last"))
@@ -136,7 +133,7 @@ def test_of_two_reports_of_one_check_the_least_slack_is_kept(trio, order):
     """The first path twice, once with its slack 1 ns greater: the reader
     keeps the original (least) slack, whichever comes first."""
     first = re.split(r"(?m)^(?=Startpoint: )", trio[0])[1]
-    more = _slack_of(first, 0, 1.0)
+    more = _slack_moved(first, 1.0)
     assert more != first
     text = first + more if order == "less first" else more + first
     (pin, checks), = S.read_paths(text, "twice").items()
