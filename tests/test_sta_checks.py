@@ -11,12 +11,11 @@ import re
 import pytest
 
 from conftest import ROOT, sta_recipe, tcl_blocks, work_dir
-from link_muller.characterisation.bench import kit_liberty
 from link_muller.checks.gates import UNREPORTED_RESETS
 from link_muller.errors import LinkMullerError
 from link_muller.flows import block as B
 from link_muller.flows import sta_checks as S
-from link_muller.views import liberty
+from link_muller.flows.orfs import lib_files
 
 README = os.path.join(ROOT, "README.md")
 SECTION = "Reset and set timing in OpenSTA"
@@ -34,8 +33,8 @@ def readme_recipes():
 
 
 def _reads(netlist, top):
-    ours = os.path.join(ROOT, "library", liberty.file_name("typ"))
-    return f"read_liberty {kit_liberty('typ')}\nread_liberty {ours}\nread_verilog {netlist}\nlink_design {top}\n"
+    libs = "".join(f"read_liberty {p}\n" for p in lib_files("typ"))
+    return f"{libs}read_verilog {netlist}\nlink_design {top}\n"
 
 
 def _trio(recipe, tag):

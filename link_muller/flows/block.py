@@ -165,9 +165,9 @@ def reset_script(work, corner="typ", rst_dly=None):
             '[get_pins -of_objects [get_cells -hierarchical -filter "ref_name =~ lm_c2s_*"] -filter "name == SET_B"]')
     return (load_script(work, corner) + _given(RST_DLY=rst_dly) + f"source {RESET_SDC}\n"
             f"set ends [concat {pins}]\n"
-            "puts RECOVERY\nreport_checks -to $ends -path_delay max -group_path_count [llength $ends] "
+            "report_checks -to $ends -path_delay max -group_path_count [llength $ends] "
             "-endpoint_path_count 1 -digits 4\n"
-            "puts REMOVAL\nreport_checks -to $ends -path_delay min -group_path_count [llength $ends] "
+            "report_checks -to $ends -path_delay min -group_path_count [llength $ends] "
             "-endpoint_path_count 1 -digits 4\n"
             "puts END\nexit\n")
 
@@ -193,7 +193,7 @@ def pulse_script(work, corner="typ", low=None):
     """The OpenSTA script of reset_pulse_checks(): the README's recipe, with
     four digits."""
     return (load_script(work, corner) + _given(RESET_LOW=low) + f"source {PULSE_SDC}\n"
-            f"puts PULSE\nreport_check_types -min_pulse_width -verbose -max_count {ALL_PINS} -digits 4\n"
+            f"report_check_types -min_pulse_width -verbose -max_count {ALL_PINS} -digits 4\n"
             "puts END\nexit\n")
 
 
