@@ -47,7 +47,8 @@ def test_a_patch_without_its_header_is_refused(tmp_path):
 
 def test_the_product_holds_none_of_the_planted_switches():
     """What the faults once were in the product: a plain-ramp shape, a scale
-    on the capacitance bench's drive, tables read at their corners only."""
-    out = subprocess.run(["grep", "-rnE", r"linear_shape|cap_scale|r_scale|ends_only",
+    on the capacitance bench's drive, tables read at their corners only; and
+    the flipped steps of the one-corner fault, which never were."""
+    out = subprocess.run(["grep", "-rnE", r"linear_shape|cap_scale|r_scale|ends_only|FLIPPED",
                           os.path.join(ROOT, "link_muller")], capture_output=True, text=True)
     assert out.returncode == 1 and out.stdout == ""

@@ -110,23 +110,93 @@ def test_sequence_has_200_changes_and_every_row_of_the_truth_table(name):
     assert set(sim_model.hold_cases(cell)) <= covered
 
 
-def _compare(subjects, name, corner, model, tag):
-    cell = cells.get(name)
-    seq = sim_model.read_sequence(cell, os.path.join(ROOT, "tests", "cases", f"{name}.vec"))
-    spice = sim_model.spice_run(subjects[name], corner, seq, work_dir("simvsmodel", name, corner))
-    verilog = sim_model.icarus_run(cell, model, seq, work_dir("simvsmodel", name, tag))
-    return sim_model.compare(cell, seq, spice, verilog)
+def _sequence(name):
+    return sim_model.read_sequence(cells.get(name), os.path.join(ROOT, "tests", "cases", f"{name}.vec"))
 
 
 @pytest.mark.parametrize("name", cells.names())
 def test_extracted_cell_behaves_as_its_verilog_model_at_every_corner(subjects, name, record_property):
     """Every kit MOS corner (tt ss ff sf fs) at 1.20 V 25 C and at the
-    voltage/temperature extremes (corners.CHECK): zero mismatches."""
-    bad = {c: _compare(subjects, name, c, MODEL, "model") for c in corners.CHECK}
-    failing = {c: b for c, b in bad.items() if not MODEL_MISMATCH.ok(len(b))}
-    record_property("detail", f"{len(corners.CHECK)} corners, " + (
+    voltage/temperature extremes (corners.CHECK): zero mismatches at each."""
+    by_corner = sim_model.at_corners(cells.get(name), subjects[name], MODEL, _sequence(name),
+                                     work_dir("simvsmodel", name))
+    failing = sim_model.failing(by_corner)
+    record_property("detail", f"{len(by_corner)} corners, " + (
         "; ".join(f"{c}: {len(b)} mismatches ({b[0]})" for c, b in failing.items()) if failing else "0 mismatches"))
     assert failing == {}
+
+
+CHECKED = list(corners.CHECK)
+ONE = ["t=2.0 ns A=1 B=0: extracted Y=0 model Y=1"]
+
+
+@pytest.mark.parametrize("corner", CHECKED)
+def test_one_corner_alone_one_mismatch_past_the_limit_fails_the_verdict(corner):
+    """One mismatch (MODEL_MISMATCH's step past none) at one corner while
+    the other 25 have none fails, naming that corner alone, whichever order
+    the corners come in; with that corner at none, it passes."""
+    by_corner = {c: list(ONE) if c == corner else [] for c in CHECKED}
+    assert sim_model.failing(by_corner) == {corner: ONE}
+    assert sim_model.failing(dict(reversed(by_corner.items()))) == {corner: ONE}
+    assert sim_model.failing(dict(by_corner, **{corner: []})) == {}
+
+
+@pytest.mark.parametrize("damage", ("missing", "unread", "unknown"))
+@pytest.mark.parametrize("corner", CHECKED)
+def test_a_corner_not_run_or_not_read_is_an_error_not_a_pass(corner, damage):
+    """One corner without its result, or with something not a list of
+    mismatches, or a result for a corner not checked (made up as nokit)."""
+    clean = {c: [] for c in CHECKED}
+    by_corner, said = {"missing": ({c: b for c, b in clean.items() if c != corner}, f"no result at {corner}"),
+                       "unread": (dict(clean, **{corner: None}), f"no list of mismatches at {corner}"),
+                       "unknown": (dict(clean, **{f"nokit_{corner}": []}), f"not checked: nokit_{corner}")}[damage]
+    with pytest.raises(LinkMullerError, match=re.escape(said)):
+        sim_model.failing(by_corner)
+
+
+def test_a_step_whose_y_settled_at_neither_level_is_a_mismatch():
+    cell = cells.get("lm_c2_1")
+    seq = _sequence("lm_c2_1")
+    model = [k % 2 for k in range(len(seq))]
+    assert sim_model.compare(cell, seq, model, model) == []
+    assert len(sim_model.compare(cell, seq, [None] + model[1:], model)) == 1
+    assert len(sim_model.compare(cell, seq, model[:-1] + [1 - model[-1]], model)) == 1
+
+
+FLIP_NAME = "lm_c2_1"
+FLIPS = {"first-corner-one-step": {CHECKED[0]: 1}, "last-corner-one-step": {CHECKED[-1]: 1},
+         "first-and-last-corners-no-step": {CHECKED[0]: 0, CHECKED[-1]: 0}}
+
+
+@pytest.mark.parametrize("case", FLIPS)
+def test_one_corner_alone_one_step_off_its_model_fails_the_check(subjects, case, record_property):
+    """The whole check, ngspice and Icarus at all 26 corners, on a scratch
+    copy (tests/faults/one_corner_flipped.patch) in which the settled Y of
+    one step, picked by a seeded draw, reads as the other value at one corner
+    alone, the first of corners.CHECK or the last: that corner alone fails,
+    with one mismatch, and the other 25 pass.  With no step flipped at
+    either corner, all 26 pass."""
+    seq = _sequence(FLIP_NAME)
+    flipped = {c: random.Random(c).sample(range(len(seq)), n) for c, n in FLIPS[case].items()}
+    d = work_dir("simvsmodel_flipped", case)
+    copy = planted.plant("one_corner_flipped", os.path.join(d, "copy"))
+    subject = subjects[FLIP_NAME]
+    with open(os.path.join(d, "args.json"), "w") as f:
+        json.dump({"name": FLIP_NAME, "spice": subject.spice, "ports": subject.ports, "drive": subject.drive,
+                   "model": MODEL, "vec": os.path.join(ROOT, "tests", "cases", f"{FLIP_NAME}.vec"),
+                   "flipped": flipped}, f)
+    by_corner = planted.run(copy, "import json\nfrom link_muller import cells\n"
+                            "from link_muller.characterisation import run\nfrom link_muller.checks import sim_model\n"
+                            "a = json.load(open('args.json'))\ncell = cells.get(a['name'])\n"
+                            "s = run.Subject(cell.name, list(cell.inputs), list(cell.outputs), cell.next_state, "
+                            "a['spice'], a['ports'], a['drive'])\nsim_model.FLIPPED = a['flipped']\n"
+                            "print(json.dumps(sim_model.at_corners(cell, s, a['model'], "
+                            "sim_model.read_sequence(cell, a['vec']), 'run')))", d)
+    failing = sim_model.failing(by_corner)
+    record_property("detail", f"steps flipped {flipped}: " + (
+        "; ".join(f"{c}: {len(b)} mismatches ({b[0]})" for c, b in failing.items()) if failing else "0 mismatches"))
+    assert {c: len(b) for c, b in by_corner.items()} == {c: len(flipped.get(c, [])) for c in CHECKED}
+    assert list(failing) == [c for c, steps in flipped.items() if steps]
 
 
 @pytest.mark.parametrize("vdd", (1.08, 1.2, 1.65))
@@ -145,8 +215,9 @@ def test_model_without_its_hold_state_is_caught(subjects):
     path = os.path.join(work_dir("simvsmodel", "nohold"), "link_muller_nohold.v")
     with open(path, "w") as f:
         f.write(damaged)
-    bad = _compare(subjects, "lm_c2_1", "typ", path, "nohold")
-    assert not MODEL_MISMATCH.ok(len(bad))
+    bad = sim_model.at_corners(cells.get("lm_c2_1"), subjects["lm_c2_1"], path, _sequence("lm_c2_1"),
+                               work_dir("simvsmodel", "nohold"), ("typ",))
+    assert list(sim_model.failing(bad, ("typ",))) == ["typ"]
 
 
 def _picked(name):

@@ -5,9 +5,10 @@ import random
 import shutil
 import subprocess
 
+from .. import corners
 from ..characterisation import bench as B
 from ..errors import LinkMullerError
-from .gates import Y_HIGH, Y_LOW
+from .gates import MODEL_MISMATCH, Y_HIGH, Y_LOW
 
 PERIOD = 2.0      # ns per step: long enough to settle at the slow corner with LOAD
 EDGE = 0.05       # ns input edges
@@ -166,3 +167,27 @@ def compare(cell, seq, spice_ys, model_ys):
             ins = " ".join(f"{p}={seq[k][p]}" for p in cell.inputs)
             bad.append(f"t={(k + 1) * PERIOD:.1f} ns {ins}: extracted Y={s} model Y={m}")
     return bad
+
+
+def at_corners(cell, subject, model, seq, run_dir, names=tuple(corners.CHECK)):
+    """{corner: [mismatch]}: the extracted subject in ngspice at each corner
+    named against the Verilog model in Icarus (run once: it has no corner),
+    each corner in a run folder of its own."""
+    verilog = icarus_run(cell, model, seq, os.path.join(run_dir, "model"))
+    return {c: compare(cell, seq, spice_run(subject, c, seq, os.path.join(run_dir, c)), verilog) for c in names}
+
+
+def failing(by_corner, names=tuple(corners.CHECK)):
+    """{corner: [mismatch]} of every corner past MODEL_MISMATCH, each judged
+    on its own count: one corner past the limit fails the check whatever the
+    others give.  Every corner named must have been run, and no other: a
+    corner missing, unknown or without a list of mismatches is an error,
+    never a pass."""
+    missing = [c for c in names if c not in by_corner]
+    unknown = [c for c in by_corner if c not in names]
+    unread = [c for c in names if c in by_corner and not isinstance(by_corner[c], list)]
+    if missing or unknown or unread:
+        raise LinkMullerError("extracted against model: " + "; ".join(
+            f"{what} {', '.join(cs)}" for what, cs in (("no result at", missing), ("a corner not checked:", unknown),
+                                                      ("no list of mismatches at", unread)) if cs))
+    return {c: by_corner[c] for c in names if not MODEL_MISMATCH.ok(len(by_corner[c]))}

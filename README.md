@@ -435,7 +435,11 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    mismatches, at 26 corners (`link_muller/corners.py`): each of the kit's
    five MOS corners (tt ss ff sf fs) at 1.20 V 25 C, 1.08 V 125 C and 1.32 V
    -40 C; sf and fs also at 1.08 V -40 C and 1.32 V 125 C; tt 1.50 V 25 C,
-   ss 1.35 V 125 C, ff 1.65 V -40 C; sf and fs at both 1.5 V extremes. The model
+   ss 1.35 V 125 C, ff 1.65 V -40 C; sf and fs at both 1.5 V extremes. Each
+   corner is judged on its own count (`sim_model.failing`), and a corner with
+   no result is an error. One step's Y read as the other value at the first
+   or the last of the 26 corners alone (a planted fault, item 18) fails the
+   check at that corner alone; with no step flipped, all 26 pass. The model
    with its hold state removed is caught. Set and reset by construction: in
    no state of any extracted cell (inputs, X and Y at any values) do
    conducting channels join VDD to VSS; the reset with its feedback-branch
@@ -572,7 +576,8 @@ up, no nSD, pins on Metal1 pin (8/2) with labels on 8/25.
    `tests/test_planted.py`): where a test shows that a check can fail by
    planting a bug (plain linear ramps and a 20x weaker capacitance driver in
    the bench, item 12; constraint tables read at their four corners, item 8;
-   cells drawn without input via pads, item 9), the bug is a patch whose
+   cells drawn without input via pads, item 9; one step's Y flipped at one
+   corner, item 7), the bug is a patch whose
    first line says it is a deliberate test bug, applied to a scratch copy of
    `link_muller/` and run there in a fresh Python. The product carries no
    switch for any of them; a patch that no longer applies exactly, or

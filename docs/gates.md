@@ -146,7 +146,7 @@ what it caught. Now:
 | `SEQ_CHANGES` | input changes in a cell's extracted-vs-model sequence | at_least | 200 | 1 changes | low | - | synthetic only |
 | `Y_HIGH` | settled Y read as 1 (share of VDD) | above | 0.8 | 0.001 VDD | low | - | `test_views::test_a_settled_y_just_inside_and_just_outside_its_logic_thresholds` |
 | `Y_LOW` | settled Y read as 0 (share of VDD) | below | 0.2 | 0.001 VDD | high | - | `test_views::test_a_settled_y_just_inside_and_just_outside_its_logic_thresholds` |
-| `MODEL_MISMATCH` | steps where extracted silicon and the Verilog model disagree | none | 0 | 1 steps | high | - | `test_views::test_model_without_its_hold_state_is_caught` |
+| `MODEL_MISMATCH` | steps where extracted silicon and the Verilog model disagree | none | 0 | 1 steps | high | - | `test_views::test_model_without_its_hold_state_is_caught`, `test_views::test_one_corner_alone_one_step_off_its_model_fails_the_check` |
 | `RESIM_DELAY` | a Liberty delay against the same arc simulated afresh | pct | 10 | 0.5 % | high, low | cell_rise, cell_fall | `test_views::test_a_liberty_delay_just_past_its_band_is_caught` |
 | `RACE_MARGIN` | a recovery/removal value against the simulated boundary | at_most | 0.005 | 0.0001 ns + 0.01 x the slews | high, low | recovery, removal | `test_views::test_recovery_and_removal_just_past_their_margin_are_caught` |
 | `MPW_MARGIN` | a min_pulse_width against the simulated shortest pulse | at_most | 2 | 0.0001 x the pulse search's tolerance | high, low | min_pulse_width | `test_views::test_min_pulse_width_just_past_its_margin_is_caught` |
