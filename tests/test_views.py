@@ -127,17 +127,19 @@ def test_extracted_cell_behaves_as_its_verilog_model_at_every_corner(subjects, n
 
 
 CHECKED = list(corners.CHECK)
-ONE = ["t=2.0 ns A=1 B=0: extracted Y=0 model Y=1"]
+# one step past MODEL_MISMATCH's limit of none: one mismatch
+PAST = [f"t={2 * (k + 1)}.0 ns A=1 B=0: extracted Y=0 model Y=1"
+        for k in range(int(MODEL_MISMATCH.limit + MODEL_MISMATCH.step))]
 
 
 @pytest.mark.parametrize("corner", CHECKED)
 def test_one_corner_alone_one_mismatch_past_the_limit_fails_the_verdict(corner):
-    """One mismatch (MODEL_MISMATCH's step past none) at one corner while
-    the other 25 have none fails, naming that corner alone, whichever order
-    the corners come in; with that corner at none, it passes."""
-    by_corner = {c: list(ONE) if c == corner else [] for c in CHECKED}
-    assert sim_model.failing(by_corner) == {corner: ONE}
-    assert sim_model.failing(dict(reversed(by_corner.items()))) == {corner: ONE}
+    """One corner one step past the limit while the other 25 have none fails,
+    naming that corner alone, whichever order the corners come in; with that
+    corner at none, it passes."""
+    by_corner = {c: list(PAST) if c == corner else [] for c in CHECKED}
+    assert sim_model.failing(by_corner) == {corner: PAST}
+    assert sim_model.failing(dict(reversed(by_corner.items()))) == {corner: PAST}
     assert sim_model.failing(dict(by_corner, **{corner: []})) == {}
 
 
