@@ -114,6 +114,11 @@ def _sequence(name):
     return sim_model.read_sequence(cells.get(name), os.path.join(ROOT, "tests", "cases", f"{name}.vec"))
 
 
+def _mismatches(failing):
+    """The failing corners for a report: each with its count and first mismatch."""
+    return "; ".join(f"{c}: {len(b)} mismatches ({b[0]})" for c, b in failing.items()) if failing else "0 mismatches"
+
+
 @pytest.mark.parametrize("name", cells.names())
 def test_extracted_cell_behaves_as_its_verilog_model_at_every_corner(subjects, name, record_property):
     """Every kit MOS corner (tt ss ff sf fs) at 1.20 V 25 C and at the
@@ -121,8 +126,7 @@ def test_extracted_cell_behaves_as_its_verilog_model_at_every_corner(subjects, n
     by_corner = sim_model.at_corners(cells.get(name), subjects[name], MODEL, _sequence(name),
                                      work_dir("simvsmodel", name))
     failing = sim_model.failing(by_corner)
-    record_property("detail", f"{len(by_corner)} corners, " + (
-        "; ".join(f"{c}: {len(b)} mismatches ({b[0]})" for c, b in failing.items()) if failing else "0 mismatches"))
+    record_property("detail", f"{len(by_corner)} corners, {_mismatches(failing)}")
     assert failing == {}
 
 
@@ -195,8 +199,7 @@ def test_one_corner_alone_one_step_off_its_model_fails_the_check(subjects, case,
                             "print(json.dumps(sim_model.at_corners(cell, s, a['model'], "
                             "sim_model.read_sequence(cell, a['vec']), 'run')))", d)
     failing = sim_model.failing(by_corner)
-    record_property("detail", f"steps flipped {flipped}: " + (
-        "; ".join(f"{c}: {len(b)} mismatches ({b[0]})" for c, b in failing.items()) if failing else "0 mismatches"))
+    record_property("detail", f"steps flipped {flipped}: {_mismatches(failing)}")
     assert {c: len(b) for c, b in by_corner.items()} == {c: len(flipped.get(c, [])) for c in CHECKED}
     assert list(failing) == [c for c, steps in flipped.items() if steps]
 
